@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------------------
+# Makefile : netlist, layout, tests and sign-off of the 8T bitcell
+# ------------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+# The machine's default kit is another one, and ngspice reads PDK.
+export PDK := ihp-sg13g2
+
+KIT       := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+MAGIC     := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
+XSCHEM    := xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc
+CELL      := cells/sram8t
+
+.PHONY: all netlist layout test signoff sweep clean
+
+all: netlist layout
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+netlist: build/netlist/sram8t_cell.spice build/schematic/sram8t_cell.sch
+
+build/netlist/sram8t_cell.spice: $(CELL)/sram8t_cell.sch $(CELL)/sram8t_cell.sym $(CELL)/sizes.tcl
+	mkdir -p build/netlist "$$HOME/.xschem"
+	cd $(CELL) && $(XSCHEM) --tcl "set top_is_subckt 1; source [file normalize sizes.tcl]" \
+		-o $(CURDIR)/build/netlist -N sram8t_cell.spice sram8t_cell.sch
+	grep -q '^XMpd_l ' $@
+
+build/schematic/sram8t_cell.sch: $(CELL)/make_schematic.tcl
+	mkdir -p build/schematic
+	tclsh $< > $@
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: build/mag/sram8t_cell.mag
+
+build/mag/sram8t_cell.mag: $(CELL)/layout.tcl $(CELL)/geometry.tcl $(CELL)/sizes.tcl
+	$(MAGIC) $(CELL)/layout.tcl
+	test -s build/gds/sram8t_cell.gds
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test:
+	tclsh tests/run.tcl
+
+signoff: netlist layout
+	signoff run signoff/sram8t.toml
+
+sweep: netlist layout
+	tclsh tests/faults/weak_pulldown_sweep.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------------------
+# write_margin.tcl : write margin of both sides from bitline sweeps
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] curves.tcl]
+
+# ------------------------------------------------------------------------------
+# One side
+# ------------------------------------------------------------------------------
+
+# The sweep starts with both bitlines at VDD and the wordline high. A side that
+# has already lost its value there scores 0, never the start of the sweep, and
+# so does a side that the sweep never writes.
+proc side {path} {
+    set points [read_curve $path decreasing]
+    if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
+        check_number "SIGNOFF_VDD" $::env(SIGNOFF_VDD)
+        set start [lindex $points 0]
+        if {abs($start - $::env(SIGNOFF_VDD)) > 1e-6} {
+            fail "$path: the sweep starts at $start V, not at VDD"
+        }
+    }
+    lassign $points previous_bitline previous_difference
+    if {!($previous_difference > 0.0)} {
+        return [list 0 0.0]
+    }
+    foreach {bitline difference} [lrange $points 2 end] {
+        if {$difference <= 0.0} {
+            set flip [expr {$previous_bitline + ($bitline - $previous_bitline)
+                            * $previous_difference / ($previous_difference - $difference)}]
+            return [list 1 [expr {1000.0 * $flip}]]
+        }
+        set previous_bitline    $bitline
+        set previous_difference $difference
+    }
+    return [list 1 0.0]
+}
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+switch [llength $argv] {
+    0 {
+        if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+            fail "SIGNOFF_DIR is not set and no sweep files are given"
+        }
+        set q_path  [file join $env(SIGNOFF_DIR) write_q.txt]
+        set qb_path [file join $env(SIGNOFF_DIR) write_qb.txt]
+    }
+    2 {
+        lassign $argv q_path qb_path
+    }
+    default {
+        fail "usage is tclsh benches/write_margin.tcl ?QFILE QBFILE?"
+    }
+}
+
+lassign [side $q_path]  kept_q  wm_q
+lassign [side $qb_path] kept_qb wm_qb
+
+puts [format "wm_q = %.3f"  $wm_q]
+puts [format "wm_qb = %.3f" $wm_qb]
+puts [format "wm = %.3f"    [expr {min($wm_q, $wm_qb)}]]
+puts [format "kept = %d"    [expr {$kept_q && $kept_qb}]]

@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------------------
+# size_runs.tcl : bench figures of candidate sizes, for hand sizing
+# ------------------------------------------------------------------------------
+# tclsh cells/sram8t/size_runs.tcl      (from the project root, after make netlist layout)
+
+set root [pwd]
+source [file join $root benches variants.tcl]
+
+# --------------------------------------------------------------------------
+# Candidates, changes from sizes.tcl
+# --------------------------------------------------------------------------
+set candidates {
+    chosen      {}
+    pu_short    {l_pu 0.13}
+    pu_medium   {l_pu 0.18}
+    pd_narrow   {w_pd 0.30}
+    ax_wide     {w_ax 0.20}
+    read_narrow {w_rd 0.20 w_ra 0.20}
+}
+
+# Rows, their bench and the sense of their worst value
+set rows {
+    hold_snm                    hold   least
+    hold_snm_mismatch           hold   least
+    write_margin                write  least
+    write_margin_mismatch       write  least
+    write_half_select           write  least
+    write_half_select_mismatch  write  least
+    read_current                read   least
+    read_current_mismatch       read   least
+    leakage                     leak   greatest
+}
+
+set channel [open [file join $root cells sram8t sizes.tcl] r]
+set sizes_text [read $channel]
+close $channel
+
+set scratch [file join $root build sizing]
+puts [format "%-12s %-28s %10s  %s" candidate row worst where]
+foreach {name changes} $candidates {
+    set copy [variant_copy $root $scratch $name ""]
+    set channel [open [file join $copy cells sram8t sizes.tcl] w]
+    puts $channel $sizes_text
+    foreach {size value} $changes {
+        puts $channel "set $size $value"
+    }
+    close $channel
+    exec make -C $copy netlist 2>@1
+    set results {}
+    foreach bench {hold write read leak} {
+        dict set results $bench [variant_sim $copy $bench {}]
+    }
+    foreach {row bench sense} $rows {
+        lassign [variant_worst [dict get $results $bench] $row $sense] worst where
+        puts [format "%-12s %-28s %10.2f  %s" $name $row $worst $where]
+    }
+}

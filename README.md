@@ -1,0 +1,46 @@
+# Dual-port 8T bitcell and DOE sizing flow on IHP SG13G2
+
+## 1. Design
+
+The block is a dual-port 8T SRAM bitcell, `sram8t_cell`, in IHP SG13G2 1.2 V CMOS, built from sg13_lv_nmos and sg13_lv_pmos only. A 6T core holds the data and is written through the write port (wwl, wbl, wblb). A two-transistor stack forms the decoupled read port (rwl, rbl), so reading never disturbs the storage nodes. An 8x8 array of the cell follows, and a design-of-experiments (DOE) sizing tool in Tcl will choose the widths. Until then the sizes are set by hand in `cells/sram8t/sizes.tcl`.
+
+The same sizes table drives the xschem schematic, the Magic layout generator and the benches. The layout is painted by a Magic Tcl script under the kit's logic rules, with its own NWell and substrate ties, and is never copied from a kit cell. The cell's figures and their margins are in the datasheet, `doc/sram8t_datasheet.rst`.
+
+## 2. Tools
+
+The project needs the tools below, all found on PATH. Every ngspice run sets `PDK=ihp-sg13g2`, because the machine's default kit is another one. The Makefile exports it.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the benches over corners and mismatch |
+| xschem | netlist of the schematic, with sizes from `sizes.tcl` |
+| Magic | layout generator and extraction |
+| ngspice | benches |
+| KLayout | the kit's DRC deck, run by `signoff` |
+| tclsh 8.6 | layout geometry, bench post scripts, tests |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+
+## 3. Commands
+
+The main job builds the netlist and the layout of the cell and signs them off.
+
+    make signoff
+
+The tests run the project's own scripts on committed cases and end on a line `N passed, N failed`.
+
+    make test
+
+`make netlist` and `make layout` build the views alone, and `make sweep` reruns the pull-down sweep that chose the planted fault. CI runs `.ci/run`, which installs what it uses, builds, tests, signs off and prints the pending list.
+
+## 4. Layout of the repository
+
+The folders are listed below.
+
+| folder | contents |
+|---|---|
+| cells/sram8t/ | schematic, symbol, sizes table, layout geometry and Magic generator |
+| benches/ | ngspice decks and their post scripts |
+| signoff/ | configuration, locked limits copy, pending list |
+| tests/ | test runner and tests, cases/ (own inputs), faults/ (planted faults) |
+| doc/ | datasheet and design review |
