@@ -16,6 +16,8 @@ set candidates {
     pd_narrow   {w_pd 0.30}
     ax_wide     {w_ax 0.20}
     read_narrow {w_rd 0.20 w_ra 0.20}
+    read_long   {l_ra 0.18}
+    ratio_low   {w_ax 0.60 w_pd 0.15}
 }
 
 # Rows, their bench and the sense of their worst value

@@ -1,0 +1,194 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : review findings and the tests that cover them
+.. ----------------------------------------------------------------------------
+
+=============================================
+Design review of the 8T bitcell and DOE flow
+=============================================
+
+1. Scope
+========
+
+This table follows the findings DR-1 to DR-11 of "Design Review of the Sizing
+Flow and 8T Bitcell Plan", section 2, and the cases of the second review of the
+plan. Each row gives the failing case in short, its severity, what the project
+did about it, and the test or run that covers it. A row is open where that test
+or run does not exist yet. Runs named as ``signoff run`` are the whole run of
+``signoff/sram8t.toml`` that CI makes, and its items are named as they appear
+in the report.
+
+2. Findings of the first review
+===============================
+
+The findings are listed below in the order of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - Process corners as three independent levels have no library at most
+       hypercube points, and the five libraries alone make the nproc and pproc
+       squares equal.
+     - high
+     - nproc and pproc are to be continuous, with a corner include that
+       interpolates the kit's corner library per device type.
+     - open, the corner-include test and the rank check come with the DOE core.
+   * - DR-2
+     - The smaller of two lobes or sides has a kink at zero mismatch that no
+       polynomial follows.
+     - high
+     - The hold bench prints snm_q0 and snm_q1 and the write bench wm_q and
+       wm_qb beside their minimum, so each side can be fitted on its own.
+     - The bench half is in ``signoff run`` (spec item hold_snm, write_margin).
+       Open for the per-side fits and the Monte Carlo ratio of the study report.
+   * - DR-3
+     - Threshold offsets alone give too small a read-current spread against
+       the kit's mismatch library.
+     - high
+     - The runner is to add current-factor offsets and a second reference run.
+     - open, comes with the DOE runner.
+   * - DR-4
+     - One weakened pull-down hardly moves the hold SNM.
+     - high
+     - The strength was swept on the hold bench (section 4) and the weakest
+       variant of the sweep that breaks hold_snm, a 0.15/35 um pd_l, is
+       planted in the schematic and the layout generator of a copy.
+     - ``signoff run``, faults item weak_pulldown, caught by spec:hold_snm.
+   * - DR-5
+     - A hypercube of 150 runs is too small for a quadratic in 17 factors.
+     - high
+     - Ten factors at most per response, 140 runs, a plan-size rule.
+     - open, the plan-size test comes with the DOE core.
+   * - DR-6
+     - 20 passing samples bound the failure rate only to 13.9 %.
+     - medium
+     - The mismatch rows take 40 samples and judge the mean minus 3 sigma.
+     - ``signoff run``, spec items hold_snm_mismatch, write_margin_mismatch and
+       read_current_mismatch. Open for array yield, which comes with the DOE
+       analyses.
+   * - DR-7
+     - A seed set in .control does not repeat, because agauss draws at parse
+       time.
+     - medium
+     - The benches set no seed themselves. ``signoff`` writes ``.option seed``
+       into each run deck, as its run decks under build/signoff show.
+     - open for the project's own runner, whose same-seed test comes with it.
+   * - DR-8
+     - A limits copy with extra rows breaks the lock, and an unbuilt array
+       fails its rows.
+     - medium
+     - The limits file is an exact copy, the project's rows stand in
+       ``signoff/sram8t.toml``, the array is listed with an empty layout and
+       the locked row sram8t:* is narrowed to the array's pattern row.
+     - ``signoff run``, lock and spec items.
+   * - DR-9
+     - Half ties on the cell edge fail Cnt.a and Cnt.c.
+     - medium
+     - The cell draws a whole n tap in its pmos row and a whole p tap under its
+       read strip.
+     - ``signoff run``, drc item sram8t_cell. Open for the array's DRC.
+   * - DR-10
+     - Write margin with minimum devices is 13 to 20 mV above its limit.
+     - medium
+     - The pull-up is drawn 0.25 um long, which moves the worst nominal write
+       margin to 322.6 mV. The sizing step is still to simulate every
+       predicted worst case.
+     - ``signoff run``, spec items write_margin and write_margin_mismatch.
+       Open for the simulated worst cases of the sizing step.
+   * - DR-11
+     - The pattern transient and a fault that runs the whole test command
+       overrun the CI budget.
+     - low
+     - The CI job prints the time of each step, and the datasheet records it.
+     - open for the pattern transient, which comes with the array.
+
+3. Cases of the second review
+=============================
+
+The second review of the plan found three cases, listed below. Each was first
+checked against what exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - With the write wordline high and both write bitlines at VDD, as in an
+       unselected column of a row being written, a cell with a strong access
+       device loses its value, and a sweep that starts in that state would
+       score it best.
+     - high
+     - The case holds for the plan. ``benches/write_margin.tcl`` reads the
+       first point of each sweep, where both bitlines are at VDD. A side that
+       has already lost its value there scores 0 mV, and the figure kept is 0.
+       The project rows write_half_select and write_half_select_mismatch
+       require kept at every corner and in 40 samples at tt. The sizing step
+       is to simulate the same condition at the chosen sizes.
+     - ``signoff run``, spec items write_half_select and
+       write_half_select_mismatch. Tests write_margin_side_lost_at_first_point,
+       write_margin_lost_by_one_microvolt and
+       write_margin_kept_by_one_microvolt. The sizing part is open and stands
+       in the pending row doe:*.
+   * - 2
+     - The short pattern sequence proves only one write direction per cell and
+       misses the read-bitline leakage of the diagonal.
+     - high
+     - The array is not built yet. Its pattern bench is to run the whole
+       sequence of five patterns at all five corners.
+     - open, pending row sram8t:spec:array_pattern.
+   * - 3
+     - A model whose sigma is 0.82 of the true one passes the spread check and
+       can quote array yield 20 times too high.
+     - high
+     - The DOE analyses are not built yet. They are to compare the mean as
+       well, and to quote yield only as a lower bound from the ngspice mean
+       and sigma at their pessimistic 95 % limits, with the distribution named.
+     - open, pending row doe:*.
+
+4. Pull-down sweep for the planted fault
+========================================
+
+The sweep replaces pd_l in the schematic netlist by one or more equal devices in
+series and runs the hold bench with ``signoff sim --schematic --samples 0`` at
+every corner of the hold_snm row (five corners, 1.08 V, -40, 27 and 125 C). The
+bench is a DC one, so the wiring capacitance of the extracted netlist does not
+move it. The table below is the output of ``make sweep`` at commit e679fcf.
+The worst value fell at ff and 125 C in every variant.
+
+============  ========  ========  ================
+devices       w (um)    l (um)    worst SNM (mV)
+============  ========  ========  ================
+1             0.40      0.13      367.6
+1             0.15      0.13      363.1
+1             0.15      1.00      320.0
+1             0.15      4.00      273.1
+1             0.15      10.00     240.6
+1             0.15      20.00     215.5
+1             0.15      25.00     207.3
+1             0.15      30.00     200.5
+1             0.15      35.00     194.7
+1             0.15      40.00     189.5
+2             0.15      10.00     215.2
+2             0.15      20.00     189.2
+3             0.15      10.00     200.1
+4             0.15      10.00     188.9
+4             0.15      20.00     159.6
+8             0.15      20.00     118.0
+============  ========  ========  ================
+
+The first row is the cell as drawn. A single 0.15/30 um device still meets the
+200 mV limit by 0.5 mV, and the weakest variant that breaks it is a single
+0.15/35 um device. That one is planted as weak_pulldown. In the whole
+``signoff run`` the planted copy gave 194.662 mV at ff, 125 C and 1.08 V on its
+extracted netlist, so the faults check catches it by 5.3 mV.
