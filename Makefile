@@ -24,6 +24,7 @@ all: netlist layout
 netlist: build/netlist/sram8t_cell.spice build/schematic/sram8t_cell.sch
 
 build/netlist/sram8t_cell.spice: $(CELL)/sram8t_cell.sch $(CELL)/sram8t_cell.sym $(CELL)/sizes.tcl
+	rm -f $@
 	mkdir -p build/netlist "$$HOME/.xschem"
 	cd $(CELL) && $(XSCHEM) --tcl "set top_is_subckt 1; source [file normalize sizes.tcl]" \
 		-o $(CURDIR)/build/netlist -N sram8t_cell.spice sram8t_cell.sch
@@ -40,8 +41,9 @@ build/schematic/sram8t_cell.sch: $(CELL)/make_schematic.tcl
 layout: build/mag/sram8t_cell.mag
 
 build/mag/sram8t_cell.mag: $(CELL)/layout.tcl $(CELL)/geometry.tcl $(CELL)/sizes.tcl
+	rm -f $@ build/gds/sram8t_cell.gds
 	$(MAGIC) $(CELL)/layout.tcl
-	test -s build/gds/sram8t_cell.gds
+	test -s $@ && test -s build/gds/sram8t_cell.gds
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -94,3 +94,21 @@ proc read_figures {path names} {
     return $figures
 }
 
+# Files named by the arguments, or else found in the run folder of signoff
+proc input_paths {names missing} {
+    global argv env
+    if {[llength $argv] == 0} {
+        if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+            fail "SIGNOFF_DIR is not set and $missing"
+        }
+        set paths {}
+        foreach name $names {
+            lappend paths [file join $env(SIGNOFF_DIR) $name]
+        }
+        return $paths
+    }
+    if {[llength $argv] != [llength $names]} {
+        fail "usage is tclsh benches/[file tail $::argv0] ?$names?"
+    }
+    return $argv
+}

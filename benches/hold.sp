@@ -2,12 +2,15 @@
 * hold.sp : hold static noise margin from two forced-node curves
 * ------------------------------------------------------------------------------
 vsupply  vdd   0 {vdd}
-vwwl     wwl   0 0
+vwwl     wwl   0 {wordline*vdd}
 vrwl     rwl   0 0
 vwbl     wbl   0 {vdd}
 vwblb    wblb  0 {vdd}
 vrbl     rbl   0 {vdd}
 xdut wwl wbl wblb rwl rbl vdd 0 sram8t_cell
+
+* wordline=1 gives the half-select butterfly of the 6T core
+.param wordline=0
 
 * Each storage node is forced through a series resistor that is switched
 * between 1 mOhm and 1 TOhm, so that one sample of mismatch gives both curves.

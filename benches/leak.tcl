@@ -4,20 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] curves.tcl]
 
-switch [llength $argv] {
-    0 {
-        if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-            fail "SIGNOFF_DIR is not set and no leakage file is given"
-        }
-        set path [file join $env(SIGNOFF_DIR) leak_sides.txt]
-    }
-    1 {
-        set path [lindex $argv 0]
-    }
-    default {
-        fail "usage is tclsh benches/leak.tcl ?FILE?"
-    }
-}
+lassign [input_paths {leak_sides.txt} "no leakage file is given"] path
 
 set figures [read_figures $path {ileak_q0 held_q0 ileak_q1 held_q1}]
 

@@ -62,21 +62,7 @@ proc sample {us vs grid} {
 # Inputs
 # ------------------------------------------------------------------------------
 
-switch [llength $argv] {
-    0 {
-        if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-            fail "SIGNOFF_DIR is not set and no curve files are given"
-        }
-        set q_path  [file join $env(SIGNOFF_DIR) hold_q.txt]
-        set qb_path [file join $env(SIGNOFF_DIR) hold_qb.txt]
-    }
-    2 {
-        lassign $argv q_path qb_path
-    }
-    default {
-        fail "usage is tclsh benches/snm.tcl ?QFILE QBFILE?"
-    }
-}
+lassign [input_paths {hold_q.txt hold_qb.txt} "no curve files are given"] q_path qb_path
 
 lassign [rotate $q_path  [read_curve $q_path]  1] a_us a_vs
 lassign [rotate $qb_path [read_curve $qb_path] 0] b_us b_vs

@@ -40,21 +40,7 @@ proc side {path} {
 # Inputs
 # ------------------------------------------------------------------------------
 
-switch [llength $argv] {
-    0 {
-        if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-            fail "SIGNOFF_DIR is not set and no sweep files are given"
-        }
-        set q_path  [file join $env(SIGNOFF_DIR) write_q.txt]
-        set qb_path [file join $env(SIGNOFF_DIR) write_qb.txt]
-    }
-    2 {
-        lassign $argv q_path qb_path
-    }
-    default {
-        fail "usage is tclsh benches/write_margin.tcl ?QFILE QBFILE?"
-    }
-}
+lassign [input_paths {write_q.txt write_qb.txt} "no sweep files are given"] q_path qb_path
 
 lassign [side $q_path]  kept_q  wm_q
 lassign [side $qb_path] kept_qb wm_qb

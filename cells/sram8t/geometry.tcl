@@ -33,7 +33,8 @@ namespace eval bitcell {
         metal3_width        200
         nwell_active        310
         nwell_tap           240
-        tap_gate            330
+        tap_bloat            30
+        psd_ndiff           180
         rail                160
         margin              105
     }
@@ -160,8 +161,8 @@ proc bitcell::build {sizes} {
 
     # ties are grown past the square for the active and pSD area rules
     set ntap_length 410
-    set ptap_length 600
-    set ptap_height 350
+    set ptap_length 640
+    set ptap_height 300
 
     # --------------------------------------------------------------------------
     # Region heights
@@ -227,9 +228,18 @@ proc bitcell::build {sizes} {
     set contact_y  [expr {$ground_y1 + $rule(metal1_space) + $endcap}]
     set nmos_y0    [expr {$contact_y - $rule(contact_active)}]
     set nmos_y1    [expr {$nmos_y0 + $node_height}]
-    set track_low  [expr {$nmos_y1 + $rule(poly_contact_active) + $contact / 2}]
+    set middle     [expr {$contact_y + $contact / 2}]
+    set bit_pad_m2 145
+    # the low track clears the poly contact rule, the bitline pads and the
+    # nmos contacts on metal1 and the bitline pads on metal2
+    set track_low  [max [expr {$nmos_y1 + $rule(poly_contact_active) + $contact / 2}] \
+                        [expr {$middle + $pad_half + $rule(metal1_space) + $contact / 2 + $endcap}] \
+                        [expr {$middle + $bit_pad_m2 + $rule(metal2_space) + $rule(metal2_width) / 2}]]
     set track_high [expr {$track_low + $rule(metal2_width) + $rule(metal2_space)}]
-    set pmos_y0    [expr {$track_high + $contact / 2 + $rule(poly_contact_active)}]
+    # the pmos contacts also clear the metal1 of the pads on the high track
+    set pmos_y0    [max [expr {$track_high + $contact / 2 + $rule(poly_contact_active)}] \
+                        [expr {$track_high + $contact / 2 + $endcap + $rule(metal1_space) \
+                               - $rule(contact_active)}]]
     set pmos_y1    [expr {$pmos_y0 + $pmos_height}]
     set pcontact_y [expr {$pmos_y0 + $rule(contact_active)}]
     set nwell_y0   [expr {$pmos_y0 - $rule(nwell_active)}]
@@ -241,12 +251,23 @@ proc bitcell::build {sizes} {
     # --------------------------------------------------------------------------
     set rd_gap     [gate_gap $w_rd $strip_width]
     set ra_gap     [gate_gap $w_ra $strip_width]
-    # 400 nm leaves the rd pad room between the nmos row and the strip
-    set strip_x0   [max [expr {$nmos_x1 + 400}] [expr {$nwell_x1 + $rule(nwell_active)}]]
+    # 400 nm leaves the rd pad room between the nmos row and the strip, and the
+    # rd pad sits 145 nm across from the ax_r pad, 110 nm below it
+    set axr_pad_x  [expr {$qb_x + $contact + $rule(metal1_space) + $via_half + $rule(via_endcap)}]
+    set strip_x0   [max [expr {$nmos_x1 + 400}] [expr {$nwell_x1 + $rule(nwell_active)}] \
+                        [expr {$axr_pad_x + $rule(poly_pad) + 145 + $contact / 2 + 40 \
+                               + $rule(poly_contact_active)}]]
     set strip_x1   [expr {$strip_x0 + $strip_width}]
     set strip_contact_x [expr {$strip_x0 + $rule(contact_active)}]
     set strip_centre    [expr {$strip_contact_x + $contact / 2}]
     set rbl_centre [expr {$track_high + $rule(metal2_width) / 2 + $rule(metal2_space) + $pad_half}]
+    set stack      [expr {$contact / 2 + $ra_gap + $l_ra + $ra_gap + $contact + $rd_gap + $l_rd \
+                          + $rd_gap + $contact + $rule(contact_active)}]
+    # the strip stays clear of the p tap under it, in active and in pSD
+    set ptap_y0    30
+    set ptap_y1    [expr {$ptap_y0 + $ptap_height}]
+    set rbl_centre [max $rbl_centre [expr {$ptap_y1 + $rule(tap_bloat) + $rule(psd_ndiff) + $stack}] \
+                        [expr {$ptap_y1 + $rule(active_space) + $stack}]]
     set rbl_y      [expr {$rbl_centre - $contact / 2}]
     set ra_y       [expr {$rbl_y - $ra_gap - $l_ra}]
     set rmid_y     [expr {$ra_y - $ra_gap - $contact}]
@@ -316,9 +337,8 @@ proc bitcell::build {sizes} {
     foreach y [list $svss_y $rmid_y $rbl_y] {
         diffusion_contact ndc $strip_contact_x $y
     }
-    set ptap_y0 [expr {$ground_y0 + 30}]
     rect psd [expr {$strip_centre - $ptap_length / 2}] $ptap_y0 \
-             [expr {$strip_centre + $ptap_length / 2}] [expr {$ptap_y0 + $ptap_height}]
+             [expr {$strip_centre + $ptap_length / 2}] $ptap_y1
     diffusion_contact psc $strip_contact_x [expr {$ptap_y0 + $rule(contact_active)}]
 
     # --------------------------------------------------------------------------
@@ -342,7 +362,6 @@ proc bitcell::build {sizes} {
 
     # access gates, pads with via1 on the high track
     set axl_pad_x [expr {$q_x - $rule(metal1_space) - $via_half - $rule(via_endcap)}]
-    set axr_pad_x [expr {$qb_x + $contact + $rule(metal1_space) + $via_half + $rule(via_endcap)}]
     foreach {x pad} [list $axl_x $axl_pad_x $axr_x $axr_pad_x] {
         rect poly $x $nmos_poly_y0 [expr {$x + $l_ax}] $track_high
         poly_contact $pad $track_high
@@ -368,15 +387,14 @@ proc bitcell::build {sizes} {
     rect m1 0 $rail_y0 $width $rail_y1
 
     # bitline contacts with stacked vias
-    set middle [expr {$contact_y + $contact / 2}]
     foreach x [list $wbl_x $wblb_x] {
         set centre [expr {$x + $contact / 2}]
         rect m1 [expr {$centre - 215}] [expr {$middle - $pad_half}] \
                 [expr {$centre + 215}] [expr {$middle + $pad_half}]
         via via1 $centre $middle
         via via2 $centre $middle
-        rect m2 [expr {$centre - 250}] [expr {$middle - 145}] \
-                [expr {$centre + 250}] [expr {$middle + 145}]
+        rect m2 [expr {$centre - 250}] [expr {$middle - $bit_pad_m2}] \
+                [expr {$centre + 250}] [expr {$middle + $bit_pad_m2}]
     }
 
     # q and qb columns and the cross coupling tracks

@@ -28,7 +28,7 @@ if {[catch {
     set cell  [bitcell::build $sizes]
 } message]} {
     puts stderr "layout: $message"
-    quit -noprompt
+    exit 1
 }
 
 drc off

@@ -13,17 +13,20 @@ set candidates {
     chosen      {}
     pu_short    {l_pu 0.13}
     pu_medium   {l_pu 0.18}
-    pd_narrow   {w_pd 0.30}
+    pd_wide     {w_pd 0.40}
     ax_wide     {w_ax 0.20}
     read_narrow {w_rd 0.20 w_ra 0.20}
     read_long   {l_ra 0.18}
     ratio_low   {w_ax 0.60 w_pd 0.15}
+    leak_low    {w_rd 0.20 w_ra 0.20 l_pu 0.30}
 }
 
 # Rows, their bench and the sense of their worst value
 set rows {
     hold_snm                    hold   least
     hold_snm_mismatch           hold   least
+    half_select_snm             hold   least
+    half_select_snm_mismatch    hold   least
     write_margin                write  least
     write_margin_mismatch       write  least
     write_half_select           write  least

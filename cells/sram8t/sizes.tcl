@@ -6,7 +6,7 @@
 
 set w_pu 0.15
 set l_pu 0.25
-set w_pd 0.40
+set w_pd 0.30
 set l_pd 0.13
 set w_ax 0.15
 set l_ax 0.13

@@ -7,6 +7,7 @@
 # tclsh tests/cases/leak/make_cases.tcl after a change here instead of editing them.
 
 set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] case_files.tcl]
 
 # ------------------------------------------------------------------------------
 # Files
@@ -22,16 +23,6 @@ proc sides {ileak_q0 held_q0 ileak_q1 held_q1} {
                  [figure ileak_q1 $ileak_q1] [figure held_q1 $held_q1]]
 }
 
-proc write_case {name lines} {
-    set folder [file join $::here $name]
-    file mkdir $folder
-    set channel [open [file join $folder leak_sides.txt] w]
-    fconfigure $channel -translation lf
-    foreach line $lines {
-        puts $channel $line
-    }
-    close $channel
-}
 
 # ------------------------------------------------------------------------------
 # Cases
@@ -39,13 +30,13 @@ proc write_case {name lines} {
 
 set typical [sides 34.706856689 1.1999995984 25.567086306 1.1999996848]
 
-write_case q0_larger        $typical
-write_case q1_larger        [sides 25.567086306 1.1999995984 34.706856689 1.1999996848]
-write_case equal            [sides 30.125       1.1999995984 30.125       1.1999996848]
-write_case held_q1_negative [sides 34.706856689 1.1999995984 25.567086306 -1.1999996848]
-write_case negative_leakage [sides 34.706856689 1.1999995984 -0.0021      1.1999996848]
-write_case zero_leakage     [sides 0.0          1.1999995984 25.567086306 1.1999996848]
-write_case zero_held        [sides 34.706856689 0.0          25.567086306 1.1999996848]
-write_case missing_line     [lrange $typical 0 2]
-write_case garbled          [lreplace $typical 2 2 "ileak_q1 = 2.5567O86306e+01"]
-write_case empty            {}
+write_case $here q0_larger         leak_sides.txt $typical
+write_case $here q1_larger         leak_sides.txt [sides 25.567086306 1.1999995984 34.706856689 1.1999996848]
+write_case $here equal             leak_sides.txt [sides 30.125       1.1999995984 30.125       1.1999996848]
+write_case $here held_q1_negative  leak_sides.txt [sides 34.706856689 1.1999995984 25.567086306 -1.1999996848]
+write_case $here negative_leakage  leak_sides.txt [sides 34.706856689 1.1999995984 -0.0021      1.1999996848]
+write_case $here zero_leakage      leak_sides.txt [sides 0.0          1.1999995984 25.567086306 1.1999996848]
+write_case $here zero_held         leak_sides.txt [sides 34.706856689 0.0          25.567086306 1.1999996848]
+write_case $here missing_line      leak_sides.txt [lrange $typical 0 2]
+write_case $here garbled           leak_sides.txt [lreplace $typical 2 2 "ileak_q1 = 2.5567O86306e+01"]
+write_case $here empty             leak_sides.txt {}

@@ -7,6 +7,7 @@
 # tclsh tests/cases/write/make_cases.tcl after a change here instead of editing them.
 
 set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] case_files.tcl]
 
 set vdd 1200
 
@@ -51,16 +52,6 @@ proc sweep_lines {side} {
     return $lines
 }
 
-proc write_case {name file lines} {
-    set folder [file join $::here $name]
-    file mkdir $folder
-    set channel [open [file join $folder $file] w]
-    fconfigure $channel -translation lf
-    foreach line $lines {
-        puts $channel $line
-    }
-    close $channel
-}
 
 # ------------------------------------------------------------------------------
 # Cases
@@ -74,41 +65,41 @@ set strong      [sweep_lines {linear 0.5 -12000}]
 set real_q      [sweep_lines {flip 1.10 -1.20 0.3468 0.008}]
 set real_qb     [sweep_lines {flip 1.12 -1.19 0.3553 0.011}]
 
-write_case on_grid           write_q.txt  $at_300
-write_case on_grid           write_qb.txt $at_300
-write_case between_points    write_q.txt  $at_313_7
-write_case between_points    write_qb.txt $at_313_7
-write_case q_smaller         write_q.txt  $at_287_5
-write_case q_smaller         write_qb.txt $at_300
-write_case qb_smaller        write_q.txt  $at_300
-write_case qb_smaller        write_qb.txt $at_287_5
-write_case lost_at_start     write_q.txt  $already_low
-write_case lost_at_start     write_qb.txt $at_300
-write_case lost_by_microvolt write_q.txt  $at_300
-write_case lost_by_microvolt write_qb.txt [lreplace $at_300 0 0 [point $vdd -1e-6]]
-write_case kept_by_microvolt write_q.txt  $at_300
-write_case kept_by_microvolt write_qb.txt [lreplace $at_300 0 0 [point $vdd 1e-6]]
-write_case never_flips       write_q.txt  $at_300
-write_case never_flips       write_qb.txt $strong
-write_case realistic         write_q.txt  $real_q
-write_case realistic         write_qb.txt $real_qb
+write_case $here on_grid           write_q.txt  $at_300
+write_case $here on_grid           write_qb.txt $at_300
+write_case $here between_points    write_q.txt  $at_313_7
+write_case $here between_points    write_qb.txt $at_313_7
+write_case $here q_smaller         write_q.txt  $at_287_5
+write_case $here q_smaller         write_qb.txt $at_300
+write_case $here qb_smaller        write_q.txt  $at_300
+write_case $here qb_smaller        write_qb.txt $at_287_5
+write_case $here lost_at_start     write_q.txt  $already_low
+write_case $here lost_at_start     write_qb.txt $at_300
+write_case $here lost_by_microvolt write_q.txt  $at_300
+write_case $here lost_by_microvolt write_qb.txt [lreplace $at_300 0 0 [point $vdd -1e-6]]
+write_case $here kept_by_microvolt write_q.txt  $at_300
+write_case $here kept_by_microvolt write_qb.txt [lreplace $at_300 0 0 [point $vdd 1e-6]]
+write_case $here never_flips       write_q.txt  $at_300
+write_case $here never_flips       write_qb.txt $strong
+write_case $here realistic         write_q.txt  $real_q
+write_case $here realistic         write_qb.txt $real_qb
 
-write_case missing           write_q.txt  $at_300
+write_case $here missing           write_q.txt  $at_300
 
-write_case empty             write_q.txt  {}
-write_case empty             write_qb.txt $at_300
+write_case $here empty             write_q.txt  {}
+write_case $here empty             write_qb.txt $at_300
 
-write_case garbled           write_q.txt  $at_300
-write_case garbled           write_qb.txt [lreplace $at_300 100 100 "[volts 1.1] error "]
+write_case $here garbled           write_q.txt  $at_300
+write_case $here garbled           write_qb.txt [lreplace $at_300 100 100 "[volts 1.1] error "]
 
-write_case three_fields      write_q.txt  [lreplace $at_300 49 49 "[lindex $at_300 49][volts 0] "]
-write_case three_fields      write_qb.txt $at_300
+write_case $here three_fields      write_q.txt  [lreplace $at_300 49 49 "[lindex $at_300 49][volts 0] "]
+write_case $here three_fields      write_qb.txt $at_300
 
-write_case increasing        write_q.txt  [lreverse $at_300]
-write_case increasing        write_qb.txt $at_300
+write_case $here increasing        write_q.txt  [lreverse $at_300]
+write_case $here increasing        write_qb.txt $at_300
 
-write_case short             write_q.txt  $at_300
-write_case short             write_qb.txt [lrange $at_300 0 1]
+write_case $here short             write_q.txt  $at_300
+write_case $here short             write_qb.txt [lrange $at_300 0 1]
 
-write_case not_finite        write_q.txt  [lreplace $at_300 119 119 "[volts 1.081] nan "]
-write_case not_finite        write_qb.txt $at_300
+write_case $here not_finite        write_q.txt  [lreplace $at_300 119 119 "[volts 1.081] nan "]
+write_case $here not_finite        write_qb.txt $at_300
