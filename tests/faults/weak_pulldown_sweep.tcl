@@ -14,7 +14,6 @@ if {![file readable $netlist]} {
 # Variants: devices in series, width and length of each, um
 # --------------------------------------------------------------------------
 set variants {
-    1  0.40  0.13
     1  0.15  0.13
     1  0.15  1.00
     1  0.15  4.00
@@ -72,9 +71,13 @@ close $channel
 
 set scratch [file join $root build sweep weak_pulldown]
 puts [format "%-8s %-8s %-8s %-10s %s" devices w_um l_um worst_mV where]
-foreach {count width length} $variants {
+foreach {count width length} [concat {1 drawn drawn} $variants] {
     set name [format "%d_%s_%s" $count $width $length]
-    set copy [variant_copy $root $scratch $name [weakened $original $count $width $length]]
+    set text $original
+    if {$width ne "drawn"} {
+        set text [weakened $original $count $width $length]
+    }
+    set copy [variant_copy $root $scratch $name $text]
     set rows [variant_sim $copy hold {--samples 0}]
     lassign [variant_worst $rows hold_snm least] worst where
     puts [format "%-8d %-8s %-8s %-10.1f %s" $count $width $length $worst $where]
