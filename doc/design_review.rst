@@ -96,8 +96,9 @@ The findings are listed below in the order of the review.
    * - DR-10
      - Write margin with minimum devices is 13 to 20 mV above its limit.
      - medium
-     - The pull-up is drawn 0.25 um long, which moves the worst nominal write
-       margin to 322.6 mV. The sizing step is still to simulate every
+     - The pull-up is drawn 0.25 um long and the pull-downs 0.30 um wide, which
+       moves the worst nominal write margin to 333.6 mV and its mean minus
+       3 sigma to 290.2 mV. The sizing step is still to simulate every
        predicted worst case.
      - ``signoff run``, spec items write_margin and write_margin_mismatch.
        Open for the simulated worst cases of the sizing step.
@@ -133,8 +134,11 @@ checked against what exists.
        first point of each sweep, where both bitlines are at VDD. A side that
        has already lost its value there scores 0 mV, and the figure kept is 0.
        The project rows write_half_select and write_half_select_mismatch
-       require kept at every corner and in 40 samples at tt. The sizing step
-       is to simulate the same condition at the chosen sizes.
+       require kept at every corner and in 40 samples at tt. In the sizing runs
+       a cell with 0.60 um access devices and 0.15 um pull-downs lost its
+       value at ff, 1.32 V and 125 C while its write margin read 411.4 mV at
+       the mismatch row's corner, so the case is real. The sizing step is to
+       simulate the same condition at the chosen sizes.
      - ``signoff run``, spec items write_half_select and
        write_half_select_mismatch. Tests write_margin_side_lost_at_first_point,
        write_margin_lost_by_one_microvolt and
@@ -163,32 +167,34 @@ The sweep replaces pd_l in the schematic netlist by one or more equal devices in
 series and runs the hold bench with ``signoff sim --schematic --samples 0`` at
 every corner of the hold_snm row (five corners, 1.08 V, -40, 27 and 125 C). The
 bench is a DC one, so the wiring capacitance of the extracted netlist does not
-move it. The table below is the output of ``make sweep`` at commit e679fcf.
+move it. The table below is the output of ``make sweep`` at commit 81bff77.
 The worst value fell at ff and 125 C in every variant.
 
 ============  ========  ========  ================
 devices       w (um)    l (um)    worst SNM (mV)
 ============  ========  ========  ================
-1             0.40      0.13      367.6
-1             0.15      0.13      363.1
-1             0.15      1.00      320.0
-1             0.15      4.00      273.1
-1             0.15      10.00     240.6
-1             0.15      20.00     215.5
-1             0.15      25.00     207.3
-1             0.15      30.00     200.5
-1             0.15      35.00     194.7
-1             0.15      40.00     189.5
-2             0.15      10.00     215.2
-2             0.15      20.00     189.2
-3             0.15      10.00     200.1
-4             0.15      10.00     188.9
-4             0.15      20.00     159.6
-8             0.15      20.00     118.0
+1             drawn     drawn     375.2
+1             0.15      0.13      368.6
+1             0.15      1.00      331.0
+1             0.15      4.00      281.4
+1             0.15      10.00     247.2
+1             0.15      20.00     221.2
+1             0.15      25.00     212.7
+1             0.15      30.00     205.7
+1             0.15      35.00     199.7
+1             0.15      40.00     194.4
+2             0.15      10.00     220.9
+2             0.15      20.00     194.2
+3             0.15      10.00     205.2
+4             0.15      10.00     193.8
+4             0.15      20.00     164.1
+8             0.15      20.00     123.1
 ============  ========  ========  ================
 
-The first row is the cell as drawn. A single 0.15/30 um device still meets the
-200 mV limit by 0.5 mV, and the weakest variant that breaks it is a single
-0.15/35 um device. That one is planted as weak_pulldown. In the whole
-``signoff run`` the planted copy gave 194.662 mV at ff, 125 C and 1.08 V on its
-extracted netlist, so the faults check catches it by 5.3 mV.
+The first row is the cell as drawn, with 0.30 x 0.13 um pull-downs. A single
+0.15 x 30 um device still meets the 200 mV limit by 5.7 mV, and the weakest
+variant that breaks it is a single 0.15 x 35 um device. That one is planted as
+weak_pulldown. In the whole ``signoff run`` of ``.ci/run`` at the same commit
+the planted copy gave 199.696 mV at ff, 125 C and 1.08 V on its extracted
+netlist, so the faults check catches it by 0.3 mV. The margin is thin by
+construction, because the fault is the weakest one of the sweep that fails.

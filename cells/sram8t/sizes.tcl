@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
 # sizes.tcl : drawn widths and lengths of the 8T bitcell, um
 # ------------------------------------------------------------------------------
-# Chosen by hand from signoff sim runs at the corners (sram8t datasheet,
-# section 4). The DOE tool rewrites this file when it picks sizes.
+# Chosen by hand from signoff sim runs at the corners, for the reasons in the
+# datasheet "sram8t_cell, dual-port 8T SRAM bitcell", section 3. The DOE tool
+# rewrites this file when it picks sizes.
 
 set w_pu 0.15
 set l_pu 0.25

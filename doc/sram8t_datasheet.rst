@@ -1,0 +1,237 @@
+.. ----------------------------------------------------------------------------
+.. sram8t_datasheet.rst : datasheet of the dual-port 8T bitcell
+.. ----------------------------------------------------------------------------
+
+=======================================
+sram8t_cell, dual-port 8T SRAM bitcell
+=======================================
+
+1. Description
+==============
+
+sram8t_cell is a dual-port 8T SRAM bitcell in IHP SG13G2 1.2 V CMOS, built from
+sg13_lv_nmos and sg13_lv_pmos only. A 6T core holds the data and is written
+through the write port. A two-transistor stack forms the decoupled read port,
+so a read never disturbs the storage nodes. The cell carries its own NWell and
+substrate ties and is drawn by a Magic Tcl generator under the kit's logic
+rules.
+
+All figures below come from one ``signoff run signoff/sram8t.toml`` made by
+``.ci/run`` on a clean clone of commit 81bff77 on 2026-12-25, on two cores,
+unless a section names another run. That run ended in SIGNOFF OPEN, with the
+8x8 array as its only open item.
+
+2. Ports
+========
+
+The ports are listed below in the order of the schematic's subcircuit.
+
+======  =========  ======================  =====================================
+port    direction  layout                  function
+======  =========  ======================  =====================================
+wwl     input      Metal2, full width      write wordline
+wbl     inout      Metal3, full height     write bitline, true side
+wblb    inout      Metal3, full height     write bitline, complement side
+rwl     input      Metal2, full width      read wordline
+rbl     inout      Metal3, full height     read bitline, held at VDD to read
+vdd     inout      Metal1 rail, top        supply, also the NWell tie
+vss     inout      Metal1 rail, bottom     ground, also the substrate tie
+======  =========  ======================  =====================================
+
+The storage nodes q and qb and the read stack node rmid are internal. q and qb
+are labelled on Metal1 in the layout, so benches can reach them by name.
+
+3. Devices and sizes
+====================
+
+The devices are listed below with their drawn sizes from
+``cells/sram8t/sizes.tcl``. The read driver turns on when q is 0.
+
+======  ============  ======  =====  ======  ======  =========================
+device  type          gate    drain  source  W x L   role
+======  ============  ======  =====  ======  ======  =========================
+pu_l    sg13_lv_pmos  qb      q      vdd     0.15 x  pull-up, left
+                                             0.25
+pu_r    sg13_lv_pmos  q       qb     vdd     0.15 x  pull-up, right
+                                             0.25
+pd_l    sg13_lv_nmos  qb      q      vss     0.30 x  pull-down, left
+                                             0.13
+pd_r    sg13_lv_nmos  q       qb     vss     0.30 x  pull-down, right
+                                             0.13
+ax_l    sg13_lv_nmos  wwl     wbl    q       0.15 x  write access, left
+                                             0.13
+ax_r    sg13_lv_nmos  wwl     wblb   qb      0.15 x  write access, right
+                                             0.13
+rd      sg13_lv_nmos  qb      rmid   vss     0.30 x  read driver
+                                             0.13
+ra      sg13_lv_nmos  rwl     rbl    rmid    0.30 x  read access
+                                             0.13
+======  ============  ======  =====  ======  ======  =========================
+
+The sizes were chosen by hand from the runs of ``tclsh
+cells/sram8t/size_runs.tcl`` at commit 8dc2124, which runs the four benches
+with ``signoff sim --schematic`` on each candidate at every corner of the rows,
+with 40 mismatch samples where a row asks for them. The table below gives the
+worst value of each row for the chosen sizes and for the candidates that change
+one size.
+
+===========  ======  ======  ======  ======  ======  ======  =======
+candidate    hold    write   write   half    read    read    leakage
+             (mV)    (mV)    3 sig   select  (uA)    3 sig   (pA)
+                             (mV)    (mV)            (uA)
+===========  ======  ======  ======  ======  ======  ======  =======
+chosen       375.2   333.6   296.8   123.5   31.89   27.25   30.10
+l_pu 0.13    389.9   264.6   227.1   155.5   31.89   27.25   29.03
+l_pu 0.18    384.1   310.6   272.0   140.0   31.89   27.25   30.41
+w_pd 0.40    367.6   322.6   285.7   140.9   31.89   27.25   35.88
+w_ax 0.20    375.2   314.6   284.2   131.7   31.89   27.25   30.41
+w_rd, w_ra   375.2   333.6   296.8   123.5   24.10   19.94   25.03
+0.20
+===========  ======  ======  ======  ======  ======  ======  =======
+
+The reasons for each size follow from these runs.
+
+- The pull-up is the narrowest device, 0.15 um, and is drawn 0.25 um long.
+  Write margin is the tightest binding row. At the minimum length its mean
+  minus 3 sigma is 227.1 mV, under the 250 mV limit, and at 0.18 um it is
+  272.0 mV, 22 mV above it. At 0.25 um it is 296.8 mV.
+- The pull-downs are 0.30 um wide, the width of a contacted active. At
+  0.40 um the write margin falls by 11 mV and the leakage rises by 5.8 pA,
+  while the half-select margin gains 17 mV that no row needs.
+- The access devices stay at 0.15 um. At 0.20 um the write margin falls by
+  19 mV, because the kit's model makes the 0.15 um device the stronger one per
+  width.
+- The read devices are 0.30 um wide. At 0.20 um the read current's mean minus
+  3 sigma is 19.9 uA against the 15 uA limit, and at 0.30 um it is 27.3 uA.
+- All lengths but the pull-up's are 0.13 um. A 0.18 um read access device gave
+  more read current and more leakage (36.8 pA), so the longer length buys
+  nothing.
+
+The schematic-level runs differ from the signed-off ones in their mismatch
+figures, because the extracted netlist numbers its devices in another order and
+so draws other samples. The nominal figures agree to 0.01 mV.
+
+4. Layout
+=========
+
+The cell is 4.225 um wide and 2.225 um high, an outline of 9.4006 um2, which is
+the bounding box that ``signoff`` measures and also what
+``bitcell::outline`` in ``cells/sram8t/geometry.tcl`` computes from the sizes.
+
+The nmos devices of the 6T core share one active row above the ground rail, in
+the order wbl, ax_l, q, pd_l, vss, pd_r, qb, ax_r, wblb. The pmos devices sit in
+a row above them inside the NWell, on the same gate columns, and the read stack
+is a vertical strip to the right. Two tracks between the rows carry the cross
+coupling on Metal1 and the wordlines on Metal2. An n tap of 0.30 x 0.41 um sits
+in the pmos row and a p tap of 0.64 x 0.30 um under the read strip, both whole.
+Vias are stacked on the contacts of the bitlines.
+
+The rails lie on the top and bottom edges and the wordlines and bitlines run
+the whole cell, so that the cell is meant to tile by mirroring. The tiling
+itself is not checked yet, because the array is not drawn.
+
+5. Sign-off results
+===================
+
+The checks of the run are listed below.
+
+==========  ======  =============================================================
+check       result  detail
+==========  ======  =============================================================
+lock        pass    limits copy and pending list agree with the locked ones
+drc         pass    kit's KLayout deck, no violation
+lvs         pass    8 devices and 7 ports match, port order as configured
+pex         pass    5.48 fF of wiring capacitance, no resistance extracted
+rebuilt     pass    committed schematic equals the one make_schematic.tcl writes
+faults      pass    weak_pulldown caught by spec:hold_snm
+spec        open    every bitcell row met, array_pattern pending
+==========  ======  =============================================================
+
+The binding rows of the bitcell are listed below with the worst value over
+their conditions on the extracted netlist, where it fell, and the margin to the
+limit.
+
+=====================  =====================  ========  ====================  ========
+row                    limit                  worst     where                 margin
+=====================  =====================  ========  ====================  ========
+hold_snm               at least 200 mV        375.2     ff, 1.08 V, 125 C     175.2
+hold_snm_mismatch      at least 200 mV        371.1     tt, 1.08 V, 125 C     171.1
+write_margin           at least 250 mV        333.6     ss, 1.08 V, -40 C     83.6
+write_margin_mismatch  at least 250 mV        290.2     tt, 1.08 V, -40 C     40.2
+read_current           at least 15 uA         31.89     ss, 1.08 V, 125 C     16.89
+read_current_mismatch  at least 15 uA         26.00     ss, 1.08 V, 125 C     11.00
+cell_area              at most 12 um2         9.4006    bounding box          2.5994
+=====================  =====================  ========  ====================  ========
+
+The mismatch rows give the mean minus 3 sigma of 40 fixed-seed samples.
+
+6. Half select
+==============
+
+A cell in an unselected column of a row that is being written sees its write
+wordline high with both write bitlines at VDD. The write bench starts each
+sweep in that state, and a side that has already lost its value there scores a
+write margin of 0 and a kept figure of 0. The project's rows below hold the cell
+to it.
+
+==========================  ===================  ======================  ========
+row                         limit                worst                   margin
+==========================  ===================  ======================  ========
+write_half_select           kept, at least 1     1 at every corner       met
+write_half_select_mismatch  kept in every sample 1 in 160 samples        met
+half_select_snm             recorded             123.5 mV, ff, 1.08 V,   123.5
+                                                 125 C
+half_select_snm_mismatch    recorded             107.7 mV, tt, 1.08 V,   107.7
+                                                 125 C
+==========================  ===================  ======================  ========
+
+The two SNM rows are stretch rows that only record the butterfly of the 6T core
+in this state. The candidate ``ratio_low`` of the sizing runs, with 0.60 um
+access devices and 0.15 um pull-downs, shows the failure these rows guard
+against. It loses its value at ff, 1.32 V and 125 C, and still reports a write
+margin of 411.4 mV at the mismatch row's corner.
+
+7. Leakage
+==========
+
+Standby leakage, the worse of the two stored values, is 29.01 pA at tt, 1.2 V
+and 27 C against the stretch goal of 20 pA. The row is a stretch row, so it is
+printed and gates nothing. The least leakage among the sizing candidates was
+24.93 pA, with 0.20 um read devices and a 0.30 um pull-up, which costs read
+current (19.94 uA for the mean minus 3 sigma). No candidate reached 20 pA.
+
+8. Planted fault
+================
+
+The fault weak_pulldown draws pd_l 0.15 um wide and 35 um long in both the
+schematic and the layout generator of a copy. It is the weakest variant of the
+sweep in the design review that breaks the hold_snm row, and the run caught it
+at 199.696 mV at ff, 1.08 V and 125 C, 0.3 mV under the limit. A single
+0.15 x 30 um device still meets the row, at 205.7 mV.
+
+9. Open items
+=============
+
+The items below are not built yet and stand in ``signoff/pending``.
+
+- The 8x8 array, its layout, its LVS netlist and its pattern bench.
+- The DOE tool, which replaces the hand sizing of section 3.
+- The CACE datasheet, the project's own rule scripts and the crossing runs.
+
+10. CI time
+===========
+
+The steps of the CI run took the times below on two cores.
+
+===============================  ========
+step                             time (s)
+===============================  ========
+install                          0
+build netlist and layout         0
+tests                            10
+signoff                          132
+total                            142
+===============================  ========
+
+The run was held to two cores with ``taskset``. The install step found every
+package present and installed nothing.

@@ -4,7 +4,7 @@
 
 The block is a dual-port 8T SRAM bitcell, `sram8t_cell`, in IHP SG13G2 1.2 V CMOS, built from sg13_lv_nmos and sg13_lv_pmos only. A 6T core holds the data and is written through the write port (wwl, wbl, wblb). A two-transistor stack forms the decoupled read port (rwl, rbl), so reading never disturbs the storage nodes. An 8x8 array of the cell follows, and a design-of-experiments (DOE) sizing tool in Tcl will choose the widths. Until then the sizes are set by hand in `cells/sram8t/sizes.tcl`.
 
-The same sizes table drives the xschem schematic, the Magic layout generator and the benches. The layout is painted by a Magic Tcl script under the kit's logic rules, with its own NWell and substrate ties, and is never copied from a kit cell. The cell's figures and their margins are in the datasheet, `doc/sram8t_datasheet.rst`.
+The same sizes table drives the xschem schematic, the Magic layout generator and the benches. The layout is painted by a Magic Tcl script under the kit's logic rules, with its own NWell and substrate ties, and is never copied from a kit cell. The cell's figures and their margins are in its datasheet, "sram8t_cell, dual-port 8T SRAM bitcell", and the findings of the plan's review with the tests that cover them are in "Design review of the 8T bitcell and DOE flow", both under doc/.
 
 ## 2. Tools
 
@@ -15,6 +15,7 @@ The project needs the tools below, all found on PATH. Every ngspice run sets `PD
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the benches over corners and mismatch |
 | xschem | netlist of the schematic, with sizes from `sizes.tcl` |
 | Magic | layout generator and extraction |
+| Netgen | LVS, run by `signoff` |
 | ngspice | benches |
 | KLayout | the kit's DRC deck, run by `signoff` |
 | tclsh 8.6 | layout geometry, bench post scripts, tests |
