@@ -109,7 +109,9 @@ The reasons for each size follow from these runs.
 
 The schematic-level runs differ from the signed-off ones in their mismatch
 figures, because the extracted netlist numbers its devices in another order and
-so draws other samples. The nominal figures agree to 0.01 mV.
+so draws other samples. The nominal margins and currents agree within 0.01 mV
+and 0.01 uA. The leakage is about 1 pA lower on the extracted netlist, which
+carries the drawn junction areas.
 
 4. Layout
 =========
