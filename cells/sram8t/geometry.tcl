@@ -251,35 +251,38 @@ proc bitcell::build {sizes} {
     # --------------------------------------------------------------------------
     set rd_gap     [gate_gap $w_rd $strip_width]
     set ra_gap     [gate_gap $w_ra $strip_width]
-    # 400 nm leaves the rd pad room between the nmos row and the strip, and the
-    # rd pad sits 145 nm across from the ax_r pad, 110 nm below it
+    # The rd pad steps 40 nm further out to keep metal1 clear of the rmid pad.
+    # 400 nm leaves it room between the nmos row and the strip, and it sits
+    # 145 nm across from the ax_r pad, 110 nm below it.
+    set rd_pad_offset [expr {$rule(poly_contact_active) + $contact / 2 + 40}]
     set axr_pad_x  [expr {$qb_x + $contact + $rule(metal1_space) + $via_half + $rule(via_endcap)}]
     set strip_x0   [max [expr {$nmos_x1 + 400}] [expr {$nwell_x1 + $rule(nwell_active)}] \
-                        [expr {$axr_pad_x + $rule(poly_pad) + 145 + $contact / 2 + 40 \
-                               + $rule(poly_contact_active)}]]
+                        [expr {$axr_pad_x + $rule(poly_pad) + 145 + $rd_pad_offset}]]
     set strip_x1   [expr {$strip_x0 + $strip_width}]
     set strip_contact_x [expr {$strip_x0 + $rule(contact_active)}]
     set strip_centre    [expr {$strip_contact_x + $contact / 2}]
-    set rbl_centre [expr {$track_high + $rule(metal2_width) / 2 + $rule(metal2_space) + $pad_half}]
-    set stack      [expr {$contact / 2 + $ra_gap + $l_ra + $ra_gap + $contact + $rd_gap + $l_rd \
-                          + $rd_gap + $contact + $rule(contact_active)}]
-    # the strip stays clear of the p tap under it, in active and in pSD
+    set rd_pad_x   [expr {$strip_x0 - $rd_pad_offset}]
+
+    # strip from the rbl contact down, then raised to clear the p tap under it
     set ptap_y0    30
     set ptap_y1    [expr {$ptap_y0 + $ptap_height}]
-    set rbl_centre [max $rbl_centre [expr {$ptap_y1 + $rule(tap_bloat) + $rule(psd_ndiff) + $stack}] \
-                        [expr {$ptap_y1 + $rule(active_space) + $stack}]]
-    set rbl_y      [expr {$rbl_centre - $contact / 2}]
+    set rbl_y      [expr {$track_high + $rule(metal2_width) / 2 + $rule(metal2_space) + $pad_half \
+                          - $contact / 2}]
     set ra_y       [expr {$rbl_y - $ra_gap - $l_ra}]
     set rmid_y     [expr {$ra_y - $ra_gap - $contact}]
     set rd_y       [expr {$rmid_y - $rd_gap - $l_rd}]
     set svss_y     [expr {$rd_y - $rd_gap - $contact}]
     set strip_y0   [expr {$svss_y - $rule(contact_active)}]
+    set raise      [max 0 [expr {$ptap_y1 + $rule(tap_bloat) + $rule(psd_ndiff) - $strip_y0}] \
+                          [expr {$ptap_y1 + $rule(active_space) - $strip_y0}]]
+    foreach name {rbl_y ra_y rmid_y rd_y svss_y strip_y0} {
+        incr $name $raise
+    }
+    set rbl_centre [expr {$rbl_y + $contact / 2}]
     set strip_y1   [expr {$rbl_y + $contact + $rule(contact_active)}]
     set rbl_pad_x1 [expr {$strip_centre + $via_half + $rule(via_endcap)}]
     set ra_pad_x   [max [expr {$strip_x1 + $rule(poly_active) + $rule(poly_pad) / 2}] \
                         [expr {max($rbl_pad_x1, $strip_x1) + $rule(metal1_space) + $pad_half}]]
-    # the rd pad steps 40 nm further out to keep metal1 clear of the rmid pad
-    set rd_pad_x   [expr {$strip_x0 - $rule(poly_contact_active) - $contact / 2 - 40}]
     # half the poly space beyond the ra pad, for a mirrored neighbour
     set width      [expr {$ra_pad_x + $rule(poly_pad) / 2 + 90}]
 
