@@ -36,9 +36,10 @@ The findings are listed below in the order of the review.
        hypercube points, and the five libraries alone make the nproc and pproc
        squares equal.
      - high
-     - nproc and pproc are to be continuous, with a corner include that
-       interpolates the kit's corner library per device type.
-     - open, the corner-include test and the rank check come with the DOE core.
+     - nproc and pproc are continuous, and ``doe::corner_include`` writes a
+       corner that interpolates the kit's corner library per device type.
+     - ``make test``, doe_corner.test (the five libraries and an ngspice
+       operating point at sf) and the rank cases of doe_fit.test.
    * - DR-2
      - The smaller of two lobes or sides has a kink at zero mismatch that no
        polynomial follows.
@@ -46,7 +47,9 @@ The findings are listed below in the order of the review.
      - The hold bench prints snm_q0 and snm_q1 and the write bench wm_q and
        wm_qb beside their minimum, so each side can be fitted on its own.
      - The bench half is in ``signoff run`` (spec item hold_snm, write_margin).
-       Open for the per-side fits and the Monte Carlo ratio of the study report.
+       ``make test`` covers the smaller-of helper and the held-out check of the
+       smaller side (doe_rules.test, doe_fit.test). Open for the per-side fits
+       and the Monte Carlo ratio of the study report.
    * - DR-3
      - Threshold offsets alone give too small a read-current spread against
        the kit's mismatch library.
@@ -63,8 +66,10 @@ The findings are listed below in the order of the review.
    * - DR-5
      - A hypercube of 150 runs is too small for a quadratic in 17 factors.
      - high
-     - Ten factors at most per response, 140 runs, a plan-size rule.
-     - open, the plan-size test comes with the DOE core.
+     - Ten factors at most per response and a plan-size rule of twice the
+       richest model's terms, 170 runs for the bitcell's 25 factors.
+     - ``make test``, the size_rule cases of doe_plans.test, one run under
+       and one at the rule.
    * - DR-6
      - 20 passing samples bound the failure rate only to 13.9 %.
      - medium

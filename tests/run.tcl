@@ -66,8 +66,9 @@ proc read_known_misses {path} {
 # All test files
 # ------------------------------------------------------------------------------
 
+# A folder, then optionally the test files to run from it
 set directory [file dirname $runner]
-if {[llength $argv] == 1} {
+if {[llength $argv] >= 1} {
     set directory [file normalize [lindex $argv 0]]
 }
 set known [read_known_misses [file join $directory known_misses]]
@@ -76,6 +77,18 @@ set passed   {}
 set failed   {}
 set skipped  {}
 set paths    [lsort [glob -nocomplain -types f -directory $directory *.test]]
+if {[llength $argv] > 1} {
+    set paths {}
+    foreach name [lrange $argv 1 end] {
+        set path [file join $directory $name]
+        if {![file isfile $path]} {
+            puts "no test file $path"
+            lappend failed $name
+            continue
+        }
+        lappend paths $path
+    }
+}
 
 if {[llength $paths] == 0} {
     puts "no test files in $directory"

@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------------------
+# report.tcl : fitting a study's run table and its report
+# ------------------------------------------------------------------------------
+
+# Fits every response of the study that has a column in the run table, and
+# judges it on the held-out table when one is given.
+proc ::doe::fit_study {study table_path {heldout_path ""}} {
+    set factors [dict get $study factors]
+    set names   [factor_names $factors]
+    set points  [plan_read $table_path $factors]
+    set table   [csv_read $table_path]
+    set kept    [study_kept $study]
+    plan_size_check [llength $points] $names $kept
+    if {$heldout_path ne ""} {
+        set heldout_points [plan_read $heldout_path $factors]
+        set heldout_table  [csv_read $heldout_path]
+    }
+    set results [dict create]
+    dict for {response settings} [dict get $study responses] {
+        set values [lmap row [csv_numbers $table $response] {lindex $row 0}]
+        set model  [select $names $points $values [dict get $kept $response] \
+            [dict get $settings transform]]
+        dict set model spread [spread $values]
+        if {$heldout_path ne ""} {
+            set simulated [lmap row [csv_numbers $heldout_table $response] {lindex $row 0}]
+            set predicted [predict $model $heldout_points]
+            dict set model heldout [heldout_check $predicted $simulated [dict get $model spread]]
+            dict set model heldout_predicted $predicted
+            dict set model heldout_simulated $simulated
+        }
+        dict set results $response $model
+    }
+    if {[dict size $results] == 0} {
+        error "[dict get $study path]: the study names no response"
+    }
+    set figures [dict create]
+    if {$heldout_path ne ""} {
+        dict for {figure pair} [dict get $study sides] {
+            lassign $pair first second
+            set predicted [smaller_of \
+                [dict get $results $first heldout_predicted] \
+                [dict get $results $second heldout_predicted]]
+            set simulated [smaller_of \
+                [dict get $results $first heldout_simulated] \
+                [dict get $results $second heldout_simulated]]
+            set both [smaller_of \
+                [lmap row [csv_numbers $table $first] {lindex $row 0}] \
+                [lmap row [csv_numbers $table $second] {lindex $row 0}]]
+            dict set figures $figure [heldout_check $predicted $simulated [spread $both]]
+        }
+    }
+    return [dict create results $results figures $figures runs [llength $points]]
+}
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+proc ::doe::fit_report {study fitted} {
+    set lines [list "# Fit of study [dict get $study name]" ""]
+    set number 0
+    dict for {response model} [dict get $fitted results] {
+        incr number
+        lappend lines "## $number. $response" ""
+        lappend lines "The model is [dict get $model form] on [dict get $fitted runs] runs,\
+            transform [dict get $model transform], with coefficients in coded units." ""
+        lappend lines "| term | coefficient |" "|---|---|"
+        foreach term [dict get $model terms] coefficient [dict get $model coefficients] {
+            lappend lines [format "| %s | %.6g |" $term $coefficient]
+        }
+        lappend lines "" "The fit indicators are below." ""
+        lappend lines "| indicator | value |" "|---|---|"
+        foreach {label key} {R2 r2 "adjusted R2" adjusted_r2 Q2 q2 "RMS residual" rms \
+                "condition number" condition "PRESS in the unit" press_in_unit "spread" spread} {
+            lappend lines [format "| %s | %.6g |" $label [dict get $model $key]]
+        }
+        lappend lines "" "The forms tried are below." ""
+        lappend lines "| form | terms | PRESS in the unit |" "|---|---|---|"
+        foreach entry [dict get $model candidates] {
+            if {[dict exists $entry refused]} {
+                set value "refused, [dict get $entry refused]"
+            } else {
+                set value [format %.6g [dict get $entry press_in_unit]]
+            }
+            lappend lines "| [dict get $entry form] | [dict get $entry terms] | $value |"
+        }
+        if {[dict exists $model heldout]} {
+            lappend lines "" [heldout_sentence "The held-out check" [dict get $model heldout]]
+        }
+        lappend lines ""
+    }
+    dict for {figure check} [dict get $fitted figures] {
+        lappend lines [heldout_sentence "The smaller of the two sides of $figure" $check] ""
+    }
+    return [join $lines "\n"]
+}
+
+proc ::doe::heldout_sentence {subject check} {
+    set verdict [expr {[dict get $check accepted] ? "accepts" : "rejects"}]
+    return [format "%s %s the model. The largest error is %.6g (%.1f %% of the spread,\
+        at held-out point %d) and the RMS error %.6g (%.1f %%)." \
+        $subject $verdict [dict get $check largest] \
+        [expr {100.0 * [dict get $check largest_share]}] [dict get $check worst_point] \
+        [dict get $check rms] [expr {100.0 * [dict get $check rms_share]}]]
+}

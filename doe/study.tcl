@@ -1,0 +1,219 @@
+# ------------------------------------------------------------------------------
+# study.tcl : reading study files
+# ------------------------------------------------------------------------------
+
+namespace eval ::doe {
+    variable study {}
+    variable plan_kinds {screening hypercube heldout factorial}
+}
+
+# A study file is a Tcl script run in a safe interpreter with four commands:
+# factor, response, sides and plan.
+proc ::doe::study_read {path} {
+    variable study
+    if {![file isfile $path]} {
+        error "$path: no such study"
+    }
+    set channel [open $path r]
+    set script [read $channel]
+    close $channel
+    set study [dict create \
+        name      [file rootname [file tail $path]] \
+        path      $path \
+        factors   {} \
+        responses [dict create] \
+        sides     [dict create] \
+        plans     [dict create]]
+    set child [interp create -safe]
+    foreach command {factor response sides plan} {
+        interp alias $child $command {} ::doe::study_$command
+    }
+    # Each command runs alone, so that an error names the line it starts on.
+    set command ""
+    set line_number 0
+    foreach line [split $script "\n"] {
+        incr line_number
+        if {$command eq ""} {
+            set start $line_number
+        }
+        append command $line "\n"
+        if {![info complete $command]} {
+            continue
+        }
+        if {[catch {interp eval $child $command} message]} {
+            interp delete $child
+            error "$path line $start: $message"
+        }
+        set command ""
+    }
+    interp delete $child
+    if {$command ne ""} {
+        error "$path line $start: the command does not end"
+    }
+    if {[llength [dict get $study factors]] == 0} {
+        error "$path: the study names no factor"
+    }
+    foreach {figure pair} [dict get $study sides] {
+        foreach side $pair {
+            if {![dict exists $study responses $side]} {
+                error "$path: figure $figure names side $side, which is no response"
+            }
+        }
+    }
+    dict for {response settings} [dict get $study responses] {
+        foreach name [dict get $settings keep] {
+            if {$name ni [factor_names [dict get $study factors]]} {
+                error "$path: response $response keeps $name, which is no factor"
+            }
+        }
+    }
+    return $study
+}
+
+proc ::doe::study_options {command words allowed} {
+    if {[llength $words] % 2} {
+        error "$command: options come in pairs, [llength $words] words given"
+    }
+    set options [dict create]
+    foreach {option value} $words {
+        if {$option ni $allowed} {
+            error "$command: unknown option $option"
+        }
+        dict set options [string range $option 1 end] $value
+    }
+    return $options
+}
+
+proc ::doe::study_whole {command name value} {
+    if {![string is entier -strict $value] || $value < 0} {
+        error "$command: $name '$value' is not a whole number"
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------------------
+# Study commands
+# ------------------------------------------------------------------------------
+
+proc ::doe::study_factor {name low high kind} {
+    variable study
+    set factors [dict get $study factors]
+    lappend factors [factor $name $low $high $kind]
+    dict set study factors [factor_table $factors]
+    return
+}
+
+proc ::doe::study_response {name args} {
+    variable study
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "response name '$name' is not a lower-case word"
+    }
+    if {[dict exists $study responses $name]} {
+        error "response $name is named twice"
+    }
+    set options [dict merge [dict create transform none keep {}] \
+        [study_options "response $name" $args {-transform -keep}]]
+    if {[dict get $options transform] ni {none log}} {
+        error "response $name: transform '[dict get $options transform]' is not none or log"
+    }
+    dict set study responses $name $options
+    return
+}
+
+proc ::doe::study_sides {figure first second} {
+    variable study
+    if {[dict exists $study sides $figure]} {
+        error "figure $figure is named twice"
+    }
+    if {$first eq $second} {
+        error "figure $figure names $first as both sides"
+    }
+    dict for {other pair} [dict get $study sides] {
+        foreach side [list $first $second] {
+            if {$side in $pair} {
+                error "side $side belongs to figure $other already"
+            }
+        }
+    }
+    dict set study sides $figure [list $first $second]
+    return
+}
+
+proc ::doe::study_plan {name args} {
+    variable study
+    variable plan_kinds
+    if {[dict exists $study plans $name]} {
+        error "plan $name is named twice"
+    }
+    set options [study_options "plan $name" $args {-kind -runs -centre -seed -candidates -levels}]
+    if {![dict exists $options kind] || [dict get $options kind] ni $plan_kinds} {
+        error "plan $name: -kind is one of [join $plan_kinds {, }]"
+    }
+    set required [dict get {
+        screening {centre}
+        hypercube {runs seed candidates}
+        heldout   {runs seed candidates}
+        factorial {levels}
+    } [dict get $options kind]]
+    foreach option $required {
+        if {![dict exists $options $option]} {
+            error "plan $name: a [dict get $options kind] plan needs -$option"
+        }
+    }
+    dict for {option value} $options {
+        if {$option ne "kind"} {
+            study_whole "plan $name" -$option $value
+        }
+    }
+    dict set study plans $name $options
+    return
+}
+
+# ------------------------------------------------------------------------------
+# Plans of a study
+# ------------------------------------------------------------------------------
+
+# Kept factors of each response; a response that names none is judged as if
+# it kept the most allowed, so that the size rule never passes unjudged.
+proc ::doe::study_kept {study} {
+    variable most_kept
+    set names [factor_names [dict get $study factors]]
+    set kept  [dict create]
+    dict for {response settings} [dict get $study responses] {
+        set factors [dict get $settings keep]
+        if {[llength $factors] == 0} {
+            set factors [lrange $names 0 [expr {$most_kept - 1}]]
+        }
+        dict set kept $response $factors
+    }
+    if {[dict size $kept] == 0} {
+        dict set kept any [lrange $names 0 [expr {$most_kept - 1}]]
+    }
+    return $kept
+}
+
+proc ::doe::study_points {study name} {
+    if {![dict exists $study plans $name]} {
+        error "[dict get $study path]: no plan $name"
+    }
+    set plan    [dict get $study plans $name]
+    set factors [dict get $study factors]
+    set count   [llength $factors]
+    switch -- [dict get $plan kind] {
+        screening {
+            return [plackett_burman $count [dict get $plan centre]]
+        }
+        factorial {
+            return [full_factorial $count [dict get $plan levels]]
+        }
+        hypercube {
+            plan_size_check [dict get $plan runs] [factor_names $factors] [study_kept $study]
+            return [latin_hypercube $count [dict get $plan runs] \
+                [dict get $plan seed] [dict get $plan candidates]]
+        }
+        heldout {
+            return [latin_hypercube $count [dict get $plan runs] \
+                [dict get $plan seed] [dict get $plan candidates]]
+        }
+    }
+}

@@ -1,0 +1,118 @@
+# ------------------------------------------------------------------------------
+# table.tcl : checked CSV plans and run tables
+# ------------------------------------------------------------------------------
+
+namespace eval ::doe {
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+proc ::doe::number {where cell} {
+    variable number_pattern
+    if {![regexp $number_pattern $cell]} {
+        error "$where: cell '$cell' is not a number"
+    }
+    set value [expr {double($cell)}]
+    if {abs($value) > 1.7976931348623157e+308} {
+        error "$where: cell '$cell' is not finite"
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+# Cells are plain numbers and names, so a comma always ends a cell and no
+# quoting is read. A line that starts with # is a comment.
+proc ::doe::csv_read {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    if {[catch {open $path r} channel]} {
+        error "$path: cannot be opened"
+    }
+    set text [read $channel]
+    close $channel
+    set header {}
+    set rows   {}
+    set lines  {}
+    set line_number 0
+    foreach line [split $text "\n"] {
+        incr line_number
+        set line [string trimright $line "\r"]
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set cells [lmap cell [split $line ","] {string trim $cell}]
+        if {[llength $header] == 0} {
+            foreach name $cells {
+                if {$name eq ""} {
+                    error "$path line $line_number: the header has an empty name"
+                }
+                if {$name in $header} {
+                    error "$path line $line_number: column '$name' appears twice"
+                }
+                lappend header $name
+            }
+            continue
+        }
+        if {[llength $cells] != [llength $header]} {
+            error "$path line $line_number: [llength $cells] cells, the header has [llength $header]"
+        }
+        lappend rows  $cells
+        lappend lines $line_number
+    }
+    if {[llength $header] == 0} {
+        error "$path: file is empty"
+    }
+    return [dict create path $path header $header rows $rows lines $lines]
+}
+
+proc ::doe::csv_column {table name} {
+    set index [lsearch -exact [dict get $table header] $name]
+    if {$index < 0} {
+        error "[dict get $table path]: no column '$name'"
+    }
+    return $index
+}
+
+# Rows of numbers from the named columns, in the order given
+proc ::doe::csv_numbers {table names} {
+    set indices [lmap name $names {csv_column $table $name}]
+    set result  {}
+    foreach cells [dict get $table rows] line [dict get $table lines] {
+        set where "[dict get $table path] line $line"
+        lappend result [lmap index $indices name $names {
+            number "$where, column $name" [lindex $cells $index]
+        }]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Writing
+# ------------------------------------------------------------------------------
+
+# Written through a temporary file and a rename, so a reader never sees half
+# a table.
+proc ::doe::csv_write {path header rows} {
+    file mkdir [file dirname $path]
+    set temporary "$path.[pid].partial"
+    set channel [open $temporary w]
+    puts $channel [join $header ","]
+    foreach row $rows {
+        if {[llength $row] != [llength $header]} {
+            close $channel
+            file delete $temporary
+            error "$path: a row of [llength $row] cells for a header of [llength $header]"
+        }
+        puts $channel [join $row ","]
+    }
+    close $channel
+    file rename -force $temporary $path
+    return $path
+}
+
+proc ::doe::format_number {value} {
+    return [format %.12g $value]
+}

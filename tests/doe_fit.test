@@ -1,0 +1,234 @@
+# ------------------------------------------------------------------------------
+# doe_fit.test : least-squares fit against numpy, selection, rank check
+# ------------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases doe fit]
+lappend auto_path $root
+package require doe
+
+set python /usr/bin/python3
+if {[info exists env(PYTHON)]} {
+    set python $env(PYTHON)
+}
+set study   [doe::study_read [file join $cases study.tcl]]
+set factors [dict get $study factors]
+set names   [doe::factor_names $factors]
+set points  [doe::plan_read [file join $cases runs.csv] $factors]
+
+proc column {name {file runs.csv}} {
+    set table [doe::csv_read [file join $::cases $file]]
+    return [lmap row [doe::csv_numbers $table $name] {lindex $row 0}]
+}
+
+proc numpy {response transform terms} {
+    set output [exec $::python [file join $::root tests doe_lstsq.py] \
+        [file join $::cases runs.csv] $response $transform {*}$terms]
+    set result [dict create]
+    foreach line [split [string trim $output] "\n"] {
+        dict set result [lindex $line 0] [lrange $line 1 end]
+    }
+    return $result
+}
+
+# Every figure of the Tcl fit against numpy's, to 1e-9 relative
+proc compare {response transform form} {
+    set terms [doe::model_terms $form $::names]
+    set model [doe::fit $::names $::points [column $response] $terms $transform]
+    set reference [numpy $response $transform $terms]
+    set misses {}
+    foreach ours [dict get $model coefficients] theirs [dict get $reference coefficients] term $terms {
+        if {abs($ours - $theirs) > 1e-9 * max(abs($ours), abs($theirs))} {
+            lappend misses "$term $ours numpy $theirs"
+        }
+    }
+    foreach name {r2 adjusted_r2 q2 press rms condition} {
+        set ours   [dict get $model $name]
+        set theirs [dict get $reference $name]
+        if {abs($ours - $theirs) > 1e-9 * max(abs($ours), abs($theirs))} {
+            lappend misses "$name $ours numpy $theirs"
+        }
+    }
+    return [list [llength $terms] $misses]
+}
+
+# ------------------------------------------------------------------------------
+# Against numpy
+# ------------------------------------------------------------------------------
+
+test fit_linear_numpy {linear model on its own response} -body {
+    compare linear none linear
+} -result {5 {}}
+
+test fit_interaction_numpy {linear with interactions} -body {
+    compare interaction none linear_interactions
+} -result {11 {}}
+
+test fit_quadratic_numpy {full quadratic with interactions} -body {
+    compare quadratic none quadratic_interactions
+} -result {15 {}}
+
+test fit_log_numpy {linear model on the logarithm} -body {
+    compare exponential log linear
+} -result {5 {}}
+
+test fit_recovers_coefficients {the generating coefficients within the noise} -body {
+    set model [doe::fit $names $points [column quadratic] \
+        [doe::model_terms quadratic_interactions $names]]
+    set expected {3.0 -1.1 0.9 0.7 -0.5 0.45 -0.35 0.25 -0.15 0.33 -0.27 0.21 0.13 -0.11 0.07}
+    lmap ours [dict get $model coefficients] theirs $expected {
+        expr {abs($ours - $theirs) < 0.01}
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test fit_predict {prediction at the centre is the constant} -body {
+    set model [doe::fit $names $points [column linear] [doe::model_terms linear $names]]
+    expr {[lindex [doe::predict $model {{0 0 0 0}}] 0] == [lindex [dict get $model coefficients] 0]}
+} -result 1
+
+test fit_predict_log {a log model predicts in the response's unit} -body {
+    set model [doe::fit $names $points [column exponential] [doe::model_terms linear $names] log]
+    set predicted [lindex [doe::predict $model {{0 0 0 0}}] 0]
+    expr {abs($predicted - exp(-2.0)) < 0.01}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Rank check
+# ------------------------------------------------------------------------------
+
+test fit_rank_equal_columns {two equal columns are refused, named} -body {
+    set twin [lmap point $points {lreplace $point 1 1 [lindex $point 0]}]
+    catch {doe::fit $names $twin [column linear] [doe::model_terms linear $names]} message
+    set message
+} -result {rank-deficient design, not fitted: supply is a combination of width}
+
+test fit_rank_square_of_two_levels {squares of a two-level plan equal the constant} -body {
+    set plan [doe::full_factorial 4 2]
+    set values [lmap point $plan {expr {[lindex $point 0] + 0.5 * [lindex $point 1] + 0.1 * [lindex $point 0] * [lindex $point 2]}}]
+    catch {doe::fit $names $plan $values [doe::model_terms quadratic {width supply}]} message
+    set message
+} -result {rank-deficient design, not fitted: width^2 is a combination of 1; supply^2 is a combination of 1}
+
+test fit_rank_zero_column {a factor held at zero} -body {
+    set flat [lmap point $points {lreplace $point 3 3 0.0}]
+    catch {doe::fit $names $flat [column linear] [doe::model_terms linear $names]} message
+    set message
+} -result {rank-deficient design, not fitted: offset is zero in every run}
+
+test fit_too_few_runs {as many terms as runs} -body {
+    catch {doe::fit $names [lrange $points 0 4] [lrange [column linear] 0 4] \
+        [doe::model_terms linear $names]} message
+    set message
+} -result {a model of 5 terms needs more than 5 runs, the plan has 5}
+
+test fit_constant_response {a response without spread} -body {
+    catch {doe::fit $names $points [lrepeat 40 1.0] [doe::model_terms linear $names]} message
+    set message
+} -result {the response is the same in every run, so no fit indicator is defined}
+
+test fit_log_of_negative {the logarithm of a negative value} -body {
+    catch {doe::fit $names $points [column interaction] [doe::model_terms linear $names] log} message
+    set message
+} -match glob -result {value -* cannot be fitted on its logarithm}
+
+# ------------------------------------------------------------------------------
+# Condition number
+# ------------------------------------------------------------------------------
+
+test fit_condition_hand {condition of diag(1, 4) by hand} -body {
+    doe::condition_number {{4.0 0.0} {0.0 1.0}}
+} -result 4.0
+
+test fit_condition_order {the largest and least picked in both orders} -body {
+    list [doe::condition_number {{1.0 0.0} {0.0 4.0}}] \
+         [doe::condition_number {{4.0 0.0} {0.0 1.0}}]
+} -result {4.0 4.0}
+
+# ------------------------------------------------------------------------------
+# Selection by PRESS
+# ------------------------------------------------------------------------------
+
+test select_linear_data {pure linear data picks the linear form} -body {
+    dict get [doe::select $names $points [column linear] $names] form
+} -result linear
+
+test select_quadratic_data {quadratic data picks the full quadratic} -body {
+    dict get [doe::select $names $points [column quadratic] $names] form
+} -result quadratic_interactions
+
+test select_half_rule {forms of more than half the run count are refused} -body {
+    set model [doe::select $names [lrange $points 0 23] [lrange [column quadratic] 0 23] $names]
+    lmap entry [dict get $model candidates] {
+        expr {[dict exists $entry refused] ? "[dict get $entry form] refused" : [dict get $entry form]}
+    }
+} -result {linear linear_interactions quadratic {quadratic_interactions refused}}
+
+test select_half_rule_edge {15 terms on 30 runs is allowed} -body {
+    set model [doe::select $names [lrange $points 0 29] [lrange [column quadratic] 0 29] $names]
+    dict get $model form
+} -result quadratic_interactions
+
+test select_others_linear {factors not kept enter linearly} -body {
+    dict get [doe::select $names $points [column quadratic] {width supply}] terms
+} -result {1 width supply temp offset width^2 supply^2 width*supply}
+
+test select_unknown_kept {a kept factor outside the plan} -body {
+    catch {doe::select $names $points [column linear] {width gate}} message
+    set message
+} -result {kept factor gate is not a factor of the plan}
+
+# ------------------------------------------------------------------------------
+# Study tables
+# ------------------------------------------------------------------------------
+
+proc fit_file {name} {
+    catch {doe::fit_study $::study [file join $::cases $name]} message
+    return $message
+}
+
+test table_missing_column {a response column is missing} -body {
+    fit_file missing_column.csv
+} -match glob -result {*/missing_column.csv: no column 'quadratic'}
+
+test table_non_numeric {a cell that is not a number} -body {
+    fit_file non_numeric.csv
+} -match glob -result {*/non_numeric.csv line 6, column quadratic: cell '1.5x' is not a number}
+
+test table_short_row {a row one cell short} -body {
+    fit_file short_row.csv
+} -match glob -result {*/short_row.csv line 8: 12 cells, the header has 13}
+
+test table_not_finite {a nan cell} -body {
+    fit_file not_finite.csv
+} -match glob -result {*/not_finite.csv line 5, column quadratic: cell 'nan' is not a number}
+
+test table_physical_mismatch {a physical value that is not its coded one} -body {
+    fit_file physical_mismatch.csv
+} -match glob -result {*/physical_mismatch.csv line 7: width 0.7 is not the decoded value of coded *}
+
+test table_point_order {points out of order} -body {
+    fit_file point_order.csv
+} -match glob -result {*/point_order.csv line 4: point 7.0, expected 2}
+
+test table_missing_file {a run table that does not exist} -body {
+    fit_file absent.csv
+} -match glob -result {*/absent.csv: no such file}
+
+test table_fit_study {whole study with held-out set} -body {
+    set fitted [doe::fit_study $study [file join $cases runs.csv] [file join $cases heldout.csv]]
+    lmap response {linear interaction quadratic exponential} {
+        list [dict get $fitted results $response form] \
+             [dict get $fitted results $response heldout accepted]
+    }
+} -result {{linear 1} {linear_interactions 1} {quadratic_interactions 1} {quadratic 1}}
+
+test table_fit_sides {the smaller of two sides is judged point by point} -body {
+    set fitted [doe::fit_study $study [file join $cases runs.csv] [file join $cases heldout.csv]]
+    dict get $fitted figures smaller accepted
+} -result 1
+
+cleanupTests

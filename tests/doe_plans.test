@@ -1,0 +1,296 @@
+# ------------------------------------------------------------------------------
+# doe_plans.test : screening, factorial and hypercube plans, plan files
+# ------------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases doe]
+lappend auto_path $root
+package require doe
+
+set scratch [file join $root build tests doe_plans]
+file delete -force $scratch
+file mkdir $scratch
+
+# Column sums and the off-diagonal products of every pair of columns
+proc orthogonal {rows} {
+    set count [llength [lindex $rows 0]]
+    set worst 0
+    for {set first 0} {$first < $count} {incr first} {
+        set sum 0
+        foreach row $rows {
+            incr sum [lindex $row $first]
+        }
+        set worst [expr {max($worst, abs($sum))}]
+        for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
+            set product 0
+            foreach row $rows {
+                incr product [expr {[lindex $row $first] * [lindex $row $second]}]
+            }
+            set worst [expr {max($worst, abs($product))}]
+        }
+    }
+    return $worst
+}
+
+proc bin_doe {args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root bin doe] {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output "" output
+    return [list $status $output]
+}
+
+# ------------------------------------------------------------------------------
+# Plackett-Burman
+# ------------------------------------------------------------------------------
+
+foreach runs {12 20 24 28 36 44} {
+    test burman_orthogonal_$runs "every column of the $runs-run design balanced and orthogonal" -body {
+        set rows [doe::burman_design $runs]
+        list [llength $rows] [llength [lindex $rows 0]] [orthogonal $rows]
+    } -result [list $runs [expr {$runs - 1}] 0]
+}
+
+test burman_smallest {the smallest design that holds the factors} -body {
+    lmap count {1 11 12 19 20 23 24 25 27 28 35 36 43} {doe::burman_runs $count}
+} -result {12 12 20 20 24 24 28 28 28 36 36 44 44}
+
+test burman_too_many {44 factors} -body {
+    catch {doe::burman_runs 44} message
+    set message
+} -result {no Plackett-Burman design here holds 44 factors (at most 43)}
+
+test burman_centre {25 factors with four centre points} -body {
+    set rows [doe::plackett_burman 25 4]
+    list [llength $rows] [llength [lindex $rows 0]] [orthogonal [lrange $rows 0 27]] \
+        [lsort -unique [concat {*}[lrange $rows 28 end]]]
+} -result {32 25 0 0}
+
+test burman_bad_count {a factor count that is no number} -body {
+    catch {doe::plackett_burman two} message
+    set message
+} -result {factor count 'two' is not a whole number above zero}
+
+# ------------------------------------------------------------------------------
+# Full factorial
+# ------------------------------------------------------------------------------
+
+test factorial_two_levels {every corner once} -body {
+    set rows [doe::full_factorial 3 2]
+    list [llength $rows] [llength [lsort -unique $rows]] [orthogonal $rows] [lindex $rows 1]
+} -result {8 8 0 {1 -1 -1}}
+
+test factorial_three_levels {every point of the grid once} -body {
+    set rows [doe::full_factorial 2 3]
+    list [llength $rows] [llength [lsort -unique $rows]] [lsort -unique [concat {*}$rows]]
+} -result {9 9 {-1 0 1}}
+
+test factorial_bad_levels {four levels} -body {
+    catch {doe::full_factorial 2 4} message
+    set message
+} -result {a full factorial has 2 or 3 levels, not '4'}
+
+# ------------------------------------------------------------------------------
+# Latin hypercube
+# ------------------------------------------------------------------------------
+
+proc strata {rows} {
+    set runs  [llength $rows]
+    set count [llength [lindex $rows 0]]
+    set result {}
+    for {set factor 0} {$factor < $count} {incr factor} {
+        set seen [lsort -integer -unique [lmap row $rows {
+            expr {int(floor(([lindex $row $factor] + 1.0) / 2.0 * $runs))}
+        }]]
+        lappend result [expr {$seen eq [lsearch -all [lrepeat $runs x] x]}]
+    }
+    return [lsort -unique $result]
+}
+
+test hypercube_strata {one point per stratum in every column} -body {
+    strata [doe::latin_hypercube 10 140 1 5]
+} -result 1
+
+test hypercube_same_seed {the same seed gives the same plan} -body {
+    expr {[doe::latin_hypercube 6 30 7 5] eq [doe::latin_hypercube 6 30 7 5]}
+} -result 1
+
+test hypercube_other_seed {another seed gives another plan} -body {
+    expr {[doe::latin_hypercube 6 30 7 5] eq [doe::latin_hypercube 6 30 8 5]}
+} -result 0
+
+test hypercube_maximin {more candidates never spread the points less} -body {
+    expr {[doe::least_distance [doe::latin_hypercube 4 20 3 30]] >=
+          [doe::least_distance [doe::latin_hypercube 4 20 3 1]]}
+} -result 1
+
+test maximin_pick_first {the greater least distance first} -body {
+    doe::maximin_pick {{{0 0} {1 1} {-1 -1}} {{0 0} {0.1 0} {1 1}}}
+} -result 0
+
+test maximin_pick_last {the greater least distance last} -body {
+    doe::maximin_pick {{{0 0} {0.1 0} {1 1}} {{0 0} {1 1} {-1 -1}}}
+} -result 1
+
+test least_distance_first {the closest pair first} -body {
+    doe::least_distance {{0 0} {0 0.5} {1 1} {-1 -1}}
+} -result 0.5
+
+test least_distance_last {the closest pair last} -body {
+    doe::least_distance {{1 1} {-1 -1} {0 0} {0 0.5}}
+} -result 0.5
+
+test hypercube_bad_seed {a negative seed} -body {
+    catch {doe::latin_hypercube 2 4 -1 1} message
+    set message
+} -result {seed '-1' is not a whole number of zero or more}
+
+# ------------------------------------------------------------------------------
+# Factor coding
+# ------------------------------------------------------------------------------
+
+test coding_ends {both ends and the centre} -body {
+    set factor [doe::factor temp -40 125 temperature]
+    list [doe::decode $factor -1] [doe::decode $factor 1] [doe::decode $factor 0] \
+         [doe::code $factor 125] [doe::code $factor -40] [doe::code $factor 42.5]
+} -result {-40.0 125.0 42.5 1.0 -1.0 0.0}
+
+test coding_round_trip {decode then code} -body {
+    set factor [doe::factor vdd 1.08 1.32 supply]
+    expr {abs([doe::code $factor [doe::decode $factor 0.37]] - 0.37) < 1e-12}
+} -result 1
+
+test coding_swapped_ends {high end under the low end} -body {
+    catch {doe::factor vdd 1.32 1.08 supply} message
+    set message
+} -result {factor vdd: high end 1.08 is not above low end 1.32}
+
+test coding_bad_kind {a kind that is not known} -body {
+    catch {doe::factor vdd 1.08 1.32 voltage} message
+    set message
+} -result {factor vdd: kind 'voltage' is not one of size, supply, temperature, process, local}
+
+test coding_bad_number {an end that is no number} -body {
+    catch {doe::factor vdd 1.08 1.3x supply} message
+    set message
+} -result {factor vdd, high end: cell '1.3x' is not a number}
+
+# ------------------------------------------------------------------------------
+# Plan files
+# ------------------------------------------------------------------------------
+
+set two [dict get [doe::study_read [file join $cases plans two_factors.tcl]] factors]
+
+test plan_file_round_trip {written and read back} -body {
+    set path [doe::plan_write [file join $scratch round.csv] $two {{-1 1} {0.5 -0.5}}]
+    list [doe::plan_read $path $two] [doe::csv_numbers [doe::csv_read $path] {width vdd}]
+} -result {{{-1.0 1.0} {0.5 -0.5}} {{0.15 1.32} {0.4875 1.14}}}
+
+test plan_file_good {a hand-written plan} -body {
+    doe::plan_read [file join $cases plans good.csv] $two
+} -result {{-1.0 1.0} {0.5 -0.5}}
+
+test plan_file_outside {a coded value beyond +1} -body {
+    catch {doe::plan_read [file join $cases plans outside.csv] $two} message
+    set message
+} -match glob -result {*/outside.csv line 4: coded vdd 1.5 lies outside -1 to +1}
+
+test plan_file_empty {a header without points} -body {
+    catch {doe::plan_read [file join $cases plans empty.csv] $two} message
+    set message
+} -match glob -result {*/empty.csv: the plan has no point}
+
+# ------------------------------------------------------------------------------
+# Studies
+# ------------------------------------------------------------------------------
+
+test study_garbled {a study with swapped ends names the file and line} -body {
+    catch {doe::study_read [file join $cases studies garbled.tcl]} message
+    set message
+} -match glob -result {*/garbled.tcl line 6: factor b: high end -1.0 is not above low end 1.0}
+
+test study_unknown_side {a side that is no response} -body {
+    catch {doe::study_read [file join $cases studies unknown_side.tcl]} message
+    set message
+} -match glob -result {*/unknown_side.tcl: figure snm names side snm_q1, which is no response}
+
+test study_missing {a study that does not exist} -body {
+    catch {doe::study_read [file join $cases studies absent.tcl]} message
+    set message
+} -match glob -result {*/absent.tcl: no such study}
+
+# ------------------------------------------------------------------------------
+# Plan-size rule
+# ------------------------------------------------------------------------------
+
+test size_rule_just_under {one run under twice the richest model} -body {
+    set study [doe::study_read [file join $cases studies too_small.tcl]]
+    catch {doe::study_points $study small} message
+    set message
+} -result {a hypercube of 31 runs is too small: response y keeps 4 factors, so its richest model has 16 terms and needs at least 32 runs}
+
+test size_rule_at_edge {exactly twice the richest model} -body {
+    set study [doe::study_read [file join $cases studies too_small.tcl]]
+    llength [doe::study_points $study enough]
+} -result 32
+
+test size_rule_bitcell {ten kept of 25 factors need 162 runs} -body {
+    set names [lmap index [lsearch -all [lrepeat 25 x] x] {string cat f $index}]
+    set kept  [dict create first [lrange $names 0 9] second [lrange $names 0 3]]
+    list [doe::plan_size_check 162 $names $kept] \
+         [catch {doe::plan_size_check 161 $names $kept}] \
+         [doe::plan_size_check 162 $names [dict create second [lrange $names 0 3] first [lrange $names 0 9]]]
+} -result {162 1 162}
+
+test size_rule_eleven_kept {eleven kept factors} -body {
+    set names [lmap index [lsearch -all [lrepeat 12 x] x] {string cat f $index}]
+    catch {doe::plan_size_check 500 $names [dict create y [lrange $names 0 10]]} message
+    set message
+} -result {response y keeps 11 factors, at most 10 are allowed}
+
+# ------------------------------------------------------------------------------
+# Front end
+# ------------------------------------------------------------------------------
+
+test front_screening {28-run Plackett-Burman plan for the bitcell's 25 factors} -body {
+    lassign [bin_doe plan [file join $root studies sram8t.tcl] -plan screening -out $scratch] status output
+    set rows [doe::plan_read [file join $scratch screening.csv] \
+        [dict get [doe::study_read [file join $root studies sram8t.tcl]] factors]]
+    list $status $output [llength $rows] [llength [lindex $rows 0]] \
+        [orthogonal [lmap row [lrange $rows 0 27] {lmap value $row {expr {int($value)}}}]]
+} -result [list 0 "wrote [file join $scratch screening.csv] (32 points)" 32 25 0]
+
+test front_hypercube_repeats {140-run hypercube for ten factors, twice the same} -body {
+    set study [file join $cases studies ten_factors.tcl]
+    bin_doe plan $study -out [file join $scratch first]
+    bin_doe plan $study -out [file join $scratch second]
+    set first  [file join $scratch first hypercube.csv]
+    set second [file join $scratch second hypercube.csv]
+    set rows [doe::plan_read $first [dict get [doe::study_read $study] factors]]
+    list [llength $rows] [strata $rows] \
+        [string equal [exec cat $first] [exec cat $second]]
+} -result {140 1 1}
+
+test front_not_built {later subcommands exit non-zero} -body {
+    lindex [bin_doe run [file join $root studies sram8t.tcl]] 0
+} -result 1
+
+test front_not_built_message {later subcommands say so} -body {
+    lindex [bin_doe analyse [file join $root studies sram8t.tcl]] 1
+} -result {doe: 'analyse' is not built yet; only plan and fit work}
+
+test front_bad_study {a garbled study exits non-zero with its message} -body {
+    bin_doe plan [file join $cases studies garbled.tcl] -out $scratch
+} -match glob -result {1 {doe: */garbled.tcl line 6: factor b: high end -1.0 is not above low end 1.0}}
+
+test front_fit {fit on a run table and a held-out table} -body {
+    lassign [bin_doe fit [file join $cases fit study.tcl] \
+        -table [file join $cases fit runs.csv] -heldout [file join $cases fit heldout.csv] \
+        -report [file join $scratch fit.md]] status output
+    list $status [regexp -all {accepts the model} $output] \
+        [regexp {\| width\*supply \| 0\.3[0-9]+ \|} $output]
+} -result {0 5 1}
+
+cleanupTests

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The block is a dual-port 8T SRAM bitcell, `sram8t_cell`, in IHP SG13G2 1.2 V CMOS, built from sg13_lv_nmos and sg13_lv_pmos only. A 6T core holds the data and is written through the write port (wwl, wbl, wblb). A two-transistor stack forms the decoupled read port (rwl, rbl), so reading never disturbs the storage nodes. An 8x8 array of the cell follows, and a design-of-experiments (DOE) sizing tool in Tcl will choose the widths. Until then the sizes are set by hand in `cells/sram8t/sizes.tcl`.
+The block is a dual-port 8T SRAM bitcell, `sram8t_cell`, in IHP SG13G2 1.2 V CMOS, built from sg13_lv_nmos and sg13_lv_pmos only. A 6T core holds the data and is written through the write port (wwl, wbl, wblb). A two-transistor stack forms the decoupled read port (rwl, rbl), so reading never disturbs the storage nodes. An 8x8 array of the cell follows. A design-of-experiments (DOE) sizing tool in Tcl, the package `doe`, is to choose the widths. Its plans and its polynomial fit are built, and its runner, analyses and sizing step are not yet, so the sizes are still set by hand in `cells/sram8t/sizes.tcl`.
 
 The same sizes table drives the xschem schematic, the Magic layout generator and the benches. The layout is painted by a Magic Tcl script under the kit's logic rules, with its own NWell and substrate ties, and is never copied from a kit cell. The cell's figures and their margins are in its datasheet, "sram8t_cell, dual-port 8T SRAM bitcell", and the findings of the plan's review with the tests that cover them are in "Design review of the 8T bitcell and DOE flow", both under doc/.
 
@@ -18,7 +18,8 @@ The project needs the tools below, all found on PATH. Every ngspice run sets `PD
 | Netgen | LVS, run by `signoff` |
 | ngspice | benches |
 | KLayout | the kit's DRC deck, run by `signoff` |
-| tclsh 8.6 | layout geometry, bench post scripts, tests |
+| tclsh 8.6 | the `doe` package, layout geometry, bench post scripts, tests |
+| /usr/bin/python3 with NumPy | the second fit that the DOE tests compare with |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
@@ -32,6 +33,11 @@ The tests run the project's own scripts on committed cases and end on a line `N 
 
     make test
 
+The DOE front end writes the plans of a study and fits run tables. Its method is in "doe, the DOE sizing tool method" under doc/.
+
+    bin/doe plan studies/sram8t.tcl
+    bin/doe fit STUDY -table RUNS.csv -heldout HELDOUT.csv
+
 `make netlist` and `make layout` build the views alone, and `make sweep` reruns the pull-down sweep that chose the planted fault. CI runs `.ci/run`, which installs what it uses, builds, tests, signs off and prints the pending list.
 
 ## 4. Layout of the repository
@@ -40,8 +46,11 @@ The folders are listed below.
 
 | folder | contents |
 |---|---|
+| doe/ | the DOE package |
+| bin/ | the DOE front end |
+| studies/ | DOE study files |
 | cells/sram8t/ | schematic, symbol, sizes table, layout geometry and Magic generator |
 | benches/ | ngspice decks and their post scripts |
 | signoff/ | configuration, locked limits copy, pending list |
 | tests/ | test runner and tests, cases/ (own inputs), faults/ (planted faults) |
-| doc/ | datasheet and design review |
+| doc/ | datasheet, DOE method note and design review |
