@@ -11,6 +11,8 @@ proc fail {message} {
     exit 1
 }
 
+# Returns the value read as a decimal. scan reads 010 as ten, where expr
+# would take it for octal.
 proc check_number {where field} {
     if {[regexp -nocase {^[-+]?(nan|inf|infinity)$} $field]} {
         fail "$where: value $field is not finite"
@@ -18,9 +20,11 @@ proc check_number {where field} {
     if {![regexp $::number $field]} {
         fail "$where: field '$field' is not a number"
     }
-    if {abs(double($field)) > $::largest} {
+    scan $field %g value
+    if {abs($value) > $::largest} {
         fail "$where: value $field is not finite"
     }
+    return $value
 }
 
 proc read_lines {path} {
@@ -53,18 +57,15 @@ proc read_curve {path {order increasing}} {
         if {[llength $fields] != 2} {
             fail "$where: [llength $fields] fields, expected 2 numbers"
         }
-        foreach field $fields {
-            check_number $where $field
-        }
-        lassign $fields sweep response
+        lassign [lmap field $fields {check_number $where $field}] sweep response
         if {[llength $points] > 0} {
             set previous [lindex $points end-1]
             if {($order eq "increasing" && $sweep <= $previous)
                     || ($order eq "decreasing" && $sweep >= $previous)} {
-                fail "$where: sweep value $sweep does not [string range $order 0 end-3]e"
+                fail "$where: sweep value [lindex $fields 0] does not [string range $order 0 end-3]e"
             }
         }
-        lappend points [expr {double($sweep)}] [expr {double($response)}]
+        lappend points $sweep $response
     }
     set count [expr {[llength $points] / 2}]
     if {$count < 3} {
@@ -83,8 +84,7 @@ proc read_figures {path names} {
         if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             fail "$where: not a line of name and value"
         }
-        check_number $where $value
-        dict set figures $name [expr {double($value)}]
+        dict set figures $name [check_number $where $value]
     }
     foreach name $names {
         if {![dict exists $figures $name]} {

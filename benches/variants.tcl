@@ -25,10 +25,12 @@ proc variant_copy {root scratch name netlist_text} {
 # Runs signoff sim on the schematic netlist of a copy and returns its rows
 proc variant_sim {copy bench arguments} {
     set root [pwd]
+    set values [file join $copy build signoff sram8t.sim.$bench spec values.csv]
+    # Clear the values of an earlier run, which a failed run would leave.
+    file delete $values
     cd $copy
     set failed [catch {exec signoff sim signoff/sram8t.toml $bench --schematic {*}$arguments 2>@1} output]
     cd $root
-    set values [file join $copy build signoff sram8t.sim.$bench spec values.csv]
     if {$failed && ![file readable $values]} {
         error "signoff sim $bench failed in $copy: $output"
     }
@@ -48,7 +50,7 @@ proc variant_rows {path} {
     }
     set rows {}
     foreach line [lrange $lines 1 end] {
-        if {![regexp {^(\w+),("[^"]*"|[^,"]*),([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?),} \
+        if {![regexp {^(\w+),("[^"]*"|[^,"]*),([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?),} \
                 $line -> row where value]} {
             error "unread line in $path: $line"
         }
@@ -65,10 +67,13 @@ proc variant_worst {rows row sense} {
         if {$name ne $row} {
             continue
         }
-        if {$worst eq "" || ($sense eq "least" && $value < $worst)
-                || ($sense eq "greatest" && $value > $worst)} {
-            set worst $value
-            set worst_where $where
+        # scan reads 010 as ten, where expr would take it for octal
+        scan $value %g number
+        if {$worst eq "" || ($sense eq "least" && $number < $worst_number)
+                || ($sense eq "greatest" && $number > $worst_number)} {
+            set worst        $value
+            set worst_number $number
+            set worst_where  $where
         }
     }
     if {$worst eq ""} {

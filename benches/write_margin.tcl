@@ -14,9 +14,9 @@ source [file join [file dirname [file normalize [info script]]] curves.tcl]
 proc side {path} {
     set points [read_curve $path decreasing]
     if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
-        check_number "SIGNOFF_VDD" $::env(SIGNOFF_VDD)
+        set vdd   [check_number "SIGNOFF_VDD" $::env(SIGNOFF_VDD)]
         set start [lindex $points 0]
-        if {abs($start - $::env(SIGNOFF_VDD)) > 1e-6} {
+        if {abs($start - $vdd) > 1e-6} {
             fail "$path: the sweep starts at $start V, not at VDD"
         }
     }

@@ -99,6 +99,15 @@ test leak_zero_leakage {no leakage with 0 stored} -body {
     leakages [case zero_leakage]
 } -result {0.0000 25.5671 25.5671}
 
+# The largest double is finite, so the script takes it and prints it in full.
+test leak_largest_double {leakage with 1 stored at the largest double} -body {
+    leakages [case largest_leakage]
+} -result [list 34.7069 {*}[lrepeat 2 [format %.4f 1.7976931348623157e+308]]]
+
+test leak_leading_zero {a value with a leading zero reads as decimal} -body {
+    leakages [case leading_zero]
+} -result {34.7069 100.0000 100.0000}
+
 test leak_signoff_directory {leakage file named by SIGNOFF_DIR} -setup {
     set ::env(SIGNOFF_DIR) [file join $cases q1_larger]
 } -body {

@@ -105,6 +105,18 @@ test snm_ideal_step_inverters {two step inverters at 1.2 V} -body {
     margins {*}[pair ideal]
 } -match within_microvolt -result {595.000 595.000 595.000}
 
+# Negating sweep_is_x in rotate swaps the axes of both curves at once, which
+# mirrors the butterfly about x = y. That turns u into -u and keeps v, so each
+# square keeps its size and the margins agree to the last bit of rounding, far
+# below the printed 1 uV. No case can catch that change. A swap in one curve
+# alone puts both sweeps on the same axis, so the two equal step curves above
+# coincide and leave no margin, and that case catches it.
+#
+# Every value of the common grid lies between low and high, and high is the
+# last u of the curve that ends first, so sample never meets a grid value past
+# the last point of either curve. Letting its loop test one segment more, with
+# segment <= last, changes nothing, and no case can catch it either.
+
 # In q0_smaller the inverter driving qb ramps from 1.2 V at q = 400 mV to 0 at
 # 500 mV, qb = 1.2 - 12 (q - 0.4), and the one driving q ramps from 1.2 V at
 # qb = 600 mV to 0 at 700 mV, q = 1.2 - 12 (qb - 0.6). All breakpoints lie on

@@ -6,9 +6,14 @@ package require tcltest
 namespace import ::tcltest::*
 configure {*}$argv
 
-set root  [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases variants]
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set cases   [file join $root tests cases variants]
+set stub    [file join $cases stub]
+set scratch [file join $root build tests variants]
 source [file join $root benches variants.tcl]
+
+file delete -force $scratch
+file mkdir $scratch
 
 proc rows {name} {
     return [variant_rows [file join $::cases $name.csv]]
@@ -31,6 +36,11 @@ test variants_garbled_value {a value with a letter in it} -body {
     set message
 } -match glob -result {unread line in */garbled.csv: hold_snm,*}
 
+test variants_two_points {a value with two decimal points} -body {
+    catch {rows two_points} message
+    set message
+} -match glob -result {unread line in */two_points.csv: hold_snm,*}
+
 test variants_no_header {a file without the header} -body {
     catch {rows no_header} message
     set message
@@ -40,6 +50,61 @@ test variants_missing_file {a results file that does not exist} -body {
     catch {rows absent} message
     set message
 } -match glob -result {*/absent.csv is missing}
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+# The stub signoff put first on PATH acts on the bench name. It exits 1 for
+# failing and writes nothing, exits 1 for missed after it writes least_first.csv
+# as values.csv, and exits 0 for any other bench without writing anything.
+test variants_sim_failed {signoff sim exits 1 and writes no values} -setup {
+    set path $env(PATH)
+    set env(PATH) $stub:$path
+    file mkdir [file join $scratch failing]
+} -body {
+    catch {variant_sim [file join $scratch failing] failing {--samples 0}} message
+    set message
+} -cleanup {
+    set env(PATH) $path
+} -match glob -result "signoff sim failing failed in */build/tests/variants/failing:\
+    sim signoff/sram8t.toml failing --schematic --samples 0\nchild process exited abnormally"
+
+# Values left by an earlier run in the same copy must not pass for this one.
+test variants_sim_stale_values {a failed run over the values of an earlier one} -setup {
+    set path $env(PATH)
+    set env(PATH) $stub:$path
+    set stale [file join $scratch stale build signoff sram8t.sim.failing spec]
+    file mkdir $stale
+    file copy -force [file join $cases least_first.csv] [file join $stale values.csv]
+} -body {
+    catch {variant_sim [file join $scratch stale] failing {}} message
+    string match "signoff sim failing failed in *" $message
+} -cleanup {
+    set env(PATH) $path
+} -result 1
+
+# A run that exits 1 but leaves its values.csv still gives its rows.
+test variants_sim_missed_spec {signoff sim exits 1 after writing its values} -setup {
+    set path $env(PATH)
+    set env(PATH) $stub:$path
+    file mkdir [file join $scratch missed]
+} -body {
+    lindex [variant_sim [file join $scratch missed] missed {}] 3
+} -cleanup {
+    set env(PATH) $path
+} -result {leakage {ss temp=125 vdd=1.2} 1.2e+03}
+
+test variants_sim_no_values {signoff sim exits 0 and writes no values} -setup {
+    set path $env(PATH)
+    set env(PATH) $stub:$path
+    file mkdir [file join $scratch silent]
+} -body {
+    catch {variant_sim [file join $scratch silent] silent {}} message
+    set message
+} -cleanup {
+    set env(PATH) $path
+} -match glob -result {*/build/tests/variants/silent/build/signoff/sram8t.sim.silent/spec/values.csv is missing}
 
 # ------------------------------------------------------------------------------
 # Worst values, unequal in both orders
@@ -69,5 +134,17 @@ test variants_row_absent {a row with no value} -body {
     catch {variant_worst [rows least_first] write_margin least} message
     set message
 } -result {no value of row write_margin}
+
+# ------------------------------------------------------------------------------
+# Leading zeros
+# ------------------------------------------------------------------------------
+
+test variants_leading_zero_least {010 is ten, not octal eight} -body {
+    variant_worst [rows leading_zero] hold_snm least
+} -result {9 {tt temp=27 vdd=1.2}}
+
+test variants_leading_zero_greatest {010 is the greater of 010 and 9} -body {
+    variant_worst [rows leading_zero] hold_snm greatest
+} -result {010 {ff temp=125 vdd=1.08}}
 
 cleanupTests

@@ -135,6 +135,10 @@ test write_margin_lost_by_one_microvolt {qb side at -1 uV on the first point} -b
     margins {*}[pair lost_by_microvolt]
 } -match within_tenth_microvolt -result {300.000 0.000 0.000 0}
 
+test write_margin_lost_at_zero {qb side at exactly 0 V on the first point} -body {
+    margins {*}[pair lost_at_zero]
+} -match within_tenth_microvolt -result {300.000 0.000 0.000 0}
+
 test write_margin_kept_by_one_microvolt {qb side at +1 uV on the first point} -body {
     margins {*}[pair kept_by_microvolt]
 } -match within_tenth_microvolt -result {300.000 300.000 300.000 1}
@@ -192,6 +196,17 @@ test write_margin_sweep_past_microvolt_of_vdd {SIGNOFF_VDD 1.1 uV above the firs
     unset ::env(SIGNOFF_VDD)
 } -match glob -result {write_margin.tcl: */on_grid/write_q.txt: the sweep starts at 1.2 V, not at VDD}
 
+# Near 1.2 V no two doubles differ by exactly the double 1e-6, so this sweep
+# starts at 1 uV against a SIGNOFF_VDD of 0, right on the tolerance. Both sides
+# hold 600 mV over the sweep and score 0.
+test write_margin_sweep_at_microvolt_of_vdd {first point exactly 1 uV above SIGNOFF_VDD} -setup {
+    set ::env(SIGNOFF_VDD) 0
+} -body {
+    margins {*}[pair microvolt_start]
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+} -match within_tenth_microvolt -result {0.000 0.000 0.000 1}
+
 test write_margin_garbled_supply {SIGNOFF_VDD that is not a number} -setup {
     set ::env(SIGNOFF_VDD) abc
 } -body {
@@ -245,6 +260,10 @@ test write_margin_three_fields {a line with three fields} -body {
 test write_margin_increasing_sweep {bitline swept from 0 up to VDD} -body {
     refusal {*}[pair increasing]
 } -match glob -result {write_margin.tcl: */increasing/write_q.txt line 2: sweep value 1.00000000e-03 does not decrease}
+
+test write_margin_repeated_sweep_value {the same bitline on lines 50 and 51} -body {
+    refusal {*}[pair repeated]
+} -match glob -result {write_margin.tcl: */repeated/write_q.txt line 51: sweep value 1.15100000e+00 does not decrease}
 
 test write_margin_short_file {a sweep of two points} -body {
     refusal {*}[pair short]

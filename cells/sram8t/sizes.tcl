@@ -6,7 +6,7 @@
 # rewrites this file when it picks sizes.
 
 set w_pu 0.15
-set l_pu 0.25
+set l_pu 0.45
 set w_pd 0.30
 set l_pd 0.13
 set w_ax 0.15

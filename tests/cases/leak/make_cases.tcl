@@ -40,3 +40,9 @@ write_case $here zero_held         leak_sides.txt [sides 34.706856689 0.0       
 write_case $here missing_line      leak_sides.txt [lrange $typical 0 2]
 write_case $here garbled           leak_sides.txt [lreplace $typical 2 2 "ileak_q1 = 2.5567O86306e+01"]
 write_case $here empty             leak_sides.txt {}
+
+# Write the largest double in full, since %.10e rounds it up past the range.
+write_case $here largest_leakage   leak_sides.txt [lreplace $typical 2 2 "ileak_q1 = 1.7976931348623157e+308"]
+
+# A leading zero, which expr would read as octal 64
+write_case $here leading_zero      leak_sides.txt [lreplace $typical 2 2 "ileak_q1 = 0100"]

@@ -79,10 +79,17 @@ write_case $here lost_by_microvolt write_q.txt  $at_300
 write_case $here lost_by_microvolt write_qb.txt [lreplace $at_300 0 0 [point $vdd -1e-6]]
 write_case $here kept_by_microvolt write_q.txt  $at_300
 write_case $here kept_by_microvolt write_qb.txt [lreplace $at_300 0 0 [point $vdd 1e-6]]
+write_case $here lost_at_zero      write_q.txt  $at_300
+write_case $here lost_at_zero      write_qb.txt [lreplace $at_300 0 0 [point $vdd 0.0]]
 write_case $here never_flips       write_q.txt  $at_300
 write_case $here never_flips       write_qb.txt $strong
 write_case $here realistic         write_q.txt  $real_q
 write_case $here realistic         write_qb.txt $real_qb
+
+# Start 1 uV above a supply of 0 V, where 1e-6 is a difference of two doubles
+set from_microvolt [list [point 0.001 0.6] [point 0 0.6] [point -0.001 0.6]]
+write_case $here microvolt_start   write_q.txt  $from_microvolt
+write_case $here microvolt_start   write_qb.txt $from_microvolt
 
 write_case $here missing           write_q.txt  $at_300
 
@@ -97,6 +104,10 @@ write_case $here three_fields      write_qb.txt $at_300
 
 write_case $here increasing        write_q.txt  [lreverse $at_300]
 write_case $here increasing        write_qb.txt $at_300
+
+# Line 50 repeated as line 51
+write_case $here repeated          write_q.txt  [linsert $at_300 50 [lindex $at_300 49]]
+write_case $here repeated          write_qb.txt $at_300
 
 write_case $here short             write_q.txt  $at_300
 write_case $here short             write_qb.txt [lrange $at_300 0 1]
