@@ -10,8 +10,8 @@ Design review of the 8T bitcell and DOE flow
 ========
 
 This table follows the findings DR-1 to DR-11 of "Design Review of the Sizing
-Flow and 8T Bitcell Plan", section 2, and the cases of the second review of the
-plan. Each row gives the failing case in short, its severity, what the project
+Flow and 8T Bitcell Plan", section 2, the cases of the second review of the
+plan, and the cases of the review of the signed-off cell. Each row gives the failing case in short, its severity, what the project
 did about it, and the test or run that covers it. A row is open where that test
 or run does not exist yet. Runs named as ``signoff run`` are the whole run of
 ``signoff/sram8t.toml`` that CI makes, and its items are named as they appear
@@ -101,12 +101,14 @@ The findings are listed below in the order of the review.
    * - DR-10
      - Write margin with minimum devices is 13 to 20 mV above its limit.
      - medium
-     - The pull-up is drawn 0.25 um long and the pull-downs 0.30 um wide, which
-       moves the worst nominal write margin to 333.6 mV and its mean minus
-       3 sigma to 290.2 mV. The sizing step is still to simulate every
-       predicted worst case.
-     - ``signoff run``, spec items write_margin and write_margin_mismatch.
-       Open for the simulated worst cases of the sizing step.
+     - The pull-up is drawn 0.45 um long and the pull-downs 0.30 um wide, which
+       moves the worst nominal write margin to 363.6 mV and its mean minus
+       3 sigma to 333.7 mV at tt and 279.1 mV at ss, -40 C and 1.08 V
+       (section 5). The sizing step is still to simulate every predicted
+       worst case.
+     - ``signoff run``, spec items write_margin, write_margin_mismatch and
+       write_margin_mismatch_slow. Open for the simulated worst cases of the
+       sizing step.
    * - DR-11
      - The pattern transient and a fault that runs the whole test command
        overrun the CI budget.
@@ -172,34 +174,113 @@ The sweep replaces pd_l in the schematic netlist by one or more equal devices in
 series and runs the hold bench with ``signoff sim --schematic --samples 0`` at
 every corner of the hold_snm row (five corners, 1.08 V, -40, 27 and 125 C). The
 bench is a DC one, so the wiring capacitance of the extracted netlist does not
-move it. The table below is the output of ``make sweep`` at commit 81bff77.
-The worst value fell at ff and 125 C in every variant.
+move it. The table below is the output of ``make sweep`` on the working tree
+that became commit 7b1ede8, with the pull-up 0.45 um long. The worst value fell
+at ff and 125 C in every variant.
 
 ============  ========  ========  ================
 devices       w (um)    l (um)    worst SNM (mV)
 ============  ========  ========  ================
-1             drawn     drawn     375.2
-1             0.15      0.13      368.6
-1             0.15      1.00      331.0
-1             0.15      4.00      281.4
-1             0.15      10.00     247.2
-1             0.15      20.00     221.2
-1             0.15      25.00     212.7
-1             0.15      30.00     205.7
-1             0.15      35.00     199.7
-1             0.15      40.00     194.4
-2             0.15      10.00     220.9
-2             0.15      20.00     194.2
-3             0.15      10.00     205.2
-4             0.15      10.00     193.8
-4             0.15      20.00     164.1
-8             0.15      20.00     123.1
+1             drawn     drawn     357.0
+1             0.15      0.13      350.4
+1             0.15      1.00      321.9
+1             0.15      4.00      278.5
+1             0.15      10.00     247.6
+1             0.15      20.00     223.7
+1             0.15      25.00     215.9
+1             0.15      30.00     209.3
+1             0.15      35.00     203.8
+1             0.15      40.00     198.8
+2             0.15      10.00     223.4
+2             0.15      20.00     198.5
+3             0.15      10.00     208.9
+4             0.15      10.00     198.2
+4             0.15      20.00     169.8
+8             0.15      20.00     128.2
 ============  ========  ========  ================
 
 The first row is the cell as drawn, with 0.30 x 0.13 um pull-downs. A single
-0.15 x 30 um device still meets the 200 mV limit by 5.7 mV, and the weakest
-variant that breaks it is a single 0.15 x 35 um device. That one is planted as
+0.15 x 35 um device still meets the 200 mV limit by 3.8 mV, and the weakest
+variant that breaks it is a single 0.15 x 40 um device. That one is planted as
 weak_pulldown. In the whole ``signoff run`` of ``.ci/run`` at the same commit
-the planted copy gave 199.696 mV at ff, 125 C and 1.08 V on its extracted
-netlist, so the faults check catches it by 0.3 mV. The margin is thin by
+the planted copy gave 198.776 mV at ff, 125 C and 1.08 V on its extracted
+netlist, so the faults check catches it by 1.2 mV. The margin is thin by
 construction, because the fault is the weakest one of the sweep that fails.
+
+At commit 81bff77, with the pull-up 0.25 um long, the same sweep broke the row
+first with a 0.15 x 35 um device (199.7 mV). The longer pull-up raised that
+variant to 203.3 mV, and the planted 0.15 x 35 um copy then passed, so the fault
+moved to 0.15 x 40 um.
+
+5. Review of the signed-off cell
+================================
+
+The review of the cell at commit a559078, as reported in "Bitcell review: a
+write-margin miss at the slow, cold crossing, and survivors of a mutation
+draw", recomputed its hold SNM by a second method and its write margin by
+transient writes and found both in agreement with the benches. It found the two
+cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - With 40 mismatch samples at -40 C and 1.08 V the write margin's mean
+       minus 3 sigma was 238.4 mV at ss and 242.1 mV at sf, under the 250 mV
+       limit, while the locked mismatch row samples tt only.
+     - high
+     - The project row write_margin_mismatch_slow judges ss and sf at -40 C
+       and 1.08 V. The pull-up went from 0.25 to 0.45 um long (datasheet,
+       section 3), which gave 279.1 mV at ss and 288.8 mV at sf on the
+       extracted netlist. The cell grew from 9.40 to 10.29 um2.
+     - ``signoff run``, spec item write_margin_mismatch_slow.
+   * - 2
+     - Seven of 16 single-operator mutants of the post scripts survived
+       ``make test``.
+     - medium
+     - A case for each survivor that changes a result, and a written reason
+       for the two that cannot (table below). Three weaknesses found while the
+       cases were written were mended in the scripts.
+     - ``make test``, the cases in the table below.
+
+The survivors and what now stands against each are listed below. Each case was
+seen to fail on a scratch copy that carried the mutant and to pass on the
+product.
+
+=========================  ==============================  ================================
+place                      mutant                          case or reason
+=========================  ==============================  ================================
+benches/snm.tcl, rotate    both curves read with their     equivalent, the butterfly is
+                           axes swapped                    mirrored about x = y and every
+                                                           square keeps its size
+                                                           (tests/snm.test)
+benches/snm.tcl, sample    one segment more tested         equivalent, no grid value lies
+                                                           past the last point of either
+                                                           curve (tests/snm.test)
+benches/curves.tcl,        a repeated sweep value in a     write_margin_repeated_sweep_value
+read_curve                 decreasing curve passes
+benches/curves.tcl,        the largest double refused      leak_largest_double
+check_number
+benches/write_margin.tcl   a start exactly 1 uV from VDD   write_margin_sweep_at_microvolt_of_vdd
+                           refused
+benches/write_margin.tcl   a side at exactly 0 V at the    write_margin_lost_at_zero
+                           first point kept
+benches/variants.tcl,      the failed-run test inverted    variants_sim_failed,
+variant_sim                                                variants_sim_no_values
+=========================  ==============================  ================================
+
+The three weaknesses were these. check_number and variant_worst read a value
+with a leading zero, such as 0100, as octal, and 09 crashed the script. The
+values pattern of variant_rows took text such as 4.6.2 for a number. A failed
+``signoff sim`` in a reused copy could return the values of an earlier run.
+Values are now read with ``scan``, the values pattern is the number pattern of
+the other scripts, and variant_sim deletes the old values before it runs. The
+cases leak_leading_zero, variants_leading_zero_least,
+variants_leading_zero_greatest, variants_two_points and
+variants_sim_stale_values fail on the scripts of commit 5a3fa6c and pass now.

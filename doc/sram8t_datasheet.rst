@@ -17,7 +17,7 @@ substrate ties and is drawn by a Magic Tcl generator under the kit's logic
 rules.
 
 All figures below come from one ``signoff run signoff/sram8t.toml`` made by
-``.ci/run`` on a clean clone of commit 81bff77 on 2026-12-25, on two cores,
+``.ci/run`` on a clean clone of commit 7b1ede8 on 2026-12-25, on two cores,
 unless a section names another run. That run ended in SIGNOFF OPEN, with the
 8x8 array as its only open item.
 
@@ -51,9 +51,9 @@ The devices are listed below with their drawn sizes from
 device  type          gate    drain  source  W x L   role
 ======  ============  ======  =====  ======  ======  =========================
 pu_l    sg13_lv_pmos  qb      q      vdd     0.15 x  pull-up, left
-                                             0.25
+                                             0.45
 pu_r    sg13_lv_pmos  q       qb     vdd     0.15 x  pull-up, right
-                                             0.25
+                                             0.45
 pd_l    sg13_lv_nmos  qb      q      vss     0.30 x  pull-down, left
                                              0.13
 pd_r    sg13_lv_nmos  q       qb     vss     0.30 x  pull-down, right
@@ -69,18 +69,18 @@ ra      sg13_lv_nmos  rwl     rbl    rmid    0.30 x  read access
 ======  ============  ======  =====  ======  ======  =========================
 
 The sizes were chosen by hand from the runs of ``tclsh
-cells/sram8t/size_runs.tcl`` at commit 8dc2124, which runs the four benches
-with ``signoff sim --schematic`` on each candidate at every corner of the rows,
-with 40 mismatch samples where a row asks for them. The table below gives the
-worst value of each row for the chosen sizes and for the candidates that change
-one size.
+cells/sram8t/size_runs.tcl``, which runs the four benches with ``signoff sim
+--schematic`` on each candidate at every corner of the rows, with 40 mismatch
+samples where a row asks for them. The table below gives the worst value of
+each row at commit 8dc2124, when the pull-up was 0.25 um long, for those sizes
+and for the candidates that change one size.
 
 ===========  ======  ======  ======  ======  ======  ======  =======
 candidate    hold    write   write   half    read    read    leakage
              (mV)    (mV)    3 sig   select  (uA)    3 sig   (pA)
                              (mV)    (mV)            (uA)
 ===========  ======  ======  ======  ======  ======  ======  =======
-chosen       375.2   333.6   296.8   123.5   31.89   27.25   30.10
+l_pu 0.25    375.2   333.6   296.8   123.5   31.89   27.25   30.10
 l_pu 0.13    389.9   264.6   227.1   155.5   31.89   27.25   29.03
 l_pu 0.18    384.1   310.6   272.0   140.0   31.89   27.25   30.41
 w_pd 0.40    367.6   322.6   285.7   140.9   31.89   27.25   35.88
@@ -91,10 +91,9 @@ w_rd, w_ra   375.2   333.6   296.8   123.5   24.10   19.94   25.03
 
 The reasons for each size follow from these runs.
 
-- The pull-up is the narrowest device, 0.15 um, and is drawn 0.25 um long.
-  Write margin is the tightest binding row. At the minimum length its mean
-  minus 3 sigma is 227.1 mV, under the 250 mV limit, and at 0.18 um it is
-  272.0 mV, 22 mV above it. At 0.25 um it is 296.8 mV.
+- The pull-up is the narrowest device, 0.15 um, and is drawn 0.45 um long.
+  Write margin is the tightest binding row, and the pull-up length is its
+  lever, as the pull-up length table below shows.
 - The pull-downs are 0.30 um wide, the width of a contacted active. At
   0.40 um the write margin falls by 11 mV and the leakage rises by 5.8 pA,
   while the half-select margin gains 17 mV that no row needs.
@@ -107,6 +106,35 @@ The reasons for each size follow from these runs.
   more read current and more leakage (36.8 pA), so the longer length buys
   nothing.
 
+The project row write_margin_mismatch_slow judges the write margin's mean
+minus 3 sigma at ss and sf, -40 C and 1.08 V, where the review of the signed-off
+cell found 238.4 mV at ss and 242.1 mV at sf for the 0.25 um pull-up. The
+table below gives the pull-up length candidates of ``size_runs.tcl``, run on
+the working tree that became commit 7b1ede8 with the other sizes as in that
+commit, and the outline from ``bitcell::outline``. The slow column is the new row and the
+tt column the locked write_margin_mismatch row.
+
+======  ======  ======  ======  ======  ======  =======  =======
+l_pu    hold    write   write   write   half    leakage  area
+(um)    (mV)    (mV)    3 sig   3 sig   select  (pA)     (um2)
+                        tt      slow    (mV)
+======  ======  ======  ======  ======  ======  =======  =======
+0.25    375.2   333.6   296.8   246.0   123.5   30.10    9.401
+0.30    369.8   342.6   308.5   255.9   115.4   29.99    9.623
+0.35    365.0   350.6   317.9   264.4   108.8   30.06    9.846
+0.40    360.8   357.6   325.6   271.5   103.2   30.25    10.068
+0.45    357.0   363.6   332.0   277.4   96.9    30.53    10.291
+0.50    353.5   368.6   338.2   283.1   91.3    30.87    10.513
+======  ======  ======  ======  ======  ======  =======  =======
+
+Each 0.05 um of pull-up length adds 5 to 9 mV of write margin and costs 3.5
+to 5.5 mV of hold SNM, 5.5 to 8 mV of half-select SNM and 0.22 um2. The slow
+row's figure also moves with the draw of its 40 samples. Whole ``signoff run``
+runs of the same tree on the extracted netlist at 0.40, 0.45 and 0.50 um gave
+261.4, 279.1 and 270.3 mV, so the draw moves it by about 10 mV. The cell takes
+0.45 um, which keeps 27 mV above the limit in the schematic run and gave
+279.1 mV after extraction, at 10.29 um2.
+
 The schematic-level runs differ from the signed-off ones in their mismatch
 figures, because the extracted netlist numbers its devices in another order and
 so draws other samples. The nominal margins and currents agree within 0.01 mV
@@ -116,7 +144,7 @@ carries the drawn junction areas.
 4. Layout
 =========
 
-The cell is 4.225 um wide and 2.225 um high, an outline of 9.4006 um2, which is
+The cell is 4.625 um wide and 2.225 um high, an outline of 10.2906 um2, which is
 the bounding box that ``signoff`` measures and also what
 ``bitcell::outline`` in ``cells/sram8t/geometry.tcl`` computes from the sizes.
 
@@ -143,9 +171,10 @@ check       result  detail
 lock        pass    limits copy and pending list agree with the locked ones
 drc         pass    kit's KLayout deck, no violation
 lvs         pass    8 devices and 7 ports match, port order as configured
-pex         pass    5.48 fF of wiring capacitance, no resistance extracted
+pex         pass    5.82 fF of wiring capacitance, no resistance extracted
 rebuilt     pass    committed schematic equals the one make_schematic.tcl writes
-faults      pass    weak_pulldown caught by spec:hold_snm
+faults      pass    weak_pulldown caught by spec:hold_snm, flip_coefficient_sign
+                    by the fit tests
 spec        open    every bitcell row met, array_pattern pending
 ==========  ======  =============================================================
 
@@ -153,19 +182,21 @@ The binding rows of the bitcell are listed below with the worst value over
 their conditions on the extracted netlist, where it fell, and the margin to the
 limit.
 
-=====================  =====================  ========  ====================  ========
-row                    limit                  worst     where                 margin
-=====================  =====================  ========  ====================  ========
-hold_snm               at least 200 mV        375.2     ff, 1.08 V, 125 C     175.2
-hold_snm_mismatch      at least 200 mV        371.1     tt, 1.08 V, 125 C     171.1
-write_margin           at least 250 mV        333.6     ss, 1.08 V, -40 C     83.6
-write_margin_mismatch  at least 250 mV        290.2     tt, 1.08 V, -40 C     40.2
-read_current           at least 15 uA         31.89     ss, 1.08 V, 125 C     16.89
-read_current_mismatch  at least 15 uA         26.00     ss, 1.08 V, 125 C     11.00
-cell_area              at most 12 um2         9.4006    bounding box          2.5994
-=====================  =====================  ========  ====================  ========
+==========================  ================  ========  ==================  ========
+row                         limit             worst     where               margin
+==========================  ================  ========  ==================  ========
+hold_snm                    at least 200 mV   357.0     ff, 1.08 V, 125 C   157.0
+hold_snm_mismatch           at least 200 mV   358.4     tt, 1.08 V, 125 C   158.4
+write_margin                at least 250 mV   363.6     ss, 1.08 V, -40 C   113.6
+write_margin_mismatch       at least 250 mV   333.7     tt, 1.08 V, -40 C   83.7
+write_margin_mismatch_slow  at least 250 mV   279.1     ss, 1.08 V, -40 C   29.1
+read_current                at least 15 uA    31.89     ss, 1.08 V, 125 C   16.89
+read_current_mismatch       at least 15 uA    26.53     ss, 1.08 V, 125 C   11.53
+cell_area                   at most 12 um2    10.2906   bounding box        1.7094
+==========================  ================  ========  ==================  ========
 
 The mismatch rows give the mean minus 3 sigma of 40 fixed-seed samples.
+write_margin_mismatch_slow is a project row, and at sf it gave 288.8 mV.
 
 6. Half select
 ==============
@@ -181,9 +212,9 @@ row                         limit                worst                   margin
 ==========================  ===================  ======================  ========
 write_half_select           kept, at least 1     1 at every corner       met
 write_half_select_mismatch  kept in every sample 1 in 160 samples        met
-half_select_snm             recorded             123.5 mV, ff, 1.08 V,   123.5
+half_select_snm             recorded             96.9 mV, ff, 1.32 V,    96.9
                                                  125 C
-half_select_snm_mismatch    recorded             107.7 mV, tt, 1.08 V,   107.7
+half_select_snm_mismatch    recorded             89.9 mV, tt, 1.08 V,    89.9
                                                  125 C
 ==========================  ===================  ======================  ========
 
@@ -196,7 +227,7 @@ margin of 411.4 mV at the mismatch row's corner.
 7. Leakage
 ==========
 
-Standby leakage, the worse of the two stored values, is 29.01 pA at tt, 1.2 V
+Standby leakage, the worse of the two stored values, is 29.45 pA at tt, 1.2 V
 and 27 C against the stretch goal of 20 pA. The row is a stretch row, so it is
 printed and gates nothing. The least leakage among the sizing candidates was
 24.93 pA, with 0.20 um read devices and a 0.30 um pull-up, which costs read
@@ -205,11 +236,15 @@ current (19.94 uA for the mean minus 3 sigma). No candidate reached 20 pA.
 8. Planted fault
 ================
 
-The fault weak_pulldown draws pd_l 0.15 um wide and 35 um long in both the
+The fault weak_pulldown draws pd_l 0.15 um wide and 40 um long in both the
 schematic and the layout generator of a copy. It is the weakest variant of the
 sweep in the design review that breaks the hold_snm row, and the run caught it
-at 199.696 mV at ff, 1.08 V and 125 C, 0.3 mV under the limit. A single
-0.15 x 30 um device still meets the row, at 205.7 mV.
+at 198.776 mV at ff, 1.08 V and 125 C, 1.2 mV under the limit. A single
+0.15 x 35 um device still meets the row, at 203.8 mV in the sweep.
+
+The fault flip_coefficient_sign negates one fitted coefficient in the DOE
+tool's fit code of a copy, and the run's faults check saw the fit tests fail
+with ``FAILED: fit_linear_numpy``.
 
 9. Open items
 =============
@@ -217,7 +252,8 @@ at 199.696 mV at ff, 1.08 V and 125 C, 0.3 mV under the limit. A single
 The items below are not built yet and stand in ``signoff/pending``.
 
 - The 8x8 array, its layout, its LVS netlist and its pattern bench.
-- The DOE tool, which replaces the hand sizing of section 3.
+- The DOE runner, study, analyses and sizing step, which replace the hand
+  sizing of section 3. The plans and the fit are built.
 - The CACE datasheet, the project's own rule scripts and the crossing runs.
 
 10. CI time
@@ -229,10 +265,10 @@ The steps of the CI run took the times below on two cores.
 step                             time (s)
 ===============================  ========
 install                          0
-build netlist and layout         0
+build netlist and layout         1
 tests                            10
-signoff                          132
-total                            142
+signoff                          117
+total                            128
 ===============================  ========
 
 The run was held to two cores with ``taskset``. The install step found every
