@@ -54,8 +54,14 @@ The findings are listed below in the order of the review.
      - Threshold offsets alone give too small a read-current spread against
        the kit's mismatch library.
      - high
-     - The runner is to add current-factor offsets and a second reference run.
-     - open, comes with the DOE runner.
+     - The runner applies threshold (dvt) and current-factor (dbeta) offsets
+       per device through a generated copy of the kit's mismatch model, and
+       runs the kit's own mismatch library with a seed in the deck for the
+       references. The second 40-run reference of the study report is still
+       to come with the analyses.
+     - ``make test``, doe_runner.test cases local_zero_is_nominal,
+       local_dvt_nmos, local_dvt_pmos and local_dbeta. Open for the two
+       references of the study report.
    * - DR-4
      - One weakened pull-down hardly moves the hold SNM.
      - high
@@ -82,8 +88,10 @@ The findings are listed below in the order of the review.
        time.
      - medium
      - The benches set no seed themselves. ``signoff`` writes ``.option seed``
-       into each run deck, as its run decks under build/signoff show.
-     - open for the project's own runner, whose same-seed test comes with it.
+       into each run deck, as its run decks under build/signoff show, and the
+       DOE runner writes it into each reference deck.
+     - ``make test``, doe_runner.test cases seeds_repeat and seeds_in_deck
+       for the project's runner.
    * - DR-8
      - A limits copy with extra rows breaks the lock, and an unbuilt array
        fails its rows.

@@ -15,11 +15,13 @@ models to their results. The plans and the models follow the reference paper,
 "Mathematical approach based on a Design of Experiment to simulate process
 variations", section III and its equation (1). The package loads with
 ``package require doe`` in tclsh 8.6 once the project's root is on
-``auto_path``, and uses nothing outside Tcl itself.
+``auto_path``. The plans and the fit use nothing outside Tcl itself, and the
+runner calls xschem, ngspice and the shell.
 
-This note covers the core of the tool, which works on files and runs no
-simulator. The runner, the analyses and the sizing step are not built yet and
-stand in the pending list under ``doe:*``.
+This note covers the core of the tool, which works on files, and the runner,
+which turns a plan into a run table of bench figures with ngspice. The
+analyses and the sizing step are not built yet and stand in the pending list
+under ``doe:*``.
 
 2. Commands
 ===========
@@ -33,37 +35,58 @@ command                    does
 ``doe plan STUDY``         writes every plan of the study as CSV, or the one
                            named by ``-plan``, under ``build/doe/STUDY/`` or
                            the folder given by ``-out``
+``doe run STUDY``          runs the plan named by ``-plan``, or the study's
+                           first, on ``-workers`` workers and writes its run
+                           table, or with ``-jobs FILE`` writes the job list
+                           instead of running it
+``doe collect STUDY``      reads the run folders of a job list into the run
+                           table
 ``doe fit STUDY``          fits each response of the study to the run table
                            given by ``-table``, judges it on the table given
                            by ``-heldout``, and writes the report to stdout
                            and to ``-report``
-``doe run``, ``analyse``,  not built yet, exit 2 with a message
-``pick``, ``study``
+``doe analyse``, ``pick``, not built yet, exit 2 with a message
+``study``
 =========================  ==================================================
 
-``doe fit`` exits 1 when the held-out rule rejects a model, and every
-command exits 1 with a message that names the file and line on a missing or
-garbled input.
+``doe fit`` exits 1 when the held-out rule rejects a model, ``doe run`` and
+``doe collect`` exit 1 when a point failed and 3 when points are still
+missing, and every command exits 1 with a message that names the file and line
+on a missing or garbled input.
 
 3. Study files
 ==============
 
 A study is a Tcl file under ``studies/``, run in a safe interpreter that knows
-four commands. They are listed below.
+the commands below.
 
 =============================================  ==============================
 command                                        sets
 =============================================  ==============================
+``cell NAME -schematic S -sizes T -benches C``  the cell, its xschem schematic,
+                                               its sizes table and the
+                                               sign-off configuration whose
+                                               benches the runner uses
 ``factor NAME LOW HIGH KIND``                  a factor and its physical range
-``response NAME ?-transform log? ?-keep L?``   a response and the factors it
-                                               keeps after screening
+``fixed NAME VALUE``                           a setting that is no factor
+``response NAME -bench B ?-figure F?``         a response, the bench and the
+``?-transform log? ?-keep L? ?-params P?``     printed figure it is read from,
+                                               the factors it keeps after
+                                               screening and bench parameters
 ``sides FIGURE FIRST SECOND``                  a figure that is the smaller
                                                of two responses
 ``plan NAME -kind K ...``                      a plan, of kind screening,
-                                               hypercube, heldout or factorial
+                                               hypercube, heldout, factorial,
+                                               montecarlo or points
+``workers N``                                  the default worker count
 =============================================  ==============================
 
-The kinds are size, supply, temperature, process and local. ``studies/sram8t.tcl``
+The factor kinds are size, supply, temperature, process and local. A size
+factor is named as in the sizes table, the supply is vdd, the temperature
+temp, the process factors nproc and pproc, and a local factor dvt_DEVICE or
+dbeta_DEVICE for the devices pu_l, pu_r, pd_l, pd_r, ax_l, ax_r, rd and ra.
+What no factor or ``fixed`` line sets keeps its default, the sizes table's
+size, 1.2 V, 27 C, the typical corner and no local offset. ``studies/sram8t.tcl``
 holds the 25 factors of the bitcell: the five widths from 0.15 to 0.60 um,
 vdd from 1.08 to 1.32 V, temp from -40 to 125 C, nproc and pproc from -1 to
 +1, and dvt and dbeta of each of the eight devices from -3 to +3 sigma. With
@@ -109,8 +132,8 @@ mos_fs    (+0.5, -0.5)
 ========  ==============
 
 The test ``doe_corner.test`` requires all 36 parameters to equal mos_ss,
-mos_tt and mos_ff exactly at their points, and mos_sf and mos_fs within half
-a unit of the last decimal that the kit prints, because the kit rounds them.
+mos_tt and mos_ff exactly at their points, and mos_sf and mos_fs within 5e-5
+per parameter, because the kit stores them rounded to four decimals.
 NMOS ctl at sf, for example, is 0.85095 here and 0.8509 in the kit. The same
 test runs one ngspice operating point of a 0.3/0.13 um nmos and pmos at
 (-0.5, +0.5) against mos_sf. In the run of ``make test`` before this note was
@@ -228,8 +251,211 @@ response, a study names the pair with ``sides``, and ``doe::smaller_of`` takes
 the smaller prediction point by point. ``doe fit`` judges the smaller of the
 two side predictions against the smaller of the two simulated sides as well.
 
-9. Tests
-========
+9. Runner
+=========
+
+``doe run`` gives each plan point a folder under
+``build/doe/STUDY/PLAN/point_NNNN/``, with one run folder for each bench
+that the study's responses name. The point folder holds the cell netlist and
+the corner include, and each run folder the deck, a copy of the kit's
+``.spiceinit`` (without which ngspice cannot load the PSP models) and the
+outputs. The deck is built from the pieces below, in this order.
+
+=======================  ==================================================
+piece                    comes from
+=======================  ==================================================
+title                    the study, plan, point and bench
+corner                   ``.include`` of the point's corner include, or the
+                         kit's mismatch library in reference mode
+options                  ``num_threads=1`` and iteration limits
+                         ``itl1=200 itl2=100 itl6=100``
+``.temp``, ``.param vdd``  the point's temperature and supply
+cell                     ``.include`` of the point's netlist
+bench                    the deck that ``signoff/sram8t.toml`` names for the
+                         bench, without its ``.end``
+``.param vdd``           again, and the response's bench parameters
+=======================  ==================================================
+
+The cell netlist is written by xschem from the cell's schematic with the
+point's sizes in place of the sizes table's, once for each size set, under
+``build/doe/STUDY/netlists/``. Each run is one ngspice process in its own run
+folder with ``OMP_NUM_THREADS=1`` and ``PDK=ihp-sg13g2``. The bench's post
+script then runs from the project root with ``SIGNOFF_DIR`` set to the run
+folder and ``SIGNOFF_VDD`` to the supply, as ``signoff`` runs it, and each
+response is read from a ``name = value`` line that ngspice or the post script
+prints.
+
+The deck's supply is rounded to six significant digits. The benches start
+their sweeps from the supply through ``.csparam``, which ngspice writes with six
+digits, and the write bench's post script refuses a sweep that does not start
+at the supply. The rounding moves a supply by at most 5 uV.
+
+10. Local factors
+=================
+
+A local factor moves one device by a fixed number of sigmas. The runner writes
+a copy of the kit's ``sg13g2_moslv_mod_mismatch.lib`` into
+``$TMPDIR/doe-models/``, outside the repository, in which each instance takes
+``delvto = dvt * sigma_vt`` and ``factuo = 1 + dbeta * sigma_beta`` instead of
+a random draw, with its width and length at their drawn values. The sigmas are
+the kit's own, listed below, over the square root of the gate area in um2. The
+corner include then holds the interpolated parameters, the kit's
+``sg13g2_moslv_mismatch.lib`` with these sigmas, and the copy. The cell
+netlist of a point carries ``dvt`` and ``dbeta`` on each instance line. The
+kit's files are never edited and the signed-off cell holds none of this.
+
+==============  ==============  ====================
+device          threshold       current factor
+==============  ==============  ====================
+sg13_lv_nmos    3.9 mV um       0.5 % um
+sg13_lv_pmos    2.2 mV um       0.33 % um
+==============  ==============  ====================
+
+``dvt = +1`` makes a device weaker for both types, because it raises the
+magnitude of its threshold. ``dbeta = +1`` makes it stronger. The cases of
+``doe_runner.test`` measure the results below on a 0.3/0.13 um pair, with the
+threshold taken at a drain current of 100 nA W/L and a drain-source voltage of
+1.2 V, and print them. The figures are those of the ``make test`` run made on
+the tree of this note before it was committed.
+
+==================================  ===========  ===========  ==========
+case                                nmos         pmos         required
+==================================  ===========  ===========  ==========
+all offsets 0 against mos_tt        equal        equal        1e-6
+threshold shift at ``dvt = +1``     +19.75 mV    +11.18 mV    sigma,
+                                                              within 5 %
+one sigma by the kit's rule         19.75 mV     11.14 mV
+linear current at ``dbeta = +1``    +1.95 %      +1.05 %      above half
+                                                              of sigma
+one sigma of the current factor     2.53 %       1.67 %
+==================================  ===========  ===========  ==========
+
+The current factor reaches the linear-region drain current only in part,
+because of the series resistance and velocity saturation in the model.
+
+11. Reference Monte Carlo
+=========================
+
+A plan of kind montecarlo runs the kit's own mismatch library of the corner
+it names, such as ``mos_tt_mismatch``, with ``.option seed=N`` in the deck,
+for the 40-run references of the analyses. The seed of point k is the plan's
+seed plus k - 1 and stands in the table's seed column. A seed set in
+``.control`` would not repeat, because the kit draws when the netlist is
+parsed. The seeds_repeat case runs seed 1 twice and requires equal figures,
+and seeds 1 and 2 and requires different ones.
+
+12. Worker pool and run table
+=============================
+
+The local pool runs N jobs at a time (by default the machine's core count or
+the study's ``workers``), one per point, and prints a line for each finished
+point with the count done of the total and the count failed so far. The run
+table ``build/doe/STUDY/PLAN_runs.csv`` has the columns below.
+
+==================  ==================================================
+column              holds
+==================  ==================================================
+point               the point's index in plan order
+coded_NAME, NAME    the coded and physical value of each factor
+seed                the deck's seed in reference mode, empty otherwise
+status              ok, failed or missing
+reason              why a point failed
+RESPONSE            each response as the bench printed it
+==================  ==================================================
+
+The table holds no times. It stays in plan order and is rewritten through a
+temporary file and a rename after each finished point, so an interrupted run
+loses no finished point. A second ``doe run`` of the same plan keeps the
+finished points and runs only the missing ones, and refuses a table whose
+columns or points are not the plan's. ``-stop K`` starts no job after the
+K-th, which the tests use to stop a run by count. The smoke study,
+``studies/smoke.tcl``, runs a 16-point two-level factorial of w_pd, vdd, temp
+and dvt_pd_l through the hold and read benches. Its table after a stop at 5
+and a resume, and after a run on one worker, equals that of a run on four
+workers bit for bit.
+
+13. Job list
+============
+
+``doe run STUDY -jobs FILE`` writes the run folders and one self-contained
+shell line per missing point, which enters each run folder, runs ngspice and
+then the post script, and leaves their outputs and exit codes there. The lines
+run unchanged under GNU parallel (``parallel --jobs N < FILE``, or with
+``--sshloginfile`` on hosts that share the folders) or as the tasks of a Slurm
+job array, and ``doe collect STUDY`` then reads the run folders into the run
+table. The local pool runs the same lines, so the two give the same table,
+which the smoke_parallel case checks.
+
+14. Failures
+============
+
+A point is marked failed in the table, with its reason, when any of its
+benches fails in one of the ways below. A failed point is never dropped or
+replaced, and ``doe fit`` refuses a table with a failed or missing point and
+names each one.
+
+==========================================  ======================================
+failure                                     reason in the table
+==========================================  ======================================
+ngspice exits non-zero                      ngspice exited with N on bench B
+ngspice reports its iteration limit, a      bench B passed its step-count limit
+timestep too small or no convergence
+the post script exits non-zero              post script of bench B exited with N
+no line prints the response's figure        bench B printed no F
+the figure is not a finite number           bench B printed F as V
+==========================================  ======================================
+
+The tests give one deck for each of these but the post script, and the deck
+for the iteration limit prints ngspice's message itself, because a DC point
+that runs out of iterations on purpose is hard to build.
+
+15. Agreement with sign-off
+===========================
+
+At each of the five corners of the specification, at the corner's own supply
+and temperature with every local factor at 0, the runner's figures of the
+four benches for the committed sizes were compared with
+``signoff sim signoff/sram8t.toml hold write read leak --schematic --corner C``
+by ``tclsh tests/doe_agreement.tcl tt ss ff sf fs``, run on the tree of this
+note before it was committed. The largest difference of each corner is below.
+
+======  ===================  =============  ==================
+corner  supply, temperature  largest        at figure
+======  ===================  =============  ==================
+tt      1.20 V, 27 C         0.0007 %       ileak_q0
+ss      1.08 V, 125 C        0.0022 %       ileak_q0
+ff      1.32 V, -40 C        0.0010 %       snm_q0
+sf      1.08 V, -40 C        0.0129 %       iread
+fs      1.32 V, 125 C        0.0346 %       ileak_q1
+======  ===================  =============  ==================
+
+The differences at tt, ss and ff are the rounding of the printed figures. At
+sf and fs they also carry the kit's four-decimal rounding of its parameter
+sets. The test agreement_tt_ss runs tt and ss in CI and requires 0.1 %.
+
+16. Benchmark
+=============
+
+``bin/doe_benchmark`` runs the 140-point hypercube of ``studies/benchmark.tcl``
+through the hold, write, read and leak benches, 560 ngspice runs, on 1, 2, 4
+and 8 workers where the machine has them, after writing the netlists and
+decks once. It is not a test. Its figures from one run on this machine,
+made on the tree of this note before it was committed, are below.
+
+=======  =====  =======  ==========  ========
+workers  runs   seconds  runs per s  speed-up
+=======  =====  =======  ==========  ========
+1        560    81.2     6.89        1.00
+2        560    47.2     11.86       1.72
+4        560    22.9     24.40       3.54
+8        560    10.6     52.80       7.66
+=======  =====  =======  ==========  ========
+
+One bench run takes about 0.15 s on one worker, most of it ngspice loading
+the kit's models. The machine has 8 cores.
+
+17. Tests
+=========
 
 ``make test`` runs the tool's tests beside the bench tests. The cases are
 listed below.
@@ -253,6 +479,11 @@ doe_rules.test        the held-out rule just inside, at and just past 10 %,
                       spreads and the smaller of two sides in both orders
 doe_corner.test       the five kit libraries, the ngspice operating point at
                       (-0.5, +0.5) and garbled libraries
+doe_runner.test       the local model copy and its offsets, point settings,
+                      the smoke plan complete, resumed, on one worker and
+                      through GNU parallel, reference seeds, the failures of
+                      section 14 and the refusal to fit them, and the
+                      agreement with ``signoff sim`` at tt and ss
 ====================  ======================================================
 
 The run tables of ``doe_fit.test`` are generated by

@@ -10,10 +10,12 @@ proc ::doe::fit_study {study table_path {heldout_path ""}} {
     set points  [plan_read $table_path $factors]
     set table   [csv_read $table_path]
     set kept    [study_kept $study]
+    refuse_unfinished $table
     plan_size_check [llength $points] $names $kept
     if {$heldout_path ne ""} {
         set heldout_points [plan_read $heldout_path $factors]
         set heldout_table  [csv_read $heldout_path]
+        refuse_unfinished $heldout_table
     }
     set results [dict create]
     dict for {response settings} [dict get $study responses] {
@@ -50,6 +52,29 @@ proc ::doe::fit_study {study table_path {heldout_path ""}} {
         }
     }
     return [dict create results $results figures $figures runs [llength $points]]
+}
+
+# A run table with a failed or missing point is never fitted.
+proc ::doe::refuse_unfinished {table} {
+    if {"status" ni [dict get $table header]} {
+        return
+    }
+    set status [csv_column $table status]
+    set reason [expr {"reason" in [dict get $table header] ? [csv_column $table reason] : -1}]
+    set point  [csv_column $table point]
+    set bad {}
+    foreach row [dict get $table rows] {
+        if {[lindex $row $status] ne "ok"} {
+            set text "point [lindex $row $point] [lindex $row $status]"
+            if {$reason >= 0 && [lindex $row $reason] ne ""} {
+                append text " ([lindex $row $reason])"
+            }
+            lappend bad $text
+        }
+    }
+    if {[llength $bad] > 0} {
+        error "[dict get $table path]: not fitted, [join $bad {; }]"
+    }
 }
 
 # ------------------------------------------------------------------------------

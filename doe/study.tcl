@@ -4,11 +4,11 @@
 
 namespace eval ::doe {
     variable study {}
-    variable plan_kinds {screening hypercube heldout factorial}
+    variable plan_kinds {screening hypercube heldout factorial montecarlo points}
 }
 
-# A study file is a Tcl script run in a safe interpreter with four commands:
-# factor, response, sides and plan.
+# A study file is a Tcl script run in a safe interpreter with the commands
+# below under Study commands.
 proc ::doe::study_read {path} {
     variable study
     if {![file isfile $path]} {
@@ -23,9 +23,12 @@ proc ::doe::study_read {path} {
         factors   {} \
         responses [dict create] \
         sides     [dict create] \
-        plans     [dict create]]
+        plans     [dict create] \
+        fixed     [dict create] \
+        cell      [dict create] \
+        workers   0]
     set child [interp create -safe]
-    foreach command {factor response sides plan} {
+    foreach command {factor response sides plan fixed cell workers} {
         interp alias $child $command {} ::doe::study_$command
     }
     # Each command runs alone, so that an error names the line it starts on.
@@ -111,8 +114,11 @@ proc ::doe::study_response {name args} {
     if {[dict exists $study responses $name]} {
         error "response $name is named twice"
     }
-    set options [dict merge [dict create transform none keep {}] \
-        [study_options "response $name" $args {-transform -keep}]]
+    set options [dict merge [dict create transform none keep {} bench "" figure $name params {}] \
+        [study_options "response $name" $args {-transform -keep -bench -figure -params}]]
+    if {[llength [dict get $options params]] % 2} {
+        error "response $name: -params takes pairs of name and value"
+    }
     if {[dict get $options transform] ni {none log}} {
         error "response $name: transform '[dict get $options transform]' is not none or log"
     }
@@ -145,7 +151,7 @@ proc ::doe::study_plan {name args} {
     if {[dict exists $study plans $name]} {
         error "plan $name is named twice"
     }
-    set options [study_options "plan $name" $args {-kind -runs -centre -seed -candidates -levels}]
+    set options [study_options "plan $name" $args {-kind -runs -centre -seed -candidates -levels -corner -physical}]
     if {![dict exists $options kind] || [dict get $options kind] ni $plan_kinds} {
         error "plan $name: -kind is one of [join $plan_kinds {, }]"
     }
@@ -154,6 +160,8 @@ proc ::doe::study_plan {name args} {
         hypercube {runs seed candidates}
         heldout   {runs seed candidates}
         factorial {levels}
+        montecarlo {runs seed corner}
+        points    {physical}
     } [dict get $options kind]]
     foreach option $required {
         if {![dict exists $options $option]} {
@@ -161,11 +169,42 @@ proc ::doe::study_plan {name args} {
         }
     }
     dict for {option value} $options {
-        if {$option ne "kind"} {
+        if {$option ni {kind corner physical}} {
             study_whole "plan $name" -$option $value
         }
     }
+    if {[dict exists $options corner] && [dict get $options corner] ni {tt ss ff sf fs}} {
+        error "plan $name: -corner is one of tt, ss, ff, sf, fs"
+    }
     dict set study plans $name $options
+    return
+}
+
+# A value held for the whole study, for a setting that is no factor
+proc ::doe::study_fixed {name value} {
+    variable study
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "fixed name '$name' is not a lower-case word"
+    }
+    dict set study fixed $name [number "fixed $name" $value]
+    return
+}
+
+proc ::doe::study_cell {name args} {
+    variable study
+    set options [study_options "cell $name" $args {-schematic -sizes -benches}]
+    foreach option {schematic sizes benches} {
+        if {![dict exists $options $option]} {
+            error "cell $name: -$option is missing"
+        }
+    }
+    dict set study cell [dict merge [dict create name $name] $options]
+    return
+}
+
+proc ::doe::study_workers {count} {
+    variable study
+    dict set study workers [study_whole workers count $count]
     return
 }
 
@@ -214,6 +253,25 @@ proc ::doe::study_points {study name} {
         heldout {
             return [latin_hypercube $count [dict get $plan runs] \
                 [dict get $plan seed] [dict get $plan candidates]]
+        }
+        montecarlo {
+            return [lrepeat [dict get $plan runs] [lrepeat $count 0]]
+        }
+        points {
+            set result {}
+            foreach values [dict get $plan physical] {
+                if {[llength $values] != $count} {
+                    error "plan $name: a point of [llength $values] values for $count factors"
+                }
+                set coded [code_point $factors [lmap value $values {number "plan $name" $value}]]
+                foreach value $coded factor $factors {
+                    if {$value < -1.0 - 1e-12 || $value > 1.0 + 1e-12} {
+                        error "plan $name: [dict get $factor name] lies outside its range"
+                    }
+                }
+                lappend result [lmap value $coded {expr {max(-1.0, min(1.0, $value))}}]
+            }
+            return $result
         }
     }
 }

@@ -21,30 +21,15 @@ set scratch [file join $root build tests doe_corner]
 file delete -force $scratch
 file mkdir $scratch
 
-# Decimals of a value as the kit prints it, from the library's own text
-proc printed_decimals {library set parameter} {
-    set channel [open $library r]
-    set text [read $channel]
-    close $channel
-    regexp "\\.LIB $set\\s(.*?)\\.ENDL $set" $text -> body
-    regexp "\\.param\\s+$parameter\\s*=\\s*(\\S+)" $body -> value
-    if {[regexp {\.([0-9]+)$} $value -> digits]} {
-        return [string length $digits]
-    }
-    return 0
-}
-
 # Parameters that differ from the kit's set; exact for ss, tt and ff, and
-# within half a unit of the kit's last printed decimal for sf and fs, which
-# the kit rounds.
+# within 5e-5 for sf and fs, which the kit stores rounded to four decimals.
 proc corner_misses {set nproc pproc} {
     set misses {}
     set ours [doe::corner_params $::kit $nproc $pproc]
     dict for {parameter value} [dict get $::kit $set] {
         set given [dict get $ours $parameter]
         if {$set in {mos_sf mos_fs}} {
-            set half [expr {0.5 * 10.0 ** -[printed_decimals $::library $set $parameter]}]
-            if {abs($given - $value) > $half * (1.0 + 1e-9)} {
+            if {abs($given - $value) > 5e-5 * (1.0 + 1e-9)} {
                 lappend misses "$parameter $given kit $value"
             }
         } elseif {$given != $value} {

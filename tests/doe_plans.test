@@ -274,12 +274,12 @@ test front_hypercube_repeats {140-run hypercube for ten factors, twice the same}
 } -result {140 1 1}
 
 test front_not_built {later subcommands exit non-zero} -body {
-    lindex [bin_doe run [file join $root studies sram8t.tcl]] 0
+    lindex [bin_doe pick [file join $root studies sram8t.tcl]] 0
 } -result 1
 
 test front_not_built_message {later subcommands say so} -body {
     lindex [bin_doe analyse [file join $root studies sram8t.tcl]] 1
-} -result {doe: 'analyse' is not built yet; only plan and fit work}
+} -result {doe: 'analyse' is not built yet; plan, run, collect and fit work}
 
 test front_bad_study {a garbled study exits non-zero with its message} -body {
     bin_doe plan [file join $cases studies garbled.tcl] -out $scratch

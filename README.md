@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The block is a dual-port 8T SRAM bitcell, `sram8t_cell`, in IHP SG13G2 1.2 V CMOS, built from sg13_lv_nmos and sg13_lv_pmos only. A 6T core holds the data and is written through the write port (wwl, wbl, wblb). A two-transistor stack forms the decoupled read port (rwl, rbl), so reading never disturbs the storage nodes. An 8x8 array of the cell follows. A design-of-experiments (DOE) sizing tool in Tcl, the package `doe`, is to choose the widths. Its plans and its polynomial fit are built, and its runner, analyses and sizing step are not yet, so the sizes are still set by hand in `cells/sram8t/sizes.tcl`.
+The block is a dual-port 8T SRAM bitcell, `sram8t_cell`, in IHP SG13G2 1.2 V CMOS, built from sg13_lv_nmos and sg13_lv_pmos only. A 6T core holds the data and is written through the write port (wwl, wbl, wblb). A two-transistor stack forms the decoupled read port (rwl, rbl), so reading never disturbs the storage nodes. An 8x8 array of the cell follows. A design-of-experiments (DOE) sizing tool in Tcl, the package `doe`, is to choose the widths. Its plans, its polynomial fit and its runner are built, and its bitcell study, analyses and sizing step are not yet, so the sizes are still set by hand in `cells/sram8t/sizes.tcl`.
 
 The same sizes table drives the xschem schematic, the Magic layout generator and the benches. The layout is painted by a Magic Tcl script under the kit's logic rules, with its own NWell and substrate ties, and is never copied from a kit cell. The cell's figures and their margins are in its datasheet, "sram8t_cell, dual-port 8T SRAM bitcell", and the findings of the plan's review with the tests that cover them are in "Design review of the 8T bitcell and DOE flow", both under doc/.
 
@@ -20,6 +20,7 @@ The project needs the tools below, all found on PATH. Every ngspice run sets `PD
 | KLayout | the kit's DRC deck, run by `signoff` |
 | tclsh 8.6 | the `doe` package, layout geometry, bench post scripts, tests |
 | /usr/bin/python3 with NumPy | the second fit that the DOE tests compare with |
+| GNU parallel | runs the DOE job list, tested in `make test` |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
@@ -33,9 +34,11 @@ The tests run the project's own scripts on committed cases and end on a line `N 
 
     make test
 
-The DOE front end writes the plans of a study and fits run tables. Its method is in "doe, the DOE sizing tool method" under doc/.
+The DOE front end writes the plans of a study, runs them through the benches into run tables, and fits the tables. Its method is in "doe, the DOE sizing tool method" under doc/.
 
     bin/doe plan studies/sram8t.tcl
+    bin/doe run studies/smoke.tcl
+    bin/doe run STUDY -jobs JOBS.txt && parallel --jobs 8 < JOBS.txt && bin/doe collect STUDY
     bin/doe fit STUDY -table RUNS.csv -heldout HELDOUT.csv
 
 `make netlist` and `make layout` build the views alone, and `make sweep` reruns the pull-down sweep that chose the planted fault. CI runs `.ci/run`, which installs what it uses, builds, tests, signs off and prints the pending list.
