@@ -13,7 +13,10 @@ MAGIC     := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 XSCHEM    := xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc
 CELL      := cells/sram8t
 
-.PHONY: all netlist layout test signoff sweep clean
+# Eight workers where the machine has them
+DOE_WORKERS ?= $(shell n=$$(getconf _NPROCESSORS_ONLN); [ $$n -gt 8 ] && n=8; echo $$n)
+
+.PHONY: all netlist layout doe test signoff sweep clean
 
 all: netlist layout
 
@@ -44,6 +47,15 @@ build/mag/sram8t_cell.mag: $(CELL)/layout.tcl $(CELL)/geometry.tcl $(CELL)/sizes
 	rm -f $@ build/gds/sram8t_cell.gds
 	$(MAGIC) $(CELL)/layout.tcl
 	test -s $@ && test -s build/gds/sram8t_cell.gds
+
+# ------------------------------------------------------------------------------
+# DOE study of the bitcell
+# ------------------------------------------------------------------------------
+
+doe:
+	rm -rf build/doe/sram8t
+	mkdir -p "$$HOME/.xschem"
+	bin/doe study studies/sram8t.tcl -workers $(DOE_WORKERS)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

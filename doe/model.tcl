@@ -392,3 +392,17 @@ proc ::doe::select {names points values kept {transform none}} {
     dict set best candidates $candidates
     return $best
 }
+
+# With transform choose, both the plain and the log fit are selected and the
+# one with the smaller PRESS in the response's unit is kept.
+proc ::doe::choose_model {names points values kept transform} {
+    if {$transform ne "choose"} {
+        return [select $names $points $values $kept $transform]
+    }
+    set plain [select $names $points $values $kept none]
+    set log   [select $names $points $values $kept log]
+    set best  [expr {[dict get $log press_in_unit] < [dict get $plain press_in_unit] ? $log : $plain}]
+    dict set best press_plain [dict get $plain press_in_unit]
+    dict set best press_log   [dict get $log press_in_unit]
+    return $best
+}

@@ -19,8 +19,11 @@ proc ::doe::fit_study {study table_path {heldout_path ""}} {
     }
     set results [dict create]
     dict for {response settings} [dict get $study responses] {
+        if {[dict get $settings role] eq "constraint"} {
+            continue
+        }
         set values [lmap row [csv_numbers $table $response] {lindex $row 0}]
-        set model  [select $names $points $values [dict get $kept $response] \
+        set model  [choose_model $names $points $values [dict get $kept $response] \
             [dict get $settings transform]]
         dict set model spread [spread $values]
         if {$heldout_path ne ""} {

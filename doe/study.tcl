@@ -69,6 +69,10 @@ proc ::doe::study_read {path} {
                 error "$path: response $response keeps $name, which is no factor"
             }
         }
+        set flag [dict get $settings flag]
+        if {$flag ne "" && ![dict exists $study responses $flag]} {
+            error "$path: response $response is flagged by $flag, which is no response"
+        }
     }
     return $study
 }
@@ -114,13 +118,17 @@ proc ::doe::study_response {name args} {
     if {[dict exists $study responses $name]} {
         error "response $name is named twice"
     }
-    set options [dict merge [dict create transform none keep {} bench "" figure $name params {}] \
-        [study_options "response $name" $args {-transform -keep -bench -figure -params}]]
+    set options [dict merge \
+        [dict create transform none keep {} bench "" figure $name params {} flag "" role fitted] \
+        [study_options "response $name" $args {-transform -keep -bench -figure -params -flag -role}]]
     if {[llength [dict get $options params]] % 2} {
         error "response $name: -params takes pairs of name and value"
     }
-    if {[dict get $options transform] ni {none log}} {
-        error "response $name: transform '[dict get $options transform]' is not none or log"
+    if {[dict get $options transform] ni {none log choose}} {
+        error "response $name: transform '[dict get $options transform]' is not none, log or choose"
+    }
+    if {[dict get $options role] ni {fitted constraint}} {
+        error "response $name: role '[dict get $options role]' is not fitted or constraint"
     }
     dict set study responses $name $options
     return
@@ -219,6 +227,9 @@ proc ::doe::study_kept {study} {
     set names [factor_names [dict get $study factors]]
     set kept  [dict create]
     dict for {response settings} [dict get $study responses] {
+        if {[dict get $settings role] eq "constraint"} {
+            continue
+        }
         set factors [dict get $settings keep]
         if {[llength $factors] == 0} {
             set factors [lrange $names 0 [expr {$most_kept - 1}]]

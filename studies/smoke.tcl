@@ -32,3 +32,6 @@ sides snm snm_q0 snm_q1
 
 plan corners   -kind factorial   -levels 2
 plan reference -kind montecarlo  -runs 2  -seed 1  -corner tt
+plan screening -kind screening   -centre 2
+plan hypercube -kind hypercube   -runs 32  -seed 1  -candidates 10
+plan heldout   -kind heldout     -runs 8   -seed 2  -candidates 10

@@ -1,20 +1,35 @@
 # ------------------------------------------------------------------------------
-# sram8t.tcl : factors and plans of the bitcell study
+# sram8t.tcl : bitcell study, 25 factors, screening and hypercube
 # ------------------------------------------------------------------------------
-# Every width runs from the kit's 0.15 um minimum to 0.60 um. With all five at
-# 0.60 um, bitcell::outline gives 4.395 x 2.700 um (11.87 um2), within the
-# specification's 12 um2 cell_area; all at 0.61 um give 11.98 um2 and all at
-# 0.62 um give 12.10 um2. Lengths stay as in cells/sram8t/sizes.tcl.
+# The widths run from the kit's 0.15 um minimum. With the lengths of
+# cells/sram8t/sizes.tcl, bitcell::outline gives 4.705 x 2.500 um (11.76 um2)
+# at the widest corner of the box below, within the specification's 12 um2
+# cell_area, and 12.00 um2 with the four wide devices at 0.52 um.
+#
+# The access bound comes from the plans of studies/half_select.tcl, whose
+# worst case is the narrowest pull-down, 0.15 um. Without local offsets, half
+# select keeps its value at every corner, 1.08 and 1.32 V, -40 and 125 C for
+# access widths of 0.15, 0.20 and 0.25 um with pull-ups of 0.15 and 0.60 um,
+# and loses it at fs, 1.32 V, 125 C with 0.30 um and at ff with 0.50 um.
+# With eight offsets of 1 sigma that all help the flip it is lost at some
+# corner even at 0.15 um, so the local part of the box cannot be covered by
+# any bound. Those points are named in the report and handed to the sizing
+# step as the half-select constraint.
+
+cell sram8t_cell \
+    -schematic  cells/sram8t/sram8t_cell.sch \
+    -sizes      cells/sram8t/sizes.tcl \
+    -benches    signoff/sram8t.toml
 
 # ------------------------------------------------------------------------------
 # Factors
 # ------------------------------------------------------------------------------
 
-factor w_pu   0.15  0.60  size
-factor w_pd   0.15  0.60  size
-factor w_ax   0.15  0.60  size
-factor w_rd   0.15  0.60  size
-factor w_ra   0.15  0.60  size
+factor w_pu   0.15  0.50  size
+factor w_pd   0.15  0.50  size
+factor w_ax   0.15  0.25  size
+factor w_rd   0.15  0.50  size
+factor w_ra   0.15  0.50  size
 factor vdd    1.08  1.32  supply
 factor temp   -40   125   temperature
 factor nproc  -1    1     process
@@ -26,6 +41,21 @@ foreach device {pu_l pu_r pd_l pd_r ax_l ax_r rd ra} {
 foreach device {pu_l pu_r pd_l pd_r ax_l ax_r rd ra} {
     factor dbeta_$device  -3  3  local
 }
+
+# ------------------------------------------------------------------------------
+# Responses
+# ------------------------------------------------------------------------------
+
+response snm_q0  -bench hold   -figure snm_q0
+response snm_q1  -bench hold   -figure snm_q1
+response wm_q    -bench write  -figure wm_q   -flag kept
+response wm_qb   -bench write  -figure wm_qb  -flag kept
+response iread   -bench read   -figure iread  -transform choose
+response ileak   -bench leak   -figure ileak  -transform log
+response kept    -bench write  -figure kept   -role constraint
+
+sides snm  snm_q0  snm_q1
+sides wm   wm_q    wm_qb
 
 # ------------------------------------------------------------------------------
 # Plans

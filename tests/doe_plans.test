@@ -279,7 +279,7 @@ test front_not_built {later subcommands exit non-zero} -body {
 
 test front_not_built_message {later subcommands say so} -body {
     lindex [bin_doe analyse [file join $root studies sram8t.tcl]] 1
-} -result {doe: 'analyse' is not built yet; plan, run, collect and fit work}
+} -result {doe: 'analyse' is not built yet; plan, run, collect, fit and study work}
 
 test front_bad_study {a garbled study exits non-zero with its message} -body {
     bin_doe plan [file join $cases studies garbled.tcl] -out $scratch

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The block is a dual-port 8T SRAM bitcell, `sram8t_cell`, in IHP SG13G2 1.2 V CMOS, built from sg13_lv_nmos and sg13_lv_pmos only. A 6T core holds the data and is written through the write port (wwl, wbl, wblb). A two-transistor stack forms the decoupled read port (rwl, rbl), so reading never disturbs the storage nodes. An 8x8 array of the cell follows. A design-of-experiments (DOE) sizing tool in Tcl, the package `doe`, is to choose the widths. Its plans, its polynomial fit and its runner are built, and its bitcell study, analyses and sizing step are not yet, so the sizes are still set by hand in `cells/sram8t/sizes.tcl`.
+The block is a dual-port 8T SRAM bitcell, `sram8t_cell`, in IHP SG13G2 1.2 V CMOS, built from sg13_lv_nmos and sg13_lv_pmos only. A 6T core holds the data and is written through the write port (wwl, wbl, wblb). A two-transistor stack forms the decoupled read port (rwl, rbl), so reading never disturbs the storage nodes. An 8x8 array of the cell follows. A design-of-experiments (DOE) sizing tool in Tcl, the package `doe`, is to choose the widths. Its plans, its polynomial fit, its runner and the bitcell study are built, and its analyses and sizing step are not yet, so the sizes are still set by hand in `cells/sram8t/sizes.tcl`.
 
 The same sizes table drives the xschem schematic, the Magic layout generator and the benches. The layout is painted by a Magic Tcl script under the kit's logic rules, with its own NWell and substrate ties, and is never copied from a kit cell. The cell's figures and their margins are in its datasheet, "sram8t_cell, dual-port 8T SRAM bitcell", and the findings of the plan's review with the tests that cover them are in "Design review of the 8T bitcell and DOE flow", both under doc/.
 
@@ -26,8 +26,9 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 
 ## 3. Commands
 
-The main job builds the netlist and the layout of the cell and signs them off.
+The main job is the DOE study of the bitcell. It screens the 25 factors, fits a model of each figure on a Latin hypercube, checks each model on held-out ngspice points and writes `build/doe/sram8t/report.md`, ending with the accepted and the rejected models. Beside it, `make signoff` builds the netlist and the layout of the cell and signs them off.
 
+    make doe
     make signoff
 
 The tests run the project's own scripts on committed cases and end on a line `N passed, N failed`.
@@ -40,6 +41,7 @@ The DOE front end writes the plans of a study, runs them through the benches int
     bin/doe run studies/smoke.tcl
     bin/doe run STUDY -jobs JOBS.txt && parallel --jobs 8 < JOBS.txt && bin/doe collect STUDY
     bin/doe fit STUDY -table RUNS.csv -heldout HELDOUT.csv
+    bin/doe study STUDY
 
 `make netlist` and `make layout` build the views alone, and `make sweep` reruns the pull-down sweep that chose the planted fault. CI runs `.ci/run`, which installs what it uses, builds, tests, signs off and prints the pending list.
 
