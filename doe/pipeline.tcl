@@ -201,6 +201,7 @@ proc ::doe::study_run {study root workers} {
     }
 
     set fit_table [dict get $tables $hypercube_plan]
+    set fit_tables [list $fit_table]
     set models [dict create]
     foreach response [fitted_responses $study] {
         set model [fit_and_judge $study $response [dict get $kept $response] \
@@ -226,6 +227,7 @@ proc ::doe::study_run {study root workers} {
         set stages [stage_run $study $root $plan $workers $stages]
         dict set tables $plan [finished_table $study [dict get $stages $plan path]]
         set fit_table [join_tables $fit_table [dict get $tables $plan]]
+        lappend fit_tables $fit_table
         foreach response $rejected {
             set model [fit_and_judge $study $response [dict get $kept $response] \
                 $fit_table [dict get $tables $heldout_plan]]
@@ -239,13 +241,16 @@ proc ::doe::study_run {study root workers} {
         lassign $pair first second
         set one  [dict get $models $first]
         set two  [dict get $models $second]
+        # The spread is taken over the runs of the side with more added points.
+        set table [lindex $fit_tables [expr {max([dict get $one rounds], [dict get $two rounds])}]]
         if {[dict get $one heldout_indices] ne [dict get $two heldout_indices]
-                || [usable $study $fit_table $first] ne [usable $study $fit_table $second]} {
+                || [usable $study $table $first] ne [usable $study $table $second]} {
+            dict set figures $figure [dict create skipped "its two sides use different points"]
             continue
         }
-        set used [usable $study $fit_table $first]
-        set both [smaller_of [pick [dict get $fit_table values $first] $used] \
-                             [pick [dict get $fit_table values $second] $used]]
+        set used [usable $study $table $first]
+        set both [smaller_of [pick [dict get $table values $first] $used] \
+                             [pick [dict get $table values $second] $used]]
         dict set figures $figure [heldout_check \
             [smaller_of [dict get $one heldout_predicted] [dict get $two heldout_predicted]] \
             [smaller_of [dict get $one heldout_simulated] [dict get $two heldout_simulated]] \
@@ -345,9 +350,13 @@ proc ::doe::study_report {result} {
 
     lappend lines "## 4. Two-sided figures" ""
     if {[dict size [dict get $result figures]] == 0} {
-        lappend lines "No figure could be judged on both sides at the same held-out points." ""
+        lappend lines "The study names no two-sided figure." ""
     }
     dict for {figure check} [dict get $result figures] {
+        if {[dict exists $check skipped]} {
+            lappend lines "$figure is not judged, because [dict get $check skipped]." ""
+            continue
+        }
         lappend lines [heldout_sentence "For $figure, the smaller of the two side models" $check] ""
     }
 
