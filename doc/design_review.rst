@@ -48,8 +48,13 @@ The findings are listed below in the order of the review.
        wm_qb beside their minimum, so each side can be fitted on its own.
      - The bench half is in ``signoff run`` (spec item hold_snm, write_margin).
        ``make test`` covers the smaller-of helper and the held-out check of the
-       smaller side (doe_rules.test, doe_fit.test). Open for the per-side fits
-       and the Monte Carlo ratio of the study report.
+       smaller side (doe_rules.test smaller_both_orders, doe_fit.test
+       table_fit_sides) and the smoke study's per-side models (doe_study.test
+       smoke_study_runs). ``make doe`` on a clean clone of commit 64bcb40 fitted
+       snm_q0, snm_q1, wm_q and wm_qb apart, and the smaller of each pair of
+       side models met the smaller simulated side within 6.8 % (snm) and
+       4.2 % (wm) of its spread. Open for the Monte Carlo ratio of the
+       analyses.
    * - DR-3
      - Threshold offsets alone give too small a read-current spread against
        the kit's mismatch library.
@@ -75,7 +80,10 @@ The findings are listed below in the order of the review.
      - Ten factors at most per response and a plan-size rule of twice the
        richest model's terms, 170 runs for the bitcell's 25 factors.
      - ``make test``, the size_rule cases of doe_plans.test, one run under
-       and one at the rule.
+       and one at the rule. ``make doe`` on a clean clone of commit 64bcb40
+       kept ten factors for snm_q1 and at most five for the others, so the
+       richest model has 81 terms, and ran the 170-run hypercube against the
+       162 that the rule asks.
    * - DR-6
      - 20 passing samples bound the failure rate only to 13.9 %.
      - medium
@@ -157,8 +165,10 @@ checked against what exists.
      - ``signoff run``, spec items write_half_select and
        write_half_select_mismatch. Tests write_margin_side_lost_at_first_point,
        write_margin_lost_by_one_microvolt and
-       write_margin_kept_by_one_microvolt. The sizing part is open and stands
-       in the pending row doe:*.
+       write_margin_kept_by_one_microvolt. The bitcell study names the points
+       where half select is lost and leaves them out of the write-margin fits
+       (doe_study.test usable_flag). The sizing part is open and stands in the
+       pending row doe:pick:*.
    * - 2
      - The short pattern sequence proves only one write direction per cell and
        misses the read-bitline leakage of the diagonal.
@@ -173,7 +183,7 @@ checked against what exists.
      - The DOE analyses are not built yet. They are to compare the mean as
        well, and to quote yield only as a lower bound from the ngspice mean
        and sigma at their pessimistic 95 % limits, with the distribution named.
-     - open, pending row doe:*.
+     - open, pending row doe:analyse:*.
 
 4. Pull-down sweep for the planted fault
 ========================================

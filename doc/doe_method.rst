@@ -18,10 +18,10 @@ variations", section III and its equation (1). The package loads with
 ``auto_path``. The plans and the fit use nothing outside Tcl itself, and the
 runner calls xschem, ngspice and the shell.
 
-This note covers the core of the tool, which works on files, and the runner,
-which turns a plan into a run table of bench figures with ngspice. The
-analyses and the sizing step are not built yet and stand in the pending list
-under ``doe:*``.
+This note covers the core of the tool, which works on files, the runner,
+which turns a plan into a run table of bench figures with ngspice, and the
+bitcell study. The analyses and the sizing step are not built yet and stand in
+the pending list under ``doe:analyse:*`` and ``doe:pick:*``.
 
 2. Commands
 ===========
@@ -45,8 +45,10 @@ command                    does
                            given by ``-table``, judges it on the table given
                            by ``-heldout``, and writes the report to stdout
                            and to ``-report``
-``doe analyse``, ``pick``, not built yet, exit 2 with a message
-``study``
+``doe study STUDY``        screens, runs the hypercube and the held-out set,
+                           fits and judges each model and writes
+                           ``build/doe/STUDY/report.md``
+``doe analyse``, ``pick``  not built yet, exit 2 with a message
 =========================  ==================================================
 
 ``doe fit`` exits 1 when the held-out rule rejects a model, ``doe run`` and
@@ -70,9 +72,11 @@ command                                        sets
 ``factor NAME LOW HIGH KIND``                  a factor and its physical range
 ``fixed NAME VALUE``                           a setting that is no factor
 ``response NAME -bench B ?-figure F?``         a response, the bench and the
-``?-transform log? ?-keep L? ?-params P?``     printed figure it is read from,
-                                               the factors it keeps after
-                                               screening and bench parameters
+``?-transform T? ?-keep L? ?-params P?``       printed figure it is read from,
+``?-flag R? ?-role constraint?``               the factors it keeps after
+                                               screening, bench parameters,
+                                               the flag it needs and whether
+                                               it is only a constraint
 ``sides FIGURE FIRST SECOND``                  a figure that is the smaller
                                                of two responses
 ``plan NAME -kind K ...``                      a plan, of kind screening,
@@ -86,7 +90,14 @@ factor is named as in the sizes table, the supply is vdd, the temperature
 temp, the process factors nproc and pproc, and a local factor dvt_DEVICE or
 dbeta_DEVICE for the devices pu_l, pu_r, pd_l, pd_r, ax_l, ax_r, rd and ra.
 What no factor or ``fixed`` line sets keeps its default, the sizes table's
-size, 1.2 V, 27 C, the typical corner and no local offset. ``studies/sram8t.tcl``
+size, 1.2 V, 27 C, the typical corner and no local offset.
+
+A response is fitted on its value (``-transform none``, the default), on its
+logarithm (``log``), or on whichever of the two gives the smaller PRESS in its
+own unit (``choose``). A response with ``-flag R`` uses only the points where
+the response R reads 1, which keeps the write margins off the points that lost
+their value in half select. A response with ``-role constraint`` is not fitted,
+and the report names every point where it is not 1. ``studies/sram8t.tcl``
 holds the 25 factors of the bitcell: the five widths from 0.15 to 0.60 um,
 vdd from 1.08 to 1.32 V, temp from -40 to 125 C, nproc and pproc from -1 to
 +1, and dvt and dbeta of each of the eight devices from -3 to +3 sigma. With
@@ -454,7 +465,96 @@ workers  runs   seconds  runs per s  speed-up
 One bench run takes about 0.15 s on one worker, most of it ngspice loading
 the kit's models. The machine has 8 cores.
 
-17. Tests
+17. Bitcell study
+=================
+
+``make doe`` runs ``bin/doe study studies/sram8t.tcl`` with eight workers
+where the machine has them. The study screens the 25 factors of the bitcell
+on the 28-run Plackett-Burman plan and four centre points, fits each response
+on a 170-run maximin hypercube in the factors it keeps plus a linear term for
+every other factor, and judges each model on an independent 30-point
+hypercube under another seed. A rejected model gets up to two rounds of 85
+added hypercube points, drawn under seeds 101 and 102, and is refitted. The
+figures below come from ``make doe`` on a clean clone of commit 64bcb40, run
+with an empty HOME on this machine, 8 workers.
+
+17.1 Factor bounds
+------------------
+
+The widths run from 0.15 um to 0.50 um, except the access width, which ends at
+0.25 um. At the widest corner of that box ``bitcell::outline`` gives 11.76 um2,
+and 0.52 um would give 12.00 um2. The access bound comes from the plans of
+``studies/half_select.tcl``. With a 0.15 um pull-down and no local offsets,
+half select holds at every corner, 1.08 and 1.32 V, -40 and 125 C for access
+widths up to 0.25 um and pull-ups of 0.15 and 0.60 um, and is lost at fs,
+1.32 V and 125 C with 0.30 um. With eight offsets of one sigma that all help
+the flip it is lost at some corner even at 0.15 um, so no width bound covers
+the local part of the box. The points where the study lost it are handed on
+as the half-select constraint (section 17.4).
+
+17.2 Runs
+---------
+
+The study's runs are listed below.
+
+=====================  ============  ========
+plan                   ngspice runs  seconds
+=====================  ============  ========
+screening              128           3.4
+hypercube              680           20.5
+held out               120           3.3
+added points, round 1  340           11.9
+added points, round 2  340           11.6
+all                    1608          58.8
+=====================  ============  ========
+
+A brute-force sweep that reaches the same corners, five process corners,
+three temperatures, two supplies and 1,000 mismatch samples through the four
+benches, takes 120,000 runs, 75 times the study's 1,608. The two rounds of
+added points ran for the leakage model alone.
+
+17.3 Models
+-----------
+
+Each model is chosen by PRESS, and its held-out error is given as the largest
+error over the 30 held-out points and its share of the response's spread over
+the hypercube runs. The models are listed below.
+
+========  ====================  =========  ======  ======  ==========  ==============  ========
+response  form                  fitted on  R2      Q2      condition   largest error   verdict
+========  ====================  =========  ======  ======  ==========  ==============  ========
+snm_q0    quadratic, inter.     value      0.986   0.975   6.9         16.0 mV, 8.8 %  accepted
+snm_q1    linear, inter.        value      0.993   0.979   8.3         11.7 mV, 6.3 %  accepted
+wm_q      linear, inter.        value      0.993   0.988   4.9         16.8 mV, 3.9 %  accepted
+wm_qb     linear, inter.        value      0.991   0.986   4.7         24.2 mV, 5.4 %  accepted
+iread     quadratic, inter.     logarithm  0.994   0.990   6.3         5.02 uA, 5.7 %  accepted
+ileak     linear, inter.        logarithm  0.971   0.964   3.9         940 pA, 13.4 %  rejected
+========  ====================  =========  ======  ======  ==========  ==============  ========
+
+The read current's PRESS in uA was 804.3 on the value and 535.5 on the
+logarithm, so it is fitted on the logarithm. The smaller of the two SNM side
+models missed the smaller simulated side by at most 10.1 mV (6.8 % of its
+spread) and that of the two write-margin sides by at most 18.4 mV (4.2 %).
+
+The leakage model stays rejected after the two rounds, with its largest
+held-out error of 939.7 pA at 13.4 % of a 7,025 pA spread, and stands in the
+pending list as doe:fit:ileak. Two other attempts were made on the same run
+tables and missed as well. Fitting the leakage of each stored value apart on
+its logarithm and taking the larger gave 14.2 % and 45.9 % for the two sides,
+in a ``bin/doe study`` run on the working tree before commit 149247c with the
+two sides added to the study. Keeping the ten largest screening effects
+instead of five gave 15.9 %, from a short script over the run tables of that
+run that is not committed. The log fit leaves an RMS residual of 0.29, about
+30 %, which at the hot, fast end of the box is several hundred pA.
+
+17.4 Half-select constraint
+---------------------------
+
+Half select was lost at points 4, 6 and 16 of the screening plan, where every
+local factor sits at 3 sigma, and at no point of the hypercubes. The
+write-margin screening leaves these three points out.
+
+18. Tests
 =========
 
 ``make test`` runs the tool's tests beside the bench tests. The cases are
@@ -479,6 +579,10 @@ doe_rules.test        the held-out rule just inside, at and just past 10 %,
                       spreads and the smaller of two sides in both orders
 doe_corner.test       the five kit libraries, the ngspice operating point at
                       (-0.5, +0.5) and garbled libraries
+doe_study.test        main effects, Lenth's pseudo standard error, kept
+                      factors in both orders, curvature, flags and seeds,
+                      and the whole smoke study chain with its held-out
+                      points apart from its fitted ones
 doe_runner.test       the local model copy and its offsets, point settings,
                       the smoke plan complete, resumed, on one worker and
                       through GNU parallel, reference seeds, the failures of
