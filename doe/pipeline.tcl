@@ -167,6 +167,32 @@ proc ::doe::constraint_misses {study tables} {
     return $misses
 }
 
+# The smaller of the two side models against the smaller simulated side at
+# each held-out point. The spread is taken over the runs of the side with
+# more added points.
+proc ::doe::judge_sides {study models fit_tables} {
+    set figures [dict create]
+    dict for {figure pair} [dict get $study sides] {
+        lassign $pair first second
+        set one   [dict get $models $first]
+        set two   [dict get $models $second]
+        set table [lindex $fit_tables [expr {max([dict get $one rounds], [dict get $two rounds])}]]
+        if {[dict get $one heldout_indices] ne [dict get $two heldout_indices]
+                || [usable $study $table $first] ne [usable $study $table $second]} {
+            dict set figures $figure [dict create skipped "its two sides use different points"]
+            continue
+        }
+        set used [usable $study $table $first]
+        set both [smaller_of [pick [dict get $table values $first] $used] \
+                             [pick [dict get $table values $second] $used]]
+        dict set figures $figure [heldout_check \
+            [smaller_of [dict get $one heldout_predicted] [dict get $two heldout_predicted]] \
+            [smaller_of [dict get $one heldout_simulated] [dict get $two heldout_simulated]] \
+            [spread $both]]
+    }
+    return $figures
+}
+
 # ------------------------------------------------------------------------------
 # Whole study
 # ------------------------------------------------------------------------------
@@ -236,26 +262,7 @@ proc ::doe::study_run {study root workers} {
         }
     }
 
-    set figures [dict create]
-    dict for {figure pair} [dict get $study sides] {
-        lassign $pair first second
-        set one  [dict get $models $first]
-        set two  [dict get $models $second]
-        # The spread is taken over the runs of the side with more added points.
-        set table [lindex $fit_tables [expr {max([dict get $one rounds], [dict get $two rounds])}]]
-        if {[dict get $one heldout_indices] ne [dict get $two heldout_indices]
-                || [usable $study $table $first] ne [usable $study $table $second]} {
-            dict set figures $figure [dict create skipped "its two sides use different points"]
-            continue
-        }
-        set used [usable $study $table $first]
-        set both [smaller_of [pick [dict get $table values $first] $used] \
-                             [pick [dict get $table values $second] $used]]
-        dict set figures $figure [heldout_check \
-            [smaller_of [dict get $one heldout_predicted] [dict get $two heldout_predicted]] \
-            [smaller_of [dict get $one heldout_simulated] [dict get $two heldout_simulated]] \
-            [spread $both]]
-    }
+    set figures [judge_sides $study $models $fit_tables]
 
     set result [dict create study $study screening $screening models $models figures $figures \
         stages $stages constraints [constraint_misses $study $tables] \

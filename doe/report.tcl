@@ -2,37 +2,29 @@
 # report.tcl : fitting a study's run table and its report
 # ------------------------------------------------------------------------------
 
-# Fits every response of the study that has a column in the run table, and
-# judges it on the held-out table when one is given.
+# Fits every response of the study to the run table, and judges it on the
+# held-out table when one is given. Flagged points are left out as in a study.
 proc ::doe::fit_study {study table_path {heldout_path ""}} {
-    set factors [dict get $study factors]
-    set names   [factor_names $factors]
-    set points  [plan_read $table_path $factors]
-    set table   [csv_read $table_path]
-    set kept    [study_kept $study]
-    refuse_unfinished $table
-    plan_size_check [llength $points] $names $kept
+    set names [factor_names [dict get $study factors]]
+    set table [finished_table $study $table_path]
+    set kept  [study_kept $study]
+    plan_size_check [llength [dict get $table points]] $names $kept
     if {$heldout_path ne ""} {
-        set heldout_points [plan_read $heldout_path $factors]
-        set heldout_table  [csv_read $heldout_path]
-        refuse_unfinished $heldout_table
+        set heldout [finished_table $study $heldout_path]
     }
     set results [dict create]
-    dict for {response settings} [dict get $study responses] {
-        if {[dict get $settings role] eq "constraint"} {
-            continue
-        }
-        set values [lmap row [csv_numbers $table $response] {lindex $row 0}]
-        set model  [choose_model $names $points $values [dict get $kept $response] \
-            [dict get $settings transform]]
-        dict set model spread [spread $values]
+    foreach response [fitted_responses $study] {
         if {$heldout_path ne ""} {
-            set simulated [lmap row [csv_numbers $heldout_table $response] {lindex $row 0}]
-            set predicted [predict $model $heldout_points]
-            dict set model heldout [heldout_check $predicted $simulated [dict get $model spread]]
-            dict set model heldout_predicted $predicted
-            dict set model heldout_simulated $simulated
+            set model [fit_and_judge $study $response [dict get $kept $response] $table $heldout]
+        } else {
+            set usable [usable $study $table $response]
+            set values [pick [dict get $table values $response] $usable]
+            set model  [choose_model $names [pick [dict get $table points] $usable] $values \
+                [dict get $kept $response] [dict get $study responses $response transform]]
+            dict set model spread [spread $values]
+            dict set model used [llength $usable]
         }
+        dict set model rounds 0
         dict set results $response $model
     }
     if {[dict size $results] == 0} {
@@ -40,21 +32,9 @@ proc ::doe::fit_study {study table_path {heldout_path ""}} {
     }
     set figures [dict create]
     if {$heldout_path ne ""} {
-        dict for {figure pair} [dict get $study sides] {
-            lassign $pair first second
-            set predicted [smaller_of \
-                [dict get $results $first heldout_predicted] \
-                [dict get $results $second heldout_predicted]]
-            set simulated [smaller_of \
-                [dict get $results $first heldout_simulated] \
-                [dict get $results $second heldout_simulated]]
-            set both [smaller_of \
-                [lmap row [csv_numbers $table $first] {lindex $row 0}] \
-                [lmap row [csv_numbers $table $second] {lindex $row 0}]]
-            dict set figures $figure [heldout_check $predicted $simulated [spread $both]]
-        }
+        set figures [judge_sides $study $results [list $table]]
     }
-    return [dict create results $results figures $figures runs [llength $points]]
+    return [dict create results $results figures $figures runs [llength [dict get $table points]]]
 }
 
 # A run table with a failed or missing point is never fitted.
@@ -118,6 +98,10 @@ proc ::doe::fit_report {study fitted} {
         lappend lines ""
     }
     dict for {figure check} [dict get $fitted figures] {
+        if {[dict exists $check skipped]} {
+            lappend lines "$figure is not judged, because [dict get $check skipped]." ""
+            continue
+        }
         lappend lines [heldout_sentence "The smaller of the two sides of $figure" $check] ""
     }
     return [join $lines "\n"]

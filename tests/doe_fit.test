@@ -231,4 +231,15 @@ test table_fit_sides {the smaller of two sides is judged point by point} -body {
     dict get $fitted figures smaller accepted
 } -result 1
 
+test table_fit_flagged {points whose flag reads 0 are left out of the fit} -body {
+    set flagged [doe::study_read [file join $cases flagged.tcl]]
+    set fitted  [doe::fit_study $flagged [file join $cases flagged.csv]]
+    set model   [dict get $fitted results linear]
+    set kept    [lreplace [lreplace $points 6 6] 2 2]
+    set values  [lreplace [lreplace [column linear] 6 6] 2 2]
+    set direct  [doe::select $names $kept $values $names]
+    list [dict get $model used] [dict keys [dict get $fitted results]] \
+        [expr {[dict get $model coefficients] eq [dict get $direct coefficients]}]
+} -result {38 linear 1}
+
 cleanupTests

@@ -97,3 +97,16 @@ write_table [file join $here physical_mismatch.csv] $header \
     [lreplace $rows 4 4 [lreplace [lindex $rows 4] $width $width 0.7]]
 write_table [file join $here point_order.csv] $header \
     [lreplace $rows 1 1 [lreplace [lindex $rows 1] 0 0 7]]
+
+# A kept column that is 0 at points 3 and 7, where the linear response reads
+# a flag value of 0 that no fit may use
+set linear [lsearch -exact $header linear]
+set flagged {}
+set index 0
+foreach row $rows {
+    incr index
+    set lost [expr {$index in {3 7}}]
+    lappend flagged [concat [lreplace $row $linear $linear [expr {$lost ? 0 : [lindex $row $linear]}]] \
+        [expr {$lost ? 0 : 1}]]
+}
+write_table [file join $here flagged.csv] [concat $header kept] $flagged

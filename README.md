@@ -43,6 +43,8 @@ The DOE front end writes the plans of a study, runs them through the benches int
     bin/doe fit STUDY -table RUNS.csv -heldout HELDOUT.csv
     bin/doe study STUDY
 
+`bin/doe_benchmark` times the worker pool on a 140-point plan, and `tests/doe_agreement.tcl tt ss ff sf fs` compares the runner's bench figures with `signoff sim` at the corners.
+
 `make netlist` and `make layout` build the views alone, and `make sweep` reruns the pull-down sweep that chose the planted fault. CI runs `.ci/run`, which installs what it uses, builds, tests, signs off and prints the pending list.
 
 ## 4. Layout of the repository
