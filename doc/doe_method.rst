@@ -42,16 +42,18 @@ command                    does
 ``doe collect STUDY``      reads the run folders of a job list into the run
                            table
 ``doe fit STUDY``          fits each response of the study to the run table
-                           given by ``-table``, judges it on the table given
-                           by ``-heldout``, and writes the report to stdout
-                           and to ``-report``
+                           given by ``-table`` in the factors its ``-keep``
+                           names, or in all of them where there are at most
+                           ten, judges it on the table given by ``-heldout``,
+                           and writes the report to stdout and to ``-report``
 ``doe study STUDY``        screens, runs the hypercube and the held-out set,
                            fits and judges each model and writes
                            ``build/doe/STUDY/report.md``
 ``doe analyse``, ``pick``  not built yet, exit 2 with a message
 =========================  ==================================================
 
-``doe fit`` exits 1 when the held-out rule rejects a model, ``doe run`` and
+``doe fit`` exits 1 when the held-out rule rejects a model or a two-sided
+figure, ``doe run`` and
 ``doe collect`` exit 1 when a point failed and 3 when points are still
 missing, and every command exits 1 with a message that names the file and line
 on a missing or garbled input.
@@ -94,7 +96,8 @@ size, 1.2 V, 27 C, the typical corner and no local offset.
 
 A response is fitted on its value (``-transform none``, the default), on its
 logarithm (``log``), or on whichever of the two gives the smaller PRESS in its
-own unit (``choose``). A response with ``-flag R`` uses only the points where
+own unit (``choose``), which is the value where a value of zero or less leaves
+no logarithm. A response with ``-flag R`` uses only the points where
 the response R reads 1, which keeps the write margins off the points that lost
 their value in half select. A response with ``-role constraint`` is not fitted,
 and the report names every point where it is not 1. ``studies/sram8t.tcl``
@@ -349,7 +352,10 @@ because of the series resistance and velocity saturation in the model.
 
 A plan of kind montecarlo runs the kit's own mismatch library of the corner
 it names, such as ``mos_tt_mismatch``, with ``.option seed=N`` in the deck,
-for the 40-run references of the analyses. The seed of point k is the plan's
+for the 40-run references of the analyses. Every run of the plan sits at the
+point that ``-physical`` gives, or at the centre of the factor box without it.
+The process factors are replaced by the named corner and the local factors by
+the kit's draw. The seed of point k is the plan's
 seed plus k - 1 and stands in the table's seed column. A seed set in
 ``.control`` would not repeat, because the kit draws when the netlist is
 parsed. The seeds_repeat case runs seed 1 twice and requires equal figures,
@@ -377,8 +383,12 @@ RESPONSE            each response as the bench printed it
 The table holds no times. It stays in plan order and is rewritten through a
 temporary file and a rename after each finished point, so an interrupted run
 loses no finished point. A second ``doe run`` of the same plan keeps the
-finished points and runs only the missing ones, and refuses a table whose
-columns or points are not the plan's. ``-stop K`` starts no job after the
+finished points and runs only the missing ones. Beside the table a settings
+file holds the plan, the fixed values, the cell, the responses, the benches
+and the local model the table was run under, and a resume under any other
+refuses the table, as it refuses one whose columns, points or seeds are not
+the plan's, a status other than ok, failed or missing, and an ok point whose
+figure is not a number. A failed point stays failed on a resume. ``-stop K`` starts no job after the
 K-th, which the tests use to stop a run by count. The smoke study,
 ``studies/smoke.tcl``, runs a 16-point two-level factorial of w_pd, vdd, temp
 and dvt_pd_l through the hold and read benches. Its table after a stop at 5

@@ -350,7 +350,7 @@ proc ::doe::predict {model points} {
 
 # Of the four forms in the kept factors, each with a linear term for every
 # other factor, the one with the least PRESS in the response's unit among
-# those of at most half as many terms as runs. Ties keep the simpler form.
+# those of at most half as many terms as runs. Ties keep the form listed first.
 proc ::doe::select {names points values kept {transform none}} {
     variable model_forms
     foreach name $kept {
@@ -400,7 +400,12 @@ proc ::doe::choose_model {names points values kept transform} {
         return [select $names $points $values $kept $transform]
     }
     set plain [select $names $points $values $kept none]
-    set log   [select $names $points $values $kept log]
+    # A value of zero or less has no logarithm, and then the plain fit stands.
+    if {[catch {select $names $points $values $kept log} log]} {
+        dict set plain press_plain [dict get $plain press_in_unit]
+        dict set plain press_log   "not defined ($log)"
+        return $plain
+    }
     set best  [expr {[dict get $log press_in_unit] < [dict get $plain press_in_unit] ? $log : $plain}]
     dict set best press_plain [dict get $plain press_in_unit]
     dict set best press_log   [dict get $log press_in_unit]

@@ -69,14 +69,15 @@ proc ::doe::stage_run {study root plan workers stages} {
     set started [clock milliseconds]
     puts "== plan $plan"
     flush stdout
-    lassign [run_plan $study $root $plan $workers] path results
+    lassign [run_plan $study $root $plan $workers] path results ran
     set failed [dict keys [dict filter $results script {index result} {
         expr {[lindex $result 0] ne "ok"}
     }]]
     if {[llength $failed] > 0} {
         error "plan $plan has failed points [join $failed {, }], see $path"
     }
-    set runs [expr {[dict size $results] * [llength [study_benches $study]]}]
+    # Points kept from an earlier run of the plan are not counted.
+    set runs [expr {$ran * [llength [study_benches $study]]}]
     dict set stages $plan [dict create runs $runs \
         seconds [expr {([clock milliseconds] - $started) / 1000.0}] path $path]
     return $stages
@@ -129,7 +130,10 @@ proc ::doe::fit_and_judge {study response kept fit_table heldout_table} {
     set held      [usable $study $heldout_table $response]
     set simulated [pick [dict get $heldout_table values $response] $held]
     set predicted [predict $model [pick [dict get $heldout_table points] $held]]
-    dict set model heldout [heldout_check $predicted $simulated [dict get $model spread]]
+    set check [heldout_check $predicted $simulated [dict get $model spread]]
+    # The worst point is named by its place in the held-out plan.
+    dict set check worst_point [expr {[lindex $held [dict get $check worst_point]-1] + 1}]
+    dict set model heldout $check
     dict set model heldout_used [llength $held]
     dict set model heldout_predicted $predicted
     dict set model heldout_simulated $simulated
@@ -335,8 +339,8 @@ proc ::doe::study_report {result} {
             with [dict get $model rounds] rounds of added points. The coefficients below are\
             in coded units, in the form of the reference paper's Table I." ""
         if {[dict exists $model press_plain]} {
-            lappend lines [format "PRESS in the unit is %.6g on the value and %.6g on the logarithm." \
-                [dict get $model press_plain] [dict get $model press_log]] ""
+            lappend lines "PRESS in the unit is [dict get $model press_plain] on the value and\
+                [dict get $model press_log] on the logarithm." ""
         }
         lappend lines "| term | coefficient |" "|---|---|"
         foreach term [dict get $model terms] coefficient [dict get $model coefficients] {
@@ -348,11 +352,22 @@ proc ::doe::study_report {result} {
             lappend lines [format "| %s | %.6g |" $label [dict get $model $key]]
         }
         lappend lines [format "| held-out points | %d |" [dict get $model heldout_used]]
-        lappend lines [format "| largest held-out error | %.6g (%.1f %%) |" [dict get $check largest] \
-            [expr {100.0 * [dict get $check largest_share]}]]
+        lappend lines [format "| largest held-out error | %.6g (%.1f %%, held-out point %d) |" \
+            [dict get $check largest] [expr {100.0 * [dict get $check largest_share]}] \
+            [dict get $check worst_point]]
         lappend lines [format "| RMS held-out error | %.6g (%.1f %%) |" [dict get $check rms] \
             [expr {100.0 * [dict get $check rms_share]}]]
         lappend lines "| verdict | [expr {[dict get $check accepted] ? "accepted" : "rejected"}] |" ""
+        lappend lines "The forms tried are below." "" "| form | terms | PRESS in the unit |" "|---|---|---|"
+        foreach entry [dict get $model candidates] {
+            if {[dict exists $entry refused]} {
+                set value "refused, [dict get $entry refused]"
+            } else {
+                set value [format %.6g [dict get $entry press_in_unit]]
+            }
+            lappend lines "| [dict get $entry form] | [dict get $entry terms] | $value |"
+        }
+        lappend lines ""
     }
 
     lappend lines "## 4. Two-sided figures" ""

@@ -6,8 +6,20 @@
 # held-out table when one is given. Flagged points are left out as in a study.
 proc ::doe::fit_study {study table_path {heldout_path ""}} {
     set names [factor_names [dict get $study factors]]
-    set table [finished_table $study $table_path]
     set kept  [study_kept $study]
+    # The ten factors that judge the size rule are no screening result, so a
+    # fit of many factors needs each response's -keep.
+    foreach response [fitted_responses $study] {
+        if {[llength [dict get $study responses $response keep]] > 0} {
+            continue
+        }
+        if {[llength $names] > $::doe::most_kept} {
+            error "[dict get $study path]: response $response names no -keep, and the study has\
+                [llength $names] factors, more than ten; doe study screens them"
+        }
+        dict set kept $response $names
+    }
+    set table [finished_table $study $table_path]
     plan_size_check [llength [dict get $table points]] $names $kept
     if {$heldout_path ne ""} {
         set heldout [finished_table $study $heldout_path]
@@ -70,7 +82,7 @@ proc ::doe::fit_report {study fitted} {
     dict for {response model} [dict get $fitted results] {
         incr number
         lappend lines "## $number. $response" ""
-        lappend lines "The model is [dict get $model form] on [dict get $fitted runs] runs,\
+        lappend lines "The model is [dict get $model form] on [dict get $model used] runs,\
             transform [dict get $model transform], with coefficients in coded units." ""
         lappend lines "| term | coefficient |" "|---|---|"
         foreach term [dict get $model terms] coefficient [dict get $model coefficients] {

@@ -71,7 +71,7 @@ proc ::doe::heldout_check {predicted simulated spread} {
     if {!($spread > 0.0)} {
         error "the spread $spread is not above zero, so no held-out error can be judged"
     }
-    set largest 0.0
+    set largest -1.0
     set worst   0
     set squares 0.0
     set point   0

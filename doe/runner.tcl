@@ -164,11 +164,12 @@ proc ::doe::cell_netlist {study root sizes cache} {
     set cell   [dict get $study cell]
     set folder [file join $cache [size_key $sizes]]
     set path   [file join $folder [dict get $cell name].spice]
-    if {[file isfile $path]} {
+    set schematic [file normalize [file join $root [dict get $cell schematic]]]
+    # A netlist older than the schematic is written again.
+    if {[file isfile $path] && [file mtime $path] >= [file mtime $schematic]} {
         return $path
     }
     file mkdir $folder
-    set schematic [file normalize [file join $root [dict get $cell schematic]]]
     set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
     set script "set top_is_subckt 1; set undo_type memory"
     dict for {name value} $sizes {
@@ -468,10 +469,34 @@ proc ::doe::run_row {study index coded seed result} {
 }
 
 # Status of each point of an earlier table of the same plan
-proc ::doe::earlier_results {path study points} {
+# The settings a table was run under, kept beside it, so that a resume under
+# other seeds, another corner, other fixed values or other benches is refused
+proc ::doe::run_settings {context} {
+    set study [dict get $context study]
+    return [list \
+        plan      [dict get $study plans [dict get $context plan]] \
+        fixed     [dict get $study fixed] \
+        cell      [dict get $study cell] \
+        responses [dict get $study responses] \
+        benches   [dict get $context benches] \
+        model     [read_text [dict get $context model]]]
+}
+
+proc ::doe::settings_path {table} {
+    return "[file rootname $table].settings"
+}
+
+proc ::doe::earlier_results {context} {
+    set path    [dict get $context table]
+    set study   [dict get $context study]
+    set points  [dict get $context points]
     set results [dict create]
     if {![file isfile $path]} {
         return $results
+    }
+    set settings [settings_path $path]
+    if {![file isfile $settings] || [read_text $settings] ne [run_settings $context]} {
+        error "$path: the run table was run under other settings than the study's, remove it to start again"
     }
     set table [csv_read $path]
     if {[dict get $table header] ne [run_header $study]} {
@@ -483,22 +508,34 @@ proc ::doe::earlier_results {path study points} {
     }
     set status_column [csv_column $table status]
     set reason_column [csv_column $table reason]
+    set seed_column   [csv_column $table seed]
     set responses [dict keys [dict get $study responses]]
     set first [lsearch -exact [dict get $table header] [lindex $responses 0]]
     set index 0
-    foreach row [dict get $table rows] given $coded planned $points {
+    foreach row [dict get $table rows] given $coded planned $points \
+            seed [dict get $context seeds] line [dict get $table lines] {
         incr index
+        set where "$path line $line"
         foreach a $given b $planned {
             if {abs($a - $b) > 1e-12} {
-                error "$path: point $index is not the plan's point, remove the table to start again"
+                error "$where: point $index is not the plan's point, remove the table to start again"
             }
         }
+        if {[lindex $row $seed_column] ne $seed} {
+            error "$where: seed '[lindex $row $seed_column]' is not the plan's '$seed', remove the table to start again"
+        }
         set status [lindex $row $status_column]
+        if {$status ni {ok failed missing}} {
+            error "$where: status '$status' is not ok, failed or missing"
+        }
         if {$status eq "missing"} {
             continue
         }
         set figures [dict create]
         foreach response $responses value [lrange $row $first end] {
+            if {$status eq "ok"} {
+                number "$where, column $response" $value
+            }
             if {$value ne ""} {
                 dict set figures $response $value
             }
@@ -520,6 +557,11 @@ proc ::doe::write_run_table {context results} {
         }
         lappend rows [run_row $study $index $coded $seed $result]
     }
+    set settings [settings_path [dict get $context table]]
+    set channel [open $settings.partial w]
+    puts -nonewline $channel [run_settings $context]
+    close $channel
+    file rename -force $settings.partial $settings
     csv_write [dict get $context table] [run_header $study] $rows
 }
 
@@ -611,7 +653,9 @@ proc ::doe::pool_read {context channel index} {
     }
     fconfigure $channel -blocking 1
     catch {close $channel}
-    set result [collect_point $context $index]
+    if {[catch {collect_point $context $index} result]} {
+        set result [list failed "its run folders could not be read ($result)" {}]
+    }
     if {[lindex $result 0] eq "missing"} {
         set result [list failed "the job ended before every bench wrote its status" {}]
     }
@@ -631,19 +675,20 @@ proc ::doe::pool_read {context channel index} {
 
 proc ::doe::run_plan {study root plan workers {stop 0}} {
     set context [run_context $study $root $plan]
-    set results [earlier_results [dict get $context table] $study [dict get $context points]]
+    set results [earlier_results $context]
     set jobs    [prepare_jobs $context $results]
     write_run_table $context $results
+    set before  [dict size $results]
     set results [run_pool $context $results $jobs $workers $stop]
     write_run_table $context $results
-    return [list [dict get $context table] $results]
+    return [list [dict get $context table] $results [expr {[dict size $results] - $before}]]
 }
 
 # One self-contained shell line per missing point, for GNU parallel or a
 # Slurm job array
 proc ::doe::write_jobs {study root plan path} {
     set context [run_context $study $root $plan]
-    set results [earlier_results [dict get $context table] $study [dict get $context points]]
+    set results [earlier_results $context]
     set jobs    [prepare_jobs $context $results]
     write_run_table $context $results
     file mkdir [file dirname $path]
@@ -658,7 +703,7 @@ proc ::doe::write_jobs {study root plan path} {
 # Reads the run folders of the points that the table does not hold yet
 proc ::doe::collect_plan {study root plan} {
     set context [run_context $study $root $plan]
-    set results [earlier_results [dict get $context table] $study [dict get $context points]]
+    set results [earlier_results $context]
     set index 0
     foreach coded [dict get $context points] {
         incr index

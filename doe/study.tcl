@@ -61,6 +61,9 @@ proc ::doe::study_read {path} {
             if {![dict exists $study responses $side]} {
                 error "$path: figure $figure names side $side, which is no response"
             }
+            if {[dict get $study responses $side role] ne "fitted"} {
+                error "$path: figure $figure names side $side, which is not fitted"
+            }
         }
     }
     dict for {response settings} [dict get $study responses] {
@@ -266,7 +269,15 @@ proc ::doe::study_points {study name} {
                 [dict get $plan seed] [dict get $plan candidates]]
         }
         montecarlo {
-            return [lrepeat [dict get $plan runs] [lrepeat $count 0]]
+            set point [lrepeat $count 0]
+            if {[dict exists $plan physical]} {
+                set values [dict get $plan physical]
+                if {[llength $values] != $count} {
+                    error "plan $name: a point of [llength $values] values for $count factors"
+                }
+                set point [code_point $factors [lmap value $values {number "plan $name" $value}]]
+            }
+            return [lrepeat [dict get $plan runs] $point]
         }
         points {
             set result {}

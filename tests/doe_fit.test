@@ -242,4 +242,39 @@ test table_fit_flagged {points whose flag reads 0 are left out of the fit} -body
         [expr {[dict get $model coefficients] eq [dict get $direct coefficients]}]
 } -result {38 linear 1}
 
+test table_fit_no_keep {more than ten factors and no kept list} -body {
+    catch {doe::fit_study [doe::study_read [file join $root studies sram8t.tcl]] [file join $cases absent.csv]} message
+    set message
+} -match glob -result {*/sram8t.tcl: response snm_q0 names no -keep, and the study has 25 factors, more than ten; doe study screens them}
+
+# The flagged table serves as its own held-out set, so the worst point is
+# where the fit misses most, counted in the plan and never a flagged point.
+test table_worst_point_in_plan {the worst held-out point is named by its plan place} -body {
+    set flagged [doe::study_read [file join $cases flagged.tcl]]
+    set table   [doe::finished_table $flagged [file join $cases flagged.csv]]
+    set model   [doe::fit_and_judge $flagged linear [doe::factor_names [dict get $flagged factors]] $table $table]
+    set worst 0
+    set largest -1.0
+    foreach index [doe::usable $flagged $table linear] {
+        set point [lindex [dict get $table points] $index]
+        set error [expr {abs([lindex [doe::predict $model [list $point]] 0] - [lindex [dict get $table values linear] $index])}]
+        if {$error > $largest} {
+            set largest $error
+            set worst [expr {$index + 1}]
+        }
+    }
+    list [expr {[dict get $model heldout worst_point] == $worst}] [expr {$worst in {3 7}}]
+} -result {1 0}
+
+test select_choose_fallback {a value of zero leaves the plain fit} -body {
+    set values [lreplace [column exponential] 0 0 0.0]
+    set model [doe::choose_model $names $points $values $names choose]
+    list [dict get $model transform] [string match "not defined*" [dict get $model press_log]]
+} -result {none 1}
+
+test select_choose_log {an exponential response picks the logarithm} -body {
+    set model [doe::choose_model $names $points [column exponential] $names choose]
+    list [dict get $model transform] [expr {[dict get $model press_log] < [dict get $model press_plain]}]
+} -result {log 1}
+
 cleanupTests

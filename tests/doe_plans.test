@@ -221,6 +221,11 @@ test study_missing {a study that does not exist} -body {
     set message
 } -match glob -result {*/absent.tcl: no such study}
 
+test study_constraint_side {a side that is only a constraint} -body {
+    catch {doe::study_read [file join $cases studies constraint_side.tcl]} message
+    set message
+} -match glob -result {*/constraint_side.tcl: figure snm names side kept, which is not fitted}
+
 # ------------------------------------------------------------------------------
 # Plan-size rule
 # ------------------------------------------------------------------------------

@@ -95,4 +95,8 @@ test smaller_lengths {sides of unequal count} -body {
     set message
 } -result {2 values of one side for 1 of the other}
 
+test heldout_all_exact {no error at all names the first point} -body {
+    verdict {1.0 2.0 3.0} {1.0 2.0 3.0} 1.0
+} -result {1 0.0000 1}
+
 cleanupTests

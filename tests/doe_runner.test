@@ -267,6 +267,33 @@ test seeds_in_deck {the seed is set in the deck, with the kit's mismatch library
     list [regexp {\n\.option seed=2\n} $deck] [regexp {cornerMOSlv\.lib mos_tt_mismatch\n} $deck]
 } -result {1 1}
 
+test resume_other_seed {a table run under other seeds is not resumed} -body {
+    set study [doe::study_read $smoke]
+    dict set study plans reference seed 7
+    catch {doe::run_plan $study $root reference 1} message
+    set message
+} -match glob -result {*/reference_runs.csv: the run table was run under other settings than the study's, remove it to start again}
+
+test resume_garbled_status {a status that is not ok, failed or missing} -body {
+    set path [file join $root build doe smoke reference_runs.csv]
+    set text [read_file $path]
+    set channel [open $path w]
+    puts -nonewline $channel [regsub {,ok,} $text {,done,}]
+    close $channel
+    bin_doe run $smoke -plan reference
+} -match glob -result {1 {doe: */reference_runs.csv line 2: status 'done' is not ok, failed or missing}}
+
+test resume_empty_figure {an ok point without its figure} -body {
+    file delete [file join $root build doe smoke reference_runs.csv]
+    bin_doe run $smoke -plan reference -workers 2
+    set path [file join $root build doe smoke reference_runs.csv]
+    set text [read_file $path]
+    set channel [open $path w]
+    puts -nonewline $channel [regsub {,[0-9.e+-]+\n} $text ",\n"]
+    close $channel
+    bin_doe run $smoke -plan reference
+} -match glob -result {1 {doe: */reference_runs.csv line 2, column iread: cell '' is not a number}}
+
 # ------------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------------
