@@ -358,16 +358,7 @@ proc ::doe::study_report {result} {
         lappend lines [format "| RMS held-out error | %.6g (%.1f %%) |" [dict get $check rms] \
             [expr {100.0 * [dict get $check rms_share]}]]
         lappend lines "| verdict | [expr {[dict get $check accepted] ? "accepted" : "rejected"}] |" ""
-        lappend lines "The forms tried are below." "" "| form | terms | PRESS in the unit |" "|---|---|---|"
-        foreach entry [dict get $model candidates] {
-            if {[dict exists $entry refused]} {
-                set value "refused, [dict get $entry refused]"
-            } else {
-                set value [format %.6g [dict get $entry press_in_unit]]
-            }
-            lappend lines "| [dict get $entry form] | [dict get $entry terms] | $value |"
-        }
-        lappend lines ""
+        lappend lines {*}[candidate_lines $model] ""
     }
 
     lappend lines "## 4. Two-sided figures" ""

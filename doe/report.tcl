@@ -94,16 +94,7 @@ proc ::doe::fit_report {study fitted} {
                 "condition number" condition "PRESS in the unit" press_in_unit "spread" spread} {
             lappend lines [format "| %s | %.6g |" $label [dict get $model $key]]
         }
-        lappend lines "" "The forms tried are below." ""
-        lappend lines "| form | terms | PRESS in the unit |" "|---|---|---|"
-        foreach entry [dict get $model candidates] {
-            if {[dict exists $entry refused]} {
-                set value "refused, [dict get $entry refused]"
-            } else {
-                set value [format %.6g [dict get $entry press_in_unit]]
-            }
-            lappend lines "| [dict get $entry form] | [dict get $entry terms] | $value |"
-        }
+        lappend lines "" {*}[candidate_lines $model]
         if {[dict exists $model heldout]} {
             lappend lines "" [heldout_sentence "The held-out check" [dict get $model heldout]]
         }
@@ -117,6 +108,20 @@ proc ::doe::fit_report {study fitted} {
         lappend lines [heldout_sentence "The smaller of the two sides of $figure" $check] ""
     }
     return [join $lines "\n"]
+}
+
+# The four forms of a selection, each with its PRESS or why it was refused
+proc ::doe::candidate_lines {model} {
+    set lines [list "The forms tried are below." "" "| form | terms | PRESS in the unit |" "|---|---|---|"]
+    foreach entry [dict get $model candidates] {
+        if {[dict exists $entry refused]} {
+            set value "refused, [dict get $entry refused]"
+        } else {
+            set value [format %.6g [dict get $entry press_in_unit]]
+        }
+        lappend lines "| [dict get $entry form] | [dict get $entry terms] | $value |"
+    }
+    return $lines
 }
 
 proc ::doe::heldout_sentence {subject check} {
