@@ -67,10 +67,11 @@ the commands below.
 =============================================  ==============================
 command                                        sets
 =============================================  ==============================
-``cell NAME -schematic S -sizes T -benches C``  the cell, its xschem schematic,
-                                               its sizes table and the
-                                               sign-off configuration whose
-                                               benches the runner uses
+``cell NAME -schematic S -sizes T``            the cell, its xschem schematic,
+``-geometry G -benches C``                     its sizes table, the layout
+                                               geometry that reads the table,
+                                               and the sign-off configuration
+                                               whose benches the runner uses
 ``factor NAME LOW HIGH KIND``                  a factor and its physical range
 ``fixed NAME VALUE``                           a setting that is no factor
 ``response NAME -bench B ?-figure F?``         a response, the bench and the
@@ -290,8 +291,10 @@ bench                    the deck that ``signoff/sram8t.toml`` names for the
 ``.param vdd``           again, and the response's bench parameters
 =======================  ==================================================
 
-The cell netlist is written by xschem from the cell's schematic with the
-point's sizes in place of the sizes table's, once for each size set, under
+The sizes table is read by the layout geometry's own ``bitcell::read_sizes``,
+so that the runner and the layout generator take the same sizes. The cell
+netlist is written by xschem from the cell's schematic with the point's sizes
+in place of the sizes table's, once for each size set, under
 ``build/doe/STUDY/netlists/``. Each run is one ngspice process in its own run
 folder with ``OMP_NUM_THREADS=1`` and ``PDK=ihp-sg13g2``. The bench's post
 script then runs from the project root with ``SIGNOFF_DIR`` set to the run

@@ -31,12 +31,7 @@ proc ::doe::corner_read {{path ""}} {
     if {$path eq ""} {
         set path [corner_library]
     }
-    if {![file isfile $path]} {
-        error "$path: no such corner library"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] "\n"]
-    close $channel
+    set lines [split [read_text $path "corner library"] "\n"]
 
     set sets    [dict create]
     set current ""
@@ -158,20 +153,23 @@ proc ::doe::corner_lines {sets nproc pproc} {
     return [join $lines "\n"]
 }
 
-# A corner include, the parameter lines and the kit's lv model file
+# The parameter lines of a corner, then the model files it includes
+proc ::doe::corner_file {path sets nproc pproc includes} {
+    set lines [list [corner_lines $sets $nproc $pproc]]
+    foreach include $includes {
+        if {![file isfile $include]} {
+            error "$include: no such model file"
+        }
+        lappend lines ".include $include"
+    }
+    return [write_text $path "[join $lines "\n"]\n"]
+}
+
+# A corner include with the kit's lv model file
 proc ::doe::corner_include {path nproc pproc {library ""}} {
     if {$library eq ""} {
         set library [corner_library]
     }
-    set sets   [corner_read $library]
     set models [file join [file dirname [file normalize $library]] sg13g2_moslv_mod.lib]
-    if {![file isfile $models]} {
-        error "$models: no such model file"
-    }
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [corner_lines $sets $nproc $pproc]
-    puts $channel ".include $models"
-    close $channel
-    return $path
+    return [corner_file $path [corner_read $library] $nproc $pproc [list $models]]
 }

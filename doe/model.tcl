@@ -297,7 +297,7 @@ proc ::doe::fit {names points values terms {transform none}} {
 
     set runs  [llength $rows]
     set count [llength $terms]
-    set mean  [expr {[tcl::mathop::+ {*}$fitted] / double($runs)}]
+    set mean  [mean $fitted]
     set total 0.0
     foreach value $fitted {
         set total [expr {$total + ($value - $mean) ** 2}]

@@ -272,11 +272,8 @@ proc ::doe::study_run {study root workers} {
         stages $stages constraints [constraint_misses $study $tables] \
         seconds [expr {([clock milliseconds] - $started) / 1000.0}] \
         benches [llength [study_benches $study]]]
-    set report [file join $root build doe [dict get $study name] report.md]
-    set channel [open $report w]
-    puts $channel [study_report $result]
-    close $channel
-    dict set result report $report
+    dict set result report [write_text [file join $root build doe [dict get $study name] report.md] \
+        "[study_report $result]\n"]
     return $result
 }
 
@@ -342,15 +339,7 @@ proc ::doe::study_report {result} {
             lappend lines "PRESS in the unit is [dict get $model press_plain] on the value and\
                 [dict get $model press_log] on the logarithm." ""
         }
-        lappend lines "| term | coefficient |" "|---|---|"
-        foreach term [dict get $model terms] coefficient [dict get $model coefficients] {
-            lappend lines [format "| %s | %.6g |" $term $coefficient]
-        }
-        lappend lines "" "| indicator | value |" "|---|---|"
-        foreach {label key} {R2 r2 "adjusted R2" adjusted_r2 Q2 q2 "RMS residual" rms \
-                "condition number" condition "spread over the hypercube" spread} {
-            lappend lines [format "| %s | %.6g |" $label [dict get $model $key]]
-        }
+        lappend lines {*}[coefficient_lines $model] "" {*}[indicator_lines $model]
         lappend lines [format "| held-out points | %d |" [dict get $model heldout_used]]
         lappend lines [format "| largest held-out error | %.6g (%.1f %%, held-out point %d) |" \
             [dict get $check largest] [expr {100.0 * [dict get $check largest_share]}] \

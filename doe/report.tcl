@@ -84,16 +84,9 @@ proc ::doe::fit_report {study fitted} {
         lappend lines "## $number. $response" ""
         lappend lines "The model is [dict get $model form] on [dict get $model used] runs,\
             transform [dict get $model transform], with coefficients in coded units." ""
-        lappend lines "| term | coefficient |" "|---|---|"
-        foreach term [dict get $model terms] coefficient [dict get $model coefficients] {
-            lappend lines [format "| %s | %.6g |" $term $coefficient]
-        }
-        lappend lines "" "The fit indicators are below." ""
-        lappend lines "| indicator | value |" "|---|---|"
-        foreach {label key} {R2 r2 "adjusted R2" adjusted_r2 Q2 q2 "RMS residual" rms \
-                "condition number" condition "PRESS in the unit" press_in_unit "spread" spread} {
-            lappend lines [format "| %s | %.6g |" $label [dict get $model $key]]
-        }
+        lappend lines {*}[coefficient_lines $model] "" "The fit indicators are below." ""
+        lappend lines {*}[indicator_lines $model] \
+            [format "| PRESS in the unit | %.6g |" [dict get $model press_in_unit]]
         lappend lines "" {*}[candidate_lines $model]
         if {[dict exists $model heldout]} {
             lappend lines "" [heldout_sentence "The held-out check" [dict get $model heldout]]
@@ -108,6 +101,24 @@ proc ::doe::fit_report {study fitted} {
         lappend lines [heldout_sentence "The smaller of the two sides of $figure" $check] ""
     }
     return [join $lines "\n"]
+}
+
+# Table I of the reference paper, term and coefficient in coded units
+proc ::doe::coefficient_lines {model} {
+    set lines {"| term | coefficient |" "|---|---|"}
+    foreach term [dict get $model terms] coefficient [dict get $model coefficients] {
+        lappend lines [format "| %s | %.6g |" $term $coefficient]
+    }
+    return $lines
+}
+
+proc ::doe::indicator_lines {model} {
+    set lines {"| indicator | value |" "|---|---|"}
+    foreach {label key} {R2 r2 "adjusted R2" adjusted_r2 Q2 q2 "RMS residual" rms \
+            "condition number" condition "spread of the fitted runs" spread} {
+        lappend lines [format "| %s | %.6g |" $label [dict get $model $key]]
+    }
+    return $lines
 }
 
 # The four forms of a selection, each with its PRESS or why it was refused

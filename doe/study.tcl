@@ -11,12 +11,7 @@ namespace eval ::doe {
 # below under Study commands.
 proc ::doe::study_read {path} {
     variable study
-    if {![file isfile $path]} {
-        error "$path: no such study"
-    }
-    set channel [open $path r]
-    set script [read $channel]
-    close $channel
+    set script [read_text $path study]
     set study [dict create \
         name      [file rootname [file tail $path]] \
         path      $path \
@@ -203,8 +198,8 @@ proc ::doe::study_fixed {name value} {
 
 proc ::doe::study_cell {name args} {
     variable study
-    set options [study_options "cell $name" $args {-schematic -sizes -benches}]
-    foreach option {schematic sizes benches} {
+    set options [study_options "cell $name" $args {-schematic -sizes -geometry -benches}]
+    foreach option {schematic sizes geometry benches} {
         if {![dict exists $options $option]} {
             error "cell $name: -$option is missing"
         }

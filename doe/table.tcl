@@ -19,20 +19,42 @@ proc ::doe::number {where cell} {
 }
 
 # ------------------------------------------------------------------------------
-# Reading
+# Files
 # ------------------------------------------------------------------------------
 
-# Cells are plain numbers and names, so a comma always ends a cell and no
-# quoting is read. A line that starts with # is a comment.
-proc ::doe::csv_read {path} {
+# The message names what kind of file is missing.
+proc ::doe::read_text {path {what file}} {
     if {![file isfile $path]} {
-        error "$path: no such file"
+        error "$path: no such $what"
     }
     if {[catch {open $path r} channel]} {
         error "$path: cannot be opened"
     }
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Written through a temporary file and a rename, so a reader never sees half
+# a file.
+proc ::doe::write_text {path text} {
+    file mkdir [file dirname $path]
+    set partial "$path.[pid].partial"
+    set channel [open $partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $partial $path
+    return $path
+}
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+# Cells are plain numbers and names, so a comma always ends a cell and no
+# quoting is read. A line that starts with # is a comment.
+proc ::doe::csv_read {path} {
+    set text   [read_text $path]
     set header {}
     set rows   {}
     set lines  {}
@@ -93,24 +115,15 @@ proc ::doe::csv_numbers {table names} {
 # Writing
 # ------------------------------------------------------------------------------
 
-# Written through a temporary file and a rename, so a reader never sees half
-# a table.
 proc ::doe::csv_write {path header rows} {
-    file mkdir [file dirname $path]
-    set temporary "$path.[pid].partial"
-    set channel [open $temporary w]
-    puts $channel [join $header ","]
+    set lines [list [join $header ","]]
     foreach row $rows {
         if {[llength $row] != [llength $header]} {
-            close $channel
-            file delete $temporary
             error "$path: a row of [llength $row] cells for a header of [llength $header]"
         }
-        puts $channel [join $row ","]
+        lappend lines [join $row ","]
     }
-    close $channel
-    file rename -force $temporary $path
-    return $path
+    return [write_text $path "[join $lines "\n"]\n"]
 }
 
 proc ::doe::format_number {value} {

@@ -5,6 +5,7 @@
 cell sram8t_cell \
     -schematic  cells/sram8t/sram8t_cell.sch \
     -sizes      cells/sram8t/sizes.tcl \
+    -geometry   cells/sram8t/geometry.tcl \
     -benches    signoff/sram8t.toml
 
 # ------------------------------------------------------------------------------

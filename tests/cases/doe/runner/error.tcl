@@ -6,6 +6,7 @@
 cell sram8t_cell \
     -schematic  cells/sram8t/sram8t_cell.sch \
     -sizes      cells/sram8t/sizes.tcl \
+    -geometry   cells/sram8t/geometry.tcl \
     -benches    tests/cases/doe/runner/failures.toml
 
 factor vdd  1.08  1.32  supply

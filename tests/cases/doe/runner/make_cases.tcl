@@ -16,6 +16,7 @@ foreach kind {error silent nan limit} {
     puts $channel "cell sram8t_cell \\"
     puts $channel "    -schematic  cells/sram8t/sram8t_cell.sch \\"
     puts $channel "    -sizes      cells/sram8t/sizes.tcl \\"
+    puts $channel "    -geometry   cells/sram8t/geometry.tcl \\"
     puts $channel "    -benches    tests/cases/doe/runner/failures.toml"
     puts $channel ""
     puts $channel "factor vdd  1.08  1.32  supply"
