@@ -61,7 +61,8 @@ doe:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test:
+# The bench cases simulate the schematic netlist.
+test: netlist
 	tclsh tests/run.tcl
 
 signoff: netlist layout

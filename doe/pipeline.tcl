@@ -16,7 +16,8 @@ namespace eval ::doe {
 # Tables
 # ------------------------------------------------------------------------------
 
-# Coded points and the values of every response of a finished run table
+# Coded points, the values of every response and the file and line of each
+# point of a finished run table
 proc ::doe::finished_table {study path} {
     set table [csv_read $path]
     refuse_unfinished $table
@@ -25,7 +26,33 @@ proc ::doe::finished_table {study path} {
     foreach response [dict keys [dict get $study responses]] {
         dict set values $response [lmap row [csv_numbers $table $response] {lindex $row 0}]
     }
-    return [dict create points $points values $values]
+    return [dict create path $path points $points values $values \
+        sources [lmap line [dict get $table lines] {string cat $path " line " $line}]]
+}
+
+# The values of a response at the given points, on its logarithm for a log
+# response, each error naming the point's file and line
+proc ::doe::response_values {study table response indices} {
+    set values  [dict get $table values $response]
+    set sources [dict get $table sources]
+    if {[dict get $study responses $response transform] ne "log"} {
+        return [pick $values $indices]
+    }
+    return [lmap index $indices {
+        set value [lindex $values $index]
+        if {!($value > 0.0)} {
+            error "[lindex $sources $index], column $response: $value has no logarithm"
+        }
+        expr {log($value)}
+    }]
+}
+
+# Runs a step on a table and names the table in any error
+proc ::doe::about_table {table subject script} {
+    if {[catch {uplevel 1 $script} result]} {
+        error "[dict get $table path]: $subject: $result"
+    }
+    return $result
 }
 
 # Indices of the points a response may use: where its flag response reads 1
@@ -65,10 +92,21 @@ proc ::doe::plan_of_kind {study kind} {
 # Stages
 # ------------------------------------------------------------------------------
 
-proc ::doe::stage_run {study root plan workers stages} {
+# Runs a plan, or with a tables folder reads its run table from there, whose
+# points must be the plan's
+proc ::doe::stage_run {study root plan workers stages tables} {
     set started [clock milliseconds]
     puts "== plan $plan"
     flush stdout
+    if {$tables ne ""} {
+        set path [file join $tables ${plan}_runs.csv]
+        if {![file isfile $path]} {
+            error "plan $plan did not finish: there is no run table $path"
+        }
+        plan_points_check $path [dict get $study factors] [study_points $study $plan]
+        dict set stages $plan [dict create runs 0 seconds 0.0 path $path]
+        return $stages
+    }
     lassign [run_plan $study $root $plan $workers] path results ran
     set failed [dict keys [dict filter $results script {index result} {
         expr {[lindex $result 0] ne "ok"}
@@ -83,35 +121,79 @@ proc ::doe::stage_run {study root plan workers stages} {
     return $stages
 }
 
+proc ::doe::plan_points_check {path factors points} {
+    set coded [plan_read $path $factors]
+    if {[llength $coded] != [llength $points]} {
+        error "$path: [llength $coded] points, the plan has [llength $points]"
+    }
+    set table [csv_read $path]
+    foreach given $coded planned $points line [dict get $table lines] {
+        foreach a $given b $planned {
+            if {abs($a - $b) > 1e-9} {
+                error "$path line $line: the point is not the plan's"
+            }
+        }
+    }
+}
+
+# Main effects, kept factors and curvature of each fitted response. Where a
+# flag leaves a two-level run out of a folded design, its mirror run goes too,
+# because one run of a pair alone brings the two-factor aliases back.
 proc ::doe::screen {study table} {
     set names  [factor_names [dict get $study factors]]
     set corner {}
     set centre {}
     set index  0
-    foreach point [dict get $table points] {
-        if {[lsearch -exact -not [lmap value $point {expr {$value == 0.0}}] 1] < 0} {
+    foreach point [dict get $table points] source [dict get $table sources] {
+        set zero      1
+        set two_level 1
+        foreach value $point {
+            if {$value != 0.0} {
+                set zero 0
+            }
+            if {abs($value) != 1.0} {
+                set two_level 0
+            }
+        }
+        if {$zero} {
             lappend centre $index
-        } else {
+        } elseif {$two_level} {
             lappend corner $index
+        } else {
+            error "$source: point [expr {$index + 1}] is neither a two-level run nor a centre point"
         }
         incr index
     }
+    if {[llength $corner] == 0 || [llength $centre] == 0} {
+        error "[dict get $table path]: a screening table needs two-level runs and at least one\
+            centre point, it has [llength $corner] and [llength $centre]"
+    }
+    set mirrors [mirror_pairs [dict get $table points] $corner]
     set result [dict create]
     foreach response [fitted_responses $study] {
-        set usable [usable $study $table $response]
-        set values [dict get $table values $response]
-        if {[dict get $study responses $response transform] eq "log"} {
-            set values [transform_values $values log]
+        set usable  [usable $study $table $response]
+        set dropped [lmap index $corner {if {$index in $usable} continue; set index}]
+        foreach index $dropped {
+            if {[dict exists $mirrors $index]} {
+                lappend dropped [dict get $mirrors $index]
+            }
         }
-        set runs    [lmap index $corner {if {$index ni $usable} continue; set index}]
+        set runs    [lmap index $corner {if {$index in $dropped} continue; set index}]
         set middles [lmap index $centre {if {$index ni $usable} continue; set index}]
-        set effects [main_effects $names [pick [dict get $table points] $runs] [pick $values $runs]]
-        set pse     [lenth_pse $effects]
+        set values  [response_values $study $table $response $runs]
+        set centres [response_values $study $table $response $middles]
+        set effects [about_table $table "response $response" {
+            main_effects $names [pick [dict get $table points] $runs] $values
+        }]
+        set pse [lenth_pse $effects]
         dict set result $response [dict create \
             effects   $effects \
             pse       $pse \
             kept      [kept_factors $effects $pse] \
-            curvature [curvature [pick $values $runs] [pick $values $middles]] \
+            curvature [about_table $table "response $response" {curvature $values $centres}] \
+            runs      [llength $runs] \
+            centres   [llength $middles] \
+            folded    [expr {[dict size $mirrors] > 0}] \
             left_out  [expr {[llength $corner] + [llength $centre] - [llength $runs] - [llength $middles]}]]
     }
     return $result
@@ -123,14 +205,19 @@ proc ::doe::fit_and_judge {study response kept fit_table heldout_table} {
     set names  [factor_names [dict get $study factors]]
     set usable [usable $study $fit_table $response]
     set values [pick [dict get $fit_table values $response] $usable]
-    set model  [choose_model $names [pick [dict get $fit_table points] $usable] $values $kept \
-        [dict get $study responses $response transform]]
-    dict set model spread [spread $values]
+    response_values $study $fit_table $response $usable
+    set model  [about_table $fit_table "response $response" {
+        choose_model $names [pick [dict get $fit_table points] $usable] $values $kept \
+            [dict get $study responses $response transform]
+    }]
+    dict set model spread [about_table $fit_table "response $response" {spread $values}]
     dict set model used [llength $usable]
     set held      [usable $study $heldout_table $response]
     set simulated [pick [dict get $heldout_table values $response] $held]
     set predicted [predict $model [pick [dict get $heldout_table points] $held]]
-    set check [heldout_check $predicted $simulated [dict get $model spread]]
+    set check [about_table $heldout_table "response $response" {
+        heldout_check $predicted $simulated [dict get $model spread]
+    }]
     # The worst point is named by its place in the held-out plan.
     dict set check worst_point [expr {[lindex $held [dict get $check worst_point]-1] + 1}]
     dict set model heldout $check
@@ -142,7 +229,10 @@ proc ::doe::fit_and_judge {study response kept fit_table heldout_table} {
 }
 
 proc ::doe::join_tables {first second} {
-    set joined [dict create points [concat [dict get $first points] [dict get $second points]]]
+    set joined [dict create \
+        path    "[dict get $first path] and [dict get $second path]" \
+        points  [concat [dict get $first points] [dict get $second points]] \
+        sources [concat [dict get $first sources] [dict get $second sources]]]
     dict for {response values} [dict get $first values] {
         dict set joined values $response [concat $values [dict get $second values $response]]
     }
@@ -189,21 +279,30 @@ proc ::doe::judge_sides {study models fit_tables} {
         set used [usable $study $table $first]
         set both [smaller_of [pick [dict get $table values $first] $used] \
                              [pick [dict get $table values $second] $used]]
-        dict set figures $figure [heldout_check \
-            [smaller_of [dict get $one heldout_predicted] [dict get $two heldout_predicted]] \
-            [smaller_of [dict get $one heldout_simulated] [dict get $two heldout_simulated]] \
-            [spread $both]]
+        dict set figures $figure [about_table $table "figure $figure" {
+            heldout_check \
+                [smaller_of [dict get $one heldout_predicted] [dict get $two heldout_predicted]] \
+                [smaller_of [dict get $one heldout_simulated] [dict get $two heldout_simulated]] \
+                [spread $both]
+        }]
     }
     return $figures
 }
+
 
 # ------------------------------------------------------------------------------
 # Whole study
 # ------------------------------------------------------------------------------
 
-proc ::doe::study_run {study root workers} {
+# Options are tables, a folder of run tables that stand in for running the
+# plans, report, the report's path, and pending, the pending list.
+proc ::doe::study_run {study root workers {options {}}} {
     variable extra_rounds
     variable extra_seed_offset
+    set options [dict merge [dict create tables "" \
+        report  [file join $root build doe [dict get $study name] report.md] \
+        pending [file join $root signoff pending]] $options]
+    set tables  [dict get $options tables]
     set started [clock milliseconds]
     set stages  [dict create]
     set names   [factor_names [dict get $study factors]]
@@ -214,8 +313,9 @@ proc ::doe::study_run {study root workers} {
     if {[dict get $study plans $hypercube_plan seed] == [dict get $study plans $heldout_plan seed]} {
         error "[dict get $study path]: the held-out plan must be drawn under its own seed"
     }
+    set rows [pending_read [dict get $options pending]]
 
-    set stages    [stage_run $study $root $screening_plan $workers $stages]
+    set stages    [stage_run $study $root $screening_plan $workers $stages $tables]
     set screening [screen $study [finished_table $study [dict get $stages $screening_plan path]]]
     set kept [dict create]
     dict for {response result} $screening {
@@ -223,19 +323,19 @@ proc ::doe::study_run {study root workers} {
     }
     plan_size_check [dict get $study plans $hypercube_plan runs] $names $kept
 
-    set stages [stage_run $study $root $hypercube_plan $workers $stages]
-    set stages [stage_run $study $root $heldout_plan $workers $stages]
-    set tables [dict create]
+    set stages [stage_run $study $root $hypercube_plan $workers $stages $tables]
+    set stages [stage_run $study $root $heldout_plan $workers $stages $tables]
+    set run_tables [dict create]
     foreach plan [list $screening_plan $hypercube_plan $heldout_plan] {
-        dict set tables $plan [finished_table $study [dict get $stages $plan path]]
+        dict set run_tables $plan [finished_table $study [dict get $stages $plan path]]
     }
 
-    set fit_table [dict get $tables $hypercube_plan]
+    set fit_table  [dict get $run_tables $hypercube_plan]
     set fit_tables [list $fit_table]
     set models [dict create]
     foreach response [fitted_responses $study] {
         set model [fit_and_judge $study $response [dict get $kept $response] \
-            $fit_table [dict get $tables $heldout_plan]]
+            $fit_table [dict get $run_tables $heldout_plan]]
         dict set model rounds 0
         dict set models $response $model
     }
@@ -254,27 +354,124 @@ proc ::doe::study_run {study root workers} {
             runs [expr {[dict get $base runs] / 2}] \
             seed [expr {[dict get $base seed] + $extra_seed_offset + $round}] \
             candidates [dict get $base candidates]]
-        set stages [stage_run $study $root $plan $workers $stages]
-        dict set tables $plan [finished_table $study [dict get $stages $plan path]]
-        set fit_table [join_tables $fit_table [dict get $tables $plan]]
+        set stages [stage_run $study $root $plan $workers $stages $tables]
+        dict set run_tables $plan [finished_table $study [dict get $stages $plan path]]
+        set fit_table [join_tables $fit_table [dict get $run_tables $plan]]
         lappend fit_tables $fit_table
         foreach response $rejected {
             set model [fit_and_judge $study $response [dict get $kept $response] \
-                $fit_table [dict get $tables $heldout_plan]]
+                $fit_table [dict get $run_tables $heldout_plan]]
             dict set model rounds $round
             dict set models $response $model
         }
     }
 
-    set figures [judge_sides $study $models $fit_tables]
-
-    set result [dict create study $study screening $screening models $models figures $figures \
-        stages $stages constraints [constraint_misses $study $tables] \
+    set result [dict create study $study screening $screening models $models \
+        figures [judge_sides $study $models $fit_tables] stages $stages tables $tables \
+        constraints [constraint_misses $study $run_tables] \
         seconds [expr {([clock milliseconds] - $started) / 1000.0}] \
-        benches [llength [study_benches $study]]]
-    dict set result report [write_text [file join $root build doe [dict get $study name] report.md] \
-        "[study_report $result]\n"]
+        benches [expr {$tables eq "" ? [llength [study_benches $study]] : 0}]]
+    dict set result verdict [study_verdict $result $rows [dict get $options pending]]
+    dict set result report [write_text [dict get $options report] "[study_report $result]\n"]
     return $result
+}
+
+# ------------------------------------------------------------------------------
+# Verdict
+# ------------------------------------------------------------------------------
+
+# Rows of a pending list, with their keys, reasons and lines
+proc ::doe::pending_read {path} {
+    set rows {}
+    set line_number 0
+    foreach line [split [read_text $path "pending list"] "\n"] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        regexp {^(\S+)\s*(.*)$} $line -> key reason
+        lappend rows [dict create key $key reason $reason line $line_number]
+    }
+    return $rows
+}
+
+# PASS when every model and two-sided figure is accepted, OPEN when each
+# rejected one stands in the pending list as doe:fit:NAME with its largest
+# held-out share in the reason, FAIL otherwise. A doe:fit row that covers
+# only accepted ones is stale and fails too, because the list holds unmet
+# figures alone.
+proc ::doe::study_verdict {result rows pending} {
+    set judged   [dict create]
+    set problems {}
+    dict for {response model} [dict get $result models] {
+        dict set judged $response [list [dict get $model heldout accepted] \
+            [dict get $model heldout largest_share]]
+    }
+    dict for {figure check} [dict get $result figures] {
+        if {[dict exists $check skipped]} {
+            lappend problems "$figure is not judged, because [dict get $check skipped]"
+            continue
+        }
+        dict set judged $figure [list [dict get $check accepted] [dict get $check largest_share]]
+    }
+    set rejected {}
+    set listed   {}
+    dict for {name entry} $judged {
+        lassign $entry accepted share
+        if {$accepted} {
+            continue
+        }
+        lappend rejected $name
+        set figure   [format "%.1f %%" [expr {100.0 * $share}]]
+        set covering [lmap row $rows {
+            if {![string match [dict get $row key] doe:fit:$name]} continue
+            set row
+        }]
+        set giving [lmap row $covering {
+            if {[string first $figure [dict get $row reason]] < 0} continue
+            set row
+        }]
+        if {[llength $covering] == 0} {
+            lappend problems "$name is rejected at $figure of its spread and $pending has\
+                no row doe:fit:$name"
+        } elseif {[llength $giving] == 0} {
+            set row [lindex $covering 0]
+            lappend problems "$pending line [dict get $row line]: the row [dict get $row key]\
+                does not give the figure of $name, $figure of its spread"
+        } else {
+            lappend listed [list $name [dict get [lindex $giving 0] key] $figure]
+        }
+    }
+    foreach row $rows {
+        set key [dict get $row key]
+        if {![string match doe:fit:* $key]} {
+            continue
+        }
+        set covers_rejected 0
+        set covers_accepted {}
+        dict for {name entry} $judged {
+            if {![string match $key doe:fit:$name]} {
+                continue
+            }
+            if {[lindex $entry 0]} {
+                lappend covers_accepted $name
+            } else {
+                set covers_rejected 1
+            }
+        }
+        if {!$covers_rejected && [llength $covers_accepted] > 0} {
+            lappend problems "$pending line [dict get $row line]: the row $key is stale,\
+                [join $covers_accepted {, }] is accepted"
+        }
+    }
+    set verdict PASS
+    if {[llength $problems] > 0} {
+        set verdict FAIL
+    } elseif {[llength $rejected] > 0} {
+        set verdict OPEN
+    }
+    return [dict create verdict $verdict rejected $rejected listed $listed problems $problems]
 }
 
 # ------------------------------------------------------------------------------
@@ -287,43 +484,37 @@ proc ::doe::study_report {result} {
     set lines  [list "# Study [dict get $study name]" ""]
     set responses [dict keys [dict get $result models]]
 
-    lappend lines "## 1. Runs" "" "The plans ran as below, each point through\
-        [dict get $result benches] benches. Times are wall times of this run."  ""
-    lappend lines "| plan | ngspice runs | seconds |" "|---|---|---|"
-    set total 0
-    dict for {plan stage} [dict get $result stages] {
-        lappend lines [format "| %s | %d | %.1f |" $plan [dict get $stage runs] [dict get $stage seconds]]
-        incr total [dict get $stage runs]
-    }
-    set brute [expr {$brute_force_points * [dict get $result benches]}]
-    lappend lines [format "| all | %d | %.1f |" $total [dict get $result seconds]] ""
-    lappend lines [format "A brute-force sweep of five corners, three temperatures, two supplies and\
-        1,000 mismatch samples through the same benches takes %d runs, %.0f times the %d of\
-        this study." $brute [expr {double($brute) / $total}] $total] ""
-
-    lappend lines "## 2. Screening" "" "Each response keeps the factors whose main effect exceeds\
-        twice Lenth's pseudo standard error (PSE) or is among the five largest, at most ten.\
-        Log responses are screened on their logarithm. Curvature is the mean of the two-level\
-        runs minus that of the centre points, as a share of their spread." ""
-    lappend lines "| response | PSE | kept factors | curvature | linear serves | runs left out |" \
-        "|---|---|---|---|---|---|"
-    dict for {response screen} [dict get $result screening] {
-        set curvature [dict get $screen curvature]
-        lappend lines [format "| %s | %.4g | %s | %.1f %% | %s | %d |" $response [dict get $screen pse] \
-            [join [dict get $screen kept] ", "] [expr {100.0 * [dict get $curvature share]}] \
-            [expr {[dict get $curvature linear] ? "yes" : "no"}] [dict get $screen left_out]]
-    }
-    lappend lines "" "The main effects are below, in the response's unit or its logarithm." ""
-    lappend lines "| factor | [join [dict keys [dict get $result screening]] { | }] |" \
-        "|---[string repeat {|---} [dict size [dict get $result screening]]]|"
-    foreach name [factor_names [dict get $study factors]] {
-        set row "| $name |"
-        dict for {response screen} [dict get $result screening] {
-            append row [format " %.4g |" [dict get $screen effects $name]]
+    lappend lines "## 1. Runs" ""
+    if {[dict get $result tables] ne ""} {
+        lappend lines "The plans were read from the run tables in [dict get $result tables],\
+            and nothing was run." "" "| plan | run table |" "|---|---|"
+        dict for {plan stage} [dict get $result stages] {
+            lappend lines "| $plan | [dict get $stage path] |"
         }
-        lappend lines $row
+        lappend lines ""
+    } else {
+        lappend lines "The plans ran as below, each point through [dict get $result benches]\
+            benches. Times are wall times of this run." "" \
+            "| plan | ngspice runs | seconds |" "|---|---|---|"
+        set total 0
+        dict for {plan stage} [dict get $result stages] {
+            lappend lines [format "| %s | %d | %.1f |" $plan [dict get $stage runs] \
+                [dict get $stage seconds]]
+            incr total [dict get $stage runs]
+        }
+        lappend lines [format "| all | %d | %.1f |" $total [dict get $result seconds]] ""
+        if {$total > 0} {
+            set brute [expr {$brute_force_points * [dict get $result benches]}]
+            lappend lines [format "A brute-force sweep of five corners, three temperatures, two\
+                supplies and 1,000 mismatch samples through the same benches takes %d runs,\
+                %.0f times the %d of this study." $brute [expr {double($brute) / $total}] $total] ""
+        }
     }
-    lappend lines ""
+
+    lappend lines "## 2. Screening" "" "Each response keeps the factors whose main effect\
+        exceeds twice Lenth's pseudo standard error (PSE) or is among the five largest, at\
+        most ten. Log responses are screened on their logarithm." ""
+    lappend lines {*}[screening_lines [dict get $result screening] "### 2.%d %s"]
 
     lappend lines "## 3. Models" ""
     set number 0
@@ -378,6 +569,7 @@ proc ::doe::study_report {result} {
         }
     }
 
+    set verdict [dict get $result verdict]
     lappend lines "## 6. Verdict" ""
     foreach {label want} {accepted 1 rejected 0} {
         set list [lmap response $responses {
@@ -386,5 +578,13 @@ proc ::doe::study_report {result} {
         }]
         lappend lines "- $label: [expr {[llength $list] ? [join $list {, }] : {none}}]"
     }
+    foreach entry [dict get $verdict listed] {
+        lassign $entry name key figure
+        lappend lines "- $name, rejected at $figure of its spread, stands in the pending row $key"
+    }
+    foreach problem [dict get $verdict problems] {
+        lappend lines "- $problem"
+    }
+    lappend lines "" "DOE [dict get $verdict verdict]"
     return [join $lines "\n"]
 }

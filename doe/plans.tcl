@@ -77,18 +77,26 @@ proc ::doe::burman_design {runs} {
     return $rows
 }
 
-# The smallest design that holds the factors, then the centre points
-proc ::doe::plackett_burman {factor_count {centre 0}} {
+# The smallest design that holds the factors, folded over unless told not
+# to, then the centre points. In the fold-over, run n + i is the mirror image
+# of run i, so no main effect is aliased with a two-factor interaction.
+proc ::doe::plackett_burman {factor_count {centre 0} {fold yes}} {
     if {![string is entier -strict $factor_count] || $factor_count < 1} {
         error "factor count '$factor_count' is not a whole number above zero"
     }
     if {![string is entier -strict $centre] || $centre < 0} {
         error "centre point count '$centre' is not a whole number of zero or more"
     }
+    if {$fold ni {yes no}} {
+        error "fold '$fold' is not yes or no"
+    }
     set last [expr {$factor_count - 1}]
     set rows [lmap row [burman_design [burman_runs $factor_count]] {
         lrange $row 0 $last
     }]
+    if {$fold eq "yes"} {
+        lappend rows {*}[lmap row $rows {lmap value $row {expr {-$value}}}]
+    }
     for {set index 0} {$index < $centre} {incr index} {
         lappend rows [lrepeat $factor_count 0]
     }
@@ -223,13 +231,8 @@ proc ::doe::plan_read {path factors} {
     set names    [factor_names $factors]
     set coded    [csv_numbers $table [lmap name $names {string cat coded_ $name}]]
     set physical [csv_numbers $table $names]
-    set points   [csv_numbers $table point]
-    set expected 0
-    foreach row $coded values $physical point $points line [dict get $table lines] {
-        incr expected
-        if {[lindex $point 0] != $expected} {
-            error "$path line $line: point [lindex $point 0], expected $expected"
-        }
+    csv_points $table
+    foreach row $coded values $physical line [dict get $table lines] {
         foreach factor $factors value $row given $values {
             set name [dict get $factor name]
             if {$value < -1.0 || $value > 1.0} {

@@ -20,7 +20,9 @@ proc ::doe::fit_study {study table_path {heldout_path ""}} {
         dict set kept $response $names
     }
     set table [finished_table $study $table_path]
-    plan_size_check [llength [dict get $table points]] $names $kept
+    if {[catch {plan_size_check [llength [dict get $table points]] $names $kept} message]} {
+        error "$table_path: $message"
+    }
     if {$heldout_path ne ""} {
         set heldout [finished_table $study $heldout_path]
     }
@@ -31,9 +33,12 @@ proc ::doe::fit_study {study table_path {heldout_path ""}} {
         } else {
             set usable [usable $study $table $response]
             set values [pick [dict get $table values $response] $usable]
-            set model  [choose_model $names [pick [dict get $table points] $usable] $values \
-                [dict get $kept $response] [dict get $study responses $response transform]]
-            dict set model spread [spread $values]
+            response_values $study $table $response $usable
+            set model  [about_table $table "response $response" {
+                choose_model $names [pick [dict get $table points] $usable] $values \
+                    [dict get $kept $response] [dict get $study responses $response transform]
+            }]
+            dict set model spread [about_table $table "response $response" {spread $values}]
             dict set model used [llength $usable]
         }
         dict set model rounds 0
@@ -56,11 +61,11 @@ proc ::doe::refuse_unfinished {table} {
     }
     set status [csv_column $table status]
     set reason [expr {"reason" in [dict get $table header] ? [csv_column $table reason] : -1}]
-    set point  [csv_column $table point]
+    set points [csv_points $table]
     set bad {}
-    foreach row [dict get $table rows] {
+    foreach row [dict get $table rows] point $points line [dict get $table lines] {
         if {[lindex $row $status] ne "ok"} {
-            set text "point [lindex $row $point] [lindex $row $status]"
+            set text "line $line, point $point [lindex $row $status]"
             if {$reason >= 0 && [lindex $row $reason] ne ""} {
                 append text " ([lindex $row $reason])"
             }
@@ -142,4 +147,46 @@ proc ::doe::heldout_sentence {subject check} {
         $subject $verdict [dict get $check largest] \
         [expr {100.0 * [dict get $check largest_share]}] [dict get $check worst_point] \
         [dict get $check rms] [expr {100.0 * [dict get $check rms_share]}]]
+}
+
+# ------------------------------------------------------------------------------
+# Screening
+# ------------------------------------------------------------------------------
+
+# A section for each response, its title from a format of number and name
+proc ::doe::screening_lines {screening title} {
+    set lines  {}
+    set number 0
+    dict for {response screen} $screening {
+        incr number
+        set curvature [dict get $screen curvature]
+        set pse       [dict get $screen pse]
+        lappend lines [format $title $number $response] ""
+        lappend lines "The main effects come from [dict get $screen runs] two-level runs,\
+            [expr {[dict get $screen folded] ? "folded over" : "not folded over"}], and\
+            [dict get $screen centres] centre points, with [dict get $screen left_out] runs\
+            left out." ""
+        lappend lines "| factor | effect | kept |" "|---|---|---|"
+        dict for {name effect} [dict get $screen effects] {
+            lappend lines [format "| %s | %.6g | %s |" $name $effect \
+                [expr {$name in [dict get $screen kept] ? "yes" : "no"}]]
+        }
+        lappend lines "" [format "The pseudo standard error is %.6g, and twice it %.6g." \
+            $pse [expr {2.0 * $pse}]]
+        lappend lines [format "The curvature is %.6g, %.1f %% of the spread of the two-level\
+            runs, so a linear model %s." [dict get $curvature difference] \
+            [expr {100.0 * [dict get $curvature share]}] \
+            [expr {[dict get $curvature linear] ? "serves" : "does not serve"}]] ""
+    }
+    return $lines
+}
+
+proc ::doe::screen_report {study screening path} {
+    set lines [list "# Screening of study [dict get $study name]" "" \
+        "The run table is $path. Each response keeps the factors whose main effect exceeds\
+        twice Lenth's pseudo standard error or is among the five largest, at most ten.\
+        Log responses are screened on their logarithm. The curvature is the mean of the\
+        two-level runs minus that of the centre points." ""]
+    lappend lines {*}[screening_lines $screening "## %d. %s"]
+    return [join $lines "\n"]
 }

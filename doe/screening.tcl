@@ -108,3 +108,30 @@ proc ::doe::curvature {corner_values centre_values} {
     set share [expr {abs($difference) / $spread}]
     return [dict create difference $difference share $share linear [expr {$share <= $::doe::heldout_share}]]
 }
+
+# ------------------------------------------------------------------------------
+# Fold-over
+# ------------------------------------------------------------------------------
+
+# Where the two-level runs, taken in order, are a design followed by its mirror
+# image, each run's index and that of its mirror, both ways. Otherwise none.
+proc ::doe::mirror_pairs {points indices} {
+    set count [llength $indices]
+    set pairs [dict create]
+    if {$count == 0 || $count % 2} {
+        return $pairs
+    }
+    set half [expr {$count / 2}]
+    for {set place 0} {$place < $half} {incr place} {
+        set first  [lindex $indices $place]
+        set second [lindex $indices $place+$half]
+        foreach a [lindex $points $first] b [lindex $points $second] {
+            if {$a != -$b} {
+                return [dict create]
+            }
+        }
+        dict set pairs $first $second
+        dict set pairs $second $first
+    }
+    return $pairs
+}

@@ -128,6 +128,12 @@ proc ::doe::study_response {name args} {
     if {[dict get $options role] ni {fitted constraint}} {
         error "response $name: role '[dict get $options role]' is not fitted or constraint"
     }
+    set keep [dict get $options keep]
+    foreach factor $keep {
+        if {[llength [lsearch -all -exact $keep $factor]] > 1} {
+            error "response $name keeps $factor twice"
+        }
+    }
     dict set study responses $name $options
     return
 }
@@ -157,7 +163,7 @@ proc ::doe::study_plan {name args} {
     if {[dict exists $study plans $name]} {
         error "plan $name is named twice"
     }
-    set options [study_options "plan $name" $args {-kind -runs -centre -seed -candidates -levels -corner -physical}]
+    set options [study_options "plan $name" $args {-kind -runs -centre -seed -candidates -levels -corner -physical -fold}]
     if {![dict exists $options kind] || [dict get $options kind] ni $plan_kinds} {
         error "plan $name: -kind is one of [join $plan_kinds {, }]"
     }
@@ -175,9 +181,22 @@ proc ::doe::study_plan {name args} {
         }
     }
     dict for {option value} $options {
-        if {$option ni {kind corner physical}} {
+        if {$option ni {kind corner physical fold}} {
             study_whole "plan $name" -$option $value
         }
+    }
+    if {[dict get $options kind] eq "screening"} {
+        if {[dict get $options centre] < 1} {
+            error "plan $name: a screening plan needs at least one centre point for its curvature"
+        }
+        if {![dict exists $options fold]} {
+            dict set options fold yes
+        }
+        if {[dict get $options fold] ni {yes no}} {
+            error "plan $name: -fold is yes or no"
+        }
+    } elseif {[dict exists $options fold]} {
+        error "plan $name: only a screening plan is folded"
     }
     if {[dict exists $options corner] && [dict get $options corner] ni {tt ss ff sf fs}} {
         error "plan $name: -corner is one of tt, ss, ff, sf, fs"
@@ -249,13 +268,16 @@ proc ::doe::study_points {study name} {
     set count   [llength $factors]
     switch -- [dict get $plan kind] {
         screening {
-            return [plackett_burman $count [dict get $plan centre]]
+            return [plackett_burman $count [dict get $plan centre] [dict get $plan fold]]
         }
         factorial {
             return [full_factorial $count [dict get $plan levels]]
         }
         hypercube {
-            plan_size_check [dict get $plan runs] [factor_names $factors] [study_kept $study]
+            if {[catch {plan_size_check [dict get $plan runs] [factor_names $factors] \
+                    [study_kept $study]} message]} {
+                error "[dict get $study path]: plan $name: $message"
+            }
             return [latin_hypercube $count [dict get $plan runs] \
                 [dict get $plan seed] [dict get $plan candidates]]
         }

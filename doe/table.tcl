@@ -4,6 +4,7 @@
 
 namespace eval ::doe {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable whole_pattern  {^(0|[1-9][0-9]*)$}
 }
 
 proc ::doe::number {where cell} {
@@ -16,6 +17,16 @@ proc ::doe::number {where cell} {
         error "$where: cell '$cell' is not finite"
     }
     return $value
+}
+
+# Digits alone, so that 3e0, 3.0 and 03 are refused where a count is meant.
+# Without a leading zero, expr never reads the cell as octal.
+proc ::doe::whole_number {where cell} {
+    variable whole_pattern
+    if {![regexp $whole_pattern $cell]} {
+        error "$where: cell '$cell' is not a whole number"
+    }
+    return $cell
 }
 
 # ------------------------------------------------------------------------------
@@ -38,12 +49,22 @@ proc ::doe::read_text {path {what file}} {
 # Written through a temporary file and a rename, so a reader never sees half
 # a file.
 proc ::doe::write_text {path text} {
-    file mkdir [file dirname $path]
+    # file rename would move the file into a folder of that name.
+    if {[file isdirectory $path]} {
+        error "$path: is a folder, not written"
+    }
     set partial "$path.[pid].partial"
-    set channel [open $partial w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $partial $path
+    if {[catch {
+        file mkdir [file dirname $path]
+        set channel [open $partial w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $partial $path
+    } message]} {
+        catch {close $channel}
+        file delete -force $partial
+        error "$path: cannot be written ($message)"
+    }
     return $path
 }
 
@@ -58,6 +79,7 @@ proc ::doe::csv_read {path} {
     set header {}
     set rows   {}
     set lines  {}
+    set header_line 0
     set line_number 0
     foreach line [split $text "\n"] {
         incr line_number
@@ -76,6 +98,7 @@ proc ::doe::csv_read {path} {
                 }
                 lappend header $name
             }
+            set header_line $line_number
             continue
         }
         if {[llength $cells] != [llength $header]} {
@@ -87,13 +110,13 @@ proc ::doe::csv_read {path} {
     if {[llength $header] == 0} {
         error "$path: file is empty"
     }
-    return [dict create path $path header $header rows $rows lines $lines]
+    return [dict create path $path header $header rows $rows lines $lines header_line $header_line]
 }
 
 proc ::doe::csv_column {table name} {
     set index [lsearch -exact [dict get $table header] $name]
     if {$index < 0} {
-        error "[dict get $table path]: no column '$name'"
+        error "[dict get $table path] line [dict get $table header_line]: no column '$name'"
     }
     return $index
 }
@@ -107,6 +130,23 @@ proc ::doe::csv_numbers {table names} {
         lappend result [lmap index $indices name $names {
             number "$where, column $name" [lindex $cells $index]
         }]
+    }
+    return $result
+}
+
+# Point indices of a table, which count up from 1
+proc ::doe::csv_points {table} {
+    set column [csv_column $table point]
+    set expected 0
+    set result {}
+    foreach cells [dict get $table rows] line [dict get $table lines] {
+        incr expected
+        set where "[dict get $table path] line $line"
+        set point [whole_number "$where, column point" [lindex $cells $column]]
+        if {$point != $expected} {
+            error "$where: point $point, expected $expected"
+        }
+        lappend result $point
     }
     return $result
 }

@@ -62,6 +62,8 @@ sides wm   wm_q    wm_qb
 # Plans
 # ------------------------------------------------------------------------------
 
+# The held-out rule judges the largest error, which grows with the number of
+# points, so the held-out set has 100 (design review DR-19).
 plan screening  -kind screening  -centre 4
 plan hypercube  -kind hypercube  -runs 170  -seed 1  -candidates 50
-plan heldout    -kind heldout    -runs 30   -seed 2  -candidates 50
+plan heldout    -kind heldout    -runs 100  -seed 2  -candidates 50

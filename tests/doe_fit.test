@@ -192,7 +192,7 @@ proc fit_file {name} {
 
 test table_missing_column {a response column is missing} -body {
     fit_file missing_column.csv
-} -match glob -result {*/missing_column.csv: no column 'quadratic'}
+} -match glob -result {*/missing_column.csv line 2: no column 'quadratic'}
 
 test table_non_numeric {a cell that is not a number} -body {
     fit_file non_numeric.csv
@@ -212,7 +212,15 @@ test table_physical_mismatch {a physical value that is not its coded one} -body 
 
 test table_point_order {points out of order} -body {
     fit_file point_order.csv
-} -match glob -result {*/point_order.csv line 4: point 7.0, expected 2}
+} -match glob -result {*/point_order.csv line 4: point 7, expected 2}
+
+test table_negative_log {a value of a log response that has no logarithm} -body {
+    fit_file negative_log.csv
+} -match glob -result {*/negative_log.csv line 7, column exponential: -0.5 has no logarithm}
+
+test table_too_few {a table of 29 runs where four kept factors need 30} -body {
+    fit_file too_few.csv
+} -match glob -result {*/too_few.csv: a hypercube of 29 runs is too small: response * keeps 4 factors, so its richest model has 15 terms and needs at least 30 runs}
 
 test table_missing_file {a run table that does not exist} -body {
     fit_file absent.csv

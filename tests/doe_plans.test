@@ -62,11 +62,57 @@ test burman_too_many {44 factors} -body {
     set message
 } -result {no Plackett-Burman design here holds 44 factors (at most 43)}
 
-test burman_centre {25 factors with four centre points} -body {
+test burman_centre {25 factors folded over, with four centre points} -body {
     set rows [doe::plackett_burman 25 4]
     list [llength $rows] [llength [lindex $rows 0]] [orthogonal [lrange $rows 0 27]] \
-        [lsort -unique [concat {*}[lrange $rows 28 end]]]
-} -result {32 25 0 0}
+        [lsort -unique [concat {*}[lrange $rows 56 end]]]
+} -result {60 25 0 0}
+
+test burman_unfolded {25 factors without the fold-over} -body {
+    set rows [doe::plackett_burman 25 4 no]
+    list [llength $rows] [orthogonal [lrange $rows 0 27]] [lsort -unique [concat {*}[lrange $rows 28 end]]]
+} -result {32 0 0}
+
+test burman_mirror {run n + i of the fold-over is the mirror image of run i} -body {
+    set rows [doe::plackett_burman 10 2]
+    set mirrored 1
+    foreach row [lrange $rows 0 11] image [lrange $rows 12 23] {
+        if {$image ne [lmap value $row {expr {-$value}}]} {
+            set mirrored 0
+        }
+    }
+    list [llength $rows] $mirrored
+} -result {26 1}
+
+# Largest |sum of a b c| over the runs, for every main effect a and every
+# interaction b c of other factors: zero where no main effect is aliased with
+# a two-factor interaction
+proc interaction_alias {rows} {
+    set count [llength [lindex $rows 0]]
+    set worst 0
+    for {set a 0} {$a < $count} {incr a} {
+        for {set b 0} {$b < $count} {incr b} {
+            for {set c [expr {$b + 1}]} {$c < $count} {incr c} {
+                if {$a == $b || $a == $c} continue
+                set sum 0
+                foreach row $rows {
+                    incr sum [expr {[lindex $row $a] * [lindex $row $b] * [lindex $row $c]}]
+                }
+                set worst [expr {max($worst, abs($sum))}]
+            }
+        }
+    }
+    return $worst
+}
+
+test burman_fold_clears_aliases {ten factors, the fold-over against the 12-run design} -body {
+    list [interaction_alias [doe::plackett_burman 10 0 no]] [interaction_alias [doe::plackett_burman 10 0]]
+} -result {4 0}
+
+test burman_bad_fold {a fold that is not yes or no} -body {
+    catch {doe::plackett_burman 4 0 1} message
+    set message
+} -result {fold '1' is not yes or no}
 
 test burman_bad_count {a factor count that is no number} -body {
     catch {doe::plackett_burman two} message
@@ -86,6 +132,15 @@ test factorial_three_levels {every point of the grid once} -body {
     set rows [doe::full_factorial 2 3]
     list [llength $rows] [llength [lsort -unique $rows]] [lsort -unique [concat {*}$rows]]
 } -result {9 9 {-1 0 1}}
+
+test factorial_one_factor {one factor at two and three levels} -body {
+    list [doe::full_factorial 1 2] [doe::full_factorial 1 3]
+} -result {{-1 1} {-1 0 1}}
+
+test factorial_no_factor {no factor} -body {
+    catch {doe::full_factorial 0 2} message
+    set message
+} -result {factor count '0' is not a whole number above zero}
 
 test factorial_bad_levels {four levels} -body {
     catch {doe::full_factorial 2 4} message
@@ -142,6 +197,32 @@ test least_distance_last {the closest pair last} -body {
     doe::least_distance {{1 1} {-1 -1} {0 0} {0 0.5}}
 } -result 0.5
 
+# The pinned values come from tests/cases/doe/pinned/make_pinned.py, which
+# computes the generator and the maximin pick again in Python integers.
+proc pinned {name} {
+    set channel [open [file join $::cases pinned $name] r]
+    set lines [lmap line [split [string trim [read $channel]] "\n"] {
+        if {[string index $line 0] eq "#"} continue
+        set line
+    }]
+    close $channel
+    return $lines
+}
+
+test generator_pinned {the first eight words under seed 1} -body {
+    doe::random::seed 1
+    set words {}
+    for {set index 0} {$index < 8} {incr index} {
+        lappend words [doe::random::next_word]
+    }
+    expr {$words eq [pinned generator_seed1.txt] ? "equal" : $words}
+} -result equal
+
+test hypercube_pinned {three factors, six runs, seed 10, four candidates} -body {
+    set rows [lmap row [doe::latin_hypercube 3 6 10 4] {lmap value $row {format %.12g $value}}]
+    expr {$rows eq [pinned hypercube.txt] ? "equal" : $rows}
+} -result equal
+
 test hypercube_bad_seed {a negative seed} -body {
     catch {doe::latin_hypercube 2 4 -1 1} message
     set message
@@ -197,6 +278,13 @@ test plan_file_outside {a coded value beyond +1} -body {
     set message
 } -match glob -result {*/outside.csv line 4: coded vdd 1.5 lies outside -1 to +1}
 
+foreach {name cell} {point_exponent 3e0 point_decimal 3.0 point_empty {}} {
+    test plan_file_$name "a point index written '$cell'" -body {
+        catch {doe::plan_read [file join $cases plans $name.csv] $two} message
+        set message
+    } -match glob -result "*/$name.csv line 5, column point: cell '$cell' is not a whole number"
+}
+
 test plan_file_empty {a header without points} -body {
     catch {doe::plan_read [file join $cases plans empty.csv] $two} message
     set message
@@ -221,6 +309,24 @@ test study_missing {a study that does not exist} -body {
     set message
 } -match glob -result {*/absent.tcl: no such study}
 
+test study_duplicate_keep {a response that keeps one factor twice} -body {
+    catch {doe::study_read [file join $cases studies duplicate_keep.tcl]} message
+    set message
+} -match glob -result {*/duplicate_keep.tcl line 8: response y keeps a twice}
+
+test model_duplicate_kept {a kept factor named twice in a model} -body {
+    list [catch {doe::model_terms linear {a a}} message] $message
+} -result {1 {factor a is named twice in the model}}
+
+test model_duplicate_other {a factor both kept and among the others} -body {
+    list [catch {doe::model_terms quadratic {a b} {c b}} message] $message
+} -result {1 {factor b is named twice in the model}}
+
+test study_fold_no {a screening plan without the fold-over} -body {
+    set study [doe::study_read [file join $cases studies unfolded.tcl]]
+    list [llength [doe::study_points $study folded]] [llength [doe::study_points $study unfolded]]
+} -result {26 14}
+
 test study_constraint_side {a side that is only a constraint} -body {
     catch {doe::study_read [file join $cases studies constraint_side.tcl]} message
     set message
@@ -234,7 +340,7 @@ test size_rule_just_under {one run under twice the richest model} -body {
     set study [doe::study_read [file join $cases studies too_small.tcl]]
     catch {doe::study_points $study small} message
     set message
-} -result {a hypercube of 31 runs is too small: response y keeps 4 factors, so its richest model has 16 terms and needs at least 32 runs}
+} -match glob -result {*/too_small.tcl: plan small: a hypercube of 31 runs is too small: response y keeps 4 factors, so its richest model has 16 terms and needs at least 32 runs}
 
 test size_rule_at_edge {exactly twice the richest model} -body {
     set study [doe::study_read [file join $cases studies too_small.tcl]]
@@ -259,13 +365,43 @@ test size_rule_eleven_kept {eleven kept factors} -body {
 # Front end
 # ------------------------------------------------------------------------------
 
-test front_screening {28-run Plackett-Burman plan for the bitcell's 25 factors} -body {
+test front_screening {28-run Plackett-Burman plan for the bitcell's 25 factors, folded over} -body {
     lassign [bin_doe plan [file join $root studies sram8t.tcl] -plan screening -out $scratch] status output
     set rows [doe::plan_read [file join $scratch screening.csv] \
         [dict get [doe::study_read [file join $root studies sram8t.tcl]] factors]]
+    set integers [lmap row $rows {lmap value $row {expr {int($value)}}}]
     list $status $output [llength $rows] [llength [lindex $rows 0]] \
-        [orthogonal [lmap row [lrange $rows 0 27] {lmap value $row {expr {int($value)}}}]]
-} -result [list 0 "wrote [file join $scratch screening.csv] (32 points)" 32 25 0]
+        [orthogonal [lrange $integers 0 27]] [interaction_alias [lrange $integers 0 55]]
+} -result [list 0 "wrote [file join $scratch screening.csv] (60 points)" 60 25 0 0]
+
+test front_screening_ten {24 two-level runs and four centre points for ten factors} -body {
+    lassign [bin_doe plan [file join $cases studies ten_factors.tcl] -plan screening \
+        -out [file join $scratch ten]] status output
+    set rows [doe::plan_read [file join $scratch ten screening.csv] \
+        [dict get [doe::study_read [file join $cases studies ten_factors.tcl]] factors]]
+    set two_level [lmap row $rows {if {[lsort -unique $row] eq "0.0"} continue; set row}]
+    list $status [llength $rows] [llength $two_level]
+} -result {0 28 24}
+
+test front_plan_leaves_nothing {a plan that fails leaves no plan of the study behind} -body {
+    set folder [file join $scratch after_failure]
+    lassign [bin_doe plan [file join $cases studies plan_after_failure.tcl] -out $folder] status output
+    list $status [glob -nocomplain -directory $folder *]
+} -result {1 {}}
+
+test write_text_folder {a path that is a folder is refused, and nothing is written in it} -body {
+    set folder [file join $scratch blocked plan.csv]
+    file mkdir $folder
+    list [catch {doe::write_text $folder "point\n"} message] [glob -nocomplain -directory $folder *]
+} -result {1 {}}
+
+test write_text_failed {a write that fails leaves no partial file} -body {
+    set folder [file join $scratch blocked_file]
+    file mkdir $folder
+    close [open [file join $folder parent] w]
+    list [catch {doe::write_text [file join $folder parent plan.csv] "point\n"}] \
+        [lsort [glob -nocomplain -directory $folder -tails *]]
+} -result {1 parent}
 
 test front_hypercube_repeats {140-run hypercube for ten factors, twice the same} -body {
     set study [file join $cases studies ten_factors.tcl]
@@ -284,7 +420,7 @@ test front_not_built {later subcommands exit non-zero} -body {
 
 test front_not_built_message {later subcommands say so} -body {
     lindex [bin_doe analyse [file join $root studies sram8t.tcl]] 1
-} -result {doe: 'analyse' is not built yet; plan, run, collect, fit and study work}
+} -result {doe: 'analyse' is not built yet; plan, run, collect, fit, screen and study work}
 
 test front_bad_study {a garbled study exits non-zero with its message} -body {
     bin_doe plan [file join $cases studies garbled.tcl] -out $scratch

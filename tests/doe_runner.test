@@ -324,12 +324,12 @@ test failure_limit {an output that reports the iteration limit} -body {
 test failure_not_fitted {doe fit refuses a table with a failed point, naming it} -body {
     failure_rows nan
     bin_doe fit [file join $cases nan.tcl] -table [file join $root build doe nan one_runs.csv]
-} -match glob -result {1 {doe: */one_runs.csv: not fitted, point 1 failed (bench nan printed figure as nan); point 2 failed (*)}}
+} -match glob -result {1 {doe: */one_runs.csv: not fitted, line 2, point 1 failed (bench nan printed figure as nan); line 3, point 2 failed (*)}}
 
 test failure_missing_not_fitted {doe fit refuses a table with a missing point} -body {
     fresh_run -workers 2 -stop 3
     bin_doe fit $smoke -table $table
-} -match glob -result {1 {doe: */corners_runs.csv: not fitted, point 4 missing; *}}
+} -match glob -result {1 {doe: */corners_runs.csv: not fitted, line 5, point 4 missing; *}}
 
 # ------------------------------------------------------------------------------
 # Agreement with signoff sim

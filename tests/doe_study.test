@@ -116,6 +116,186 @@ test same_seed_refused {a held-out plan under the hypercube's seed} -body {
 } -match glob -result {*/same_seed.tcl: the held-out plan must be drawn under its own seed}
 
 # ------------------------------------------------------------------------------
+# Fold-over and screening tables
+# ------------------------------------------------------------------------------
+
+set scratch [file join $root build tests doe_study]
+file delete -force $scratch
+file mkdir $scratch
+
+# Exit code and output
+proc bin_doe {args} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $::root bin doe] {*}$args 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind process code
+        set status [expr {$kind eq "CHILDSTATUS" ? $code : "error"}]
+    }
+    regsub {\nchild process exited abnormally$} $output "" output
+    return [list $status $output]
+}
+
+set screen_cases [file join $cases screen]
+set screen_study [doe::study_read [file join $screen_cases study.tcl]]
+
+proc screen_table {name} {
+    doe::screen $::screen_study [doe::finished_table $::screen_study [file join $::screen_cases $name]]
+}
+
+test mirror_pairs_folded {each run of the fold-over pairs with its mirror image} -body {
+    set points [doe::plackett_burman 4 2]
+    set pairs  [doe::mirror_pairs $points [lsearch -all [lrange $points 0 23] *]]
+    list [dict size $pairs] [dict get $pairs 0] [dict get $pairs 12] [dict get $pairs 23]
+} -result {24 12 0 11}
+
+test mirror_pairs_unfolded {the 12-run design alone has no pairs} -body {
+    set points [doe::plackett_burman 4 2 no]
+    dict size [doe::mirror_pairs $points [lsearch -all [lrange $points 0 11] *]]
+} -result 0
+
+test mirror_pairs_one_differs {one value that is not the mirror image} -body {
+    dict size [doe::mirror_pairs {{1 -1} {-1 -1} {-1 1} {1 -1}} {0 1 2 3}]
+} -result 0
+
+test screen_mirror_left_out {a flagged run of the fold-over takes its mirror run with it} -body {
+    set screening [screen_table folded_runs.csv]
+    list [dict get $screening y left_out] [dict get $screening w left_out] \
+        [dict get $screening w runs] [dict get $screening w folded]
+} -result {0 2 22 1}
+
+test screen_unfolded_left_out {without the fold-over the flagged run goes alone} -body {
+    set screening [screen_table unfolded_runs.csv]
+    list [dict get $screening w left_out] [dict get $screening w runs] [dict get $screening w folded]
+} -result {1 11 0}
+
+# DR-22 of the design review: a*b at -1.0 lands in every column of the 12-run
+# design that is not a or b at a third of its size, an effect of 2/3.
+test screen_unfolded_alias_third {the interaction in the other columns of the 12-run design} -body {
+    set effects [dict get [screen_table unfolded_runs.csv] y effects]
+    lsort -unique [lmap name {e f g h i j} {format %.2f [expr {abs([dict get $effects $name])}]}]
+} -result {0.66 0.67}
+
+proc kept_of {report response} {
+    set section [lindex [regexp -inline "## \[0-9\]+\\. $response\n(.*?)(\n## |\$)" $report] 1]
+    set kept {}
+    foreach {-> name} [regexp -all -inline -line {^\| (\w+) \| \S+ \| yes \|$} $section] {
+        lappend kept $name
+    }
+    return $kept
+}
+
+test screen_folded_keeps_true_factors {the fold-over keeps a, b, c and d} -body {
+    lassign [bin_doe screen [file join $screen_cases study.tcl] \
+        -table [file join $screen_cases folded_runs.csv] -report [file join $scratch folded.md]] status output
+    set kept [kept_of [read_file [file join $scratch folded.md]] y]
+    list $status [lmap name {a b c d} {expr {$name in $kept}}]
+} -result {0 {1 1 1 1}}
+
+# The expected miss of DR-22, listed in known_misses: the unfolded design
+# keeps interaction aliases in place of a and b.
+test screen_unfolded_keeps_true_factors {the 12-run design keeps a, b, c and d} -body {
+    lassign [bin_doe screen [file join $screen_cases study.tcl] \
+        -table [file join $screen_cases unfolded_runs.csv] -report [file join $scratch unfolded.md]] status output
+    set kept [kept_of [read_file [file join $scratch unfolded.md]] y]
+    list $status [lmap name {a b c d} {expr {$name in $kept}}]
+} -result {0 {1 1 1 1}}
+
+test screen_report_sections {a section for each fitted response, its PSE and curvature} -body {
+    set report [read_file [file join $scratch folded.md]]
+    list [regexp -all {\n## [0-9]+\. (y|w)\n} $report] \
+        [regexp -all {\| factor \| effect \| kept \|} $report] \
+        [regexp -all {The pseudo standard error is [-0-9.e]+, and twice it [-0-9.e]+\.} $report] \
+        [regexp -all {The curvature is [-0-9.e]+, [0-9.]+ % of the spread} $report] \
+        [regexp -all -line {^\| [a-j] \| \S+ \| (yes|no) \|$} $report]
+} -result {2 2 2 2 20}
+
+test screen_off_level {a point that is neither two-level nor a centre point} -body {
+    bin_doe screen [file join $screen_cases study.tcl] -table [file join $screen_cases off_level.csv]
+} -match glob -result {1 {doe: */off_level.csv line 7: point 5 is neither a two-level run nor a centre point}}
+
+test screen_missing_table {a table that does not exist} -body {
+    bin_doe screen [file join $screen_cases study.tcl] -table [file join $screen_cases absent.csv]
+} -match glob -result {1 {doe: */absent.csv: no such file}}
+
+test screen_no_table {no -table} -body {
+    lindex [bin_doe screen [file join $screen_cases study.tcl]] 0
+} -result 2
+
+test screen_no_centre {a screening plan with no centre point} -body {
+    catch {doe::study_plan x -kind screening -centre 0} message
+    set message
+} -result {plan x: a screening plan needs at least one centre point for its curvature}
+
+# ------------------------------------------------------------------------------
+# Study verdict from committed tables
+# ------------------------------------------------------------------------------
+
+set verdict_cases [file join $cases verdict]
+
+proc verdict {study tables pending} {
+    lassign [bin_doe study [file join $::verdict_cases $study] \
+        -tables [file join $::verdict_cases $tables] -pending [file join $::verdict_cases $pending] \
+        -report [file join $::scratch verdict.md]] status output
+    set lines [split [string trim $output] "\n"]
+    list $status [lindex $lines end] [lsearch -all -inline -glob $lines doe:*]
+}
+
+test verdict_pass {every model accepted} -body {
+    verdict accepted.tcl complete pending_listed
+} -result {0 {DOE PASS} {}}
+
+test verdict_open {each rejected model listed with its figure} -body {
+    verdict study.tcl complete pending_listed
+} -result {0 {DOE OPEN} {}}
+
+test verdict_open_glob {one row over every model, with both figures} -body {
+    lrange [verdict study.tcl complete pending_glob] 0 1
+} -result {0 {DOE OPEN}}
+
+test verdict_unlisted {a rejected figure without its row} -body {
+    verdict study.tcl complete pending_one
+} -match glob -result {1 {DOE FAIL} {{doe: both is rejected at 70.5 % of its spread and */pending_one has no row doe:fit:both}}}
+
+test verdict_wrong_figure {a row whose reason gives another figure} -body {
+    verdict study.tcl complete pending_wrong_figure
+} -match glob -result {1 {DOE FAIL} {{doe: */pending_wrong_figure line 2: the row doe:fit:rough does not give the figure of rough, 28.4 % of its spread}}}
+
+test verdict_stale {a row over a model that is accepted} -body {
+    verdict accepted.tcl complete pending_stale
+} -match glob -result {1 {DOE FAIL} {{doe: */pending_stale line 2: the row doe:fit:exact is stale, exact is accepted}}}
+
+test verdict_failed_point {a table with a failed point} -body {
+    verdict study.tcl failed pending_listed
+} -match glob -result {1 {DOE FAIL} {{doe: */failed/hypercube_runs.csv: not fitted, line 6, point 4 failed (ngspice exited with 1 on bench hold)}}}
+
+test verdict_unfinished {a table with a point not run} -body {
+    verdict study.tcl unfinished pending_listed
+} -match glob -result {1 {DOE FAIL} {{doe: */unfinished/heldout_runs.csv: not fitted, line 9, point 7 missing}}}
+
+test verdict_absent {a plan without its table} -body {
+    verdict study.tcl absent pending_listed
+} -match glob -result {1 {DOE FAIL} {{doe: plan heldout did not finish: there is no run table */absent/heldout_runs.csv}}}
+
+test verdict_pending_missing {a pending list that does not exist} -body {
+    verdict study.tcl complete absent_pending
+} -match glob -result {1 {DOE FAIL} {{doe: */absent_pending: no such pending list}}}
+
+test verdict_other_plan {a table whose points are not the plan's} -body {
+    file delete -force [file join $scratch swapped]
+    file copy [file join $verdict_cases complete] [file join $scratch swapped]
+    file copy -force [file join $verdict_cases complete hypercube_added1_runs.csv] \
+        [file join $scratch swapped hypercube_added2_runs.csv]
+    lassign [bin_doe study [file join $verdict_cases study.tcl] -tables [file join $scratch swapped] \
+        -pending [file join $verdict_cases pending_listed] -report [file join $scratch verdict.md]] status output
+    list $status [lindex [split $output "\n"] end-1] [lindex [split $output "\n"] end]
+} -match glob -result {1 {doe: */swapped/hypercube_added2_runs.csv line 3: the point is not the plan's} {DOE FAIL}}
+
+test verdict_report_ends {the report ends on the verdict and names the listed rows} -body {
+    verdict study.tcl complete pending_listed
+    set lines [split [string trim [read_file [file join $scratch verdict.md]]] "\n"]
+    list [lindex $lines end] [lsearch -all -inline -glob $lines {- * stands in the pending row *}]
+} -result {{DOE OPEN} {{- rough, rejected at 28.4 % of its spread, stands in the pending row doe:fit:rough} {- both, rejected at 70.5 % of its spread, stands in the pending row doe:fit:both}}}
+
+# ------------------------------------------------------------------------------
 # Whole smoke study
 # ------------------------------------------------------------------------------
 
@@ -126,7 +306,7 @@ set report_path [file join $root build doe smoke report.md]
 
 test smoke_study_runs {screening, hypercube and held-out check in a fixed run count} -body {
     set report [read_file $report_path]
-    list $status [regexp {\| all \| 108 \|} $report] \
+    list $status [regexp {\| all \| 132 \|} $report] \
         [regexp -all {\n### 3\.[0-9] } $report] [regexp -all {\| verdict \| accepted \|} $report]
 } -result {0 1 3 3}
 
@@ -149,9 +329,10 @@ test smoke_heldout_apart {no held-out point is a hypercube point, and only the h
         [regexp -all {on 32 runs} $report] [regexp -all {\| held-out points \| 8 \|} $report]
 } -result {32 8 0 3 3}
 
-test smoke_study_verdict {the study ends by naming the accepted models} -body {
-    lindex [split [string trim [read_file $report_path]] "\n"] end-1
-} -result {- accepted: snm_q0, snm_q1, iread}
+test smoke_study_verdict {the study names the accepted models and ends on its verdict} -body {
+    set lines [split [string trim [read_file $report_path]] "\n"]
+    list [lindex $lines end-3] [lindex [split [string trim $output] "\n"] end] [lindex $lines end]
+} -result {{- accepted: snm_q0, snm_q1, iread} {DOE PASS} {DOE PASS}}
 
 file delete -force [file join $root build doe smoke]
 cleanupTests

@@ -97,6 +97,10 @@ write_table [file join $here physical_mismatch.csv] $header \
     [lreplace $rows 4 4 [lreplace [lindex $rows 4] $width $width 0.7]]
 write_table [file join $here point_order.csv] $header \
     [lreplace $rows 1 1 [lreplace [lindex $rows 1] 0 0 7]]
+set exponential [lsearch -exact $header exponential]
+write_table [file join $here negative_log.csv] $header \
+    [lreplace $rows 4 4 [lreplace [lindex $rows 4] $exponential $exponential -0.5]]
+write_table [file join $here too_few.csv] $header [lrange $rows 0 28]
 
 # A kept column that is 0 at points 3 and 7, where the linear response reads
 # a flag value of 0 that no fit may use

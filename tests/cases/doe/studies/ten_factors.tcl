@@ -18,3 +18,4 @@ response snm_q1
 sides snm snm_q0 snm_q1
 
 plan hypercube  -kind hypercube  -runs 140  -seed 1  -candidates 20
+plan screening  -kind screening  -centre 4
