@@ -61,8 +61,8 @@ doe:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# The bench cases simulate the schematic netlist.
-test: netlist
+# The bench cases simulate the schematic netlist and copy the layout.
+test: netlist layout
 	tclsh tests/run.tcl
 
 signoff: netlist layout

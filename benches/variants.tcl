@@ -81,3 +81,42 @@ proc variant_worst {rows row sense} {
     }
     return [list $worst $worst_where]
 }
+
+# Figures of the summary lines that signoff sim prints, as a dict from
+# "BENCH CORNER CONDITIONS" to a dict of names and values
+proc variant_summary {output} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set summary [dict create]
+    foreach line [split $output "\n"] {
+        if {$line eq "" || [string match "row *" $line] || [string match "Not a sign-off.*" $line]} {
+            continue
+        }
+        if {![regexp {^(\w+ \w+(?: \w+=\S+)*): (.*)$} $line -> where list]} {
+            error "unread line of signoff sim: $line"
+        }
+        set figures [dict create]
+        foreach pair [split $list ","] {
+            if {![regexp "^\\s*(\\w+)=($number)\\s*\$" $pair -> name value]} {
+                error "unread figure '[string trim $pair]' in: $line"
+            }
+            dict set figures $name $value
+        }
+        if {[dict exists $summary $where]} {
+            error "two summary lines for $where"
+        }
+        dict set summary $where $figures
+    }
+    return $summary
+}
+
+# Runs signoff sim on the schematic netlist in a folder and returns its summary
+proc variant_benches {folder config benches arguments} {
+    set root [pwd]
+    cd $folder
+    set failed [catch {exec signoff sim $config {*}$benches --schematic {*}$arguments 2>@1} output]
+    cd $root
+    if {$failed} {
+        error "signoff sim $config $benches failed in $folder: $output"
+    }
+    return [variant_summary $output]
+}

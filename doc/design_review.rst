@@ -11,7 +11,8 @@ Design review of the 8T bitcell and DOE flow
 
 This table follows the findings DR-1 to DR-11 of "Design Review of the Sizing
 Flow and 8T Bitcell Plan", section 2, the cases of the second review of the
-plan, and the cases of the review of the signed-off cell. Each row gives the failing case in short, its severity, what the project
+plan, the cases of the review of the signed-off cell, and the findings DR-19
+and DR-22 to DR-25 of the same review's section 6. Each row gives the failing case in short, its severity, what the project
 did about it, and the test or run that covers it. A row is open where that test
 or run does not exist yet. Runs named as ``signoff run`` are the whole run of
 ``signoff/sram8t.toml`` that CI makes, and its items are named as they appear
@@ -302,3 +303,112 @@ the other scripts, and variant_sim deletes the old values before it runs. The
 cases leak_leading_zero, variants_leading_zero_least,
 variants_leading_zero_greatest, variants_two_points and
 variants_sim_stale_values fail on the scripts of commit 5a3fa6c and pass now.
+
+6. Findings after the bitcell study
+===================================
+
+Section 6 of "Design Review of the Sizing Flow and 8T Bitcell Plan" reviewed
+the bitcell study at commit 64038d7. The findings that this repair covers are
+listed below. DR-20, DR-21 and DR-26 to DR-30 belong to the design-point
+study, the analyses and the sizing step, which are not built yet and stand
+under doe:analyse:* and doe:pick:*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-19
+     - A 30-point held-out set accepted both hold SNM lobes, which a fresh
+       40-point set rejected.
+     - high
+     - The held-out plan of ``studies/sram8t.tcl`` has 100 points. On it the
+       two SNM lobes are rejected at 13.0 % and 11.4 % of their spreads, the
+       figure snm at 14.3 % and the leakage at 36.9 %, and each stands in the
+       pending list with its figure.
+     - ``make doe`` on a clean clone of commit 99cb5a1, which ended in
+       ``DOE OPEN`` ("doe, the DOE sizing tool method", section 19.3). Pending
+       rows doe:fit:snm_q0, doe:fit:snm_q1, doe:fit:snm and doe:fit:ileak.
+   * - DR-22
+     - A 12-run Plackett-Burman design kept none of the true factors of a
+       polynomial with one strong interaction.
+     - high
+     - Screening plans are folded over by default, ``-fold no`` keeps the
+       design alone, and a flagged run takes its mirror run out of the
+       write-margin screening. ``doe screen`` screens a given run table.
+     - ``make test``, doe_plans.test burman_fold_clears_aliases and
+       front_screening_ten, doe_study.test screen_folded_keeps_true_factors
+       and screen_mirror_left_out. The case
+       screen_unfolded_keeps_true_factors is the recorded miss of the design
+       alone and stands in ``tests/known_misses``.
+   * - DR-23
+     - The hold SNM by the noise-source method and transient writes either
+       side of the write margin were not in the project.
+     - medium
+     - The bench hold_noise sweeps two DC sources in series with the inverter
+       inputs of a copy of the schematic netlist until the cell flips, and the
+       bench write_pulse writes each side with a 20 ns wordline pulse. Both
+       run through ``signoff sim`` from ``signoff/sram8t_second.toml``, which
+       has no rows (datasheet, section 8).
+     - ``make test``, hold_noise.test noise_agrees_with_butterfly (snm,
+       snm_q0 and snm_q1 within 2 mV at ff, 1.08 V and 125 C) and
+       noise_lobe_names, and write_pulse.test pulse_flips_under_margin and
+       pulse_holds_over_margin (each side 10 mV under and over the write
+       bench's figure at ss, 1.08 V and -40 C). Missing and garbled outputs
+       of both post scripts fail their own cases.
+   * - DR-24
+     - On a fresh clone ``make test`` failed the bench agreement case, and
+       ``make doe`` ended in a make error when a listed model was rejected.
+     - medium
+     - ``make test`` builds the schematic netlist first. ``doe study`` ends on
+       ``DOE PASS``, ``DOE OPEN`` or ``DOE FAIL`` and exits 0 for the first
+       two.
+     - ``make test`` on a copy of the working tree without build/ and with an
+       empty HOME passed, and ``make doe`` on a clean clone of commit 99cb5a1
+       ended in ``DOE OPEN`` and exit 0. doe_study.test verdict_pass,
+       verdict_open, verdict_unlisted, verdict_wrong_figure, verdict_stale,
+       verdict_failed_point, verdict_unfinished and verdict_absent judge
+       committed tables.
+   * - DR-25
+     - Four single-operator mutants of doe/*.tcl survived ``make test``.
+     - medium
+     - A pinned case for each, listed below.
+     - ``make test``, the cases below. Each was seen to fail on a scratch
+       copy that carried its mutant and to pass on the product.
+
+The four mutants and the cases that now fail on them are listed below.
+
+=========================  ==============================  ================================
+place                      mutant                          case
+=========================  ==============================  ================================
+doe/plans.tcl,             ``$factor_count < 1`` becomes   factorial_one_factor
+full_factorial             ``<= 1``
+doe/plans.tcl,             ``$candidate < $candidates``    hypercube_pinned
+latin_hypercube            becomes ``<=``
+doe/random.tcl, next_word  the increment's ``+`` becomes   generator_pinned,
+                           ``-``                           hypercube_pinned
+doe/model.tcl,             ``> 1`` becomes ``> 2``         model_duplicate_kept,
+model_terms                                                model_duplicate_other
+=========================  ==============================  ================================
+
+The pinned words and hypercube are computed again in Python integers by
+``tests/cases/doe/pinned/make_pinned.py``, whose hypercube is chosen so that
+one candidate more changes the pick. A study whose response keeps one factor
+twice is refused at its line (study_duplicate_keep).
+
+The review's remaining points on inputs are covered as follows. A point index
+is read as digits alone, and 3e0, 3.0 and an empty cell fail with the file and
+line (doe_plans.test plan_file_point_exponent, plan_file_point_decimal and
+plan_file_point_empty). A failed or missing point is named with its line, and
+a table too small for its kept factors with its file (doe_runner.test
+failure_not_fitted, doe_fit.test table_too_few). ``doe plan`` draws every plan
+before writing any and writes each through a temporary file and a rename
+(doe_plans.test front_plan_leaves_nothing and write_text_failed). While those
+cases were written, ``doe::write_text`` was found to move a file into a folder
+that had the target's name and to report success. It now refuses such a path
+(write_text_folder).
+

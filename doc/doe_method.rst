@@ -46,9 +46,18 @@ command                    does
                            names, or in all of them where there are at most
                            ten, judges it on the table given by ``-heldout``,
                            and writes the report to stdout and to ``-report``
+``doe screen STUDY``       screens the run table given by ``-table`` and
+                           writes the main effects, kept factors, pseudo
+                           standard error and curvature of each response to
+                           stdout and to ``-report``
 ``doe study STUDY``        screens, runs the hypercube and the held-out set,
-                           fits and judges each model and writes
-                           ``build/doe/STUDY/report.md``
+                           fits and judges each model, writes
+                           ``build/doe/STUDY/report.md`` or the file given by
+                           ``-report``, and ends on its verdict line. With
+                           ``-tables FOLDER`` it reads each plan's run table
+                           from that folder and runs nothing, and
+                           ``-pending FILE`` names another pending list than
+                           ``signoff/pending``
 ``doe analyse``, ``pick``  not built yet, exit 2 with a message
 =========================  ==================================================
 
@@ -56,7 +65,10 @@ command                    does
 figure, ``doe run`` and
 ``doe collect`` exit 1 when a point failed and 3 when points are still
 missing, and every command exits 1 with a message that names the file and line
-on a missing or garbled input.
+on a missing or garbled input. ``doe plan`` draws every plan before it writes
+any and writes each through a temporary file and a rename, so a plan that
+fails leaves no plan file of the study behind. ``doe study`` exits as its
+verdict says (section 10).
 
 3. Study files
 ==============
@@ -84,7 +96,9 @@ command                                        sets
                                                of two responses
 ``plan NAME -kind K ...``                      a plan, of kind screening,
                                                hypercube, heldout, factorial,
-                                               montecarlo or points
+                                               montecarlo or points, and for
+                                               screening ``-centre N`` and
+                                               ``-fold yes`` or ``no``
 ``workers N``                                  the default worker count
 =============================================  ==============================
 
@@ -101,12 +115,26 @@ own unit (``choose``), which is the value where a value of zero or less leaves
 no logarithm. A response with ``-flag R`` uses only the points where
 the response R reads 1, which keeps the write margins off the points that lost
 their value in half select. A response with ``-role constraint`` is not fitted,
-and the report names every point where it is not 1. ``studies/sram8t.tcl``
-holds the 25 factors of the bitcell: the five widths from 0.15 to 0.60 um,
-vdd from 1.08 to 1.32 V, temp from -40 to 125 C, nproc and pproc from -1 to
-+1, and dvt and dbeta of each of the eight devices from -3 to +3 sigma. With
-all five widths at 0.60 um the outline from ``bitcell::outline`` is 11.87 um2,
-within the specification's 12 um2 cell area.
+and the report names every point where it is not 1. A response that keeps
+one factor twice is refused with the study's file and line.
+
+``studies/sram8t.tcl`` holds the 25 factors of the bitcell, listed below.
+
+===========================  ==================  =========================
+factors                      range               unit
+===========================  ==================  =========================
+w_pu, w_pd, w_rd, w_ra       0.15 to 0.50        um
+w_ax                         0.15 to 0.25        um
+vdd                          1.08 to 1.32        V
+temp                         -40 to 125          C
+nproc, pproc                 -1 to +1            coded corner
+dvt and dbeta of each of     -3 to +3            sigma
+the eight devices
+===========================  ==================  =========================
+
+At the widest corner of this box the outline from ``bitcell::outline`` is
+4.705 x 2.500 um, 11.76 um2, within the specification's 12 um2 cell area.
+Section 19.1 gives the reasons for the two upper bounds.
 
 4. Factor coding
 ================
@@ -166,11 +194,21 @@ leaves a set open, fails with a message naming the file and line.
 The screening plan is a Plackett-Burman design built from the published
 generator rows of Plackett and Burman (1946), for 12, 20, 24, 28, 36 or 44
 runs. The tool takes the smallest design that holds the factor count, uses
-its first columns, and adds the study's centre points. The 12, 20, 24, 36 and
-44 run designs are cyclic shifts of one generator row with a last row of -1.
-The 28 run design has three blocks of nine columns whose first nine rows are
+its first columns, follows it with its mirror image, in which every sign is
+turned, and adds the study's centre points. The 12, 20, 24, 36 and 44 run
+designs are cyclic shifts of one generator row with a last row of -1. The 28
+run design has three blocks of nine columns whose first nine rows are
 published, and its next rows repeat the blocks in the orders C A B and B C A.
-For the bitcell's 25 factors this is 28 runs, plus four centre points.
+For the bitcell's 25 factors this is 28 runs, their 28 mirror images and four
+centre points, 60 in all, and for ten factors 24 two-level runs.
+
+The mirror image is the fold-over. In the design alone each two-factor
+interaction is spread over the other columns, at a third of its size in the
+12-run design, so one strong interaction can push every true factor out of
+the kept set (section 9). Over a design and its mirror image every product of
+three columns sums to zero, so no main effect is aliased with a two-factor
+interaction. A screening plan with ``-fold no`` is the design alone, and
+every screening plan needs at least one centre point for its curvature.
 
 Full factorial plans at two or three levels are built with the first factor
 changing fastest, for small factor counts and for tests.
@@ -192,9 +230,10 @@ coded_NAME          the coded value of each factor, -1 to +1
 NAME                the physical value of each factor
 ==================  ==================================================
 
-A plan or run table is read back only when its points count up from 1, every
-coded value lies within -1 to +1, and every physical value is the decoded
-coded value.
+A plan or run table is read back only when its points count up from 1 in
+whole numbers written as digits alone, every coded value lies within -1 to
++1, and every physical value is the decoded coded value. A point index such
+as 3e0, 3.0 or an empty cell is refused with the file and line.
 
 7. Models and fit
 =================
@@ -266,8 +305,69 @@ response, a study names the pair with ``sides``, and ``doe::smaller_of`` takes
 the smaller prediction point by point. ``doe fit`` judges the smaller of the
 two side predictions against the smaller of the two simulated sides as well.
 
-9. Runner
-=========
+9. Screening
+============
+
+Screening estimates the main effect of every factor on every fitted response
+from the two-level runs of a screening table, as the mean of the runs at the
+factor's high level minus the mean at its low level. A response keeps the
+factors whose effect exceeds twice Lenth's pseudo standard error (PSE), or
+which are among its five largest, at most ten. The PSE is 1.5 times the median
+of the effects' sizes below 2.5 s0, where s0 is 1.5 times the median of all of
+them (Lenth, 1989). The curvature is the mean of the two-level runs minus that
+of the centre points, and a linear model is taken to serve where it is within
+10 % of the spread of the two-level runs. A log response is screened on its
+logarithm.
+
+A point whose flag response does not read 1 is left out, as in the fits. Where
+the two-level runs of the table are a design followed by its mirror image, the
+mirror run of a point left out goes too, because one run of a pair alone
+brings the two-factor aliases back. A table with a point that is neither at
+-1 or +1 in every factor nor at the centre, or without a centre point, is
+refused with its file and line.
+
+``doe screen STUDY -table FILE`` writes a section for each fitted response,
+named after it, with a table of factor, effect and kept (yes or no), the PSE
+and the curvature. ``doe study`` writes the same sections into its report.
+The polynomial of ``tests/cases/doe/screen/`` has linear terms of 0.1, 0.08,
+0.06 and 0.05 in a, b, c and d, terms of 0.004 and less in the six others,
+and a*b at -1.0. The case screen_folded_keeps_true_factors keeps a, b, c and d
+from the fold-over. On the 12-run design alone the interaction lands in each
+of the other columns as an effect of about 0.67, and a and b are not kept.
+The case screen_unfolded_keeps_true_factors, which requires them, is the
+expected miss and stands in ``tests/known_misses``.
+
+10. Study verdict
+=================
+
+``doe study`` ends on one verdict line, listed below with its exit status.
+
+=============  ======  ========================================================
+line           exit    when
+=============  ======  ========================================================
+``DOE PASS``   0       every model and every two-sided figure is accepted
+``DOE OPEN``   0       each rejected one stands in the pending list as
+                       ``doe:fit:NAME``, and the row's reason gives its largest
+                       held-out error as a share of the spread, as the report
+                       prints it (such as 13.4 %)
+``DOE FAIL``   1       a rejected one has no such row, or its row gives another
+                       figure, a point failed, a plan did not finish, a table
+                       or the pending list cannot be read, or a ``doe:fit``
+                       row covers only accepted models
+=============  ======  ========================================================
+
+A row key may hold ``*``, so that ``doe:fit:*`` covers every model of the
+study. A row whose model is accepted is stale and fails the study, because the
+pending list holds only what is not met. The report's last section lists the
+accepted and rejected models, the pending row of each rejected one, every
+problem, and the verdict line. With ``-tables FOLDER`` each plan's run table
+is read from FOLDER/PLAN_runs.csv, a plan whose table is missing there did not
+finish, and a table whose points are not the plan's is refused. The cases of
+``doe_study.test`` judge the committed tables of ``tests/cases/doe/verdict/``
+this way.
+
+11. Runner
+==========
 
 ``doe run`` gives each plan point a folder under
 ``build/doe/STUDY/PLAN/point_NNNN/``, with one run folder for each bench
@@ -307,7 +407,7 @@ their sweeps from the supply through ``.csparam``, which ngspice writes with six
 digits, and the write bench's post script refuses a sweep that does not start
 at the supply. The rounding moves a supply by at most 5 uV.
 
-10. Local factors
+12. Local factors
 =================
 
 A local factor moves one device by a fixed number of sigmas. The runner writes
@@ -350,7 +450,7 @@ one sigma of the current factor     2.53 %       1.67 %
 The current factor reaches the linear-region drain current only in part,
 because of the series resistance and velocity saturation in the model.
 
-11. Reference Monte Carlo
+13. Reference Monte Carlo
 =========================
 
 A plan of kind montecarlo runs the kit's own mismatch library of the corner
@@ -364,7 +464,7 @@ seed plus k - 1 and stands in the table's seed column. A seed set in
 parsed. The seeds_repeat case runs seed 1 twice and requires equal figures,
 and seeds 1 and 2 and requires different ones.
 
-12. Worker pool and run table
+14. Worker pool and run table
 =============================
 
 The local pool runs N jobs at a time (by default the machine's core count or
@@ -398,7 +498,7 @@ and dvt_pd_l through the hold and read benches. Its table after a stop at 5
 and a resume, and after a run on one worker, equals that of a run on four
 workers bit for bit.
 
-13. Job list
+15. Job list
 ============
 
 ``doe run STUDY -jobs FILE`` writes the run folders and one self-contained
@@ -410,7 +510,7 @@ job array, and ``doe collect STUDY`` then reads the run folders into the run
 table. The local pool runs the same lines, so the two give the same table,
 which the smoke_parallel case checks.
 
-14. Failures
+16. Failures
 ============
 
 A point is marked failed in the table, with its reason, when any of its
@@ -433,7 +533,7 @@ The tests give one deck for each of these but the post script, and the deck
 for the iteration limit prints ngspice's message itself, because a DC point
 that runs out of iterations on purpose is hard to build.
 
-15. Agreement with sign-off
+17. Agreement with sign-off
 ===========================
 
 At each of the five corners of the specification, at the corner's own supply
@@ -457,7 +557,7 @@ The differences at tt, ss and ff are the rounding of the printed figures. At
 sf and fs they also carry the kit's four-decimal rounding of its parameter
 sets. The test agreement_tt_ss runs tt and ss in CI and requires 0.1 %.
 
-16. Benchmark
+18. Benchmark
 =============
 
 ``bin/doe_benchmark`` runs the 140-point hypercube of ``studies/benchmark.tcl``
@@ -478,20 +578,22 @@ workers  runs   seconds  runs per s  speed-up
 One bench run takes about 0.15 s on one worker, most of it ngspice loading
 the kit's models. The machine has 8 cores.
 
-17. Bitcell study
+19. Bitcell study
 =================
 
 ``make doe`` runs ``bin/doe study studies/sram8t.tcl`` with eight workers
 where the machine has them. The study screens the 25 factors of the bitcell
-on the 28-run Plackett-Burman plan and four centre points, fits each response
-on a 170-run maximin hypercube in the factors it keeps plus a linear term for
-every other factor, and judges each model on an independent 30-point
-hypercube under another seed. A rejected model gets up to two rounds of 85
-added hypercube points, drawn under seeds 101 and 102, and is refitted. The
-figures below come from ``make doe`` on a clean clone of commit 64bcb40, run
-with an empty HOME on this machine, 8 workers.
+on the 28-run Plackett-Burman plan, its mirror image and four centre points,
+fits each response on a 170-run maximin hypercube in the factors it keeps plus
+a linear term for every other factor, and judges each model on an independent
+100-point hypercube under another seed. A rejected model gets up to two rounds
+of 85 added hypercube points, drawn under seeds 101 and 102, and is refitted.
+The figures below come from ``make doe`` on a clean clone of commit
+99cb5a1, run with an empty HOME on this machine, 8 workers, which ended in
+``DOE OPEN``. A run of the same study before the pending rows of section 19.3
+were written gave the same figures and ended in ``DOE FAIL``.
 
-17.1 Factor bounds
+19.1 Factor bounds
 ------------------
 
 The widths run from 0.15 um to 0.50 um, except the access width, which ends at
@@ -503,9 +605,9 @@ widths up to 0.25 um and pull-ups of 0.15 and 0.60 um, and is lost at fs,
 1.32 V and 125 C with 0.30 um. With eight offsets of one sigma that all help
 the flip it is lost at some corner even at 0.15 um, so no width bound covers
 the local part of the box. The points where the study lost it are handed on
-as the half-select constraint (section 17.4).
+as the half-select constraint (section 19.4).
 
-17.2 Runs
+19.2 Runs
 ---------
 
 The study's runs are listed below.
@@ -513,61 +615,90 @@ The study's runs are listed below.
 =====================  ============  ========
 plan                   ngspice runs  seconds
 =====================  ============  ========
-screening              128           3.4
-hypercube              680           20.5
-held out               120           3.3
-added points, round 1  340           11.9
-added points, round 2  340           11.6
-all                    1608          58.8
+screening              240           8.0
+hypercube              680           29.0
+held out               400           17.5
+added points, round 1  340           15.1
+added points, round 2  340           15.9
+all                    2000          100.2
 =====================  ============  ========
 
 A brute-force sweep that reaches the same corners, five process corners,
 three temperatures, two supplies and 1,000 mismatch samples through the four
-benches, takes 120,000 runs, 75 times the study's 1,608. The two rounds of
-added points ran for the leakage model alone.
+benches, takes 120,000 runs, 60 times the study's 2,000. The two rounds of
+added points ran for the two SNM lobes and the leakage. The run shared the
+machine's cores with the test runs of other work, so its times are longer than
+those of commit 64bcb40, whose 1,608 runs took 58.8 s. Each point's netlist is
+written by xschem before the pool starts, which shows as a slow start of each
+plan.
 
-17.3 Models
+19.3 Models
 -----------
 
+Each response keeps the factors listed below after screening.
+
+========  ========================================================  ============
+response  kept factors                                              curvature
+========  ========================================================  ============
+snm_q0    w_pu, vdd, temp, nproc, dvt_pd_l, dvt_pd_r                8.3 %
+snm_q1    w_pu, vdd, temp, nproc, dvt_pd_l, dvt_pd_r                6.6 %
+wm_q      w_pu, vdd, nproc, dvt_ax_l, dbeta_ra                      3.6 %
+wm_qb     w_pu, vdd, nproc, pproc, dbeta_pd_r                       3.7 %
+iread     w_rd, w_ra, vdd, temp, nproc, dvt_rd, dvt_ra, dbeta_rd,   1.2 %
+          dbeta_ra
+ileak     w_pu, vdd, temp, nproc, pproc                             13.8 %
+========  ========================================================  ============
+
 Each model is chosen by PRESS, and its held-out error is given as the largest
-error over the 30 held-out points and its share of the response's spread over
-the hypercube runs. The models are listed below.
+error over the 100 held-out points and its share of the response's spread
+over the fitted runs. The models are listed below.
 
 ========  ====================  =========  ======  ======  ==========  ==============  ========
 response  form                  fitted on  R2      Q2      condition   largest error   verdict
 ========  ====================  =========  ======  ======  ==========  ==============  ========
-snm_q0    quadratic, inter.     value      0.986   0.975   6.9         16.0 mV, 8.8 %  accepted
-snm_q1    linear, inter.        value      0.993   0.979   8.3         11.7 mV, 6.3 %  accepted
-wm_q      linear, inter.        value      0.993   0.988   4.9         16.8 mV, 3.9 %  accepted
-wm_qb     linear, inter.        value      0.991   0.986   4.7         24.2 mV, 5.4 %  accepted
-iread     quadratic, inter.     logarithm  0.994   0.990   6.3         5.02 uA, 5.7 %  accepted
-ileak     linear, inter.        logarithm  0.971   0.964   3.9         940 pA, 13.4 %  rejected
+snm_q0    quadratic, inter.     value      0.984   0.978   6.6         24.5 mV, 13.0 % rejected
+snm_q1    quadratic, inter.     value      0.987   0.982   6.6         21.5 mV, 11.4 % rejected
+wm_q      quadratic, inter.     value      0.993   0.988   6.8         24.5 mV, 5.7 %  accepted
+wm_qb     linear, inter.        value      0.991   0.986   4.7         23.7 mV, 5.2 %  accepted
+iread     quadratic, inter.     logarithm  0.998   0.992   11.3        3.37 uA, 3.8 %  accepted
+ileak     linear, inter.        logarithm  0.974   0.967   3.8         2594 pA, 36.9 % rejected
 ========  ====================  =========  ======  ======  ==========  ==============  ========
 
-The read current's PRESS in uA was 804.3 on the value and 535.5 on the
-logarithm, so it is fitted on the logarithm. The smaller of the two SNM side
-models missed the smaller simulated side by at most 10.1 mV (6.8 % of its
-spread) and that of the two write-margin sides by at most 18.4 mV (4.2 %).
+The two SNM lobes and the leakage are fitted on 340 runs, after both rounds of
+added points, and the others on the 170 of the hypercube. The read current's
+PRESS in uA was 487.9 on the value and 471.9 on the logarithm, so it is fitted
+on the logarithm. The smaller of the two SNM lobe models missed the smaller
+simulated lobe by at most 21.5 mV, 14.3 % of its spread, so the figure snm is
+rejected too. That of the two write-margin sides missed by at most 24.5 mV,
+5.6 %.
 
-The leakage model stays rejected after the two rounds, with its largest
-held-out error of 939.7 pA at 13.4 % of a 7,025 pA spread, and stands in the
-pending list as doe:fit:ileak. Two other attempts were made on the same run
-tables and missed as well. Fitting the leakage of each stored value apart on
-its logarithm and taking the larger gave 14.2 % and 45.9 % for the two sides,
-in a ``bin/doe study`` run on the working tree before commit 149247c with the
-two sides added to the study. Keeping the ten largest screening effects
-instead of five gave 15.9 %, from a short script over the run tables of that
-run that is not committed. The log fit leaves an RMS residual of 0.29, about
-30 %, which at the hot, fast end of the box is several hundred pA.
+The 30-point held-out set of commit 64bcb40 accepted both SNM lobes at 8.8 %
+and 6.3 % and rejected the leakage at 13.4 %. On 100 points the largest error
+grew past the 10 % rule for both lobes, as findings DR-19 and DR-27 of
+"Design Review of the Sizing Flow and 8T Bitcell Plan", section 6, expected. Both lobes miss most at held-out point 61, at 1.09 V and -9 C with
+the NMOS near ss and the PMOS near ff (nproc -0.77, pproc +0.51) and both
+pull-downs weakened by 2.6 and 2.9 sigma, where the lobes measure 447.2 and
+443.4 mV. The RMS held-out error stays at 3.2 % and 3.0 %, so the miss is the
+model's reach into that corner of the box. The leakage misses most at
+held-out point 92, at 109 C with fast NMOS, where it is 3,353 pA, the second
+largest of the set. The log fit's RMS residual of 0.27 is about 30 % in the
+value, which at that end of the box is several hundred pA.
 
-17.4 Half-select constraint
+The rejected models stand in the pending list as doe:fit:snm_q0,
+doe:fit:snm_q1, doe:fit:snm and doe:fit:ileak, each with its figure. The
+earlier attempts on the leakage, a fit of each stored value apart (14.2 % and
+45.9 %) and ten kept factors (15.9 %), were made against the 30-point set of
+commit 64bcb40 and were not repeated here.
+
+19.4 Half-select constraint
 ---------------------------
 
-Half select was lost at points 4, 6 and 16 of the screening plan, where every
-local factor sits at 3 sigma, and at no point of the hypercubes. The
-write-margin screening leaves these three points out.
+Half select was lost at points 4, 6, 16 and 35 of the screening plan, where
+every local factor sits at 3 sigma, and at no point of the hypercubes. The
+write-margin screening leaves these four points out with their mirror points
+32, 34, 44 and 7, eight runs in all.
 
-18. Tests
+20. Tests
 =========
 
 ``make test`` runs the tool's tests beside the bench tests. The cases are
@@ -577,36 +708,48 @@ listed below.
 file                  covers
 ====================  ======================================================
 doe_plans.test        balanced, orthogonal Plackett-Burman columns for all
-                      six sizes, factorial grids, one point per stratum, seed
-                      repeats, maximin picks, coding, plan and study files,
-                      the plan-size rule just under and at its edge, and
-                      ``bin/doe plan`` for the bitcell's 25 factors and a
-                      140-run hypercube of ten factors
+                      six sizes, the fold-over and its cleared aliases,
+                      factorial grids down to one factor, one point per
+                      stratum, seed repeats, maximin picks, the pinned
+                      generator words and hypercube, coding, plan and study
+                      files with point indices that are no whole numbers and
+                      a factor kept twice, the plan-size rule just under and
+                      at its edge, and ``bin/doe plan`` for the bitcell's 25
+                      factors, for ten factors and for a study whose second
+                      plan fails
 doe_fit.test          coefficients, R2, adjusted R2, Q2, PRESS, RMS residual
                       and condition number against numpy's ``lstsq``, ``cond``
                       and hat matrix to 1e-9 relative for a linear, an
                       interaction, a full quadratic and a log model, the rank
                       check, selection by PRESS and the half rule, and
-                      garbled run tables
+                      garbled and too small run tables, each named with its
+                      file and line
 doe_rules.test        the held-out rule just inside, at and just past 10 %,
                       spreads and the smaller of two sides in both orders
 doe_corner.test       the five kit libraries, the ngspice operating point at
                       (-0.5, +0.5) and garbled libraries
 doe_study.test        main effects, Lenth's pseudo standard error, kept
                       factors in both orders, curvature, flags and seeds,
-                      and the whole smoke study chain with its held-out
-                      points apart from its fitted ones
+                      mirror pairs, ``bin/doe screen`` on the folded and
+                      unfolded tables of section 9, the study verdicts of
+                      section 10 from committed tables, and the whole smoke
+                      study chain with its held-out points apart from its
+                      fitted ones
 doe_runner.test       the local model copy and its offsets, point settings,
                       the smoke plan complete, resumed, on one worker and
                       through GNU parallel, reference seeds, the failures of
-                      section 14 and the refusal to fit them, and the
+                      section 16 and the refusal to fit them, and the
                       agreement with ``signoff sim`` at tt and ss
 ====================  ======================================================
 
 The run tables of ``doe_fit.test`` are generated by
 ``tests/cases/doe/fit/make_tables.tcl`` from polynomials with unequal
 coefficients and a small seeded noise, and the garbled corner libraries by
-``tests/cases/doe/corner/make_cases.tcl``. The planted fault
+``tests/cases/doe/corner/make_cases.tcl``. The screening and verdict tables
+are generated by ``make_tables.tcl`` beside them. The pinned generator words
+and hypercube of ``tests/cases/doe/pinned/`` are computed again in Python
+integers by ``make_pinned.py``, so they do not come from the package they
+check. The planted fault
 flip_coefficient_sign negates the first linear coefficient of every fit, and
 the faults check of ``signoff run`` requires ``doe_fit.test`` alone to fail
 with ``FAILED: fit_linear_numpy``.

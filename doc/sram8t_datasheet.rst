@@ -233,8 +233,97 @@ printed and gates nothing. The least leakage among the sizing candidates was
 24.93 pA, with 0.20 um read devices and a 0.30 um pull-up, which costs read
 current (19.94 uA for the mean minus 3 sigma). No candidate reached 20 pA.
 
-8. Planted fault
-================
+8. Second simulations
+=====================
+
+Two checks in ``make test`` recompute the hold and write margins of the
+schematic netlist by a second method. They run the benches hold_noise and
+write_pulse of ``signoff/sram8t_second.toml``, which has no rows of its own and
+so gates no sign-off.
+
+The hold check follows the noise-source method of Seevinck, List and Lohstroh,
+"Static-noise margin analysis of MOS SRAM cells". Two DC sources in series with
+the inputs of the two inverters are swept together in 0.1 mV steps, with the
+polarities that push the cell out of one stored value, until the cell flips.
+The margin of that value is the midpoint between the last noise that holds and
+the first that flips. At ff, 1.08 V and 125 C, the crossing of the worst
+hold_snm, the test requires snm_q0, snm_q1 and snm to agree with the butterfly
+of the hold bench within 2 mV. A second run on a copy whose pd_l is 0.15 um
+wide and 1 um long checks that both methods give the smaller lobe to a stored 0.
+
+The write check runs transient writes at ss, 1.08 V and -40 C. The cell starts
+from its stored value, one write bitline falls to a set level, the write
+wordline is high for 20 ns, and the value is read after the wordline falls and
+the bitline returns to VDD. Each side is written with its bitline 10 mV under
+the write bench's margin, where it must flip, and 10 mV over it, where it must
+hold. At 10 mV under the margin the q side flipped 1.2 ns and the qb side
+1.5 ns after the wordline rose.
+
+The figures below come from one ``make test`` run on the working tree after
+commit 99cb5a1, with these checks uncommitted. The hold figures of both methods
+are listed first, as the test printed them.
+
+==============  ==========  ===========  ==========  ===========  ==========
+netlist         figure      butterfly    noise       difference   allowed
+                            (mV)         sources     (mV)         (mV)
+                                         (mV)
+==============  ==========  ===========  ==========  ===========  ==========
+schematic       snm_q0      356.99       357.05      0.06         2
+schematic       snm_q1      356.99       357.05      0.06         2
+schematic       snm         356.99       357.05      0.06         2
+weak pd_l       snm_q0      321.93       321.95      0.02         2
+weak pd_l       snm_q1      372.42       372.45      0.03         2
+weak pd_l       snm         321.93       321.95      0.02         2
+==============  ==========  ===========  ==========  ===========  ==========
+
+The write bench gave 363.59 mV on both sides. The transient writes at the
+levels below ended as required.
+
+======  ============  ============  ===========
+side    write margin  bitline       outcome
+        (mV)          (mV)
+======  ============  ============  ===========
+q       363.59        353.59        flipped
+q       363.59        373.59        held
+qb      363.59        353.59        flipped
+qb      363.59        373.59        held
+======  ============  ============  ===========
+
+The noise-source bench finds the inverters by the instance names of the
+schematic netlist and refuses any other netlist, so it does not run on the
+extracted one. Run alone on two cores, hold_noise.test took 7.8 s and
+write_pulse.test 4.6 s.
+
+9. DOE models
+=============
+
+The DOE tool's bitcell study fits a polynomial model of each figure of the
+cell over the 25 factors of "doe, the DOE sizing tool method", section 3, and
+judges it on 100 held-out ngspice points. A model is accepted when every
+held-out point lies within 10 % of the figure's spread. The models from
+``make doe`` on a clean clone of commit 99cb5a1 are listed below. That run
+ended in ``DOE OPEN``.
+
+========  ====================  =========  ================  ========
+figure    form                  fitted on  largest error     verdict
+========  ====================  =========  ================  ========
+snm_q0    quadratic, inter.     value      24.5 mV, 13.0 %   rejected
+snm_q1    quadratic, inter.     value      21.5 mV, 11.4 %   rejected
+wm_q      quadratic, inter.     value      24.5 mV, 5.7 %    accepted
+wm_qb     linear, inter.        value      23.7 mV, 5.2 %    accepted
+iread     quadratic, inter.     logarithm  3.37 uA, 3.8 %    accepted
+ileak     linear, inter.        logarithm  2594 pA, 36.9 %   rejected
+========  ====================  =========  ================  ========
+
+The write margin and the read current have accepted models. The two SNM lobes
+miss most at one held-out point near sf at 1.09 V with both pull-downs weak by
+about 2.7 sigma, and their RMS errors stay near 3 %. The leakage model misses
+at the hot, fast end of the box. The three rejected models and the figure snm
+stand in ``signoff/pending`` with these figures. The cell's own rows are
+judged by ``signoff`` on its simulations and do not depend on the models.
+
+10. Planted fault
+=================
 
 The fault weak_pulldown draws pd_l 0.15 um wide and 40 um long in both the
 schematic and the layout generator of a copy. It is the weakest variant of the
@@ -246,17 +335,18 @@ The fault flip_coefficient_sign negates one fitted coefficient in the DOE
 tool's fit code of a copy, and the run's faults check saw the fit tests fail
 with ``FAILED: fit_linear_numpy``.
 
-9. Open items
-=============
+11. Open items
+==============
 
 The items below are not built yet and stand in ``signoff/pending``.
 
 - The 8x8 array, its layout, its LVS netlist and its pattern bench.
-- The DOE runner, study, analyses and sizing step, which replace the hand
-  sizing of section 3. The plans and the fit are built.
+- The DOE analyses and sizing step, which replace the hand sizing of
+  section 3. The plans, the fit, the runner and the bitcell study are built.
+- Accepted models of the two SNM lobes and of the leakage (section 9).
 - The CACE datasheet, the project's own rule scripts and the crossing runs.
 
-10. CI time
+12. CI time
 ===========
 
 The steps of the CI run took the times below on two cores.

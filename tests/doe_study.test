@@ -300,8 +300,11 @@ test verdict_report_ends {the report ends on the verdict and names the listed ro
 # ------------------------------------------------------------------------------
 
 file delete -force [file join $root build doe smoke]
+# The rows doe:fit:snm_q0 and snm_q1 of signoff/pending belong to the bitcell
+# study, so the smoke study is judged on a list of its own.
 set status [catch {exec [info nameofexecutable] [file join $root bin doe] study \
-    [file join $root studies smoke.tcl] -workers 2 2>@1} output]
+    [file join $root studies smoke.tcl] -workers 2 \
+    -pending [file join $cases studies smoke_pending] 2>@1} output]
 set report_path [file join $root build doe smoke report.md]
 
 test smoke_study_runs {screening, hypercube and held-out check in a fixed run count} -body {

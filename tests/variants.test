@@ -147,4 +147,41 @@ test variants_leading_zero_greatest {010 is the greater of 010 and 9} -body {
     variant_worst [rows leading_zero] hold_snm greatest
 } -result {010 {ff temp=125 vdd=1.08}}
 
+# ------------------------------------------------------------------------------
+# Summary lines of signoff sim
+# ------------------------------------------------------------------------------
+
+proc summary {name} {
+    set channel [open [file join $::cases $name.txt] r]
+    set output [read $channel]
+    close $channel
+    return [variant_summary $output]
+}
+
+test variants_summary_conditions {a bench at two conditions and one at none} -body {
+    set figures [summary summary]
+    list [dict keys $figures] [dict get $figures {hold ff temp=125.0 vdd=1.08 wordline=1}]
+} -result {{{hold ff temp=125.0 vdd=1.08} {hold ff temp=125.0 vdd=1.08 wordline=1}\
+    {hold_noise ff temp=125.0 vdd=1.08} {write_pulse tt}} {snm_q0 98.471 snm_q1 98.471 snm 98.471}}
+
+test variants_summary_unread_line {a line that is neither a summary nor a row} -body {
+    catch {summary summary_unread} message
+    set message
+} -result {unread line of signoff sim: note: the hold bench ran on one core}
+
+test variants_summary_garbled_figure {a letter in a figure} -body {
+    catch {summary summary_garbled} message
+    set message
+} -match glob -result {unread figure 'snm_q1=3S6.99' in: hold ff *}
+
+test variants_summary_failed_bench {a bench whose post script failed} -body {
+    catch {summary summary_failed} message
+    set message
+} -match glob -result {unread figure 'the post of bench write_pulse exited with 1: *}
+
+test variants_summary_twice {two lines for the same bench and conditions} -body {
+    catch {summary summary_twice} message
+    set message
+} -result {two summary lines for hold ff temp=125.0 vdd=1.08}
+
 cleanupTests

@@ -1,0 +1,4 @@
+* nokit
+.include nokit.lib
+.temp 27
+.param vdd=1.2

@@ -26,12 +26,12 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 
 ## 3. Commands
 
-The main job is the DOE study of the bitcell. It screens the 25 factors, fits a model of each figure on a Latin hypercube, checks each model on held-out ngspice points and writes `build/doe/sram8t/report.md`, ending with the accepted and the rejected models. Beside it, `make signoff` builds the netlist and the layout of the cell and signs them off.
+The main job is the DOE study of the bitcell. It screens the 25 factors on a folded Plackett-Burman plan, fits a model of each figure on a Latin hypercube, checks each model on 100 held-out ngspice points and writes `build/doe/sram8t/report.md`. It ends on one verdict line. `DOE PASS` means every model is accepted, and `DOE OPEN` that each rejected model stands in `signoff/pending` as `doe:fit:RESPONSE` with its figure, and both exit 0. `DOE FAIL` exits 1. Beside it, `make signoff` builds the netlist and the layout of the cell and signs them off.
 
     make doe
     make signoff
 
-The tests run the project's own scripts on committed cases and end on a line `N passed, N failed`.
+The tests build the netlist and the layout that their bench cases use, run the project's own scripts on committed cases and end on a line `N passed, N failed`.
 
     make test
 
@@ -41,7 +41,9 @@ The DOE front end writes the plans of a study, runs them through the benches int
     bin/doe run studies/smoke.tcl
     bin/doe run STUDY -jobs JOBS.txt && parallel --jobs 8 < JOBS.txt && bin/doe collect STUDY
     bin/doe fit STUDY -table RUNS.csv -heldout HELDOUT.csv
+    bin/doe screen STUDY -table RUNS.csv
     bin/doe study STUDY
+    bin/doe study STUDY -tables FOLDER
 
 `bin/doe_benchmark` times the worker pool on a 140-point plan, and `tests/doe_agreement.tcl tt ss ff sf fs` compares the runner's bench figures with `signoff sim` at the corners.
 
