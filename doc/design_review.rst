@@ -307,9 +307,9 @@ variants_sim_stale_values fail on the scripts of commit 5a3fa6c and pass now.
 6. Findings after the bitcell study
 ===================================
 
-Section 6 of "Design Review of the Sizing Flow and 8T Bitcell Plan" reviewed
-the bitcell study at commit 64038d7. The findings that this repair covers are
-listed below. DR-20, DR-21 and DR-26 to DR-30 belong to the design-point
+Section 6 of "Design Review of the Sizing Flow and 8T Bitcell Plan" gives the
+findings on the bitcell study at commit 64038d7. Those that this repair covers
+are listed below. DR-20, DR-21 and DR-26 to DR-30 belong to the design-point
 study, the analyses and the sizing step, which are not built yet and stand
 under doe:analyse:* and doe:pick:*.
 
@@ -377,8 +377,9 @@ under doe:analyse:* and doe:pick:*.
      - Four single-operator mutants of doe/*.tcl survived ``make test``.
      - medium
      - A pinned case for each, listed below.
-     - ``make test``, the cases below. Each was seen to fail on a scratch
-       copy that carried its mutant and to pass on the product.
+     - ``make test``, the cases below. ``doe_plans.test`` was run on a
+       scratch copy carrying each mutant in turn, and the cases named below
+       failed there and pass on the product.
 
 The four mutants and the cases that now fail on them are listed below.
 
