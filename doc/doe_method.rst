@@ -357,7 +357,10 @@ line           exit    when
 =============  ======  ========================================================
 
 A row key may hold ``*``, so that ``doe:fit:*`` covers every model of the
-study. A row whose model is accepted is stale and fails the study, because the
+study. The key names the response and not the study, and the rows of
+``signoff/pending`` are those of the bitcell study. A study whose responses
+share their names, such as ``studies/smoke.tcl``, is judged on a list of its
+own given with ``-pending``, as the smoke case of ``doe_study.test`` does. A row whose model is accepted is stale and fails the study, because the
 pending list holds only what is not met. The report's last section lists the
 accepted and rejected models, the pending row of each rejected one, every
 problem, and the verdict line. With ``-tables FOLDER`` each plan's run table

@@ -262,7 +262,7 @@ test noise_bench_outside_signoff {the bench without SIGNOFF_DIR} -setup {
 # ------------------------------------------------------------------------------
 
 set margin_names {snm_q0 snm_q1 snm}
-set conditions   {--corner ff --at vdd=1.08 --at temp=125 --samples 0 -j 2}
+set conditions   {--corner ff --at vdd=1.08 --at temp=125 --samples 0}
 
 # Both benches at ff, 1.08 V and 125 C on the netlist of a folder, printed
 proc both_methods {label folder out} {

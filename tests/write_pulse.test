@@ -162,7 +162,7 @@ test pulse_signoff_directory_unset {neither SIGNOFF_DIR nor a file argument} -se
 # ------------------------------------------------------------------------------
 
 set config     signoff/sram8t_second.toml
-set conditions {--corner ss --at vdd=1.08 --at temp=-40 --samples 0 -j 2}
+set conditions {--corner ss --at vdd=1.08 --at temp=-40 --samples 0}
 set offset     10.0
 
 # Write margins in mV, then one pulse run for each pair of bitline levels

@@ -60,6 +60,6 @@ The folders are listed below.
 | studies/ | DOE study files |
 | cells/sram8t/ | schematic, symbol, sizes table, layout geometry and Magic generator |
 | benches/ | ngspice decks and their post scripts |
-| signoff/ | configuration, locked limits copy, pending list |
+| signoff/ | configuration, locked limits copy, pending list, and the benches of the second simulations that `make test` runs through `signoff sim` |
 | tests/ | test runner and tests, cases/ (own inputs), faults/ (planted faults) |
 | doc/ | datasheet, DOE method note and design review |
