@@ -367,9 +367,10 @@ under doe:analyse:* and doe:pick:*.
      - ``make test`` builds the schematic netlist first. ``doe study`` ends on
        ``DOE PASS``, ``DOE OPEN`` or ``DOE FAIL`` and exits 0 for the first
        two.
-     - ``make test`` on a copy of the working tree without build/ and with an
-       empty HOME passed, and ``make doe`` on a clean clone of commit 99cb5a1
-       ended in ``DOE OPEN`` and exit 0. doe_study.test verdict_pass,
+     - ``make test`` on a clean clone of commit c2b2630 with nothing built
+       and an empty HOME passed, 353 cases and the one listed miss in 49 s on
+       two cores, and ``make doe`` on a clean clone of commit 99cb5a1 ended in
+       ``DOE OPEN`` and exit 0. doe_study.test verdict_pass,
        verdict_open, verdict_unlisted, verdict_wrong_figure, verdict_stale,
        verdict_failed_point, verdict_unfinished and verdict_absent judge
        committed tables.

@@ -259,9 +259,9 @@ the write bench's margin, where it must flip, and 10 mV over it, where it must
 hold. At 10 mV under the margin the q side flipped 1.2 ns and the qb side
 1.5 ns after the wordline rose.
 
-The figures below come from one ``make test`` run on the working tree after
-commit 99cb5a1, with these checks uncommitted. The hold figures of both methods
-are listed first, as the test printed them.
+The figures below were printed by the ``make test`` step of ``.ci/run`` on a
+clean clone of commit c2b2630, on two cores. The hold figures of both methods
+are listed first.
 
 ==============  ==========  ===========  ==========  ===========  ==========
 netlist         figure      butterfly    noise       difference   allowed
@@ -291,8 +291,7 @@ qb      363.59        373.59        held
 
 The noise-source bench finds the inverters by the instance names of the
 schematic netlist and refuses any other netlist, so it does not run on the
-extracted one. Run alone on two cores, hold_noise.test took 7.8 s and
-write_pulse.test 4.6 s.
+extracted one.
 
 9. DOE models
 =============
@@ -355,11 +354,12 @@ The steps of the CI run took the times below on two cores.
 step                             time (s)
 ===============================  ========
 install                          0
-build netlist and layout         1
-tests                            10
-signoff                          117
-total                            128
+build netlist and layout         0
+tests                            58
+signoff                          132
+total                            190
 ===============================  ========
 
-The run was held to two cores with ``taskset``. The install step found every
-package present and installed nothing.
+The run was ``.ci/run`` on a clean clone of commit c2b2630 with an empty HOME,
+held to two cores with ``taskset``. The install step found every package
+present and installed nothing.
