@@ -256,8 +256,10 @@ from its stored value, one write bitline falls to a set level, the write
 wordline is high for 20 ns, and the value is read after the wordline falls and
 the bitline returns to VDD. Each side is written with its bitline 10 mV under
 the write bench's margin, where it must flip, and 10 mV over it, where it must
-hold. At 10 mV under the margin the q side flipped 1.2 ns and the qb side
-1.5 ns after the wordline rose.
+hold. In runs made on the working tree while the bench was written, not
+committed, a bitline 10 mV under the margin flipped the q side 1.2 ns and the
+qb side 1.5 ns after the wordline rose, and one 1 mV under it after 4.0 and
+4.9 ns, so the 20 ns pulse leaves a factor of four.
 
 The figures below were printed by the ``make test`` step of ``.ci/run`` on a
 clean clone of commit c2b2630, on two cores. The hold figures of both methods
