@@ -121,21 +121,6 @@ proc ::doe::stage_run {study root plan workers stages tables} {
     return $stages
 }
 
-proc ::doe::plan_points_check {path factors points} {
-    set coded [plan_read $path $factors]
-    if {[llength $coded] != [llength $points]} {
-        error "$path: [llength $coded] points, the plan has [llength $points]"
-    }
-    set table [csv_read $path]
-    foreach given $coded planned $points line [dict get $table lines] {
-        foreach a $given b $planned {
-            if {abs($a - $b) > 1e-9} {
-                error "$path line $line: the point is not the plan's"
-            }
-        }
-    }
-}
-
 # Main effects, kept factors and curvature of each fitted response. Where a
 # flag leaves a two-level run out of a folded design, its mirror run goes too,
 # because one run of a pair alone brings the two-factor aliases back.
@@ -199,19 +184,26 @@ proc ::doe::screen {study table} {
     return $result
 }
 
+# Fit on the runs of a table that a response may use
+proc ::doe::fit_response {study response kept table} {
+    set names  [factor_names [dict get $study factors]]
+    set usable [usable $study $table $response]
+    set values [pick [dict get $table values $response] $usable]
+    # Log values with no logarithm, named by file and line
+    response_values $study $table $response $usable
+    set model  [about_table $table "response $response" {
+        choose_model $names [pick [dict get $table points] $usable] $values $kept \
+            [dict get $study responses $response transform]
+    }]
+    dict set model spread [about_table $table "response $response" {spread $values}]
+    dict set model used [llength $usable]
+    return $model
+}
+
 # Fit on the hypercube runs a response may use, judged on its usable
 # held-out points
 proc ::doe::fit_and_judge {study response kept fit_table heldout_table} {
-    set names  [factor_names [dict get $study factors]]
-    set usable [usable $study $fit_table $response]
-    set values [pick [dict get $fit_table values $response] $usable]
-    response_values $study $fit_table $response $usable
-    set model  [about_table $fit_table "response $response" {
-        choose_model $names [pick [dict get $fit_table points] $usable] $values $kept \
-            [dict get $study responses $response transform]
-    }]
-    dict set model spread [about_table $fit_table "response $response" {spread $values}]
-    dict set model used [llength $usable]
+    set model [fit_response $study $response $kept $fit_table]
     set held      [usable $study $heldout_table $response]
     set simulated [pick [dict get $heldout_table values $response] $held]
     set predicted [predict $model [pick [dict get $heldout_table points] $held]]
@@ -288,7 +280,6 @@ proc ::doe::judge_sides {study models fit_tables} {
     }
     return $figures
 }
-
 
 # ------------------------------------------------------------------------------
 # Whole study

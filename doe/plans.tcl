@@ -249,3 +249,22 @@ proc ::doe::plan_read {path factors} {
     }
     return $coded
 }
+
+# Coded points of a plan or run table that must be the given plan's
+proc ::doe::plan_points_check {path factors points} {
+    set coded [plan_read $path $factors]
+    if {[llength $coded] != [llength $points]} {
+        error "$path: the table has [llength $coded] points, the plan [llength $points]"
+    }
+    set lines [dict get [csv_read $path] lines]
+    set index 0
+    foreach given $coded planned $points line $lines {
+        incr index
+        foreach a $given b $planned {
+            if {abs($a - $b) > 1e-12} {
+                error "$path line $line: point $index is not the plan's point"
+            }
+        }
+    }
+    return $coded
+}

@@ -31,15 +31,7 @@ proc ::doe::fit_study {study table_path {heldout_path ""}} {
         if {$heldout_path ne ""} {
             set model [fit_and_judge $study $response [dict get $kept $response] $table $heldout]
         } else {
-            set usable [usable $study $table $response]
-            set values [pick [dict get $table values $response] $usable]
-            response_values $study $table $response $usable
-            set model  [about_table $table "response $response" {
-                choose_model $names [pick [dict get $table points] $usable] $values \
-                    [dict get $kept $response] [dict get $study responses $response transform]
-            }]
-            dict set model spread [about_table $table "response $response" {spread $values}]
-            dict set model used [llength $usable]
+            set model [fit_response $study $response [dict get $kept $response] $table]
         }
         dict set model rounds 0
         dict set results $response $model

@@ -447,9 +447,8 @@ proc ::doe::earlier_results {context} {
     if {[dict get $table header] ne [run_header $study]} {
         error "$path: the run table has other columns than the study, remove it to start again"
     }
-    set coded [plan_read $path [dict get $study factors]]
-    if {[llength $coded] != [llength $points]} {
-        error "$path: the run table has [llength $coded] points, the plan [llength $points]"
+    if {[catch {plan_points_check $path [dict get $study factors] $points} message]} {
+        error "$message, remove the table to start again"
     }
     set status_column [csv_column $table status]
     set reason_column [csv_column $table reason]
@@ -457,15 +456,9 @@ proc ::doe::earlier_results {context} {
     set responses [dict keys [dict get $study responses]]
     set first [lsearch -exact [dict get $table header] [lindex $responses 0]]
     set index 0
-    foreach row [dict get $table rows] given $coded planned $points \
-            seed [dict get $context seeds] line [dict get $table lines] {
+    foreach row [dict get $table rows] seed [dict get $context seeds] line [dict get $table lines] {
         incr index
         set where "$path line $line"
-        foreach a $given b $planned {
-            if {abs($a - $b) > 1e-12} {
-                error "$where: point $index is not the plan's point, remove the table to start again"
-            }
-        }
         if {[lindex $row $seed_column] ne $seed} {
             error "$where: seed '[lindex $row $seed_column]' is not the plan's '$seed', remove the table to start again"
         }

@@ -287,7 +287,7 @@ test verdict_other_plan {a table whose points are not the plan's} -body {
     lassign [bin_doe study [file join $verdict_cases study.tcl] -tables [file join $scratch swapped] \
         -pending [file join $verdict_cases pending_listed] -report [file join $scratch verdict.md]] status output
     list $status [lindex [split $output "\n"] end-1] [lindex [split $output "\n"] end]
-} -match glob -result {1 {doe: */swapped/hypercube_added2_runs.csv line 3: the point is not the plan's} {DOE FAIL}}
+} -match glob -result {1 {doe: */swapped/hypercube_added2_runs.csv line 3: point 1 is not the plan's point} {DOE FAIL}}
 
 test verdict_report_ends {the report ends on the verdict and names the listed rows} -body {
     verdict study.tcl complete pending_listed
