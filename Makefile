@@ -52,10 +52,14 @@ build/mag/sram8t_cell.mag: $(CELL)/layout.tcl $(CELL)/geometry.tcl $(CELL)/sizes
 # DOE study of the bitcell
 # ------------------------------------------------------------------------------
 
+# The sizing study's verdict is printed and the design-point study goes on,
+# so that make ends on the analysis verdict line.
 doe:
-	rm -rf build/doe/sram8t
+	rm -rf build/doe/sram8t build/doe/sram8t_point
 	mkdir -p "$$HOME/.xschem"
 	bin/doe study studies/sram8t.tcl -workers $(DOE_WORKERS)
+	bin/doe study studies/sram8t_point.tcl -workers $(DOE_WORKERS)
+	bin/doe analyse studies/sram8t_point.tcl -workers $(DOE_WORKERS)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -304,7 +304,8 @@ proc ::doe::study_run {study root workers {options {}}} {
     if {[dict get $study plans $hypercube_plan seed] == [dict get $study plans $heldout_plan seed]} {
         error "[dict get $study path]: the held-out plan must be drawn under its own seed"
     }
-    set rows [pending_read [dict get $options pending]]
+    set rows  [pending_read [dict get $options pending]]
+    set sizes [design_sizes $study $root]
 
     set stages    [stage_run $study $root $screening_plan $workers $stages $tables]
     set screening [screen $study [finished_table $study [dict get $stages $screening_plan path]]]
@@ -361,9 +362,11 @@ proc ::doe::study_run {study root workers {options {}}} {
         figures [judge_sides $study $models $fit_tables] stages $stages tables $tables \
         constraints [constraint_misses $study $run_tables] \
         seconds [expr {([clock milliseconds] - $started) / 1000.0}] \
-        benches [expr {$tables eq "" ? [llength [study_benches $study]] : 0}]]
+        benches [expr {$tables eq "" ? [llength [study_benches $study]] : 0}] sizes $sizes]
     dict set result verdict [study_verdict $result $rows [dict get $options pending]]
-    dict set result report [write_text [dict get $options report] "[study_report $result]\n"]
+    if {[dict get $options report] ne ""} {
+        dict set result report [write_text [dict get $options report] "[study_report $result]\n"]
+    }
     return $result
 }
 
@@ -391,10 +394,18 @@ proc ::doe::pending_read {path} {
 # rejected one stands in the pending list as doe:fit:NAME with its largest
 # held-out share in the reason, FAIL otherwise. A doe:fit row that covers
 # only accepted ones is stale and fails too, because the list holds unmet
-# figures alone.
+# figures alone. A design-point study looks up its own rows,
+# doe:fit:point:NAME, and no others.
 proc ::doe::study_verdict {result rows pending} {
     set judged   [dict create]
     set problems {}
+    set prefix   [expr {[dict size [dict get $result sizes]] > 0 ? "doe:fit:point:" : "doe:fit:"}]
+    set rows [lmap row $rows {
+        set key [dict get $row key]
+        if {[string first $prefix $key] != 0
+                || ($prefix eq "doe:fit:" && [string first doe:fit:point: $key] == 0)} continue
+        set row
+    }]
     dict for {response model} [dict get $result models] {
         dict set judged $response [list [dict get $model heldout accepted] \
             [dict get $model heldout largest_share]]
@@ -416,7 +427,7 @@ proc ::doe::study_verdict {result rows pending} {
         lappend rejected $name
         set figure   [format "%.1f %%" [expr {100.0 * $share}]]
         set covering [lmap row $rows {
-            if {![string match [dict get $row key] doe:fit:$name]} continue
+            if {![string match [dict get $row key] $prefix$name]} continue
             set row
         }]
         set giving [lmap row $covering {
@@ -425,7 +436,7 @@ proc ::doe::study_verdict {result rows pending} {
         }]
         if {[llength $covering] == 0} {
             lappend problems "$name is rejected at $figure of its spread and $pending has\
-                no row doe:fit:$name"
+                no row $prefix$name"
         } elseif {[llength $giving] == 0} {
             set row [lindex $covering 0]
             lappend problems "$pending line [dict get $row line]: the row [dict get $row key]\
@@ -436,13 +447,10 @@ proc ::doe::study_verdict {result rows pending} {
     }
     foreach row $rows {
         set key [dict get $row key]
-        if {![string match doe:fit:* $key]} {
-            continue
-        }
         set covers_rejected 0
         set covers_accepted {}
         dict for {name entry} $judged {
-            if {![string match $key doe:fit:$name]} {
+            if {![string match $key $prefix$name]} {
                 continue
             }
             if {[lindex $entry 0]} {
@@ -476,6 +484,12 @@ proc ::doe::study_report {result} {
     set responses [dict keys [dict get $result models]]
 
     lappend lines "## 1. Runs" ""
+    if {[dict size [dict get $result sizes]] > 0} {
+        lappend lines "The design widths are held at the values of [dict get $study cell sizes]:\
+            [join [lmap {name value} [dict get $result sizes] {
+                string cat $name " " [format_number $value] " um"
+            }] {, }]." ""
+    }
     if {[dict get $result tables] ne ""} {
         lappend lines "The plans were read from the run tables in [dict get $result tables],\
             and nothing was run." "" "| plan | run table |" "|---|---|"

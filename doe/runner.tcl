@@ -17,14 +17,15 @@ namespace eval ::doe {
 # ------------------------------------------------------------------------------
 
 # A copy of the kit's lv MOS mismatch model in which every instance takes the
-# fixed offsets dvt and dbeta, in sigma units, instead of a random draw. The
-# width and length terms are held at zero.
+# fixed offsets dvt, dbeta, dw and dl, in sigma units, instead of a random
+# draw. As in the kit, the threshold and current-factor sigmas stay computed
+# from the drawn width and length.
 proc ::doe::local_model_text {kit_text parameter_file} {
     set replacements {
         {w='agauss(w, sg13g2_lv_TYPE_dw_mm, (mm_ok != 1 ? 0 : 1))'}
-        {w=w}
+        {w='w+dw*sg13g2_lv_TYPE_dw_mm'}
         {l='agauss(l, sg13g2_lv_TYPE_dl_mm, (mm_ok != 1 ? 0 : 1))'}
-        {l=l}
+        {l='l+dl*sg13g2_lv_TYPE_dl_mm'}
         {delvto='agauss(0, sg13g2_lv_TYPE_delvto_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1))'}
         {delvto='dvt*sg13g2_lv_TYPE_delvto_mm/sqrt(m*l*w*1e12)'}
         {factuo='agauss(1, sg13g2_lv_TYPE_factuo_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1))'}
@@ -41,7 +42,7 @@ proc ::doe::local_model_text {kit_text parameter_file} {
             }
         }
         set header "+ w=0.35u l=0.[expr {$type eq "nmos" ? 34 : 28}]u ng=1 m=1 mm_ok=1"
-        if {[regsub -- "***=.subckt sg13_lv_$type d g s b\n$header" $text "&  dvt=0 dbeta=0" text] != 1} {
+        if {[regsub -- "***=.subckt sg13_lv_$type d g s b\n$header" $text "&  dvt=0 dbeta=0 dw=0 dl=0" text] != 1} {
             error "the kit's mismatch model has no header of sg13_lv_$type as expected"
         }
     }
@@ -100,7 +101,7 @@ proc ::doe::point_settings {study root coded} {
     set settings [dict create {*}$setting_defaults]
     set locals   [dict create]
     foreach device $devices {
-        dict set locals $device [dict create dvt 0.0 dbeta 0.0]
+        dict set locals $device [dict create dvt 0.0 dbeta 0.0 dw 0.0 dl 0.0]
     }
     set values [dict get $study fixed]
     foreach factor [dict get $study factors] value $coded {
@@ -111,7 +112,7 @@ proc ::doe::point_settings {study root coded} {
             dict set sizes $name $value
         } elseif {[dict exists $settings $name]} {
             dict set settings $name $value
-        } elseif {[regexp {^(dvt|dbeta)_(.+)$} $name -> kind device] && $device in $devices} {
+        } elseif {[regexp {^(dvt|dbeta|dw|dl)_(.+)$} $name -> kind device] && $device in $devices} {
             dict set locals $device $kind $value
         } else {
             error "[dict get $study path]: $name is no size, setting or local factor of the cell"
@@ -166,9 +167,13 @@ proc ::doe::localise_netlist {text locals} {
     set seen  {}
     foreach line [split $text "\n"] {
         if {[regexp {^XM(\S+)\s} $line -> device] && [dict exists $locals $device]} {
-            append line [format " dvt=%s dbeta=%s" \
-                [format_number [dict get $locals $device dvt]] \
-                [format_number [dict get $locals $device dbeta]]]
+            foreach kind {dvt dbeta dw dl} {
+                set value 0.0
+                if {[dict exists $locals $device $kind]} {
+                    set value [dict get $locals $device $kind]
+                }
+                append line " $kind=[format_number $value]"
+            }
             lappend seen $device
         }
         lappend lines $line
@@ -422,6 +427,7 @@ proc ::doe::run_settings {context} {
         plan      [dict get $study plans [dict get $context plan]] \
         fixed     [dict get $study fixed] \
         cell      [dict get $study cell] \
+        sizes     [cell_sizes $study [dict get $context root]] \
         responses [dict get $study responses] \
         benches   [dict get $context benches] \
         model     [read_text [dict get $context model]]]

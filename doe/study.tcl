@@ -5,6 +5,8 @@
 namespace eval ::doe {
     variable study {}
     variable plan_kinds {screening hypercube heldout factorial montecarlo points}
+    # (nproc, pproc) of the kit's five lv MOS libraries
+    variable corner_positions {tt {0 0} ss {-1 -1} ff {1 1} sf {-0.5 0.5} fs {0.5 -0.5}}
 }
 
 # A study file is a Tcl script run in a safe interpreter with the commands
@@ -21,9 +23,11 @@ proc ::doe::study_read {path} {
         plans     [dict create] \
         fixed     [dict create] \
         cell      [dict create] \
+        design    {} \
+        points    [dict create] \
         workers   0]
     set child [interp create -safe]
-    foreach command {factor response sides plan fixed cell workers} {
+    foreach command {factor response sides plan fixed cell workers design point} {
         interp alias $child $command {} ::doe::study_$command
     }
     # Each command runs alone, so that an error names the line it starts on.
@@ -72,6 +76,20 @@ proc ::doe::study_read {path} {
             error "$path: response $response is flagged by $flag, which is no response"
         }
     }
+    if {[llength [dict get $study design]] > 0 && [dict size [dict get $study cell]] == 0} {
+        error "$path: the design widths come from the cell's sizes file, and the study names no cell"
+    }
+    foreach name [dict get $study design] {
+        if {$name in [factor_names [dict get $study factors]]} {
+            error "$path: $name is fixed by the design and is a factor too"
+        }
+    }
+    dict for {name point} [dict get $study points] {
+        if {[catch {point_coded $study $point} coded]} {
+            error "$path: point $name: $coded"
+        }
+        dict set study points $name coded $coded
+    }
     return $study
 }
 
@@ -87,6 +105,57 @@ proc ::doe::study_options {command words allowed} {
         dict set options [string range $option 1 end] $value
     }
     return $options
+}
+
+# Coded values of an analysis point: its corner gives nproc and pproc, -at
+# the other settings, and every local factor sits at zero offset.
+proc ::doe::point_coded {study point} {
+    set values [dict get $point at]
+    if {[dict get $point corner] ne ""} {
+        lassign [dict get $::doe::corner_positions [dict get $point corner]] nproc pproc
+        foreach name {nproc pproc} {
+            if {[dict exists $values $name]} {
+                error "$name is set by -corner and by -at"
+            }
+            dict set values $name [set $name]
+        }
+    }
+    set names [factor_names [dict get $study factors]]
+    dict for {name value} $values {
+        if {$name ni $names} {
+            error "$name is no factor of the study"
+        }
+        if {[dict get [factor_find [dict get $study factors] $name] kind] eq "local"} {
+            error "$name is a local factor, which an analysis point holds at zero"
+        }
+    }
+    foreach response [dict get $point responses] {
+        if {![dict exists $study responses $response]} {
+            error "$response is no response"
+        }
+        if {[dict get $study responses $response role] ne "fitted"} {
+            error "$response is not fitted"
+        }
+    }
+    set coded {}
+    foreach factor [dict get $study factors] {
+        set name [dict get $factor name]
+        if {[dict get $factor kind] eq "local"} {
+            set value 0.0
+        } elseif {[dict exists $values $name]} {
+            set value [dict get $values $name]
+        } else {
+            error "factor $name is not set"
+        }
+        set position [code $factor $value]
+        if {$position < -1.0 - 1e-12 || $position > 1.0 + 1e-12} {
+            error "factor $name lies outside its range at $value"
+        }
+        # Rounded to 12 places, so that 1.32 V codes as 1 and not 0.9999999999999991
+        set position [expr {round($position * 1e12) / 1e12}]
+        lappend coded [expr {max(-1.0, min(1.0, $position))}]
+    }
+    return $coded
 }
 
 proc ::doe::study_whole {command name value} {
@@ -117,8 +186,8 @@ proc ::doe::study_response {name args} {
         error "response $name is named twice"
     }
     set options [dict merge \
-        [dict create transform none keep {} bench "" figure $name params {} flag "" role fitted] \
-        [study_options "response $name" $args {-transform -keep -bench -figure -params -flag -role}]]
+        [dict create transform none keep {} bench "" figure $name params {} flag "" role fitted unit ""] \
+        [study_options "response $name" $args {-transform -keep -bench -figure -params -flag -role -unit}]]
     if {[llength [dict get $options params]] % 2} {
         error "response $name: -params takes pairs of name and value"
     }
@@ -227,6 +296,54 @@ proc ::doe::study_cell {name args} {
     return
 }
 
+# Sizes held at the values of the cell's sizes file
+proc ::doe::study_design {args} {
+    variable study
+    if {[llength $args] == 0} {
+        error "design names no size"
+    }
+    foreach name $args {
+        if {$name in [dict get $study design]} {
+            error "design names $name twice"
+        }
+        dict lappend study design $name
+    }
+    return
+}
+
+# An analysis point of the design-point study
+proc ::doe::study_point {name args} {
+    variable study
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "point name '$name' is not a lower-case word"
+    }
+    if {[dict exists $study points $name]} {
+        error "point $name is named twice"
+    }
+    set options [dict merge [dict create corner "" at {}] \
+        [study_options "point $name" $args {-responses -corner -at}]]
+    if {![dict exists $options responses] || [llength [dict get $options responses]] == 0} {
+        error "point $name: -responses names no response"
+    }
+    set corner [dict get $options corner]
+    if {$corner ne "" && ![dict exists $::doe::corner_positions $corner]} {
+        error "point $name: -corner is one of [join [dict keys $::doe::corner_positions] {, }]"
+    }
+    if {[llength [dict get $options at]] % 2} {
+        error "point $name: -at takes pairs of factor and value"
+    }
+    set at [dict create]
+    foreach {factor value} [dict get $options at] {
+        if {[dict exists $at $factor]} {
+            error "point $name: -at sets $factor twice"
+        }
+        dict set at $factor [number "point $name, $factor" $value]
+    }
+    dict set study points $name [dict create responses [dict get $options responses] \
+        corner $corner at $at]
+    return
+}
+
 proc ::doe::study_workers {count} {
     variable study
     dict set study workers [study_whole workers count $count]
@@ -295,6 +412,9 @@ proc ::doe::study_points {study name} {
                 set point [code_point $factors [lmap value $values {number "plan $name" $value}]]
             }
             return [lrepeat [dict get $plan runs] $point]
+        }
+        coded {
+            return [dict get $plan points]
         }
         points {
             set result {}

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# sram8t.tcl : bitcell study, 25 factors, screening and hypercube
+# sram8t.tcl : bitcell sizing study, 41 factors
 # ------------------------------------------------------------------------------
 # The widths run from the kit's 0.15 um minimum. With the lengths of
 # cells/sram8t/sizes.tcl, bitcell::outline gives 4.705 x 2.500 um (11.76 um2)
@@ -42,6 +42,12 @@ foreach device {pu_l pu_r pd_l pd_r ax_l ax_r rd ra} {
 foreach device {pu_l pu_r pd_l pd_r ax_l ax_r rd ra} {
     factor dbeta_$device  -3  3  local
 }
+foreach device {pu_l pu_r pd_l pd_r ax_l ax_r rd ra} {
+    factor dw_$device     -3  3  local
+}
+foreach device {pu_l pu_r pd_l pd_r ax_l ax_r rd ra} {
+    factor dl_$device     -3  3  local
+}
 
 # ------------------------------------------------------------------------------
 # Responses
@@ -63,7 +69,8 @@ sides wm   wm_q    wm_qb
 # ------------------------------------------------------------------------------
 
 # The held-out rule judges the largest error, which grows with the number of
-# points, so the held-out set has 100 (design review DR-19).
+# points, so the held-out set has 100 (design review DR-19). Ten kept factors
+# and 31 linear ones give 97 terms, so the hypercube needs 194 runs.
 plan screening  -kind screening  -centre 4
-plan hypercube  -kind hypercube  -runs 170  -seed 1  -candidates 50
+plan hypercube  -kind hypercube  -runs 200  -seed 1  -candidates 50
 plan heldout    -kind heldout    -runs 100  -seed 2  -candidates 50

@@ -253,7 +253,7 @@ test table_fit_flagged {points whose flag reads 0 are left out of the fit} -body
 test table_fit_no_keep {more than ten factors and no kept list} -body {
     catch {doe::fit_study [doe::study_read [file join $root studies sram8t.tcl]] [file join $cases absent.csv]} message
     set message
-} -match glob -result {*/sram8t.tcl: response snm_q0 names no -keep, and the study has 25 factors, more than ten; doe study screens them}
+} -match glob -result {*/sram8t.tcl: response snm_q0 names no -keep, and the study has 41 factors, more than ten; doe study screens them}
 
 # The flagged table serves as its own held-out set, so the worst point is
 # where the fit misses most, counted in the plan and never a flagged point.

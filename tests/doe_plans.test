@@ -355,6 +355,12 @@ test size_rule_bitcell {ten kept of 25 factors need 162 runs} -body {
          [doe::plan_size_check 162 $names [dict create second [lrange $names 0 3] first [lrange $names 0 9]]]
 } -result {162 1 162}
 
+test size_rule_bitcell_41 {ten kept of 41 factors need 194 runs} -body {
+    set names [lmap index [lsearch -all [lrepeat 41 x] x] {string cat f $index}]
+    set kept  [dict create first [lrange $names 0 9]]
+    list [doe::plan_size_check 194 $names $kept] [catch {doe::plan_size_check 193 $names $kept}]
+} -result {194 1}
+
 test size_rule_eleven_kept {eleven kept factors} -body {
     set names [lmap index [lsearch -all [lrepeat 12 x] x] {string cat f $index}]
     catch {doe::plan_size_check 500 $names [dict create y [lrange $names 0 10]]} message
@@ -365,14 +371,22 @@ test size_rule_eleven_kept {eleven kept factors} -body {
 # Front end
 # ------------------------------------------------------------------------------
 
-test front_screening {28-run Plackett-Burman plan for the bitcell's 25 factors, folded over} -body {
+test front_screening {44-run Plackett-Burman plan for the bitcell's 41 factors, folded over} -body {
     lassign [bin_doe plan [file join $root studies sram8t.tcl] -plan screening -out $scratch] status output
     set rows [doe::plan_read [file join $scratch screening.csv] \
         [dict get [doe::study_read [file join $root studies sram8t.tcl]] factors]]
     set integers [lmap row $rows {lmap value $row {expr {int($value)}}}]
     list $status $output [llength $rows] [llength [lindex $rows 0]] \
-        [orthogonal [lrange $integers 0 27]] [interaction_alias [lrange $integers 0 55]]
-} -result [list 0 "wrote [file join $scratch screening.csv] (60 points)" 60 25 0 0]
+        [orthogonal [lrange $integers 0 43]] [interaction_alias [lrange $integers 0 87]]
+} -result [list 0 "wrote [file join $scratch screening.csv] (92 points)" 92 41 0 0]
+
+test front_screening_point {the design-point study's 36 factors on the same 44-run plan} -body {
+    lassign [bin_doe plan [file join $root studies sram8t_point.tcl] -plan screening \
+        -out [file join $scratch point]] status output
+    set rows [doe::plan_read [file join $scratch point screening.csv] \
+        [dict get [doe::study_read [file join $root studies sram8t_point.tcl]] factors]]
+    list $status [llength $rows] [llength [lindex $rows 0]]
+} -result {0 92 36}
 
 test front_screening_ten {24 two-level runs and four centre points for ten factors} -body {
     lassign [bin_doe plan [file join $cases studies ten_factors.tcl] -plan screening \
@@ -419,8 +433,8 @@ test front_not_built {later subcommands exit non-zero} -body {
 } -result 1
 
 test front_not_built_message {later subcommands say so} -body {
-    lindex [bin_doe analyse [file join $root studies sram8t.tcl]] 1
-} -result {doe: 'analyse' is not built yet; plan, run, collect, fit, screen and study work}
+    lindex [bin_doe pick [file join $root studies sram8t.tcl]] 1
+} -result {doe: 'pick' is not built yet; plan, run, collect, fit, screen, study and analyse work}
 
 test front_bad_study {a garbled study exits non-zero with its message} -body {
     bin_doe plan [file join $cases studies garbled.tcl] -out $scratch

@@ -44,12 +44,14 @@ proc read_file {path} {
 set model [doe::local_model]
 set sets  [doe::corner_read]
 
-test local_model_no_draw {the copy draws nothing and takes dvt and dbeta} -body {
+test local_model_no_draw {the copy draws nothing and takes dvt, dbeta, dw and dl} -body {
     set text [read_file $model]
-    list [string first agauss $text] [regexp -all {mm_ok=1  dvt=0 dbeta=0} $text] \
+    list [string first agauss $text] [regexp -all {mm_ok=1  dvt=0 dbeta=0 dw=0 dl=0} $text] \
          [regexp -all {delvto='dvt\*sg13g2_lv_nmos_delvto_mm/sqrt\(m\*l\*w\*1e12\)'} $text] \
-         [regexp -all {factuo='1\+dbeta\*sg13g2_lv_pmos_factuo_mm/sqrt\(m\*l\*w\*1e12\)'} $text]
-} -result {-1 2 6 6}
+         [regexp -all {factuo='1\+dbeta\*sg13g2_lv_pmos_factuo_mm/sqrt\(m\*l\*w\*1e12\)'} $text] \
+         [regexp -all {w='w\+dw\*sg13g2_lv_nmos_dw_mm'} $text] \
+         [regexp -all {l='l\+dl\*sg13g2_lv_pmos_dl_mm'} $text]
+} -result {-1 2 6 6 6 6}
 
 test local_model_outside {the copy lies outside the repository} -body {
     string match "$root/*" $model
@@ -151,10 +153,86 @@ test local_dbeta {dbeta +1 raises both linear currents by half to all of its sig
     list [expr {$nmos > 0.5 && $nmos <= 1.0}] [expr {$pmos > 0.5 && $pmos <= 1.0}]
 } -result {1 1}
 
+# Linear (|Vds| 0.05 V) and saturated (|Vds| 1.2 V) drain currents at |Vgs|
+# 1.2 V of one nmos and one pmos with the given instance parameters
+proc drain_currents {name corner nmos pmos} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    file copy -force [file join $::kit .spiceinit] $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel "* drain currents\n$corner\n.option num_threads=1"
+    puts $channel "vdn dn 0 0.05\nvgn gn 0 1.2\nvdp dp 0 1.15\nvgp gp 0 0\nvdd vdd 0 1.2"
+    puts $channel "xmn dn gn 0 0 sg13_lv_nmos ng=1 m=1 $nmos"
+    puts $channel "xmp dp gp vdd vdd sg13_lv_pmos ng=1 m=1 $pmos"
+    puts $channel {.control
+op
+print i(vdn) i(vdp)
+alter vdn 1.2
+alter vdp 0
+op
+print i(vdn) i(vdp)
+.endc
+.end}
+    close $channel
+    set output [exec env OMP_NUM_THREADS=1 PDK=ihp-sg13g2 sh -c "cd [list $folder] && ngspice -b deck.sp" 2>@1]
+    set currents [regexp -all -inline {i\(vd[np]\) = (\S+)} $output]
+    if {[llength $currents] != 8} {
+        error "four currents were not printed:\n$output"
+    }
+    lassign [lmap {match value} $currents {expr {abs($value)}}] n_linear p_linear n_saturated p_saturated
+    return [list $n_linear $n_saturated $p_linear $p_saturated]
+}
+
+# Relative difference of each current, rounded to 1e-4
+proc current_ratios {shifted drawn} {
+    lmap a $shifted b $drawn {format %.4f [expr {$a / $b - 1.0}]}
+}
+
+proc within {shifted drawn limit} {
+    lmap a $shifted b $drawn {expr {abs($a / $b - 1.0) <= $limit}}
+}
+
+set plain_corner ".lib [file join $kit models cornerMOSlv.lib] mos_tt"
+set plain [drain_currents plain $plain_corner "w=0.3u l=0.13u" "w=0.3u l=0.13u"]
+
+# The kit's width and length sigmas are 4 and 2 nm for both types, so 3
+# sigma is 12 nm of width and 6 nm of length.
+test local_dw_wider {dw +3 equals a plain instance drawn 12 nm wider, within 0.1 %} -body {
+    set shifted [drain_currents dw_up $local_corner \
+        "w=0.3u l=0.13u dvt=0 dbeta=0 dw=3 dl=0" "w=0.3u l=0.13u dvt=0 dbeta=0 dw=3 dl=0"]
+    set drawn [drain_currents dw_drawn $plain_corner "w=0.312u l=0.13u" "w=0.312u l=0.13u"]
+    puts "local_dw_wider: [current_ratios $shifted $drawn] against the wider drawing,\
+        [current_ratios $shifted $plain] against the nominal"
+    concat [within $shifted $drawn 1e-3] [lmap a $shifted b $plain {expr {$a > $b}}]
+} -result {1 1 1 1 1 1 1 1}
+
+test local_dl_shorter {dl -3 equals a plain instance drawn 6 nm shorter, within 0.1 %} -body {
+    set shifted [drain_currents dl_down $local_corner \
+        "w=0.3u l=0.13u dvt=0 dbeta=0 dw=0 dl=-3" "w=0.3u l=0.13u dvt=0 dbeta=0 dw=0 dl=-3"]
+    set drawn [drain_currents dl_drawn $plain_corner "w=0.3u l=0.124u" "w=0.3u l=0.124u"]
+    puts "local_dl_shorter: [current_ratios $shifted $drawn] against the shorter drawing,\
+        [current_ratios $shifted $plain] against the nominal"
+    concat [within $shifted $drawn 1e-3] [lmap a $shifted b $plain {expr {$a > $b}}]
+} -result {1 1 1 1 1 1 1 1}
+
+test local_dw_narrower {dw -3 goes the other way, a plain instance 12 nm narrower} -body {
+    set shifted [drain_currents dw_down $local_corner \
+        "w=0.3u l=0.13u dvt=0 dbeta=0 dw=-3 dl=0" "w=0.3u l=0.13u dvt=0 dbeta=0 dw=-3 dl=0"]
+    set drawn [drain_currents dw_narrow $plain_corner "w=0.288u l=0.13u" "w=0.288u l=0.13u"]
+    puts "local_dw_narrower: [current_ratios $shifted $drawn] against the narrower drawing,\
+        [current_ratios $shifted $plain] against the nominal"
+    concat [within $shifted $drawn 1e-3] [lmap a $shifted b $plain {expr {$a < $b}}]
+} -result {1 1 1 1 1 1 1 1}
+
 test local_netlist {offsets land on their instance lines} -body {
     set text "XMpd_l q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1\nXMra rbl rwl rmid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1"
     doe::localise_netlist $text [dict create pd_l {dvt -1.5 dbeta 0.25} ra {dvt 0.0 dbeta 3.0}]
-} -result "XMpd_l q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 dvt=-1.5 dbeta=0.25\nXMra rbl rwl rmid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 dvt=0 dbeta=3"
+} -result "XMpd_l q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 dvt=-1.5 dbeta=0.25 dw=0 dl=0\nXMra rbl rwl rmid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 dvt=0 dbeta=3 dw=0 dl=0"
+
+test local_netlist_width_length {width and length offsets land beside the others} -body {
+    set text "XMpu_l q qb vdd vdd sg13_lv_pmos w=0.15u l=0.45u ng=1 m=1"
+    doe::localise_netlist $text [dict create pu_l {dvt 0 dbeta 0 dw 3 dl -2.5}]
+} -result "XMpu_l q qb vdd vdd sg13_lv_pmos w=0.15u l=0.45u ng=1 m=1 dvt=0 dbeta=0 dw=3 dl=-2.5"
 
 test local_netlist_missing {a device the netlist lacks} -body {
     catch {doe::localise_netlist "XMpd_l q qb vss vss sg13_lv_nmos" [dict create pd_r {dvt 1 dbeta 0}]} message
