@@ -308,10 +308,11 @@ variants_sim_stale_values fail on the scripts of commit 5a3fa6c and pass now.
 ===================================
 
 Section 6 of "Design Review of the Sizing Flow and 8T Bitcell Plan" gives the
-findings on the bitcell study at commit 64038d7. Those that this repair covers
-are listed below. DR-20, DR-21 and DR-26 to DR-30 belong to the design-point
-study, the analyses and the sizing step, which are not built yet and stand
-under doe:analyse:* and doe:pick:*.
+findings on the bitcell study at commit 64038d7. Those that the work so far
+covers are listed below. DR-20 is covered by the Monte Carlo comparison at the
+design point, and DR-26 to DR-30 belong to the analyses and the sizing step
+that are not built yet. They stand under doe:analyse:mc:*,
+doe:analyse:worst:* and doe:pick:*.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +334,20 @@ under doe:analyse:* and doe:pick:*.
      - ``make doe`` on a clean clone of commit 99cb5a1, which ended in
        ``DOE OPEN`` ("doe, the DOE sizing tool method", section 19.3). Pending
        rows doe:fit:snm_q0, doe:fit:snm_q1, doe:fit:snm and doe:fit:ileak.
+   * - DR-21
+     - The runner left out the kit's width (4 nm) and length (2 nm) draws of
+       each instance, which for the 0.15 um pull-up move its current twice as
+       much as its current-factor draw.
+     - high
+     - Local factors dw_DEVICE and dl_DEVICE shift each instance's width by
+       dw times 4 nm and its length by dl times 2 nm where the kit's draws
+       act, in the runner's copy of the kit's mismatch model. The sizing
+       study has 41 factors and the design-point study 36.
+     - ``make test``, doe_runner.test local_dw_wider, local_dl_shorter,
+       local_dw_narrower, local_model_no_draw and local_netlist_width_length
+       ("doe, the DOE sizing tool method", section 12), doe_analyse.test
+       plan_columns and doe_plans.test front_screening and
+       front_screening_point.
    * - DR-22
      - A 12-run Plackett-Burman design kept none of the true factors of a
        polynomial with one strong interaction.

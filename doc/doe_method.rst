@@ -19,9 +19,11 @@ variations", section III and its equation (1). The package loads with
 runner calls xschem, ngspice and the shell.
 
 This note covers the core of the tool, which works on files, the runner,
-which turns a plan into a run table of bench figures with ngspice, and the
-bitcell study. The analyses and the sizing step are not built yet and stand in
-the pending list under ``doe:analyse:*`` and ``doe:pick:*``.
+which turns a plan into a run table of bench figures with ngspice, the
+bitcell sizing study, the design-point study and the sensitivity ranking. The
+Monte Carlo comparison, the worst-case search and the sizing step are not
+built yet and stand in the pending list under ``doe:analyse:mc:*``,
+``doe:analyse:worst:*`` and ``doe:pick:*``.
 
 2. Commands
 ===========
@@ -58,7 +60,16 @@ command                    does
                            from that folder and runs nothing, and
                            ``-pending FILE`` names another pending list than
                            ``signoff/pending``
-``doe analyse``, ``pick``  not built yet, exit 2 with a message
+``doe analyse STUDY``      fits the models of a design-point study from its
+                           run tables, ranks the factors at each analysis
+                           point, simulates the two largest effects of each
+                           ranked response, writes
+                           ``build/doe/STUDY/analysis.md`` and ends on its
+                           verdict line (section 21). ``-tables``, ``-report``
+                           and ``-pending`` act as for ``doe study``, and
+                           ``-checks FOLDER`` reads the check tables from
+                           that folder instead of running them
+``doe pick``               not built yet, exits 2 with a message
 =========================  ==================================================
 
 ``doe fit`` exits 1 when the held-out rule rejects a model or a two-sided
@@ -68,7 +79,8 @@ missing, and every command exits 1 with a message that names the file and line
 on a missing or garbled input. ``doe plan`` draws every plan before it writes
 any and writes each through a temporary file and a rename, so a plan that
 fails leaves no plan file of the study behind. ``doe study`` exits as its
-verdict says (section 10).
+verdict says (section 10), and ``doe analyse`` as its own verdict says
+(section 21).
 
 3. Study files
 ==============
@@ -88,10 +100,11 @@ command                                        sets
 ``fixed NAME VALUE``                           a setting that is no factor
 ``response NAME -bench B ?-figure F?``         a response, the bench and the
 ``?-transform T? ?-keep L? ?-params P?``       printed figure it is read from,
-``?-flag R? ?-role constraint?``               the factors it keeps after
+``?-flag R? ?-role constraint? ?-unit U?``     the factors it keeps after
                                                screening, bench parameters,
-                                               the flag it needs and whether
-                                               it is only a constraint
+                                               the flag it needs, whether
+                                               it is only a constraint, and
+                                               the unit the reports print
 ``sides FIGURE FIRST SECOND``                  a figure that is the smaller
                                                of two responses
 ``plan NAME -kind K ...``                      a plan, of kind screening,
@@ -100,12 +113,22 @@ command                                        sets
                                                screening ``-centre N`` and
                                                ``-fold yes`` or ``no``
 ``workers N``                                  the default worker count
+``design NAME ...``                            sizes held at the values of
+                                               the cell's sizes table, which
+                                               makes the study a design-point
+                                               study
+``point NAME -responses R ?-corner C?``        an analysis point, its
+``?-at S?``                                    responses, the kit corner that
+                                               sets nproc and pproc, and the
+                                               value of every other factor
+                                               that is not local
 =============================================  ==============================
 
 The factor kinds are size, supply, temperature, process and local. A size
 factor is named as in the sizes table, the supply is vdd, the temperature
-temp, the process factors nproc and pproc, and a local factor dvt_DEVICE or
-dbeta_DEVICE for the devices pu_l, pu_r, pd_l, pd_r, ax_l, ax_r, rd and ra.
+temp, the process factors nproc and pproc, and a local factor dvt_DEVICE,
+dbeta_DEVICE, dw_DEVICE or dl_DEVICE for the devices pu_l, pu_r, pd_l, pd_r,
+ax_l, ax_r, rd and ra.
 What no factor or ``fixed`` line sets keeps its default, the sizes table's
 size, 1.2 V, 27 C, the typical corner and no local offset.
 
@@ -118,7 +141,7 @@ their value in half select. A response with ``-role constraint`` is not fitted,
 and the report names every point where it is not 1. A response that keeps
 one factor twice is refused with the study's file and line.
 
-``studies/sram8t.tcl`` holds the 25 factors of the bitcell, listed below.
+``studies/sram8t.tcl`` holds the 41 factors of the bitcell, listed below.
 
 ===========================  ==================  =========================
 factors                      range               unit
@@ -128,13 +151,23 @@ w_ax                         0.15 to 0.25        um
 vdd                          1.08 to 1.32        V
 temp                         -40 to 125          C
 nproc, pproc                 -1 to +1            coded corner
-dvt and dbeta of each of     -3 to +3            sigma
-the eight devices
+dvt, dbeta, dw and dl of     -3 to +3            sigma
+each of the eight devices
 ===========================  ==================  =========================
 
 At the widest corner of this box the outline from ``bitcell::outline`` is
 4.705 x 2.500 um, 11.76 um2, within the specification's 12 um2 cell area.
 Section 19.1 gives the reasons for the two upper bounds.
+
+``studies/sram8t_point.tcl`` names the five widths with ``design`` and varies
+the other 36 factors over the same ranges (section 20). An analysis point
+sets every factor that is not local, through ``-corner`` for the two process
+factors, where tt, ss, ff, sf and fs are (0, 0), (-1, -1), (+1, +1),
+(-0.5, +0.5) and (+0.5, -0.5) as in section 5, and holds every local factor
+at zero. A point that sets a local factor, leaves a factor unset, sets one
+outside its range or names a response that is not fitted is refused at its
+line, and so is a design size that is also a factor or a study with design
+sizes and no cell.
 
 4. Factor coding
 ================
@@ -417,11 +450,15 @@ A local factor moves one device by a fixed number of sigmas. The runner writes
 a copy of the kit's ``sg13g2_moslv_mod_mismatch.lib`` into
 ``$TMPDIR/doe-models/``, outside the repository, in which each instance takes
 ``delvto = dvt * sigma_vt`` and ``factuo = 1 + dbeta * sigma_beta`` instead of
-a random draw, with its width and length at their drawn values. The sigmas are
+a random draw. Its width becomes ``w + dw * 4 nm`` and its length
+``l + dl * 2 nm``, in the place where the kit's own width and length draws
+act, while the threshold and current-factor sigmas stay computed from the
+drawn width and length, as in the kit. The sigmas are
 the kit's own, listed below, over the square root of the gate area in um2. The
 corner include then holds the interpolated parameters, the kit's
 ``sg13g2_moslv_mismatch.lib`` with these sigmas, and the copy. The cell
-netlist of a point carries ``dvt`` and ``dbeta`` on each instance line. The
+netlist of a point carries ``dvt``, ``dbeta``, ``dw`` and ``dl`` on each
+instance line, and a kind that a point does not set is 0. The
 kit's files are never edited and the signed-off cell holds none of this.
 
 ==============  ==============  ====================
@@ -452,6 +489,31 @@ one sigma of the current factor     2.53 %       1.67 %
 
 The current factor reaches the linear-region drain current only in part,
 because of the series resistance and velocity saturation in the model.
+
+The width and length factors are checked against plain kit instances drawn
+with the shifted size under ``mos_tt``. The cases of ``doe_runner.test``
+simulate a 0.3/0.13 um nmos and pmos in the linear region (50 mV drain) and
+in saturation (1.2 V drain), each at 1.2 V gate drive, and require every
+current to equal that of the plain instance within 0.1 %. The figures below
+are those of the ``make test`` run on commit 96dd593, which printed them.
+
+=====================  ===================  ===========  ===========================
+case                   plain instance       difference   change against 0.3/0.13 um,
+                                                         nmos and pmos, linear and
+                                                         saturated
+=====================  ===================  ===========  ===========================
+``dw = +3``            0.312/0.13 um        below 0.005  +3.46, +3.48, +3.25,
+(local_dw_wider)                            % in all     +3.74 %
+``dl = -3``            0.3/0.124 um         below 0.005  +1.71, +1.23, +5.66,
+(local_dl_shorter)                          % in all     +7.44 %
+``dw = -3``            0.288/0.13 um        below 0.005  -3.36, -3.41, -3.21,
+(local_dw_narrower)                         % in all     -3.70 %
+=====================  ===================  ===========  ===========================
+
+A width 4.0 % larger gives currents 3.2 % to 3.7 % larger, near the share
+that a hand calculation of a current proportional to width gives, and the
+narrow-width terms of the model take the rest. The case local_netlist_width_length
+checks that the cell netlist carries ``dw`` and ``dl`` on every instance.
 
 13. Reference Monte Carlo
 =========================

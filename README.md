@@ -35,7 +35,7 @@ The tests build the netlist and the layout that their bench cases use, run the p
 
     make test
 
-The DOE front end writes the plans of a study, runs them through the benches into run tables, and fits the tables. Its method is in "doe, the DOE sizing tool method" under doc/.
+The DOE front end writes the plans of a study, runs them through the benches into run tables, and fits the tables. For a design-point study, whose widths come from the cell's sizes table, it also ranks the factors at each analysis point and checks the largest effects in ngspice. `make doe` runs the sizing study `studies/sram8t.tcl`, the design-point study `studies/sram8t_point.tcl` and its analysis, and ends on the analysis verdict line. Its method is in "doe, the DOE sizing tool method" under doc/.
 
     bin/doe plan studies/sram8t.tcl
     bin/doe run studies/smoke.tcl
@@ -44,6 +44,7 @@ The DOE front end writes the plans of a study, runs them through the benches int
     bin/doe screen STUDY -table RUNS.csv
     bin/doe study STUDY
     bin/doe study STUDY -tables FOLDER
+    bin/doe analyse studies/sram8t_point.tcl
 
 `bin/doe_benchmark` times the worker pool on a 140-point plan, and `tests/doe_agreement.tcl tt ss ff sf fs` compares the runner's bench figures with `signoff sim` at the corners.
 
