@@ -643,20 +643,22 @@ workers  runs   seconds  runs per s  speed-up
 One bench run takes about 0.15 s on one worker, most of it ngspice loading
 the kit's models. The machine has 8 cores.
 
-19. Bitcell study
-=================
+19. Bitcell sizing study
+========================
 
 ``make doe`` runs ``bin/doe study studies/sram8t.tcl`` with eight workers
-where the machine has them. The study screens the 25 factors of the bitcell
-on the 28-run Plackett-Burman plan, its mirror image and four centre points,
-fits each response on a 170-run maximin hypercube in the factors it keeps plus
+where the machine has them. The study screens the 41 factors of the bitcell
+on the 44-run Plackett-Burman plan, its mirror image and four centre points,
+fits each response on a 200-run maximin hypercube in the factors it keeps plus
 a linear term for every other factor, and judges each model on an independent
-100-point hypercube under another seed. A rejected model gets up to two rounds
-of 85 added hypercube points, drawn under seeds 101 and 102, and is refitted.
-The figures below come from ``make doe`` on a clean clone of commit
-99cb5a1, run with an empty HOME on this machine, 8 workers, which ended in
-``DOE OPEN``. A run of the same study before the pending rows of section 19.3
-were written gave the same figures and ended in ``DOE FAIL``.
+100-point hypercube under another seed. Ten kept factors and 31 linear ones
+give 97 terms, so the hypercube needs at least 194 runs. A rejected model gets
+up to two rounds of 100 added hypercube points, drawn under seeds 101 and 102,
+and is refitted. The figures below come from ``make doe`` on a clean clone of
+commit b355920, run with an empty HOME on this machine, 8 workers, whose
+sizing study ended in ``DOE OPEN``. The same study on a clean clone of commit
+96dd593, before the pending rows of section 19.3 were written, gave the same
+figures and ended in ``DOE FAIL``.
 
 19.1 Factor bounds
 ------------------
@@ -680,22 +682,21 @@ The study's runs are listed below.
 =====================  ============  ========
 plan                   ngspice runs  seconds
 =====================  ============  ========
-screening              240           8.0
-hypercube              680           29.0
-held out               400           17.5
-added points, round 1  340           15.1
-added points, round 2  340           15.9
-all                    2000          100.2
+screening              368           9.1
+hypercube              800           32.0
+held out               400           15.6
+added points, round 1  400           14.0
+added points, round 2  400           13.3
+all                    2368          139.3
 =====================  ============  ========
 
 A brute-force sweep that reaches the same corners, five process corners,
 three temperatures, two supplies and 1,000 mismatch samples through the four
-benches, takes 120,000 runs, 60 times the study's 2,000. The two rounds of
-added points ran for the two SNM lobes and the leakage. The run shared the
-machine's cores with the test runs of other work, so its times are longer than
-those of commit 64bcb40, whose 1,608 runs took 58.8 s. Each point's netlist is
-written by xschem before the pool starts, which shows as a slow start of each
-plan.
+benches, takes 120,000 runs, 51 times the study's 2,368. The two rounds of
+added points ran for the q = 0 SNM lobe and the leakage, and the first also
+for the q = 1 lobe. The time of all includes the fits. Each point's netlist
+is written by xschem before the pool starts, which shows as a slow start of
+each plan.
 
 19.3 Models
 -----------
@@ -705,65 +706,233 @@ Each response keeps the factors listed below after screening.
 ========  ========================================================  ============
 response  kept factors                                              curvature
 ========  ========================================================  ============
-snm_q0    w_pu, vdd, temp, nproc, dvt_pd_l, dvt_pd_r                8.3 %
-snm_q1    w_pu, vdd, temp, nproc, dvt_pd_l, dvt_pd_r                6.6 %
-wm_q      w_pu, vdd, nproc, dvt_ax_l, dbeta_ra                      3.6 %
-wm_qb     w_pu, vdd, nproc, pproc, dbeta_pd_r                       3.7 %
-iread     w_rd, w_ra, vdd, temp, nproc, dvt_rd, dvt_ra, dbeta_rd,   1.2 %
-          dbeta_ra
-ileak     w_pu, vdd, temp, nproc, pproc                             13.8 %
+snm_q0    w_pu, vdd, temp, nproc, dvt_pu_l, dvt_pd_l, dvt_pd_r,     6.7 %
+          dw_pd_r
+snm_q1    w_pu, vdd, temp, nproc, dvt_pu_r, dvt_pd_l, dvt_pd_r      7.6 %
+wm_q      w_pu, vdd, temp, nproc, dvt_pd_r, dvt_ax_l, dvt_ax_r,     4.0 %
+          dbeta_ax_l, dw_pu_l, dl_ax_l
+wm_qb     w_pu, vdd, temp, nproc, dvt_pd_l, dvt_ax_l, dvt_ax_r,     4.0 %
+          dbeta_ax_l, dw_pu_l, dl_pu_l
+iread     w_rd, w_ra, vdd, temp, nproc, dvt_rd, dvt_ra, dbeta_rd,   1.6 %
+          dbeta_ra, dl_rd
+ileak     w_pu, w_pd, w_rd, vdd, temp, nproc, pproc, dvt_pd_r,      13.4 %
+          dvt_ax_l, dvt_ra
 ========  ========================================================  ============
 
-Each model is chosen by PRESS, and its held-out error is given as the largest
+The width of the pull-up reaches both write margins, and its length the
+write margin of the qb side, as finding DR-21 of "Design Review of the Sizing
+Flow and 8T Bitcell Plan", section 6, expected of the 0.15 um device. Each
+model is chosen by PRESS, and its held-out error is given as the largest
 error over the 100 held-out points and its share of the response's spread
 over the fitted runs. The models are listed below.
 
-========  ====================  =========  ======  ======  ==========  ==============  ========
-response  form                  fitted on  R2      Q2      condition   largest error   verdict
-========  ====================  =========  ======  ======  ==========  ==============  ========
-snm_q0    quadratic, inter.     value      0.984   0.978   6.6         24.5 mV, 13.0 % rejected
-snm_q1    quadratic, inter.     value      0.987   0.982   6.6         21.5 mV, 11.4 % rejected
-wm_q      quadratic, inter.     value      0.993   0.988   6.8         24.5 mV, 5.7 %  accepted
-wm_qb     linear, inter.        value      0.991   0.986   4.7         23.7 mV, 5.2 %  accepted
-iread     quadratic, inter.     logarithm  0.998   0.992   11.3        3.37 uA, 3.8 %  accepted
-ileak     linear, inter.        logarithm  0.974   0.967   3.8         2594 pA, 36.9 % rejected
-========  ====================  =========  ======  ======  ==========  ==============  ========
+========  ====================  =========  ======  ======  ==========  ===============  ========
+response  form                  fitted on  R2      Q2      condition   largest error    verdict
+========  ====================  =========  ======  ======  ==========  ===============  ========
+snm_q0    quadratic, inter.     value      0.988   0.980   8.1         21.9 mV, 11.7 %  rejected
+snm_q1    quadratic, inter.     value      0.988   0.979   7.8         18.6 mV, 9.2 %   accepted
+wm_q      quadratic             value      0.992   0.985   8.2         37.7 mV, 8.0 %   accepted
+wm_qb     quadratic             value      0.990   0.982   7.9         36.3 mV, 8.6 %   accepted
+iread     quadratic, inter.     logarithm  0.998   0.990   14.4        4.52 uA, 4.6 %   accepted
+ileak     linear, inter.        logarithm  0.980   0.966   5.2         2587 pA, 29.6 %  rejected
+========  ====================  =========  ======  ======  ==========  ===============  ========
 
-The two SNM lobes and the leakage are fitted on 340 runs, after both rounds of
-added points, and the others on the 170 of the hypercube. The read current's
-PRESS in uA was 487.9 on the value and 471.9 on the logarithm, so it is fitted
-on the logarithm. The smaller of the two SNM lobe models missed the smaller
-simulated lobe by at most 21.5 mV, 14.3 % of its spread, so the figure snm is
-rejected too. That of the two write-margin sides missed by at most 24.5 mV,
-5.6 %.
-
-The 30-point held-out set of commit 64bcb40 accepted both SNM lobes at 8.8 %
-and 6.3 % and rejected the leakage at 13.4 %. On 100 points the largest error
-grew past the 10 % rule for both lobes, as findings DR-19 and DR-27 of
-"Design Review of the Sizing Flow and 8T Bitcell Plan", section 6, expected. Both lobes miss most at held-out point 61, at 1.09 V and -9 C with
-the NMOS near ss and the PMOS near ff (nproc -0.77, pproc +0.51) and both
-pull-downs weakened by 2.6 and 2.9 sigma, where the lobes measure 447.2 and
-443.4 mV. The RMS held-out error stays at 3.2 % and 3.0 %, so the miss is the
-model's reach into that corner of the box. The leakage misses most at
-held-out point 92, at 109 C with fast NMOS, where it is 3,353 pA, the second
-largest of the set. The log fit's RMS residual of 0.27 is about 30 % in the
-value, which at that end of the box is several hundred pA.
+The q = 0 lobe and the leakage are fitted on 400 runs, after both rounds of
+added points, the q = 1 lobe on 300 after one, and the others on the 200 of
+the hypercube. The read current's PRESS in uA was 901.0 on the value and
+698.6 on the logarithm, so it is fitted on the logarithm. The smaller of the
+two SNM lobe models missed the smaller simulated lobe by at most 21.9 mV,
+12.0 % of its spread, so the figure snm is rejected too. That of the two
+write-margin sides missed by at most 26.7 mV, 6.2 %. The RMS held-out errors
+stay at 3.1 % for the q = 0 lobe and 3.7 % for the leakage, so as in the
+25-factor study the misses are the models' reach into one corner of the box.
 
 The rejected models stand in the pending list as doe:fit:snm_q0,
-doe:fit:snm_q1, doe:fit:snm and doe:fit:ileak, each with its figure. The
-earlier attempts on the leakage, a fit of each stored value apart (14.2 % and
-45.9 %) and ten kept factors (15.9 %), were made against the 30-point set of
-commit 64bcb40 and were not repeated here.
+doe:fit:snm and doe:fit:ileak, each with its figure, and the row
+doe:fit:snm_q1 of the 25-factor study is gone. The earlier attempts on the
+leakage, a fit of each stored value apart (14.2 % and 45.9 %) and ten kept
+factors (15.9 %), were made against the 30-point set of the 25-factor study
+at commit 64bcb40 and were not repeated here.
 
 19.4 Half-select constraint
 ---------------------------
 
-Half select was lost at points 4, 6, 16 and 35 of the screening plan, where
+Half select was lost at points 26, 65 and 76 of the screening plan, where
 every local factor sits at 3 sigma, and at no point of the hypercubes. The
-write-margin screening leaves these four points out with their mirror points
-32, 34, 44 and 7, eight runs in all.
+write-margin screening leaves these three points out with their mirror points
+70, 21 and 32, six runs in all.
 
-20. Tests
+20. Design-point study
+======================
+
+A design-point study fixes the widths at one candidate's sizes and varies the
+other factors over the ranges of the sizing study, as the reference paper
+does for one design ("Design-of-Experiments Sizing Flow and Dual-Port 8T
+Bitcell on SG13G2", section 6.2). ``studies/sram8t_point.tcl`` names w_pu,
+w_pd, w_ax, w_rd and w_ra with ``design``, so they are read from
+``cells/sram8t/sizes.tcl`` through ``bitcell::read_sizes`` when the study
+runs. A design size that the sizes table lacks, or a sizes table that does
+not read, fails the study with the file named. The study has the 36 factors
+vdd, temp, nproc, pproc and the 32 local factors, the same responses as the
+sizing study, seeds 11 and 12 apart from the sizing study's, a 190-run
+hypercube (ten kept factors and 26 linear ones give 92 terms) and 100 held-out
+points. Its report names the widths in its first section. ``make doe`` runs
+it after the sizing study. The widths of the run below are listed next.
+
+=====  ========
+size   width
+=====  ========
+w_pu   0.15 um
+w_pd   0.30 um
+w_ax   0.15 um
+w_rd   0.30 um
+w_ra   0.30 um
+=====  ========
+
+Its models are judged by the held-out rule of section 8, and its verdict
+looks up the rows ``doe:fit:point:NAME`` of the pending list and no others. A
+rejected design-point model listed only under a sizing-study row
+``doe:fit:NAME`` fails the study, and the sizing study's verdict in turn
+ignores the design-point rows.
+
+The figures below come from the same ``make doe`` run on a clean clone of
+commit b355920 as section 19, whose design-point study ended in ``DOE OPEN``.
+Its plans ran 2,288 ngspice runs in 91.1 s with the fits. The kept factors
+are listed below.
+
+========  ========================================================  ============
+response  kept factors                                              curvature
+========  ========================================================  ============
+snm_q0    vdd, temp, nproc, dvt_pu_l, dvt_pu_r, dvt_pd_l, dvt_pd_r,  4.1 %
+          dbeta_pd_r, dw_pu_r, dl_pd_r
+snm_q1    vdd, temp, nproc, dvt_pu_l, dvt_pd_l, dvt_pd_r,            4.1 %
+          dbeta_pd_l, dw_pu_l, dw_pd_l, dl_pd_l
+wm_q      vdd, temp, nproc, dvt_ax_l, dvt_ax_r                      0.2 %
+wm_qb     vdd, temp, nproc, dvt_pd_l, dvt_ax_r                      0.9 %
+iread     vdd, temp, nproc, dvt_rd, dvt_ra, dbeta_rd, dbeta_ra,     0.3 %
+          dw_rd, dw_ra, dl_rd
+ileak     vdd, temp, nproc, pproc, dvt_pu_r, dvt_pd_l, dvt_pd_r,    13.9 %
+          dvt_ax_l, dvt_ax_r, dvt_ra
+========  ========================================================  ============
+
+The models are listed below.
+
+========  ====================  =========  ======  ======  ==========  ===============  ========
+response  form                  fitted on  R2      Q2      condition   largest error    verdict
+========  ====================  =========  ======  ======  ==========  ===============  ========
+snm_q0    quadratic, inter.     value      0.997   0.994   9.9         16.8 mV, 7.2 %   accepted
+snm_q1    quadratic, inter.     value      0.998   0.995   9.7         15.8 mV, 7.1 %   accepted
+wm_q      quadratic, inter.     value      0.991   0.987   6.2         82.6 mV, 18.4 %  rejected
+wm_qb     linear, inter.        value      0.992   0.986   4.6         20.4 mV, 4.7 %   accepted
+iread     quadratic, inter.     value      1.000   0.999   13.6        1.01 uA, 1.4 %   accepted
+ileak     linear, inter.        logarithm  0.981   0.968   5.3         2328 pA, 22.3 %  rejected
+========  ====================  =========  ======  ======  ==========  ===============  ========
+
+Both SNM lobes are fitted on 285 runs after one round of added points, the
+q-side write margin and the leakage on 380 after two, and the others on the
+190 of the hypercube. The read current's PRESS in uA was 20.0 on the value
+and 30.1 on the logarithm, so at the design point it is fitted on the value.
+Both SNM lobes, accepted here, were rejected over the whole width box
+(section 19.3), which is the accuracy at the box's edge that the plan's
+section 6.2 names.
+
+The q-side write margin misses most at held-out point 8, at 1.30 V and 50 C
+with the NMOS near ff, where that side measures 645.9 mV, near the top of its
+range, while its RMS held-out error stays at 9.4 mV, 2.1 %. Its screening
+kept five factors, the four past twice the pseudo standard error of 24.3 mV
+and dvt_ax_r as the fifth largest, so its model has few squares and
+interactions. Read-port factors such as dw_ra and dl_ra, which cannot reach
+the write margin, showed effects near 30 mV in that screening, which puts the
+screening's noise at the size of the kept dvt_ax_r. The smaller of
+the two side models misses the smaller simulated side by 44.3 mV, 10.2 %, at
+the same point. The rows doe:fit:point:wm_q, doe:fit:point:wm and
+doe:fit:point:ileak carry these figures.
+
+21. Sensitivity ranking
+=======================
+
+``doe analyse STUDY`` fits the design-point study's models again from its run
+tables, without running them, and writes ``build/doe/STUDY/analysis.md``. Its
+first section ranks, at each analysis point, the factors of each accepted
+model of the point's responses by their effect, the model's change in the
+response's unit as the factor goes from coded -1 to +1 with every other
+factor at the point. The local factors sit at zero offset at every point, so
+a factor's effect there is twice its linear coefficient plus its
+interactions with the factors that the point moves off zero. The sign stays
+in the table, effects within 1e-9 of each other relative to the larger tie
+and share a rank in the study's order, and a log model's effect is taken in
+the response's unit. The section ends on each accepted model's table in the
+form of the reference paper's Table I. A response whose model is rejected is
+named as not ranked, with its largest held-out error.
+
+The six analysis points of ``studies/sram8t_point.tcl`` are those of the
+plan's section 6.4, listed below.
+
+=========  ==============  ======  =====  ======
+point      responses       corner  vdd    temp
+=========  ==============  ======  =====  ======
+hold_cold  snm_q0, snm_q1  tt      1.08   -40 C
+hold_hot   snm_q0, snm_q1  tt      1.08   125 C
+write_tt   wm_q, wm_qb     tt      1.08   -40 C
+write_ss   wm_q, wm_qb     ss      1.08   -40 C
+write_sf   wm_q, wm_qb     sf      1.08   -40 C
+read_ss    iread           ss      1.08   125 C
+=========  ==============  ======  =====  ======
+
+The ranking is a figure that ``signoff`` does not simulate, so the two
+largest effects of each ranked response at each point are simulated too.
+Each is run with the factor at -1 and at +1 and the others at the point,
+through the benches of the point's responses alone, as the plan
+``check_POINT`` of the study's build folder. A check agrees when the
+predicted and simulated effects differ by at most 10 % of the simulated
+effect plus twice the model's RMS held-out error. An end where a response's
+flag is lost is a miss. A miss is listed in the pending list as
+``doe:analyse:rank:RESPONSE:POINT`` with every missed factor named in the
+reason. The analysis ends on ``ANALYSIS PASS``, ``OPEN`` or ``FAIL`` and
+exits 1 on FAIL. It is FAIL when a miss has no row or its row names no missed
+factor, when a rank row covers no miss, and when the study's own verdict is
+FAIL. It is OPEN when each miss is listed or the study's verdict is OPEN,
+because a rejected model is not ranked.
+
+The figures below come from the analysis of the same ``make doe`` run on a
+clean clone of commit b355920, which ended in ``ANALYSIS OPEN``. The largest
+effects at each point are listed below, in mV for the margins and uA for the
+read current.
+
+=========  ========  ===================  ===================  ===================
+point      response  first                second               third
+=========  ========  ===================  ===================  ===================
+hold_cold  snm_q0    temp -68.3           vdd +64.8            dvt_pd_r +63.6
+hold_cold  snm_q1    temp -69.5           vdd +64.3            dvt_pd_l +62.5
+hold_hot   snm_q0    nproc -74.1          dvt_pd_r +73.8       temp -68.3
+hold_hot   snm_q1    nproc -73.7          dvt_pd_l +69.7       temp -69.5
+write_tt   wm_qb     vdd +163.5           dvt_ax_r -142.2      nproc +128.2
+write_ss   wm_qb     dvt_ax_r -154.4      vdd +152.8           nproc +128.2
+write_sf   wm_qb     vdd +158.2           dvt_ax_r -148.3      nproc +128.2
+read_ss    iread     vdd +27.15           nproc +17.20         dvt_ra -6.31
+=========  ========  ===================  ===================  ===================
+
+The threshold of one pull-down, dvt_pd_r for the q = 0 lobe and dvt_pd_l for
+the q = 1 lobe, moves each SNM lobe as much as supply and temperature, and at
+125 C it ranks second. The qb-side write margin depends most on the supply
+and the threshold of the access device ax_r, which trade places at ss. The write margin of the q side is
+not ranked, because its model is rejected (section 20). Every one of the 16
+checks agreed. Their largest difference was 10.4 mV, for dvt_ax_r at
+write_ss, predicted -154.4 mV against -144.0 mV simulated, within the 27.6 mV
+allowed. The table of all 16 is in the second section of ``analysis.md``.
+
+The smoke design-point study ``studies/smoke_point.tcl`` has the pull-down
+width as its design size and vdd, temp, dvt_pd_l and dw_pd_l as factors, with
+a point for the hold SNM at 1.08 V and -40 C and one for the read current at
+1.08 V and 125 C. ``make test`` runs it and its analysis. Its log model of the
+read current puts the temperature effect at -2.406 uA against -1.717 uA
+simulated, outside the 10 % and twice the RMS error allowed, and the row
+doe:analyse:rank:iread:read_hot of the smoke study's own pending list,
+``tests/cases/doe/point/smoke_pending``, names it, so its analysis ends in
+``ANALYSIS OPEN``. These figures are from a run of the smoke study and its
+analysis on the clean clone of commit b355920.
+
+22. Tests
 =========
 
 ``make test`` runs the tool's tests beside the bench tests. The cases are
@@ -779,9 +948,9 @@ doe_plans.test        balanced, orthogonal Plackett-Burman columns for all
                       generator words and hypercube, coding, plan and study
                       files with point indices that are no whole numbers and
                       a factor kept twice, the plan-size rule just under and
-                      at its edge, and ``bin/doe plan`` for the bitcell's 25
-                      factors, for ten factors and for a study whose second
-                      plan fails
+                      at its edge, and ``bin/doe plan`` for the bitcell's 41
+                      factors, the design point's 36, ten factors and a
+                      study whose second plan fails
 doe_fit.test          coefficients, R2, adjusted R2, Q2, PRESS, RMS residual
                       and condition number against numpy's ``lstsq``, ``cond``
                       and hat matrix to 1e-9 relative for a linear, an
@@ -800,21 +969,39 @@ doe_study.test        main effects, Lenth's pseudo standard error, kept
                       section 10 from committed tables, and the whole smoke
                       study chain with its held-out points apart from its
                       fitted ones
-doe_runner.test       the local model copy and its offsets, point settings,
+doe_runner.test       the local model copy and its offsets, the width and
+                      length factors against plain instances drawn wider,
+                      shorter and narrower, point settings,
                       the smoke plan complete, resumed, on one worker and
                       through GNU parallel, reference seeds, the failures of
                       section 16 and the refusal to fit them, and the
                       agreement with ``signoff sim`` at tt and ss
+doe_analyse.test      the ranking of known polynomials, among them an
+                      interaction that turns a factor's sign at one point,
+                      ties, unequal effects in both orders and a log model,
+                      the check plan's two largest effects, the check
+                      allowance just inside and just past it on both sides,
+                      a swapped sign and a lost flag, analysis points and
+                      design sizes refused at their lines, a design width
+                      the sizes table lacks and a garbled sizes table, both
+                      failing with the file named, the design-point verdict
+                      against a sizing-study row, the analysis verdicts of
+                      section 21 from committed tables, and the smoke
+                      design-point study and its analysis
 ====================  ======================================================
 
 The run tables of ``doe_fit.test`` are generated by
 ``tests/cases/doe/fit/make_tables.tcl`` from polynomials with unequal
 coefficients and a small seeded noise, and the garbled corner libraries by
-``tests/cases/doe/corner/make_cases.tcl``. The screening and verdict tables
-are generated by ``make_tables.tcl`` beside them. The pinned generator words
+``tests/cases/doe/corner/make_cases.tcl``. The screening, verdict and design-point
+tables are generated by ``make_tables.tcl`` beside them, the design-point
+check tables from the check points of the models fitted on its run tables,
+with the effect of dvt_pd_l moved by 20 mV in ``missed/``. The pinned generator words
 and hypercube of ``tests/cases/doe/pinned/`` are computed again in Python
 integers by ``make_pinned.py``, so they do not come from the package they
 check. The planted fault
 flip_coefficient_sign negates the first linear coefficient of every fit, and
 the faults check of ``signoff run`` requires ``doe_fit.test`` alone to fail
-with ``FAILED: fit_linear_numpy``.
+with ``FAILED: fit_linear_numpy``. The planted fault swapped_effect_sense
+takes every effect of the ranking from +1 down to -1, and the faults check
+requires ``doe_analyse.test`` to fail with ``FAILED: rank_known_centre``.

@@ -298,30 +298,45 @@ extracted one.
 9. DOE models
 =============
 
-The DOE tool's bitcell study fits a polynomial model of each figure of the
-cell over the 25 factors of "doe, the DOE sizing tool method", section 3, and
+The DOE tool's sizing study fits a polynomial model of each figure of the
+cell over the 41 factors of "doe, the DOE sizing tool method", section 3, and
 judges it on 100 held-out ngspice points. A model is accepted when every
 held-out point lies within 10 % of the figure's spread. The models from
-``make doe`` on a clean clone of commit 99cb5a1 are listed below. That run
-ended in ``DOE OPEN``.
+``make doe`` on a clean clone of commit b355920 are listed below.
 
 ========  ====================  =========  ================  ========
 figure    form                  fitted on  largest error     verdict
 ========  ====================  =========  ================  ========
-snm_q0    quadratic, inter.     value      24.5 mV, 13.0 %   rejected
-snm_q1    quadratic, inter.     value      21.5 mV, 11.4 %   rejected
-wm_q      quadratic, inter.     value      24.5 mV, 5.7 %    accepted
-wm_qb     linear, inter.        value      23.7 mV, 5.2 %    accepted
-iread     quadratic, inter.     logarithm  3.37 uA, 3.8 %    accepted
-ileak     linear, inter.        logarithm  2594 pA, 36.9 %   rejected
+snm_q0    quadratic, inter.     value      21.9 mV, 11.7 %   rejected
+snm_q1    quadratic, inter.     value      18.6 mV, 9.2 %    accepted
+wm_q      quadratic             value      37.7 mV, 8.0 %    accepted
+wm_qb     quadratic             value      36.3 mV, 8.6 %    accepted
+iread     quadratic, inter.     logarithm  4.52 uA, 4.6 %    accepted
+ileak     linear, inter.        logarithm  2587 pA, 29.6 %   rejected
 ========  ====================  =========  ================  ========
 
-The write margin and the read current have accepted models. The two SNM lobes
-miss most at one held-out point near sf at 1.09 V with both pull-downs weak by
-about 2.7 sigma, and their RMS errors stay near 3 %. The leakage model misses
-at the hot, fast end of the box. The three rejected models and the figure snm
-stand in ``signoff/pending`` with these figures. The cell's own rows are
-judged by ``signoff`` on its simulations and do not depend on the models.
+The same run's design-point study holds the five widths at the values of
+section 3 and varies supply, temperature, process and the 32 local factors.
+Its models are listed below.
+
+========  ====================  =========  ================  ========
+figure    form                  fitted on  largest error     verdict
+========  ====================  =========  ================  ========
+snm_q0    quadratic, inter.     value      16.8 mV, 7.2 %    accepted
+snm_q1    quadratic, inter.     value      15.8 mV, 7.1 %    accepted
+wm_q      quadratic, inter.     value      82.6 mV, 18.4 %   rejected
+wm_qb     linear, inter.        value      20.4 mV, 4.7 %    accepted
+iread     quadratic, inter.     value      1.01 uA, 1.4 %    accepted
+ileak     linear, inter.        logarithm  2328 pA, 22.3 %   rejected
+========  ====================  =========  ================  ========
+
+At the cell's own sizes both SNM lobes are accepted, and the write margin of
+the q side misses at one held-out point, where its RMS error stays at 2.1 %.
+The rejected models and the figures snm of the sizing study and wm of the
+design-point study stand in ``signoff/pending`` with these figures. The
+ranking of the factors at the six analysis points and its ngspice check are
+in the method note, section 21. The cell's own rows are judged by
+``signoff`` on its simulations and do not depend on the models.
 
 10. Planted fault
 =================
@@ -342,9 +357,13 @@ with ``FAILED: fit_linear_numpy``.
 The items below are not built yet and stand in ``signoff/pending``.
 
 - The 8x8 array, its layout, its LVS netlist and its pattern bench.
-- The DOE analyses and sizing step, which replace the hand sizing of
-  section 3. The plans, the fit, the runner and the bitcell study are built.
-- Accepted models of the two SNM lobes and of the leakage (section 9).
+- The Monte Carlo comparison and the worst-case search of the DOE tool and
+  its sizing step, which replace the hand sizing of section 3. The plans,
+  the fit, the runner, the sizing and design-point studies and the
+  sensitivity ranking are built.
+- Accepted models of the q = 0 SNM lobe and the leakage in the sizing study,
+  and of the q-side write margin and the leakage at the design point
+  (section 9).
 - The CACE datasheet, the project's own rule scripts and the crossing runs.
 
 12. CI time
