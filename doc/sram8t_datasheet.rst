@@ -349,7 +349,11 @@ at 198.776 mV at ff, 1.08 V and 125 C, 1.2 mV under the limit. A single
 
 The fault flip_coefficient_sign negates one fitted coefficient in the DOE
 tool's fit code of a copy, and the run's faults check saw the fit tests fail
-with ``FAILED: fit_linear_numpy``.
+with ``FAILED: fit_linear_numpy``. The fault swapped_effect_sense, added
+later, takes every effect of the DOE tool's sensitivity ranking from +1 down
+to -1. The faults check of ``.ci/run`` on a clean clone of commit 02496e4 saw
+the analysis tests fail with ``FAILED: rank_known_centre`` and passed all
+three faults.
 
 11. Open items
 ==============
@@ -374,13 +378,14 @@ The steps of the CI run took the times below on two cores.
 ===============================  ========
 step                             time (s)
 ===============================  ========
-install                          0
+install                          1
 build netlist and layout         0
-tests                            58
-signoff                          132
-total                            190
+tests                            48
+signoff                          130
+total                            179
 ===============================  ========
 
-The run was ``.ci/run`` on a clean clone of commit c2b2630 with an empty HOME,
+The run was ``.ci/run`` on a clean clone of commit 02496e4 with an empty HOME,
 held to two cores with ``taskset``. The install step found every package
-present and installed nothing.
+present and installed nothing. The tests step ran 407 cases and the one
+listed miss, and signoff ended in SIGNOFF OPEN with the array row pending.
