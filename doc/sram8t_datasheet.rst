@@ -387,5 +387,5 @@ total                            179
 
 The run was ``.ci/run`` on a clean clone of commit 02496e4 with an empty HOME,
 held to two cores with ``taskset``. The install step found every package
-present and installed nothing. The tests step ran 407 cases and the one
+present and installed nothing. The tests step passed 407 cases beside the one
 listed miss, and signoff ended in SIGNOFF OPEN with the array row pending.
