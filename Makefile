@@ -16,7 +16,7 @@ CELL      := cells/sram8t
 # Eight workers where the machine has them
 DOE_WORKERS ?= $(shell n=$$(getconf _NPROCESSORS_ONLN); [ $$n -gt 8 ] && n=8; echo $$n)
 
-.PHONY: all netlist layout doe test signoff sweep clean
+.PHONY: all netlist layout doe compare test signoff sweep clean
 
 all: netlist layout
 
@@ -60,6 +60,13 @@ doe:
 	bin/doe study studies/sram8t.tcl -workers $(DOE_WORKERS)
 	bin/doe study studies/sram8t_point.tcl -workers $(DOE_WORKERS)
 	bin/doe analyse studies/sram8t_point.tcl -workers $(DOE_WORKERS)
+
+# The Monte Carlo comparison on the committed design-point run tables, which
+# CI runs on every change without the full study
+compare:
+	mkdir -p "$$HOME/.xschem"
+	bin/doe analyse studies/sram8t_point.tcl -tables tests/cases/doe/sram8t_point \
+		-workers $(DOE_WORKERS)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

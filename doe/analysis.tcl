@@ -179,8 +179,51 @@ proc ::doe::judge_checks {study checks table} {
 # Whole analysis
 # ------------------------------------------------------------------------------
 
+# The widths file beside a design-point study's run tables must hold the
+# design sizes of the cell's sizes file.
+proc ::doe::widths_check {study root tables} {
+    set sizes [design_sizes $study $root]
+    set path  [file join $tables widths.tcl]
+    set text  [read_text $path "widths file"]
+    set child [interp create -safe]
+    set failed [catch {interp eval $child $text} message]
+    set given [dict create]
+    if {!$failed} {
+        foreach name [dict keys $sizes] {
+            if {[interp eval $child [list info exists $name]]} {
+                dict set given $name [interp eval $child [list set $name]]
+            }
+        }
+    }
+    interp delete $child
+    if {$failed} {
+        error "$path does not read: $message"
+    }
+    dict for {name value} $sizes {
+        if {![dict exists $given $name]} {
+            error "$path has no size $name"
+        }
+        set made [number "$path, $name" [dict get $given $name]]
+        if {abs($made - $value) > 1e-9} {
+            error "$path: the run tables were made at $name [format_number $made] um and\
+                [dict get $study cell sizes] has [format_number $value] um"
+        }
+    }
+    return $sizes
+}
+
+proc ::doe::widths_text {sizes} {
+    set lines [list "# widths of the design-point run tables beside this file, um" \
+        "# written by the doe package from the cell's sizes file, do not edit"]
+    dict for {name value} $sizes {
+        lappend lines "set $name [format_number $value]"
+    }
+    return "[join $lines \n]\n"
+}
+
 # Options are tables, the folder of the study's run tables, checks, a folder
-# of check tables that stand in for running them, report and pending.
+# of the analysis's own run tables that stand in for running them, report
+# and pending.
 proc ::doe::analyse_run {study root workers {options {}}} {
     set build [file join $root build doe [dict get $study name]]
     set options [dict merge [dict create tables $build checks "" \
@@ -192,89 +235,120 @@ proc ::doe::analyse_run {study root workers {options {}}} {
     if {[dict size [dict get $study points]] == 0} {
         error "[dict get $study path]: the study names no analysis point"
     }
+    widths_check $study $root [dict get $options tables]
     set fitted [study_run $study $root $workers [dict create tables [dict get $options tables] \
         report "" pending [dict get $options pending]]]
     set models [dict get $fitted models]
     set rows   [pending_read [dict get $options pending]]
+    set runs   [dict get $options checks]
 
     set points [dict create]
     dict for {name point} [dict get $study points] {
         set plan  [check_plan $study $models $point]
         set entry [dict create point $point checks {}]
         if {[llength [dict get $plan checks]] > 0} {
-            # An earlier check of other points would be refused on resume.
-            if {[dict get $options checks] eq ""} {
-                file delete -force {*}[glob -nocomplain -directory $build check_$name check_$name.*\
-                    check_${name}_runs.*]
-            }
             set derived [check_study $study $name $point [dict get $plan points]]
-            set stages  [stage_run $derived $root check_$name $workers [dict create] \
-                [dict get $options checks]]
-            set path    [dict get $stages check_$name path]
-            set table   [finished_table $derived $path]
+            set table   [analysis_table $derived $root check_$name $workers $runs]
             dict set entry checks [judge_checks $derived [dict get $plan checks] $table]
-            dict set entry table $path
+            dict set entry table [dict get $table path]
         }
         dict set points $name $entry
     }
     set result [dict create study $study fitted $fitted points $points \
-        sizes [design_sizes $study $root] checks [dict get $options checks]]
+        sizes [design_sizes $study $root] checks $runs compares {} plots [dict create] \
+        report_folder [file dirname [dict get $options report]]]
+    if {[dict size [dict get $study compares]] > 0} {
+        set compares [compare_run $study $root $workers $fitted $runs]
+        dict set result compares $compares
+        set folder [file join $build plots]
+        dict for {name entry} [dict get $compares results] {
+            if {[dict exists $entry polynomial]} {
+                dict set result plots $name [compare_plots $folder [string map {: _} $name] $entry \
+                    [unit_of $study [lindex [dict get $entry sides] 0]]]
+            }
+        }
+    }
     dict set result verdict [analyse_verdict $result $rows [dict get $options pending]]
     dict set result report [write_text [dict get $options report] "[analyse_report $result]\n"]
     return $result
 }
 
-# PASS when every check agrees, OPEN when each miss stands in the pending
-# list as doe:analyse:rank:RESPONSE:POINT naming the missed factors, FAIL
-# otherwise. A rank row that covers no miss is stale and fails. A rejected
-# model is not ranked, so the study's OPEN leaves the analysis OPEN too.
-proc ::doe::analyse_verdict {result rows pending} {
-    set misses   [dict create]
-    set problems {}
+# Every miss of the analysis as its pending key and the phrases its row
+# must give
+proc ::doe::analysis_misses {result} {
+    set misses [dict create]
     dict for {name entry} [dict get $result points] {
         foreach check [dict get $entry checks] {
             if {![dict get $check agrees]} {
-                dict lappend misses "[dict get $check response]:$name" [dict get $check factor]
+                dict lappend misses "doe:analyse:rank:[dict get $check response]:$name" \
+                    [dict get $check factor]
             }
         }
     }
-    set listed {}
-    dict for {key factors} $misses {
+    if {[dict size [dict get $result compares]] == 0} {
+        return $misses
+    }
+    dict for {name entry} [dict get $result compares results] {
+        if {[dict exists $entry skipped]} {
+            dict set misses doe:analyse:mc:$name [list [dict get $entry skipped]]
+            continue
+        }
+        if {![dict get $entry comparison agrees]} {
+            dict set misses doe:analyse:mc:$name [dict get $entry comparison phrases]
+        }
+        if {![dict get $entry paired agrees]} {
+            dict set misses doe:analyse:paired:$name [dict get $entry paired phrases]
+        }
+    }
+    return $misses
+}
+
+# PASS when every check and comparison agrees, OPEN when each miss stands in
+# the pending list under its key (doe:analyse:rank:RESPONSE:POINT,
+# doe:analyse:mc:FIGURE:POINT or doe:analyse:paired:FIGURE:POINT) with a
+# reason that gives each of its figures, FAIL otherwise. A row under these
+# keys that covers no miss is stale and fails. A rejected model is not
+# ranked, so the study's OPEN leaves the analysis OPEN too.
+proc ::doe::analyse_verdict {result rows pending} {
+    set misses   [analysis_misses $result]
+    set problems {}
+    set listed   {}
+    dict for {key phrases} $misses {
         set covering [lmap row $rows {
-            if {![string match [dict get $row key] doe:analyse:rank:$key]} continue
+            if {![string match [dict get $row key] $key]} continue
             set row
         }]
         if {[llength $covering] == 0} {
-            lappend problems "the ranking check misses at $key ([join $factors {, }]) and\
-                $pending has no row doe:analyse:rank:$key"
+            lappend problems "the analysis misses at $key ([join $phrases {, }]) and\
+                $pending has no row $key"
             continue
         }
         set row [lindex $covering 0]
-        set unnamed [lmap factor $factors {
-            if {[string first $factor [dict get $row reason]] >= 0} continue
-            set factor
+        set unnamed [lmap phrase $phrases {
+            if {[string first $phrase [dict get $row reason]] >= 0} continue
+            set phrase
         }]
         if {[llength $unnamed] > 0} {
             lappend problems "$pending line [dict get $row line]: the row [dict get $row key]\
-                does not name [join $unnamed {, }]"
+                does not give [join $unnamed {, }]"
         } else {
             lappend listed [list $key [dict get $row key]]
         }
     }
     foreach row $rows {
         set key [dict get $row key]
-        if {![string match doe:analyse:rank:* $key]} {
+        if {![regexp {^doe:analyse:(rank|mc|paired):} $key]} {
             continue
         }
         set covers 0
         foreach missed [dict keys $misses] {
-            if {[string match $key doe:analyse:rank:$missed]} {
+            if {[string match $key $missed]} {
                 set covers 1
             }
         }
         if {!$covers} {
             lappend problems "$pending line [dict get $row line]: the row $key is stale, the\
-                ranking check agrees there"
+                analysis agrees there"
         }
     }
     if {[dict get $result fitted verdict verdict] eq "FAIL"} {
@@ -398,13 +472,22 @@ proc ::doe::analyse_report {result} {
     }
     lappend lines ""
 
-    lappend lines "## 3. Analyses not built" "" "The polynomial Monte Carlo against the kit's\
-        Monte Carlo and the worst-case factor sets are not built yet. Their rows\
-        doe:analyse:mc and doe:analyse:worst stand in the pending list." ""
+    set number 3
+    if {[dict size [dict get $result compares]] > 0} {
+        lappend lines {*}[compare_report $result]
+        incr number
+    }
+    lappend lines "## $number. Analyses not built" ""
+    if {[dict size [dict get $result compares]] == 0} {
+        lappend lines "The study names no Monte Carlo comparison, so none is made." ""
+    }
+    lappend lines "The worst-case factor sets are not built yet. Their row doe:analyse:worst\
+        stands in the pending list." ""
 
     set verdict [dict get $result verdict]
     set fitted  [dict get $result fitted verdict]
-    lappend lines "## 4. Verdict" "" "The study's own verdict on its models is\
+    incr number
+    lappend lines "## $number. Verdict" "" "The study's own verdict on its models is\
         DOE [dict get $fitted verdict]."
     foreach problem [dict get $fitted problems] {
         lappend lines "- $problem"
@@ -412,7 +495,7 @@ proc ::doe::analyse_report {result} {
     lappend lines ""
     foreach entry [dict get $verdict listed] {
         lassign $entry key row
-        lappend lines "- the ranking check misses at $key, which stands in the pending row $row"
+        lappend lines "- the analysis misses at $key, which stands in the pending row $row"
     }
     foreach problem [dict get $verdict problems] {
         lappend lines "- $problem"

@@ -18,10 +18,10 @@ namespace eval ::doe {
 
 # Coded points, the values of every response and the file and line of each
 # point of a finished run table
-proc ::doe::finished_table {study path} {
+proc ::doe::finished_table {study path {reach 0}} {
     set table [csv_read $path]
     refuse_unfinished $table
-    set points [plan_read $path [dict get $study factors]]
+    set points [plan_read $path [dict get $study factors] $reach]
     set values [dict create]
     foreach response [dict keys [dict get $study responses]] {
         dict set values $response [lmap row [csv_numbers $table $response] {lindex $row 0}]
@@ -45,6 +45,11 @@ proc ::doe::response_values {study table response indices} {
         }
         expr {log($value)}
     }]
+}
+
+# Whether a plan's local factors may lie past -1 and +1
+proc ::doe::plan_reach {study plan} {
+    return [expr {[dict get $study plans $plan kind] eq "paired"}]
 }
 
 # Runs a step on a table and names the table in any error
@@ -103,7 +108,8 @@ proc ::doe::stage_run {study root plan workers stages tables} {
         if {![file isfile $path]} {
             error "plan $plan did not finish: there is no run table $path"
         }
-        plan_points_check $path [dict get $study factors] [study_points $study $plan]
+        plan_points_check $path [dict get $study factors] [study_points $study $plan] \
+            [plan_reach $study $plan]
         dict set stages $plan [dict create runs 0 seconds 0.0 path $path]
         return $stages
     }
@@ -306,6 +312,9 @@ proc ::doe::study_run {study root workers {options {}}} {
     }
     set rows  [pending_read [dict get $options pending]]
     set sizes [design_sizes $study $root]
+    if {$tables eq "" && [dict size $sizes] > 0} {
+        write_text [file join $root build doe [dict get $study name] widths.tcl] [widths_text $sizes]
+    }
 
     set stages    [stage_run $study $root $screening_plan $workers $stages $tables]
     set screening [screen $study [finished_table $study [dict get $stages $screening_plan path]]]
@@ -362,7 +371,8 @@ proc ::doe::study_run {study root workers {options {}}} {
         figures [judge_sides $study $models $fit_tables] stages $stages tables $tables \
         constraints [constraint_misses $study $run_tables] \
         seconds [expr {([clock milliseconds] - $started) / 1000.0}] \
-        benches [expr {$tables eq "" ? [llength [study_benches $study]] : 0}] sizes $sizes]
+        benches [expr {$tables eq "" ? [llength [study_benches $study]] : 0}] sizes $sizes \
+        fit_tables $fit_tables heldout_table [dict get $run_tables $heldout_plan]]
     dict set result verdict [study_verdict $result $rows [dict get $options pending]]
     if {[dict get $options report] ne ""} {
         dict set result report [write_text [dict get $options report] "[study_report $result]\n"]

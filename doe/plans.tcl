@@ -225,8 +225,10 @@ proc ::doe::plan_write {path factors rows} {
     return [csv_write $path [plan_header $factors] $lines]
 }
 
-# Coded points of a plan or run table, checked against its physical columns
-proc ::doe::plan_read {path factors} {
+# Coded points of a plan or run table, checked against its physical columns.
+# A paired plan runs its local draws as drawn, so with reach set its local
+# factors may lie past -1 and +1.
+proc ::doe::plan_read {path factors {reach 0}} {
     set table    [csv_read $path]
     set names    [factor_names $factors]
     set coded    [csv_numbers $table [lmap name $names {string cat coded_ $name}]]
@@ -235,7 +237,7 @@ proc ::doe::plan_read {path factors} {
     foreach row $coded values $physical line [dict get $table lines] {
         foreach factor $factors value $row given $values {
             set name [dict get $factor name]
-            if {$value < -1.0 || $value > 1.0} {
+            if {($value < -1.0 || $value > 1.0) && !($reach && [dict get $factor kind] eq "local")} {
                 error "$path line $line: coded $name $value lies outside -1 to +1"
             }
             set range [expr {[dict get $factor high] - [dict get $factor low]}]
@@ -251,8 +253,8 @@ proc ::doe::plan_read {path factors} {
 }
 
 # Coded points of a plan or run table that must be the given plan's
-proc ::doe::plan_points_check {path factors points} {
-    set coded [plan_read $path $factors]
+proc ::doe::plan_points_check {path factors points {reach 0}} {
+    set coded [plan_read $path $factors $reach]
     if {[llength $coded] != [llength $points]} {
         error "$path: the table has [llength $coded] points, the plan [llength $points]"
     }
@@ -260,8 +262,10 @@ proc ::doe::plan_points_check {path factors points} {
     set index 0
     foreach given $coded planned $points line $lines {
         incr index
+        # Tables hold 12 significant digits, so a coded value past 1 of a
+        # paired plan may differ in its twelfth.
         foreach a $given b $planned {
-            if {abs($a - $b) > 1e-12} {
+            if {abs($a - $b) > 1e-11 * max(1.0, abs($b))} {
                 error "$path line $line: point $index is not the plan's point"
             }
         }

@@ -52,3 +52,15 @@ proc ::doe::random::permutation {count} {
     }
     return $items
 }
+
+# Unit normals by the Box-Muller transform, both values of each pair used
+proc ::doe::random::normals {count} {
+    set values {}
+    set pi2 [expr {2.0 * acos(-1.0)}]
+    while {[llength $values] < $count} {
+        set radius [expr {sqrt(-2.0 * log(1.0 - [uniform]))}]
+        set angle  [expr {$pi2 * [uniform]}]
+        lappend values [expr {$radius * cos($angle)}] [expr {$radius * sin($angle)}]
+    }
+    return [lrange $values 0 [expr {$count - 1}]]
+}

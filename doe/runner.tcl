@@ -453,7 +453,8 @@ proc ::doe::earlier_results {context} {
     if {[dict get $table header] ne [run_header $study]} {
         error "$path: the run table has other columns than the study, remove it to start again"
     }
-    if {[catch {plan_points_check $path [dict get $study factors] $points} message]} {
+    if {[catch {plan_points_check $path [dict get $study factors] $points \
+            [plan_reach $study [dict get $context plan]]} message]} {
         error "$message, remove the table to start again"
     }
     set status_column [csv_column $table status]

@@ -25,9 +25,12 @@ proc ::doe::study_read {path} {
         cell      [dict create] \
         design    {} \
         points    [dict create] \
+        compares  [dict create] \
+        montecarlo [dict create] \
+        paired    [dict create] \
         workers   0]
     set child [interp create -safe]
-    foreach command {factor response sides plan fixed cell workers design point} {
+    foreach command {factor response sides plan fixed cell workers design point compare montecarlo paired} {
         interp alias $child $command {} ::doe::study_$command
     }
     # Each command runs alone, so that an error names the line it starts on.
@@ -90,7 +93,43 @@ proc ::doe::study_read {path} {
         }
         dict set study points $name coded $coded
     }
+    dict for {name compare} [dict get $study compares] {
+        if {[catch {compare_check $study $compare} message]} {
+            error "$path: compare $name: $message"
+        }
+    }
+    if {[dict size [dict get $study compares]] > 0} {
+        foreach command {montecarlo paired} {
+            if {[dict size [dict get $study $command]] == 0} {
+                error "$path: the study compares figures and has no $command line"
+            }
+        }
+    }
     return $study
+}
+
+# A comparison names a fitted response or a two-sided figure at a point whose
+# responses hold it
+proc ::doe::compare_check {study compare} {
+    set figure [dict get $compare figure]
+    set point  [dict get $compare point]
+    if {[dict exists $study sides $figure]} {
+        set sides [dict get $study sides $figure]
+    } elseif {[dict exists $study responses $figure]
+            && [dict get $study responses $figure role] eq "fitted"} {
+        set sides [list $figure]
+    } else {
+        error "$figure is no fitted response or two-sided figure"
+    }
+    if {![dict exists $study points $point]} {
+        error "$point is no analysis point"
+    }
+    foreach side $sides {
+        if {$side ni [dict get $study points $point responses]} {
+            error "point $point does not name $side"
+        }
+    }
+    return $sides
 }
 
 proc ::doe::study_options {command words allowed} {
@@ -344,6 +383,72 @@ proc ::doe::study_point {name args} {
     return
 }
 
+# A Monte Carlo comparison named in advance
+proc ::doe::study_compare {figure point args} {
+    variable study
+    set name $figure:$point
+    if {[dict exists $study compares $name]} {
+        error "compare $name is named twice"
+    }
+    set options [study_options "compare $name" $args {-row}]
+    if {![dict exists $options row]} {
+        error "compare $name: -row names the mismatch row of the specification"
+    }
+    dict set study compares $name [dict create figure $figure point $point \
+        row [dict get $options row]]
+    return
+}
+
+# Polynomial draws, the kit's runs and the family level of the comparisons
+proc ::doe::study_montecarlo {args} {
+    variable study
+    set options [study_options montecarlo $args {-draws -seed -runs -first -family -cells}]
+    foreach option {draws seed runs first family cells} {
+        if {![dict exists $options $option]} {
+            error "montecarlo: -$option is not given"
+        }
+    }
+    foreach option {draws seed runs first cells} {
+        study_whole montecarlo -$option [dict get $options $option]
+    }
+    set family [number "montecarlo, -family" [dict get $options family]]
+    if {!($family > 0.0 && $family < 1.0)} {
+        error "montecarlo: -family $family is not between 0 and 1"
+    }
+    if {[dict get $options runs] < 4} {
+        error "montecarlo: -runs [dict get $options runs] is fewer than four"
+    }
+    dict set study montecarlo $options
+    return
+}
+
+# The paired reference and its tolerances
+proc ::doe::study_paired {args} {
+    variable study
+    set options [study_options paired $args {-runs -seed -mean -ratio -rounds -added}]
+    foreach option {runs seed mean ratio rounds added} {
+        if {![dict exists $options $option]} {
+            error "paired: -$option is not given"
+        }
+    }
+    foreach option {runs seed rounds added} {
+        study_whole paired -$option [dict get $options $option]
+    }
+    set mean [number "paired, -mean" [dict get $options mean]]
+    if {[llength [dict get $options ratio]] != 2} {
+        error "paired: -ratio takes a low and a high bound"
+    }
+    lassign [lmap value [dict get $options ratio] {number "paired, -ratio" $value}] low high
+    if {!($mean > 0.0) || !($low > 0.0 && $low < 1.0 && $high > 1.0)} {
+        error "paired: -mean must be above 0 and -ratio must hold 1 between its bounds"
+    }
+    if {[dict get $options runs] < 4} {
+        error "paired: -runs [dict get $options runs] is fewer than four"
+    }
+    dict set study paired $options
+    return
+}
+
 proc ::doe::study_workers {count} {
     variable study
     dict set study workers [study_whole workers count $count]
@@ -413,7 +518,7 @@ proc ::doe::study_points {study name} {
             }
             return [lrepeat [dict get $plan runs] $point]
         }
-        coded {
+        coded - paired {
             return [dict get $plan points]
         }
         points {

@@ -63,6 +63,22 @@ point write_sf   -responses {wm_q wm_qb}     -corner sf  -at {vdd 1.08 temp -40}
 point read_ss    -responses {iread}          -corner ss  -at {vdd 1.08 temp 125}
 
 # ------------------------------------------------------------------------------
+# Monte Carlo comparisons
+# ------------------------------------------------------------------------------
+
+# Twelve comparisons, a mean and a sigma at each of the six points, so each
+# interval is set at 1 - 0.05/12 (design review DR-28).
+compare snm    hold_cold  -row hold_snm_mismatch
+compare snm    hold_hot   -row hold_snm_mismatch
+compare wm     write_tt   -row write_margin_mismatch
+compare wm     write_ss   -row write_margin_mismatch_slow
+compare wm     write_sf   -row write_margin_mismatch_slow
+compare iread  read_ss    -row read_current_mismatch
+
+montecarlo  -draws 10000  -seed 21  -runs 40  -first 1  -family 0.05  -cells 64
+paired      -runs 40  -seed 22  -mean 0.25  -ratio {0.85 1.18}  -rounds 2  -added 40
+
+# ------------------------------------------------------------------------------
 # Plans
 # ------------------------------------------------------------------------------
 

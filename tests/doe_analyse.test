@@ -288,19 +288,19 @@ test analyse_listed {both misses under one row naming the factor} -body {
 
 test analyse_unlisted {misses without their rows} -body {
     analyse missed pending_point
-} -result {1 {ANALYSIS FAIL} {{doe: the ranking check misses at exact:cold (dvt_pd_l) and pending_point has no row doe:analyse:rank:exact:cold} {doe: the ranking check misses at exact:hot (dvt_pd_l) and pending_point has no row doe:analyse:rank:exact:hot}}}
+} -result {1 {ANALYSIS FAIL} {{doe: the analysis misses at doe:analyse:rank:exact:cold (dvt_pd_l) and pending_point has no row doe:analyse:rank:exact:cold} {doe: the analysis misses at doe:analyse:rank:exact:hot (dvt_pd_l) and pending_point has no row doe:analyse:rank:exact:hot}}}
 
 test analyse_one_listed {a row for one of the two points} -body {
     analyse missed pending_rank_one
-} -result {1 {ANALYSIS FAIL} {{doe: the ranking check misses at exact:hot (dvt_pd_l) and pending_rank_one has no row doe:analyse:rank:exact:hot}}}
+} -result {1 {ANALYSIS FAIL} {{doe: the analysis misses at doe:analyse:rank:exact:hot (dvt_pd_l) and pending_rank_one has no row doe:analyse:rank:exact:hot}}}
 
 test analyse_unnamed {a row that does not name the missed factor} -body {
     lindex [analyse missed pending_rank_unnamed] 2 0
-} -result {doe: pending_rank_unnamed line 3: the row doe:analyse:rank:exact:* does not name dvt_pd_l}
+} -result {doe: pending_rank_unnamed line 3: the row doe:analyse:rank:exact:* does not give dvt_pd_l}
 
 test analyse_stale {a rank row where every check agrees} -body {
     analyse checks pending_rank
-} -result {1 {ANALYSIS FAIL} {{doe: pending_rank line 3: the row doe:analyse:rank:exact:* is stale, the ranking check agrees there}}}
+} -result {1 {ANALYSIS FAIL} {{doe: pending_rank line 3: the row doe:analyse:rank:exact:* is stale, the analysis agrees there}}}
 
 test analyse_study_fails {the study's own FAIL fails the analysis} -body {
     analyse checks pending_sizing_row

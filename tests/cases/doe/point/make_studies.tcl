@@ -31,7 +31,39 @@ set variants [list \
     missing_width.tcl  "a design width the sizes file lacks" \
         "design w_pd w_ax" "design w_pd w_xx" \
     garbled.tcl        "design widths from a garbled sizes file" \
-        "tests/cases/doe/point/sizes.tcl" "tests/cases/doe/point/garbled_sizes.tcl"]
+        "tests/cases/doe/point/sizes.tcl" "tests/cases/doe/point/garbled_sizes.tcl" \
+    compare.tcl        "the test study with two Monte Carlo comparisons" \
+        "plan screening" [join {
+            "compare exact  cold  -row hold_snm_mismatch"
+            "compare exact  hot   -row hold_snm_mismatch"
+            ""
+            "montecarlo  -draws 2000  -seed 21  -runs 40  -first 1  -family 0.05  -cells 64"
+            "paired      -runs 40  -seed 22  -mean 0.25  -ratio {0.85 1.18}  -rounds 2  -added 10"
+            ""
+            "plan screening"} "\n"] \
+    compare_rough.tcl  "a comparison of a rejected model" \
+        "plan screening" [join {
+            "compare rough  hot  -row hold_snm_mismatch"
+            ""
+            "montecarlo  -draws 2000  -seed 21  -runs 40  -first 1  -family 0.05  -cells 64"
+            "paired      -runs 40  -seed 22  -mean 0.25  -ratio {0.85 1.18}  -rounds 2  -added 10"
+            ""
+            "plan screening"} "\n"] \
+    compare_side.tcl   "a comparison at a point that lacks the response" \
+        "plan screening" [join {
+            "compare rough  cold  -row hold_snm_mismatch"
+            ""
+            "montecarlo  -draws 2000  -seed 21  -runs 40  -first 1  -family 0.05  -cells 64"
+            "paired      -runs 40  -seed 22  -mean 0.25  -ratio {0.85 1.18}  -rounds 2  -added 10"
+            ""
+            "plan screening"} "\n"] \
+    compare_alone.tcl  "a comparison without its paired line" \
+        "plan screening" [join {
+            "compare exact  cold  -row hold_snm_mismatch"
+            ""
+            "montecarlo  -draws 2000  -seed 21  -runs 40  -first 1  -family 0.05  -cells 64"
+            ""
+            "plan screening"} "\n"]]
 
 foreach {name description old new} $variants {
     if {[string first $old $base] < 0} {
