@@ -308,11 +308,11 @@ variants_sim_stale_values fail on the scripts of commit 5a3fa6c and pass now.
 ===================================
 
 Section 6 of "Design Review of the Sizing Flow and 8T Bitcell Plan" gives the
-findings on the bitcell study at commit 64038d7. Those that the work so far
-covers are listed below. DR-20 is covered by the Monte Carlo comparison at the
-design point, and DR-26 to DR-30 belong to the analyses and the sizing step
-that are not built yet. They stand under doe:analyse:mc:*,
-doe:analyse:worst:* and doe:pick:*.
+findings on the bitcell study at commit 64038d7, and its section 7 those of
+the review of the analysis work orders. Those that the work so far covers are
+listed below. DR-27, DR-29, DR-30, DR-34 and DR-35 in part belong to the
+worst-case search and the sizing step, which are not built yet and stand
+under doe:analyse:worst:* and doe:pick:*.
 
 .. list-table::
    :header-rows: 1
@@ -334,6 +334,21 @@ doe:analyse:worst:* and doe:pick:*.
      - ``make doe`` on a clean clone of commit 99cb5a1, which ended in
        ``DOE OPEN`` ("doe, the DOE sizing tool method", section 19.3). Pending
        rows doe:fit:snm_q0, doe:fit:snm_q1, doe:fit:snm and doe:fit:ileak.
+   * - DR-20
+     - At the committed sizes, a corner of the width box, the accepted
+       sizing-study write-margin model gave a mean 0.79 kit sigma low and a
+       sigma ratio of 0.77 against the kit's 40-run Monte Carlo.
+     - high
+     - The design-point study fixes the widths at the sizes table and serves
+       every analysis, and ``doe analyse`` compares its models with the kit's
+       Monte Carlo at the six analysis points. The hold SNM and the read
+       current agree. The write margin is not compared while its q-side
+       design-point model is rejected, and stands in the pending list.
+     - ``make compare`` in ``.ci/run`` on a clean clone of commit 915311e
+       ("doe, the DOE sizing tool method", section 22), and
+       doe_compare.test verdict_agrees, verdict_rejected_listed and
+       verdict_rejected_unlisted. Pending rows doe:fit:point:wm_q and
+       doe:analyse:mc:wm:write_*.
    * - DR-21
      - The runner left out the kit's width (4 nm) and length (2 nm) draws of
        each instance, which for the 0.15 um pull-up move its current twice as
@@ -396,8 +411,56 @@ doe:analyse:worst:* and doe:pick:*.
      - ``make test``, the cases below. ``doe_plans.test`` was run on a
        scratch copy carrying each mutant in turn, and the cases named below
        failed there and pass on the product.
+   * - DR-26
+     - The held-out rule lets a write-margin model pass with errors that the
+       Monte Carlo check resolves, with no round to repair it.
+     - high
+     - Each compared model is judged on 40 paired runs at the point, and a
+       miss adds a round of 40 local-factor points at that point, refits and
+       judges again, up to two rounds, before it is listed.
+     - ``make test``, doe_compare.test verdict_paired_mended,
+       verdict_paired_stuck and verdict_paired_unlisted. In the ``make
+       compare`` run of commit 915311e the SNM model at hold_cold agreed
+       after one round.
+   * - DR-28
+     - Twelve comparisons at 95 % each reject an exact polynomial in about
+       half of all draws.
+     - high
+     - The twelve comparisons are named in advance in the study file and set
+       at 1 - 0.05/12, and the paired intervals at the same level.
+     - ``make test``, doe_compare.test family_sigma_bounds,
+       family_mean_width, single_level_bounds and the compare_sigma and
+       compare_mean cases just inside and just past each bound.
+   * - DR-31
+     - A sigma bound of 1.457 from the Wilson-Hilferty approximation would
+       fail an exact implementation.
+     - medium
+     - The bounds come from exact chi-square quantiles, 18.42 and 69.13, which
+       give 0.7511 to 1.4550.
+     - ``make test``, doe_compare.test family_sigma_bounds and
+       distributions_known. The planted fault swapped_chi_square_tails
+       fails family_sigma_bounds.
+   * - DR-32
+     - Paired draws past 3 sigma would be refused or clipped.
+     - medium
+     - Plans of kind paired run their draws as drawn, other plans still
+       refuse coded local values past 1, and the report counts the sets past
+       3 sigma.
+     - ``make test``, doe_compare.test reach_refused, reach_paired and
+       runner_past_three_sigma (one point at 3.5 sigma through the runner).
+   * - DR-33
+     - Paired tests of exact equality would reject a good model.
+     - medium
+     - A model misses only when the mean interval reaches past 0.25 ngspice
+       sigma or the ratio interval outside 0.85 to 1.18, both set in the
+       study file.
+     - ``make test``, doe_compare.test paired_inside,
+       paired_mean_low_past, paired_mean_high_past, paired_ratio_low_past and
+       paired_ratio_high_past, and pitman_morgan_hand, pitman_morgan_ends and
+       difference_interval_hand for the intervals.
 
-The four mutants and the cases that now fail on them are listed below.
+The four mutants of DR-25 and the cases that now fail on them are listed
+below.
 
 =========================  ==============================  ================================
 place                      mutant                          case

@@ -20,10 +20,10 @@ runner calls xschem, ngspice and the shell.
 
 This note covers the core of the tool, which works on files, the runner,
 which turns a plan into a run table of bench figures with ngspice, the
-bitcell sizing study, the design-point study and the sensitivity ranking. The
-Monte Carlo comparison, the worst-case search and the sizing step are not
-built yet and stand in the pending list under ``doe:analyse:mc:*``,
-``doe:analyse:worst:*`` and ``doe:pick:*``.
+bitcell sizing study, the design-point study, the sensitivity ranking and the
+Monte Carlo comparison. The worst-case search and the sizing step are not
+built yet and stand in the pending list under ``doe:analyse:worst:*`` and
+``doe:pick:*``.
 
 2. Commands
 ===========
@@ -65,10 +65,11 @@ command                    does
                            point, simulates the two largest effects of each
                            ranked response, writes
                            ``build/doe/STUDY/analysis.md`` and ends on its
-                           verdict line (section 21). ``-tables``, ``-report``
-                           and ``-pending`` act as for ``doe study``, and
-                           ``-checks FOLDER`` reads the check tables from
-                           that folder instead of running them
+                           verdict line (sections 21 and 22). ``-tables``,
+                           ``-report`` and ``-pending`` act as for ``doe
+                           study``, and ``-checks FOLDER`` reads the tables
+                           of the analysis's own runs from that folder
+                           instead of running them
 ``doe pick``               not built yet, exits 2 with a message
 =========================  ==================================================
 
@@ -122,6 +123,16 @@ command                                        sets
                                                sets nproc and pproc, and the
                                                value of every other factor
                                                that is not local
+``compare FIGURE POINT -row R``                a Monte Carlo comparison of a
+                                               figure at a point, against the
+                                               specification's mismatch row R
+``montecarlo -draws D -seed S -runs N``        the polynomial draws, the kit
+``-first F -family A -cells C``                runs and their first seed, the
+                                               family level and the cell
+                                               count of the yield bound
+``paired -runs N -seed S -mean M``             the paired reference, its
+``-ratio {L H} -rounds R -added K``            tolerances and its rounds of
+                                               local points
 =============================================  ==============================
 
 The factor kinds are size, supply, temperature, process and local. A size
@@ -412,20 +423,20 @@ the corner include, and each run folder the deck, a copy of the kit's
 ``.spiceinit`` (without which ngspice cannot load the PSP models) and the
 outputs. The deck is built from the pieces below, in this order.
 
-=======================  ==================================================
-piece                    comes from
-=======================  ==================================================
-title                    the study, plan, point and bench
-corner                   ``.include`` of the point's corner include, or the
-                         kit's mismatch library in reference mode
-options                  ``num_threads=1`` and iteration limits
-                         ``itl1=200 itl2=100 itl6=100``
-``.temp``, ``.param vdd``  the point's temperature and supply
-cell                     ``.include`` of the point's netlist
-bench                    the deck that ``signoff/sram8t.toml`` names for the
-                         bench, without its ``.end``
-``.param vdd``           again, and the response's bench parameters
-=======================  ==================================================
+===========================  ==================================================
+piece                        comes from
+===========================  ==================================================
+title                        the study, plan, point and bench
+corner                       ``.include`` of the point's corner include, or the
+                             kit's mismatch library in reference mode
+options                      ``num_threads=1`` and iteration limits
+                             ``itl1=200 itl2=100 itl6=100``
+``.temp``, ``.param vdd``    the point's temperature and supply
+cell                         ``.include`` of the point's netlist
+bench                        the deck that ``signoff/sram8t.toml`` names for the
+                             bench, without its ``.end``
+``.param vdd``               again, and the response's bench parameters
+===========================  ==================================================
 
 The sizes table is read by the layout geometry's own ``bitcell::read_sizes``,
 so that the runner and the layout generator take the same sizes. The cell
@@ -803,9 +814,9 @@ are listed below.
 ========  ========================================================  ============
 response  kept factors                                              curvature
 ========  ========================================================  ============
-snm_q0    vdd, temp, nproc, dvt_pu_l, dvt_pu_r, dvt_pd_l, dvt_pd_r,  4.1 %
-          dbeta_pd_r, dw_pu_r, dl_pd_r
-snm_q1    vdd, temp, nproc, dvt_pu_l, dvt_pd_l, dvt_pd_r,            4.1 %
+snm_q0    vdd, temp, nproc, dvt_pu_l, dvt_pu_r, dvt_pd_l,           4.1 %
+          dvt_pd_r, dbeta_pd_r, dw_pu_r, dl_pd_r
+snm_q1    vdd, temp, nproc, dvt_pu_l, dvt_pd_l, dvt_pd_r,           4.1 %
           dbeta_pd_l, dw_pu_l, dw_pd_l, dl_pd_l
 wm_q      vdd, temp, nproc, dvt_ax_l, dvt_ax_r                      0.2 %
 wm_qb     vdd, temp, nproc, dvt_pd_l, dvt_ax_r                      0.9 %
@@ -834,7 +845,9 @@ q-side write margin and the leakage on 380 after two, and the others on the
 and 30.1 on the logarithm, so at the design point it is fitted on the value.
 Both SNM lobes, accepted here, were rejected over the whole width box
 (section 19.3), which is the accuracy at the box's edge that the plan's
-section 6.2 names.
+section 6.2 names. ``doe study`` writes the widths it ran at beside the run
+tables as ``widths.tcl``, and ``doe analyse`` refuses tables whose widths
+file is missing or holds other widths than the sizes table.
 
 The q-side write margin misses most at held-out point 8, at 1.30 V and 50 C
 with the NMOS near ff, where that side measures 645.9 mV, near the top of its
@@ -847,6 +860,25 @@ screening's noise at the size of the kept dvt_ax_r. The smaller of
 the two side models misses the smaller simulated side by 44.3 mV, 10.2 %, at
 the same point. The rows doe:fit:point:wm_q, doe:fit:point:wm and
 doe:fit:point:ileak carry these figures.
+
+Besides the two rounds of added points, three other kept sets were fitted on
+the committed design-point tables of ``tests/cases/doe/sram8t_point/`` by
+``wm_q_attempts.tcl`` beside them, each judged on the same 100 held-out
+points. None is accepted, as listed below, so the held-out point is out of
+reach of the four model forms and the row stays with the study's own figure.
+
+=====================================  ====================  ===============
+kept factors                           form                  largest error
+=====================================  ====================  ===============
+the five of screening                  quadratic, inter.     82.6 mV, 18.4 %
+the ten largest screening effects      quadratic             89.8 mV, 20.0 %
+the five and the five pull-up factors  quadratic, inter.     77.7 mV, 17.3 %
+the five kept by wm_qb                 linear, inter.        80.8 mV, 18.0 %
+=====================================  ====================  ===============
+
+The sweep of the write bench at that point falls smoothly through zero with
+no snap, so the figure is a real one of the cell at 3 sigma offsets near ff
+and 1.30 V, and not a failed run.
 
 21. Sensitivity ranking
 =======================
@@ -932,7 +964,133 @@ doe:analyse:rank:iread:read_hot of the smoke study's own pending list,
 ``ANALYSIS OPEN``. These figures are from a run of the smoke study and its
 analysis on the clean clone of commit b355920.
 
-22. Tests
+22. Monte Carlo comparison
+==========================
+
+``doe analyse`` compares, at each comparison named in the study file, the
+spread of the design-point models with a 40-run fixed-seed ngspice Monte
+Carlo ("Design-of-Experiments Sizing Flow and Dual-Port 8T Bitcell on
+SG13G2", section 6.4). The comparisons of ``studies/sram8t_point.tcl`` are
+listed below, with the specification's mismatch row each is held against.
+
+==========  =========  ==========================
+figure      point      row
+==========  =========  ==========================
+snm         hold_cold  hold_snm_mismatch
+snm         hold_hot   hold_snm_mismatch
+wm          write_tt   write_margin_mismatch
+wm          write_ss   write_margin_mismatch_slow
+wm          write_sf   write_margin_mismatch_slow
+iread       read_ss    read_current_mismatch
+==========  =========  ==========================
+
+The polynomial Monte Carlo draws the 32 local factors as independent unit
+normals under seed 21, 10,000 draws, with the other factors at the point.
+Each draw of a two-sided figure takes the smaller side. It reports the mean,
+the sigma, the 0.13 % and 99.87 % quantiles and the first-order variance share
+of each local factor, the share of the figure's variance that a least-squares
+fit on that factor's z and z^2 explains. The kit's Monte Carlo runs the
+figure's bench alone 40 times with the kit's mismatch library of the point's
+corner, ``mos_tt_mismatch`` and its peers, seeds 1 to 40 set in the deck.
+
+Each figure is compared on its sigma and its mean, twelve comparisons in all,
+each at the level 1 - 0.05/12. The polynomial sigma must lie within 0.751 to
+1.455 times the kit sigma (chi-square quantiles 18.42 and 69.13, 39 degrees
+of freedom), and the polynomial mean within 0.481 kit sigma of the kit mean
+(t quantile 3.044). The quantiles are computed by the package from the
+regularised incomplete gamma and beta functions. These intervals resolve
+errors of about 25 % and more, which the report says. A miss is listed as
+``doe:analyse:mc:FIGURE:POINT`` with its figure, and a figure whose side
+model is rejected is not compared and is listed the same way.
+
+The paired reference runs 40 sets of 32 unit normals under seed 22 through
+the generated model copy, as drawn, and the models predict the figure at the
+same sets. Only these plans, of kind paired, may carry local offsets past
+3 sigma, and the report counts the sets that do. The interval of the mean
+difference (t) and of the sigma ratio (Pitman-Morgan, from the correlation of
+X + cY and X - cY, solved for c in closed form) are at the same family level.
+A model misses when the mean interval reaches past 0.25 ngspice sigma either
+side or the ratio interval outside 0.85 to 1.18. It then gets a round of 40
+points that vary only the local factors at the point, is refitted on its fit
+table and these points, and is judged again, up to two rounds. A model that
+still misses is listed as ``doe:analyse:paired:FIGURE:POINT``.
+
+The array yield bound takes the kit mean at its pessimistic end and the kit
+sigma at its upper end, both at the family level, assumes a normal
+distribution, and gives the probability that one cell and all 64 cells of
+the 8x8 array meet the row. The report links two plots per compared figure
+under ``build/doe/STUDY/plots/``, drawn by gnuplot as SVG, the histogram of
+the kit runs over the polynomial's density and the paired differences.
+
+CI runs the comparison on every change as ``make compare``, on the
+design-point run tables committed in ``tests/cases/doe/sram8t_point/`` by
+``make_tables.sh`` beside them, with the widths they were made at in
+``widths.tcl``. The tables are those of the ``make doe`` run of section 20,
+equal byte for byte. The step fits them, runs the ranking checks, the 40 kit
+and 40 paired runs at the six points and any rounds, prints the twelve
+comparisons and ends on its verdict line, with exit 1 on a miss that the
+pending list does not hold.
+
+The figures below come from ``make compare`` in ``.ci/run`` on a clean clone
+of commit 915311e on two cores, which ended in ``ANALYSIS OPEN``. The
+comparisons are listed below, in mV for the margins and uA for the read
+current.
+
+=========  =========  ========  =========  ===========  ==========  ============  ==============
+figure     point      kit mean  kit sigma  model mean   model       sigma ratio   mean offset
+                                                        sigma
+=========  =========  ========  =========  ===========  ==========  ============  ==============
+snm        hold_cold  451.9     7.191      452.7        7.924       1.102         +0.111 sigma
+snm        hold_hot   379.6     8.198      381.6        9.345       1.140         +0.241 sigma
+wm         write_tt   406.6     24.85                                             not compared
+wm         write_ss   351.7     24.78                                             not compared
+wm         write_sf   361.7     24.67                                             not compared
+iread      read_ss    31.83     1.526      32.09        1.439       0.943         +0.169 sigma
+=========  =========  ========  =========  ===========  ==========  ============  ==============
+
+The six comparisons of the hold SNM and the read current agree. The write
+margin's six are not made, because the q-side model is rejected (section
+20), and stand in the row doe:analyse:mc:wm:write_*. The kit's mean minus
+3 sigma, 332.1 mV at write_tt, 277.4 mV at write_ss, 287.7 mV at write_sf,
+355.0 mV at hold_hot and 27.25 uA at read_ss, lie within 3.4 mV and 0.72 uA
+of the figures that ``signoff`` gives for the same rows in the datasheet,
+from its own 40 samples on the extracted netlist, while the runner
+simulates the schematic netlist. The largest variance shares were dvt_pd_r and dvt_pd_l for the SNM
+(35.1 % and 31.5 % at hold_cold) and dvt_ra and dvt_rd for the read current
+(54.2 % and 30.8 %).
+
+The paired reference is listed below.
+
+===============  =====  ==============  ======  =======================  ==============
+comparison       pairs  past 3 sigma    rounds  mean difference          sigma ratio
+===============  =====  ==============  ======  =======================  ==============
+snm:hold_cold    40     1               1       -0.129 to -0.013 sigma   0.939 to 1.058
+snm:hold_hot     40     1               0       -0.045 to 0.137 sigma    0.886 to 1.067
+iread:read_ss    40     1               0       0.096 to 0.188 sigma     0.922 to 1.008
+===============  =====  ==============  ======  =======================  ==============
+
+The SNM model at hold_cold missed on its first judgement and agreed after
+one round of local points, and the other two agreed at once. The yield
+bounds are listed below.
+
+=========  ==========================  ========  =========  ======  ===========
+point      row                         mean      sigma      margin  64 cells
+=========  ==========================  ========  =========  ======  ===========
+hold_cold  hold_snm_mismatch           448.5     10.46      23.75   1.000000
+hold_hot   hold_snm_mismatch           375.7     11.93      14.73   1.000000
+write_tt   write_margin_mismatch       394.6     36.15      4.00    0.997978
+write_ss   write_margin_mismatch_slow  339.8     36.05      2.49    0.664909
+write_sf   write_margin_mismatch_slow  349.9     35.90      2.78    0.841033
+read_ss    read_current_mismatch       31.09     2.22       7.25    1.000000
+=========  ==========================  ========  =========  ======  ===========
+
+The mean and sigma are the pessimistic ends and the margin is in upper
+sigmas. At ss and sf the write margin's mean minus 3 sigma meets its row,
+while the bound on all 64 cells of the array meeting it is 66 % and 84 %.
+The bound is a lower bound under the normal assumption, and the row judges
+mean minus 3 sigma of 40 samples, so the two say different things.
+
+23. Tests
 =========
 
 ``make test`` runs the tool's tests beside the bench tests. The cases are
@@ -988,6 +1146,21 @@ doe_analyse.test      the ranking of known polynomials, among them an
                       against a sizing-study row, the analysis verdicts of
                       section 21 from committed tables, and the smoke
                       design-point study and its analysis
+doe_compare.test      the family intervals against their quantiles to four
+                      figures, the normal, t and chi-square at known
+                      points, the Pitman-Morgan statistic and the mean
+                      difference against hand calculations, a linear model
+                      in unit normals whose sigma is the root sum of its
+                      coefficients over 3, a pure square of known mean and
+                      variance, the smaller side of two, both intervals
+                      and both paired tolerances just inside and just past
+                      each bound on both sides, the yield bound against a
+                      hand calculation, offsets past 3 sigma refused in a
+                      plan of factors and run at 3.5 sigma in a paired
+                      plan, study files and specification rows, and the
+                      verdicts of section 22 from committed tables,
+                      among them missing and garbled kit and paired tables
+                      and tables made at other widths
 ====================  ======================================================
 
 The run tables of ``doe_fit.test`` are generated by
@@ -996,7 +1169,11 @@ coefficients and a small seeded noise, and the garbled corner libraries by
 ``tests/cases/doe/corner/make_cases.tcl``. The screening, verdict and design-point
 tables are generated by ``make_tables.tcl`` beside them, the design-point
 check tables from the check points of the models fitted on its run tables,
-with the effect of dvt_pd_l moved by 20 mV in ``missed/``. The one-line
+with the effect of dvt_pd_l moved by 20 mV in ``missed/``, and the kit,
+paired and local-round tables of the comparison tests with unit normals
+drawn there, once as the polynomial predicts, once with the kit offsets
+doubled and 5 mV added to the paired and local runs, and once with 5 mV
+added to the paired runs alone. The one-line
 variants of the design-point test study are written from it by
 ``make_studies.tcl``. The pinned generator words
 and hypercube of ``tests/cases/doe/pinned/`` are computed again in Python
@@ -1007,3 +1184,6 @@ the faults check of ``signoff run`` requires ``doe_fit.test`` alone to fail
 with ``FAILED: fit_linear_numpy``. The planted fault swapped_effect_sense
 takes every effect of the ranking from +1 down to -1, and the faults check
 requires ``doe_analyse.test`` to fail with ``FAILED: rank_known_centre``.
+The planted fault swapped_chi_square_tails swaps the two chi-square
+quantiles of the sigma interval, and the faults check requires
+``doe_compare.test`` to fail with ``FAILED: family_sigma_bounds``.

@@ -207,16 +207,16 @@ sweep in that state, and a side that has already lost its value there scores a
 write margin of 0 and a kept figure of 0. The project's rows below hold the cell
 to it.
 
-==========================  ===================  ======================  ========
-row                         limit                worst                   margin
-==========================  ===================  ======================  ========
-write_half_select           kept, at least 1     1 at every corner       met
-write_half_select_mismatch  kept in every sample 1 in 160 samples        met
-half_select_snm             recorded             96.9 mV, ff, 1.32 V,    96.9
-                                                 125 C
-half_select_snm_mismatch    recorded             89.9 mV, tt, 1.08 V,    89.9
-                                                 125 C
-==========================  ===================  ======================  ========
+==========================  =====================  ======================  ========
+row                         limit                  worst                   margin
+==========================  =====================  ======================  ========
+write_half_select           kept, at least 1       1 at every corner       met
+write_half_select_mismatch  kept in every sample   1 in 160 samples        met
+half_select_snm             recorded               96.9 mV, ff, 1.32 V,    96.9
+                                                   125 C
+half_select_snm_mismatch    recorded               89.9 mV, tt, 1.08 V,    89.9
+                                                   125 C
+==========================  =====================  ======================  ========
 
 The two SNM rows are stretch rows that only record the butterfly of the 6T core
 in this state. The candidate ``ratio_low`` of the sizing runs, with 0.60 um
@@ -338,6 +338,34 @@ ranking of the factors at the six analysis points and its ngspice check are
 in the method note, section 21. The cell's own rows are judged by
 ``signoff`` on its simulations and do not depend on the models.
 
+The design-point models of the hold SNM and the read current agree with the
+kit's 40-run Monte Carlo at their analysis points, on both mean and sigma at
+the family level of twelve comparisons, in the ``make compare`` step of
+``.ci/run`` on a clean clone of commit 915311e. The comparisons are listed
+below, in mV and uA.
+
+=========  =========  ========  =========  ==========  ===========  ===========
+figure     point      kit mean  kit sigma  model mean  model sigma  verdict
+=========  =========  ========  =========  ==========  ===========  ===========
+snm        hold_cold  451.9     7.191      452.7       7.924        agrees
+snm        hold_hot   379.6     8.198      381.6       9.345        agrees
+wm         write_tt   406.6     24.85                               not made
+wm         write_ss   351.7     24.78                               not made
+wm         write_sf   361.7     24.67                               not made
+iread      read_ss    31.83     1.526      32.09       1.439        agrees
+=========  =========  ========  =========  ==========  ===========  ===========
+
+The write margin is not compared, because its q-side model is rejected, and
+its rows stand in ``signoff/pending``. From the same kit runs, the lower
+bound on all 64 cells of the array meeting the mismatch row, under a normal
+distribution with the mean and sigma at their pessimistic family-level ends,
+is 0.998 for the write margin at tt, 0.665 at ss and 0.841 at sf, and 1.000
+to six places for the hold SNM and the read current. The row itself judges
+the mean minus 3 sigma of 40 samples and is met, so these bounds do not
+change the sign-off, but they show that the slow write corner holds the
+array's yield. The method note, section 22, gives the paired reference and
+the plots.
+
 10. Planted fault
 =================
 
@@ -361,10 +389,12 @@ three faults.
 The items below are not built yet and stand in ``signoff/pending``.
 
 - The 8x8 array, its layout, its LVS netlist and its pattern bench.
-- The Monte Carlo comparison and the worst-case search of the DOE tool and
-  its sizing step, which replace the hand sizing of section 3. The plans,
-  the fit, the runner, the sizing and design-point studies and the
-  sensitivity ranking are built.
+- The worst-case search of the DOE tool and its sizing step, which replace
+  the hand sizing of section 3. The plans, the fit, the runner, the sizing
+  and design-point studies, the sensitivity ranking and the Monte Carlo
+  comparison are built.
+- The write-margin comparisons with the kit's Monte Carlo, which wait for an
+  accepted q-side model at the design point (section 9).
 - Accepted models of the q = 0 SNM lobe and the leakage in the sizing study,
   and of the q-side write margin and the leakage at the design point
   (section 9).

@@ -21,14 +21,16 @@ The project needs the tools below, all found on PATH. Every ngspice run sets `PD
 | tclsh 8.6 | the `doe` package, layout geometry, bench post scripts, tests |
 | /usr/bin/python3 with NumPy | the second fit that the DOE tests compare with |
 | GNU parallel | runs the DOE job list, tested in `make test` |
+| gnuplot | the plots of the DOE Monte Carlo comparison |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## 3. Commands
 
-The main job is the DOE study of the bitcell. It screens the 25 factors on a folded Plackett-Burman plan, fits a model of each figure on a Latin hypercube, checks each model on 100 held-out ngspice points and writes `build/doe/sram8t/report.md`. It ends on one verdict line. `DOE PASS` means every model is accepted, and `DOE OPEN` that each rejected model stands in `signoff/pending` as `doe:fit:RESPONSE` with its figure, and both exit 0. `DOE FAIL` exits 1. Beside it, `make signoff` builds the netlist and the layout of the cell and signs them off.
+The main job is the DOE study of the bitcell. It screens the 41 factors on a folded Plackett-Burman plan, fits a model of each figure on a Latin hypercube, checks each model on 100 held-out ngspice points and writes `build/doe/sram8t/report.md`. It ends on one verdict line. `DOE PASS` means every model is accepted, and `DOE OPEN` that each rejected model stands in `signoff/pending` as `doe:fit:RESPONSE` with its figure, and both exit 0. `DOE FAIL` exits 1. The design-point study and its analysis follow, the ranking, its ngspice check and the Monte Carlo comparison with the kit's 40-run Monte Carlo, in `build/doe/sram8t_point/analysis.md`, ending on `ANALYSIS PASS`, `OPEN` or `FAIL`. `make compare` runs the analysis alone on the design-point run tables committed in `tests/cases/doe/sram8t_point/`, as CI does. Beside them, `make signoff` builds the netlist and the layout of the cell and signs them off.
 
     make doe
+    make compare
     make signoff
 
 The tests build the netlist and the layout that their bench cases use, run the project's own scripts on committed cases and end on a line `N passed, N failed`.
