@@ -268,6 +268,10 @@ proc ::doe::analyse_run {study root workers {options {}}} {
             }
         }
     }
+    dict set result worsts [dict create]
+    if {[dict size [dict get $study worsts]] > 0} {
+        dict set result worsts [worst_run $study $root $workers $fitted $runs]
+    }
     dict set result verdict [analyse_verdict $result $rows [dict get $options pending]]
     dict set result report [write_text [dict get $options report] "[analyse_report $result]\n"]
     return $result
@@ -283,6 +287,17 @@ proc ::doe::analysis_misses {result} {
                 dict lappend misses "doe:analyse:rank:[dict get $check response]:$name" \
                     [dict get $check factor]
             }
+        }
+    }
+    dict for {name entry} [dict get $result worsts] {
+        set corner [dict get $entry corner]
+        dict for {side found} [dict get $entry sides] {
+            if {[llength [dict get $found phrases]] > 0} {
+                dict set misses doe:analyse:worst:$side:$corner [dict get $found phrases]
+            }
+        }
+        if {[llength [dict get $entry phrases]] > 0} {
+            dict set misses doe:analyse:worst:$name [dict get $entry phrases]
         }
     }
     if {[dict size [dict get $result compares]] == 0} {
@@ -305,7 +320,8 @@ proc ::doe::analysis_misses {result} {
 
 # PASS when every check and comparison agrees, OPEN when each miss stands in
 # the pending list under its key (doe:analyse:rank:RESPONSE:POINT,
-# doe:analyse:mc:FIGURE:POINT or doe:analyse:paired:FIGURE:POINT) with a
+# doe:analyse:mc:FIGURE:POINT, doe:analyse:paired:FIGURE:POINT or
+# doe:analyse:worst:FIGURE:CORNER) with a
 # reason that gives each of its figures, FAIL otherwise. A row under these
 # keys that covers no miss is stale and fails. A rejected model is not
 # ranked, so the study's OPEN leaves the analysis OPEN too.
@@ -337,7 +353,7 @@ proc ::doe::analyse_verdict {result rows pending} {
     }
     foreach row $rows {
         set key [dict get $row key]
-        if {![regexp {^doe:analyse:(rank|mc|paired):} $key]} {
+        if {![regexp {^doe:analyse:(rank|mc|paired|worst):} $key]} {
             continue
         }
         set covers 0
@@ -472,17 +488,18 @@ proc ::doe::analyse_report {result} {
     }
     lappend lines ""
 
-    set number 3
     if {[dict size [dict get $result compares]] > 0} {
         lappend lines {*}[compare_report $result]
-        incr number
+    } else {
+        lappend lines "## 3. Monte Carlo at the analysis points" "" \
+            "The study names no Monte Carlo comparison, so none is made." ""
     }
-    lappend lines "## $number. Analyses not built" ""
-    if {[dict size [dict get $result compares]] == 0} {
-        lappend lines "The study names no Monte Carlo comparison, so none is made." ""
+    if {[dict size [dict get $result worsts]] > 0} {
+        lappend lines {*}[worst_report $result 4]
+    } else {
+        lappend lines "## 4. Worst-case factor sets" "" "The study searches no worst case." ""
     }
-    lappend lines "The worst-case factor sets are not built yet. Their row doe:analyse:worst\
-        stands in the pending list." ""
+    set number 4
 
     set verdict [dict get $result verdict]
     set fitted  [dict get $result fitted verdict]

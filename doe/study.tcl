@@ -28,9 +28,11 @@ proc ::doe::study_read {path} {
         compares  [dict create] \
         montecarlo [dict create] \
         paired    [dict create] \
+        worsts    [dict create] \
+        worstcase [dict create] \
         workers   0]
     set child [interp create -safe]
-    foreach command {factor response sides plan fixed cell workers design point compare montecarlo paired} {
+    foreach command {factor response sides plan fixed cell workers design point compare montecarlo paired worst worstcase} {
         interp alias $child $command {} ::doe::study_$command
     }
     # Each command runs alone, so that an error names the line it starts on.
@@ -98,6 +100,21 @@ proc ::doe::study_read {path} {
             error "$path: compare $name: $message"
         }
     }
+    dict for {figure worst} [dict get $study worsts] {
+        if {[catch {figure_sides $study $figure} message]} {
+            error "$path: worst $figure: $message"
+        }
+    }
+    if {[dict size [dict get $study worsts]] > 0} {
+        if {[dict size [dict get $study worstcase]] == 0} {
+            error "$path: the study searches worst cases and has no worstcase line"
+        }
+        foreach corner [dict get $study worstcase corners] {
+            if {$corner ne "tt" && [lsearch -exact [factor_names [dict get $study factors]] nproc] < 0} {
+                error "$path: worstcase names corner $corner, and the study has no process factors"
+            }
+        }
+    }
     if {[dict size [dict get $study compares]] > 0} {
         foreach command {montecarlo paired} {
             if {[dict size [dict get $study $command]] == 0} {
@@ -108,19 +125,24 @@ proc ::doe::study_read {path} {
     return $study
 }
 
+# The sides of a two-sided figure, or a fitted response alone
+proc ::doe::figure_sides {study figure} {
+    if {[dict exists $study sides $figure]} {
+        return [dict get $study sides $figure]
+    }
+    if {[dict exists $study responses $figure]
+            && [dict get $study responses $figure role] eq "fitted"} {
+        return [list $figure]
+    }
+    error "$figure is no fitted response or two-sided figure"
+}
+
 # A comparison names a fitted response or a two-sided figure at a point whose
 # responses hold it
 proc ::doe::compare_check {study compare} {
     set figure [dict get $compare figure]
     set point  [dict get $compare point]
-    if {[dict exists $study sides $figure]} {
-        set sides [dict get $study sides $figure]
-    } elseif {[dict exists $study responses $figure]
-            && [dict get $study responses $figure role] eq "fitted"} {
-        set sides [list $figure]
-    } else {
-        error "$figure is no fitted response or two-sided figure"
-    }
+    set sides  [figure_sides $study $figure]
     if {![dict exists $study points $point]} {
         error "$point is no analysis point"
     }
@@ -446,6 +468,45 @@ proc ::doe::study_paired {args} {
         error "paired: -runs [dict get $options runs] is fewer than four"
     }
     dict set study paired $options
+    return
+}
+
+# A figure whose worst case is searched at the corners
+proc ::doe::study_worst {figure args} {
+    variable study
+    if {[dict exists $study worsts $figure]} {
+        error "worst $figure is named twice"
+    }
+    set options [study_options "worst $figure" $args {-row}]
+    if {![dict exists $options row]} {
+        error "worst $figure: -row names the specification's row of the figure"
+    }
+    dict set study worsts $figure [dict create row [dict get $options row]]
+    return
+}
+
+# The local sphere's radius in sigmas and the corners of the search
+proc ::doe::study_worstcase {args} {
+    variable study
+    set options [study_options worstcase $args {-radius -corners}]
+    foreach option {radius corners} {
+        if {![dict exists $options $option]} {
+            error "worstcase: -$option is not given"
+        }
+    }
+    set radius [number "worstcase, -radius" [dict get $options radius]]
+    if {!($radius > 0.0)} {
+        error "worstcase: -radius $radius is not above zero"
+    }
+    foreach corner [dict get $options corners] {
+        if {![dict exists $::doe::corner_positions $corner]} {
+            error "worstcase: corner $corner is not one of [join [dict keys $::doe::corner_positions] {, }]"
+        }
+    }
+    if {[llength [dict get $options corners]] == 0} {
+        error "worstcase: -corners names no corner"
+    }
+    dict set study worstcase [dict create radius $radius corners [dict get $options corners]]
     return
 }
 

@@ -79,6 +79,16 @@ montecarlo  -draws 10000  -seed 21  -runs 40  -first 1  -family 0.05  -cells 64
 paired      -runs 40  -seed 22  -mean 0.25  -ratio {0.85 1.18}  -rounds 2  -added 40
 
 # ------------------------------------------------------------------------------
+# Worst cases
+# ------------------------------------------------------------------------------
+
+worst snm    -row hold_snm
+worst wm     -row write_margin
+worst iread  -row read_current
+
+worstcase  -radius 3  -corners {tt ss ff sf fs}
+
+# ------------------------------------------------------------------------------
 # Plans
 # ------------------------------------------------------------------------------
 

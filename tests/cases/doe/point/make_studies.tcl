@@ -57,6 +57,29 @@ set variants [list \
             "paired      -runs 40  -seed 22  -mean 0.25  -ratio {0.85 1.18}  -rounds 2  -added 10"
             ""
             "plan screening"} "\n"] \
+    worst.tcl          "the test study with a worst-case search" \
+        "plan screening" [join {
+            "worst exact  -row hold_snm"
+            "worstcase  -radius 3  -corners {tt}"
+            ""
+            "plan screening"} "\n"] \
+    worst_corner.tcl   "a worst-case corner without process factors" \
+        "plan screening" [join {
+            "worst exact  -row hold_snm"
+            "worstcase  -radius 3  -corners {tt ss}"
+            ""
+            "plan screening"} "\n"] \
+    worst_alone.tcl    "a worst-case search without its worstcase line" \
+        "plan screening" [join {
+            "worst exact  -row hold_snm"
+            ""
+            "plan screening"} "\n"] \
+    worst_unknown.tcl  "a worst-case search of no figure" \
+        "plan screening" [join {
+            "worst snm  -row hold_snm"
+            "worstcase  -radius 3  -corners {tt}"
+            ""
+            "plan screening"} "\n"] \
     compare_alone.tcl  "a comparison without its paired line" \
         "plan screening" [join {
             "compare exact  cold  -row hold_snm_mismatch"

@@ -14,6 +14,8 @@
 # every paired run and to the runs of the local rounds, and into
 # compare_stuck/ the same with 5 mV added to the paired runs alone. For
 # compare_rough.tcl it writes the check and kit tables into compare_rough/.
+# For worst.tcl it writes the check and worst-case tables into worst_runs/
+# and, with 30 mV added at the worst set, into worst_off/.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname [file dirname [file dirname $here]]]]
@@ -160,3 +162,24 @@ set at [lmap offsets $drawn {doe::drawn_point $rough [dict get $point coded] {2 
 set seeds [lmap offsets $drawn {expr {[incr rough_seed]}}]
 lassign [table $kit_study kit_rough_hot rough 0 0.0 $at $seeds] header rows
 write_table [file join $here compare_rough kit_rough_hot_runs.csv] $header $rows
+
+# The worst-case runs of worst.tcl at tt
+set worst [doe::study_read [file join $here worst.tcl]]
+lassign [doe::worst_geometry $worst 3] box sphere radius half
+set found [doe::worst_case [dict get $fitted models exact] [doe::corner_base $worst tt] $box $sphere $radius]
+set points [doe::scan_points [dict get $found point] $sphere $half]
+set derived [doe::figure_study $worst exact worst_exact_tt [dict create kind coded points $points]]
+foreach {folder offset} {worst_runs 0.0 worst_off 30.0} {
+    file mkdir [file join $here $folder]
+    foreach name {cold hot} {
+        set at [dict get $worst points $name]
+        set plan [doe::check_plan $worst [dict get $fitted models] $at]
+        set checks [doe::check_study $worst $name $at [dict get $plan points]]
+        lassign [table $checks check_$name [dict get $at responses] 0] header rows
+        write_table [file join $here $folder check_${name}_runs.csv] $header $rows
+    }
+    lassign [table $derived worst_exact_tt exact 0] header rows
+    set column [lsearch -exact $header exact]
+    lset rows 0 $column [format %.12g [expr {[lindex $rows 0 $column] + $offset}]]
+    write_table [file join $here $folder worst_exact_tt_runs.csv] $header $rows
+}
