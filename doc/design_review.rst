@@ -63,11 +63,12 @@ The findings are listed below in the order of the review.
      - The runner applies threshold (dvt) and current-factor (dbeta) offsets
        per device through a generated copy of the kit's mismatch model, and
        runs the kit's own mismatch library with a seed in the deck for the
-       references. The second 40-run reference of the study report is still
-       to come with the analyses.
+       40-run references of the Monte Carlo comparison, which compares the
+       model's spread with them at six points.
      - ``make test``, doe_runner.test cases local_zero_is_nominal,
-       local_dvt_nmos, local_dvt_pmos and local_dbeta. Open for the two
-       references of the study report.
+       local_dvt_nmos, local_dvt_pmos and local_dbeta, and ``make compare``
+       of commit 915311e, where the read current's sigma ratio was 0.943
+       ("doe, the DOE sizing tool method", section 22).
    * - DR-4
      - One weakened pull-down hardly moves the hold SNM.
      - high
@@ -90,8 +91,9 @@ The findings are listed below in the order of the review.
      - medium
      - The mismatch rows take 40 samples and judge the mean minus 3 sigma.
      - ``signoff run``, spec items hold_snm_mismatch, write_margin_mismatch and
-       read_current_mismatch. Open for array yield, which comes with the DOE
-       analyses.
+       read_current_mismatch. The array yield bound for 64 cells comes from
+       the kit's 40 runs at each analysis point in ``make compare`` of commit
+       915311e ("doe, the DOE sizing tool method", section 22).
    * - DR-7
      - A seed set in .control does not repeat, because agauss draws at parse
        time.
@@ -181,10 +183,16 @@ checked against what exists.
      - A model whose sigma is 0.82 of the true one passes the spread check and
        can quote array yield 20 times too high.
      - high
-     - The DOE analyses are not built yet. They are to compare the mean as
-       well, and to quote yield only as a lower bound from the ngspice mean
-       and sigma at their pessimistic 95 % limits, with the distribution named.
-     - open, pending row doe:analyse:*.
+     - The Monte Carlo comparison of ``doe analyse`` compares the mean as well
+       as the sigma, each at 1 - 0.05/12, and quotes array yield only as a
+       lower bound from the kit mean and sigma at their pessimistic ends at
+       that level, which is stricter than 95 %, with the normal distribution
+       named.
+     - ``make compare`` in ``.ci/run`` on a clean clone of commit 915311e
+       ("doe, the DOE sizing tool method", section 22), doe_compare.test
+       yield_hand, yield_upper_row and the compare_sigma and compare_mean
+       cases. The write margin is not compared while its q-side model is
+       rejected, pending row ``doe:analyse:mc:wm:write_*``.
 
 4. Pull-down sweep for the planted fault
 ========================================
@@ -310,9 +318,8 @@ variants_sim_stale_values fail on the scripts of commit 5a3fa6c and pass now.
 Section 6 of "Design Review of the Sizing Flow and 8T Bitcell Plan" gives the
 findings on the bitcell study at commit 64038d7, and its section 7 those of
 the review of the analysis work orders. Those that the work so far covers are
-listed below. DR-27, DR-29, DR-30, DR-34 and DR-35 in part belong to the
-worst-case search and the sizing step, which are not built yet and stand
-under doe:analyse:worst:* and doe:pick:*.
+listed below. DR-27 and DR-30 belong to the sizing step, which is not built
+yet and stands under doe:pick:*.
 
 .. list-table::
    :header-rows: 1
@@ -458,6 +465,42 @@ under doe:analyse:worst:* and doe:pick:*.
        paired_mean_low_past, paired_mean_high_past, paired_ratio_low_past and
        paired_ratio_high_past, and pitman_morgan_hand, pitman_morgan_ends and
        difference_interval_hand for the intervals.
+
+   * - DR-29
+     - A Newton search started at zero offsets stops there when the local part
+       has no linear term, and the ngspice check at the found set cannot show
+       the miss.
+     - high
+     - At each supply and temperature vertex the local part is solved exactly
+       as a trust-region subproblem from the eigenvalues of its Hessian, the
+       hard case included, and a projected Newton search starts from each
+       vertex's solution. Each worst set is simulated with its local part at
+       1, 2 and 3 sigma along its direction, and a zero direction fails.
+     - ``make test``, doe_worst.test trust_region_product,
+       trust_region_linear_and_square, trust_region_hard, scan_zero and
+       scan_zero_model. The planted fault no_hard_case fails
+       trust_region_product. ``make compare`` in ``.ci/run`` on a clean clone
+       of commit 86ed1e5 ("doe, the DOE sizing tool method", section 23).
+   * - DR-34
+     - The least value of -0.5 ab was placed at a = -b, where it is greatest.
+     - medium
+     - The tests put it at a = b = 2.12 with either sign, and a linear part
+       least at 3 sigma against its gradient.
+     - ``make test``, doe_worst.test trust_region_product (the sign of the
+       product of the two offsets is required positive), worst_product and
+       trust_region_linear.
+   * - DR-35
+     - The row doe:analyse:* covered every analysis miss, the Monte Carlo step
+       had no failing exit, and a design-point verdict could take a
+       sizing-study row.
+     - high
+     - The row is replaced by rows that name each miss, the design-point
+       verdict looks up doe:fit:point rows alone, and ``doe analyse`` ends on
+       its verdict line and exits 1 on a miss that has no row.
+     - ``make test``, doe_analyse.test point_verdict_sizing_row and
+       analyse_unlisted, doe_compare.test verdict_sigma_unlisted and
+       verdict_rejected_unlisted, doe_worst.test verdict_worst_unlisted. CI
+       runs ``make compare`` and fails on its exit.
 
 The four mutants of DR-25 and the cases that now fail on them are listed
 below.

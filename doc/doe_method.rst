@@ -20,9 +20,9 @@ runner calls xschem, ngspice and the shell.
 
 This note covers the core of the tool, which works on files, the runner,
 which turns a plan into a run table of bench figures with ngspice, the
-bitcell sizing study, the design-point study, the sensitivity ranking and the
-Monte Carlo comparison. The worst-case search and the sizing step are not
-built yet and stand in the pending list under ``doe:analyse:worst:*`` and
+bitcell sizing study, the design-point study, and its three analyses, the
+sensitivity ranking, the Monte Carlo comparison and the worst-case search.
+The sizing step is not built yet and stands in the pending list under
 ``doe:pick:*``.
 
 2. Commands
@@ -65,7 +65,7 @@ command                    does
                            point, simulates the two largest effects of each
                            ranked response, writes
                            ``build/doe/STUDY/analysis.md`` and ends on its
-                           verdict line (sections 21 and 22). ``-tables``,
+                           verdict line (sections 21 to 23). ``-tables``,
                            ``-report`` and ``-pending`` act as for ``doe
                            study``, and ``-checks FOLDER`` reads the tables
                            of the analysis's own runs from that folder
@@ -133,6 +133,12 @@ command                                        sets
 ``paired -runs N -seed S -mean M``             the paired reference, its
 ``-ratio {L H} -rounds R -added K``            tolerances and its rounds of
                                                local points
+``worst FIGURE -row R``                        a worst-case search of a
+                                               figure against the
+                                               specification's row R
+``worstcase -radius S -corners L``             the local sphere's radius in
+                                               sigmas and the kit corners
+                                               of the search
 =============================================  ==============================
 
 The factor kinds are size, supply, temperature, process and local. A size
@@ -1090,7 +1096,97 @@ while the bound on all 64 cells of the array meeting it is 66 % and 84 %.
 The bound is a lower bound under the normal assumption, and the row judges
 mean minus 3 sigma of 40 samples, so the two say different things.
 
-23. Tests
+23. Worst-case factor sets
+==========================
+
+``doe analyse`` searches, for each figure named by a ``worst`` line and at
+each corner of the ``worstcase`` line, the supply, temperature and local
+factors that minimise each side's design-point model ("Design-of-Experiments
+Sizing Flow and Dual-Port 8T Bitcell on SG13G2", section 6.4). The supply and
+temperature stay in their box, 1.08 to 1.32 V and -40 to 125 C, the process
+factors sit at the corner as in section 5, and the 32 local factors lie
+within a sphere of 3 sigma. ``studies/sram8t_point.tcl`` searches the hold
+SNM against hold_snm, the write margin against write_margin and the read
+current against read_current, at tt, ss, ff, sf and fs.
+
+A model is a quadratic on its fitted scale, so its constant, gradient and
+Hessian are read from its terms, and a log model is searched on its
+logarithm. At each of the four vertices of the supply and temperature box the
+local part, g'c + c'Hc / 2 with c within the sphere, is solved exactly as a
+trust-region subproblem. The eigenvalues of H come from cyclic Jacobi
+rotations. A positive definite part whose Newton point lies inside the
+sphere has its minimum there. Otherwise the minimum lies on the sphere at
+c = -(H + mu I)^-1 g for the one mu above the least eigenvalue's negative
+that puts c on the sphere, found by bisection. Where g has no part along the
+least eigenvector and the point at that bound lies inside the sphere, the
+hard case, a step along that eigenvector fills the sphere. A projected Newton
+search over supply, temperature and the local factors then starts from each
+vertex's solution, with the Hessian shifted to be positive definite, the box
+and the sphere as projections and a projected gradient step where the Newton
+step does not descend. The least of the four solutions and the four searches
+is the worst set. A search that started from zero offsets would stop there for
+a local part of -0.5 ab, whose least value, 2.25 below, lies at a = b = 2.12
+or a = b = -2.12, and for 0.3 a - 0.2 b^2 it would report -0.9 at a = -3
+against -1.91 at a = -0.75, b = 2.90 or -2.90. doe_worst.test holds both.
+
+Each set is simulated through the figure's bench, and so is its local part at
+1, 2 and 3 sigma along its direction at the same supply and temperature. A
+set whose local direction is zero cannot be scanned, and the analysis fails.
+The report gives the predicted and simulated figures side by side with their
+difference in the model's RMS held-out errors. A simulated worst case under
+its row's limit is a finding of the design, and a prediction further from its
+simulation than the model's largest held-out error is a miss of the model.
+Both are listed as ``doe:analyse:worst:SIDE:CORNER``, and for a two-sided
+figure its smaller side, taken at the set of the side predicted lower and
+simulated on both sides, as ``doe:analyse:worst:FIGURE:CORNER``. A figure
+with a rejected side is not formed and is listed the same way.
+
+The figures below come from ``make compare`` in ``.ci/run`` on a clean clone
+of commit 86ed1e5 on two cores, which ended in ``ANALYSIS OPEN``. Every set
+lies on the 3 sigma sphere at 1.08 V. The worst sets are listed below, in mV
+and uA, with their largest local offsets in sigma.
+
+======  ======  =====  ====================================  =========  =========  ======
+side    corner  temp   largest offsets                       predicted  simulated  diff.
+                                                                                   (RMS)
+======  ======  =====  ====================================  =========  =========  ======
+snm_q0  tt      125    dvt_pd_r -2.84, dvt_pd_l +0.60        352.1      351.2      +0.27
+snm_q1  tt      125    dvt_pd_l -2.87, dl_pd_l +0.52         352.7      351.1      +0.47
+snm_q0  ss      125    dvt_pd_r -2.75, dvt_pd_l +0.94        385.3      387.8      -0.76
+snm_q1  ss      125    dvt_pd_l -2.84, dvt_pd_r +0.64        388.3      387.3      +0.30
+snm_q0  ff      125    dvt_pd_r -2.90, dl_pd_r +0.45         312.6      316.8      -1.31
+snm_q1  ff      125    dvt_pd_l -2.87, dl_pd_l +0.55         310.8      316.8      -1.79
+snm_q0  sf      125    dvt_pd_r -2.80, dvt_pd_l +0.77        371.3      372.1      -0.27
+snm_q1  sf      125    dvt_pd_l -2.85, dvt_pd_r +0.53        372.8      372.1      +0.19
+snm_q0  fs      125    dvt_pd_r -2.88, dl_pd_r +0.46         331.3      327.4      +1.21
+snm_q1  fs      125    dvt_pd_l -2.87, dl_pd_l +0.54         331.0      327.3      +1.12
+wm_qb   tt      -40    dvt_ax_r +2.79, dvt_ax_l +0.69        339.3      343.6      -0.65
+wm_qb   ss      -40    dvt_ax_r +2.83, dvt_ax_l +0.64        286.5      288.6      -0.32
+wm_qb   ff      -40    dvt_ax_r +2.75, dvt_ax_l +0.74        391.9      396.6      -0.71
+wm_qb   sf      -40    dvt_ax_r +2.81, dvt_ax_l +0.66        295.9      298.6      -0.41
+wm_qb   fs      -40    dvt_ax_r +2.77, dvt_ax_l +0.71        382.6      387.6      -0.76
+iread   tt      125    dvt_ra +2.27, dvt_rd +1.47            35.48      35.40      +0.25
+iread   ss      -40    dvt_ra +2.38, dvt_rd +1.61            25.61      27.32      -5.82
+iread   ff      125    dvt_ra +2.30, dvt_rd +1.34            43.68      43.98      -1.03
+iread   sf      -40    dvt_ra +2.39, dvt_rd +1.55            30.59      31.33      -2.53
+iread   fs      125    dvt_ra +2.29, dvt_rd +1.40            39.44      39.56      -0.41
+======  ======  =====  ====================================  =========  =========  ======
+
+Every simulated worst case meets its row. The least are the hold SNM at ff,
+316.8 mV against 200 mV, the qb-side write margin at ss, 288.6 mV against
+250 mV, and the read current at ss, 27.32 uA against 15 uA. Each SNM lobe is
+least with the pull-down of its own side made stronger by nearly 3 sigma, the
+qb-side write margin with its access device ax_r weakened, and the read
+current with both read devices weakened. The scans follow the models along
+each direction, within 7.7 mV and 1.71 uA at every sigma. The read current at
+ss is least at -40 C, not at the 125 C of its row, and there its model is
+5.82 RMS errors, 1.71 uA, below the simulation, past its largest held-out
+error of 1.01 uA. That miss stands in the row doe:analyse:worst:iread:ss.
+The q-side write margin is not searched, because its model is rejected
+(section 20), so the write margin's smaller side is not formed at any corner
+and stands in the row ``doe:analyse:worst:wm:*``.
+
+24. Tests
 =========
 
 ``make test`` runs the tool's tests beside the bench tests. The cases are
@@ -1161,6 +1257,16 @@ doe_compare.test      the family intervals against their quantiles to four
                       verdicts of section 22 from committed tables,
                       among them missing and garbled kit and paired tables
                       and tables made at other widths
+doe_worst.test        the trust-region subproblem on the two local parts of
+                      section 23, a hard case, a linear part least at
+                      3 sigma against its gradient, an optimum inside the
+                      sphere, a convex part on the sphere and a rotated
+                      part against a scan of the circle, box vertices with
+                      unequal values in both orders, a supply least inside
+                      the box that only the Newton search finds, a log
+                      model, garbled models, the scan and its zero
+                      direction, study files, and the verdicts of section
+                      23 from committed tables
 ====================  ======================================================
 
 The run tables of ``doe_fit.test`` are generated by
@@ -1173,7 +1279,8 @@ with the effect of dvt_pd_l moved by 20 mV in ``missed/``, and the kit,
 paired and local-round tables of the comparison tests with unit normals
 drawn there, once as the polynomial predicts, once with the kit offsets
 doubled and 5 mV added to the paired and local runs, and once with 5 mV
-added to the paired runs alone. The one-line
+added to the paired runs alone, and the worst-case tables of the worst-case
+tests, once as the model predicts and once 30 mV off at the worst set. The one-line
 variants of the design-point test study are written from it by
 ``make_studies.tcl``. The pinned generator words
 and hypercube of ``tests/cases/doe/pinned/`` are computed again in Python
@@ -1186,4 +1293,7 @@ takes every effect of the ranking from +1 down to -1, and the faults check
 requires ``doe_analyse.test`` to fail with ``FAILED: rank_known_centre``.
 The planted fault swapped_chi_square_tails swaps the two chi-square
 quantiles of the sigma interval, and the faults check requires
-``doe_compare.test`` to fail with ``FAILED: family_sigma_bounds``.
+``doe_compare.test`` to fail with ``FAILED: family_sigma_bounds``. The
+planted fault no_hard_case skips the hard case of the trust-region
+subproblem, and the faults check requires ``doe_worst.test`` to fail with
+``FAILED: trust_region_product``.

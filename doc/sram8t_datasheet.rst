@@ -366,6 +366,26 @@ change the sign-off, but they show that the slow write corner holds the
 array's yield. The method note, section 22, gives the paired reference and
 the plots.
 
+The same run searched the worst case of each figure at each corner, over the
+supply and temperature box and local offsets within a sphere of 3 sigma, and
+simulated each worst set. The least simulated worst case of each figure is
+listed below.
+
+===========  ======  ==================  ==========  ==========  =========
+figure       corner  conditions          simulated   predicted   limit
+===========  ======  ==================  ==========  ==========  =========
+hold SNM     ff      1.08 V, 125 C       316.8 mV    310.8 mV    200 mV
+write, qb    ss      1.08 V, -40 C       288.6 mV    286.5 mV    250 mV
+read         ss      1.08 V, -40 C       27.32 uA    25.61 uA    15 uA
+===========  ======  ==================  ==========  ==========  =========
+
+Every worst set of every corner meets its row, in the ``make compare`` step
+of ``.ci/run`` on a clean clone of commit 86ed1e5. The read-current model
+misses its simulation at ss by more than its largest held-out error, and the
+q side of the write margin is not searched while its model is rejected. Both
+stand in ``signoff/pending``. The method note, section 23, gives every
+corner.
+
 10. Planted fault
 =================
 
@@ -389,12 +409,12 @@ three faults.
 The items below are not built yet and stand in ``signoff/pending``.
 
 - The 8x8 array, its layout, its LVS netlist and its pattern bench.
-- The worst-case search of the DOE tool and its sizing step, which replace
-  the hand sizing of section 3. The plans, the fit, the runner, the sizing
-  and design-point studies, the sensitivity ranking and the Monte Carlo
-  comparison are built.
-- The write-margin comparisons with the kit's Monte Carlo, which wait for an
-  accepted q-side model at the design point (section 9).
+- The sizing step of the DOE tool, which replaces the hand sizing of
+  section 3. The plans, the fit, the runner, the sizing and design-point
+  studies, the sensitivity ranking, the Monte Carlo comparison and the
+  worst-case search are built.
+- The write-margin comparisons with the kit's Monte Carlo and its worst case,
+  which wait for an accepted q-side model at the design point (section 9).
 - Accepted models of the q = 0 SNM lobe and the leakage in the sizing study,
   and of the q-side write margin and the leakage at the design point
   (section 9).

@@ -27,7 +27,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 
 ## 3. Commands
 
-The main job is the DOE study of the bitcell. It screens the 41 factors on a folded Plackett-Burman plan, fits a model of each figure on a Latin hypercube, checks each model on 100 held-out ngspice points and writes `build/doe/sram8t/report.md`. It ends on one verdict line. `DOE PASS` means every model is accepted, and `DOE OPEN` that each rejected model stands in `signoff/pending` as `doe:fit:RESPONSE` with its figure, and both exit 0. `DOE FAIL` exits 1. The design-point study and its analysis follow, the ranking, its ngspice check and the Monte Carlo comparison with the kit's 40-run Monte Carlo, in `build/doe/sram8t_point/analysis.md`, ending on `ANALYSIS PASS`, `OPEN` or `FAIL`. `make compare` runs the analysis alone on the design-point run tables committed in `tests/cases/doe/sram8t_point/`, as CI does. Beside them, `make signoff` builds the netlist and the layout of the cell and signs them off.
+The main job is the DOE study of the bitcell. It screens the 41 factors on a folded Plackett-Burman plan, fits a model of each figure on a Latin hypercube, checks each model on 100 held-out ngspice points and writes `build/doe/sram8t/report.md`. It ends on one verdict line. `DOE PASS` means every model is accepted, and `DOE OPEN` that each rejected model stands in `signoff/pending` as `doe:fit:RESPONSE` with its figure, and both exit 0. `DOE FAIL` exits 1. The design-point study and its analysis follow, the ranking, its ngspice check, the Monte Carlo comparison with the kit's 40-run Monte Carlo and the worst-case factor sets at the five corners, in `build/doe/sram8t_point/analysis.md`, ending on `ANALYSIS PASS`, `OPEN` or `FAIL`. `make compare` runs the analysis alone on the design-point run tables committed in `tests/cases/doe/sram8t_point/`, as CI does. Beside them, `make signoff` builds the netlist and the layout of the cell and signs them off.
 
     make doe
     make compare
