@@ -238,14 +238,20 @@ proc ::doe::study_factor {name low high kind} {
     return
 }
 
-proc ::doe::study_response {name args} {
+# A new name of a response or an analysis point
+proc ::doe::study_new_name {what key name} {
     variable study
     if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
-        error "response name '$name' is not a lower-case word"
+        error "$what name '$name' is not a lower-case word"
     }
-    if {[dict exists $study responses $name]} {
-        error "response $name is named twice"
+    if {[dict exists $study $key $name]} {
+        error "$what $name is named twice"
     }
+}
+
+proc ::doe::study_response {name args} {
+    variable study
+    study_new_name response responses $name
     set options [dict merge \
         [dict create transform none keep {} bench "" figure $name params {} flag "" role fitted unit ""] \
         [study_options "response $name" $args {-transform -keep -bench -figure -params -flag -role -unit}]]
@@ -375,12 +381,7 @@ proc ::doe::study_design {args} {
 # An analysis point of the design-point study
 proc ::doe::study_point {name args} {
     variable study
-    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
-        error "point name '$name' is not a lower-case word"
-    }
-    if {[dict exists $study points $name]} {
-        error "point $name is named twice"
-    }
+    study_new_name point points $name
     set options [dict merge [dict create corner "" at {}] \
         [study_options "point $name" $args {-responses -corner -at}]]
     if {![dict exists $options responses] || [llength [dict get $options responses]] == 0} {

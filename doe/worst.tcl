@@ -505,9 +505,15 @@ proc ::doe::worst_run {study root workers fitted runs} {
                 set simulated [lmap index [lsearch -all $points *] {lindex [dict get $table values $side] $index}]
                 set figures [figure_runs $derived $table $sides]
                 set local [lmap index $sphere {expr {[lindex [dict get $found point] $index] * $half}}]
-                set largest [lsort -real -decreasing -index 1 [lmap index $sphere value $local {
-                    list [dict get [lindex [dict get $study factors] $index] name] $value
-                }]]
+                set offsets [lrange [lsort -real -decreasing -index 1 [lmap index $sphere value $local {
+                    list [dict get [lindex [dict get $study factors] $index] name] [expr {abs($value)}] $value
+                }]] 0 2]
+                set conditions [dict create vdd "" temp ""]
+                foreach index $box {
+                    set factor [lindex [dict get $study factors] $index]
+                    dict set conditions [expr {[dict get $factor kind] eq "supply" ? "vdd" : "temp"}] \
+                        [decode $factor [lindex [dict get $found point] $index]]
+                }
                 set phrases {}
                 set value [lindex $simulated 0]
                 if {[lindex $figures 0] eq ""} {
@@ -524,11 +530,8 @@ proc ::doe::worst_run {study root workers fitted runs} {
                 dict set entry sides $side [dict create found $found points $points \
                     predicted $predicted simulated $simulated figures $figures \
                     rms [dict get $model heldout rms] largest [dict get $model heldout largest] \
-                    norm [norm $local] offsets [lrange [lsort -real -decreasing -index 1 \
-                        [lmap pair $largest {list [lindex $pair 0] [expr {abs([lindex $pair 1])}] [lindex $pair 1]}]] 0 2] \
-                    vdd [decode [lindex [dict get $study factors] [lindex $box 0]] [lindex [dict get $found point] [lindex $box 0]]] \
-                    temp [decode [lindex [dict get $study factors] [lindex $box 1]] [lindex [dict get $found point] [lindex $box 1]]] \
-                    phrases $phrases]
+                    norm [norm $local] offsets $offsets \
+                    vdd [dict get $conditions vdd] temp [dict get $conditions temp] phrases $phrases]
             }
             set phrases {}
             if {[llength $rejected] > 0} {
@@ -591,8 +594,17 @@ proc ::doe::worst_report {result number} {
             }] ", "]
             set difference [expr {[dict get $found rms] > 0.0
                 ? ([lindex $predicted 0] - [lindex $simulated 0]) / [dict get $found rms] : 0.0}]
-            lappend lines [format "| %s | %s | %.3f | %.1f | %.2f sigma | %s | %.4g | %.4g | %+.2f RMS |\
-                %s | %s | %s |" $side $corner [dict get $found vdd] [dict get $found temp] \
+            # A study without a supply or a temperature factor leaves its column empty.
+            set vdd  [dict get $found vdd]
+            set temp [dict get $found temp]
+            if {$vdd ne ""} {
+                set vdd [format %.3f $vdd]
+            }
+            if {$temp ne ""} {
+                set temp [format %.1f $temp]
+            }
+            lappend lines [format "| %s | %s | %s | %s | %.2f sigma | %s | %.4g | %.4g | %+.2f RMS |\
+                %s | %s | %s |" $side $corner $vdd $temp \
                 [dict get $found norm] $offsets [lindex $predicted 0] [lindex $simulated 0] $difference \
                 [join [lmap value [lrange $predicted 1 end] {format %.4g $value}] " / "] \
                 [join [lmap value [lrange $simulated 1 end] {format %.4g $value}] " / "] \
