@@ -397,11 +397,15 @@ at 198.776 mV at ff, 1.08 V and 125 C, 1.2 mV under the limit. A single
 
 The fault flip_coefficient_sign negates one fitted coefficient in the DOE
 tool's fit code of a copy, and the run's faults check saw the fit tests fail
-with ``FAILED: fit_linear_numpy``. The fault swapped_effect_sense, added
-later, takes every effect of the DOE tool's sensitivity ranking from +1 down
-to -1. The faults check of ``.ci/run`` on a clean clone of commit 02496e4 saw
-the analysis tests fail with ``FAILED: rank_known_centre`` and passed all
-three faults.
+with ``FAILED: fit_linear_numpy``. Three faults were added
+later, one for each analysis of the DOE tool. swapped_effect_sense takes
+every effect of the sensitivity ranking from +1 down to -1,
+swapped_chi_square_tails swaps the two chi-square quantiles of the Monte
+Carlo comparison's sigma interval, and no_hard_case skips the hard case of
+the worst-case search's trust-region subproblem. The faults check of
+``.ci/run`` on a clean clone of commit 9f8a7a3 saw ``FAILED:
+rank_known_centre``, ``FAILED: family_sigma_bounds`` and ``FAILED:
+trust_region_product`` and passed all five faults.
 
 11. Open items
 ==============
@@ -428,14 +432,16 @@ The steps of the CI run took the times below on two cores.
 ===============================  ========
 step                             time (s)
 ===============================  ========
-install                          1
-build netlist and layout         0
-tests                            48
-signoff                          130
-total                            179
+install                          0
+build netlist and layout         1
+tests                            65
+doe comparison                   173
+signoff                          167
+total                            406
 ===============================  ========
 
-The run was ``.ci/run`` on a clean clone of commit 02496e4 with an empty HOME,
+The run was ``.ci/run`` on a clean clone of commit 9f8a7a3 with an empty HOME,
 held to two cores with ``taskset``. The install step found every package
-present and installed nothing. The tests step passed 407 cases beside the one
-listed miss, and signoff ended in SIGNOFF OPEN with the array row pending.
+present and installed nothing. The tests step passed 495 cases beside the one
+listed miss, the DOE comparison ended in ANALYSIS OPEN, and signoff ended in
+SIGNOFF OPEN with the array row pending.
