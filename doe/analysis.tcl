@@ -120,23 +120,8 @@ proc ::doe::check_plan {study models point} {
 # The study cut down to the point's responses and their flags, with the check
 # plan as its only plan, so that only their benches run
 proc ::doe::check_study {study name point points} {
-    set keep [dict get $point responses]
-    foreach response $keep {
-        set flag [dict get $study responses $response flag]
-        if {$flag ne "" && $flag ni $keep} {
-            lappend keep $flag
-        }
-    }
-    set responses [dict create]
-    dict for {response settings} [dict get $study responses] {
-        if {$response in $keep} {
-            dict set responses $response $settings
-        }
-    }
-    dict set study responses $responses
-    dict set study sides [dict create]
-    dict set study plans [dict create check_$name [dict create kind coded points $points]]
-    return $study
+    return [figure_study $study [dict get $point responses] check_$name \
+        [dict create kind coded points $points]]
 }
 
 # Each check against the simulated effect, a miss where they part by more

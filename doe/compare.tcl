@@ -121,20 +121,15 @@ proc ::doe::figure_runs {study table sides} {
     set result {}
     set count [llength [dict get $table points]]
     for {set index 0} {$index < $count} {incr index} {
-        set value ""
+        set lost 0
         foreach flag $flags {
             if {[lindex [dict get $table values $flag] $index] != 1.0} {
-                set value lost
+                set lost 1
             }
         }
-        if {$value eq ""} {
-            set value [tcl::mathfunc::min {*}[lmap side $sides {
-                lindex [dict get $table values $side] $index
-            }]]
-        } else {
-            set value ""
-        }
-        lappend result $value
+        lappend result [expr {$lost ? "" : [tcl::mathfunc::min {*}[lmap side $sides {
+            lindex [dict get $table values $side] $index
+        }]]}]
     }
     return $result
 }
@@ -210,7 +205,7 @@ proc ::doe::polynomial_montecarlo {study models sides coded draws seed} {
 # Runs of a comparison
 # ------------------------------------------------------------------------------
 
-# The study cut down to the sides and their flags, with one plan
+# The study cut down to the given responses and their flags, with one plan
 proc ::doe::figure_study {study sides plan settings} {
     set keep $sides
     foreach side $sides {
@@ -235,19 +230,6 @@ proc ::doe::analysis_table {derived root plan workers runs} {
     }
     set stages [stage_run $derived $root $plan $workers [dict create] $runs]
     return [finished_table $derived [dict get $stages $plan path] [plan_reach $derived $plan]]
-}
-
-# The columns of the given responses of two run tables, one after the other
-proc ::doe::join_responses {first second responses} {
-    set joined [dict create \
-        path    "[dict get $first path] and [dict get $second path]" \
-        points  [concat [dict get $first points] [dict get $second points]] \
-        sources [concat [dict get $first sources] [dict get $second sources]]]
-    foreach response $responses {
-        dict set joined values $response [concat [dict get $first values $response] \
-            [dict get $second values $response]]
-    }
-    return $joined
 }
 
 # Mean interval in ngspice sigmas and sigma-ratio interval of the models
@@ -294,17 +276,18 @@ proc ::doe::compare_judge {kit_mean kit_sigma kit_count poly_mean poly_sigma alp
     lassign [mean_half_width $kit_count $alpha] half
     set ratio  [expr {$poly_sigma / $kit_sigma}]
     set offset [expr {($poly_mean - $kit_mean) / $kit_sigma}]
+    set sigma_agrees [expr {$ratio >= $ratio_low && $ratio <= $ratio_high}]
+    set mean_agrees  [expr {abs($offset) <= $half}]
     set phrases {}
-    if {$ratio < $ratio_low || $ratio > $ratio_high} {
+    if {!$sigma_agrees} {
         lappend phrases [format "sigma ratio %.3f" $ratio]
     }
-    if {abs($offset) > $half} {
+    if {!$mean_agrees} {
         lappend phrases [format "mean offset %+.3f sigma" $offset]
     }
     return [dict create ratio $ratio offset $offset ratio_low $ratio_low ratio_high $ratio_high \
-        half $half phrases $phrases agrees [expr {[llength $phrases] == 0}] \
-        sigma_agrees [expr {$ratio >= $ratio_low && $ratio <= $ratio_high}] \
-        mean_agrees [expr {abs($offset) <= $half}]]
+        half $half phrases $phrases agrees [expr {$sigma_agrees && $mean_agrees}] \
+        sigma_agrees $sigma_agrees mean_agrees $mean_agrees]
 }
 
 # Points of a round that varies only the local factors at the point
@@ -404,7 +387,7 @@ proc ::doe::compare_run {study root workers fitted runs} {
                     set base [dict get $model local_table]
                 }
                 set keep [dict keys [dict get $local_study responses]]
-                set table [join_responses $base $local_table $keep]
+                set table [join_tables $base $local_table $keep]
                 set refit [fit_and_judge $study $side [dict get $fitted screening $side kept] \
                     $table [dict get $fitted heldout_table]]
                 dict set refit rounds [dict get $model rounds]

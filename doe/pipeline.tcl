@@ -226,13 +226,19 @@ proc ::doe::fit_and_judge {study response kept fit_table heldout_table} {
     return $model
 }
 
-proc ::doe::join_tables {first second} {
+# Two run tables one after the other, in the given responses or in all of
+# the first's
+proc ::doe::join_tables {first second {responses {}}} {
+    if {[llength $responses] == 0} {
+        set responses [dict keys [dict get $first values]]
+    }
     set joined [dict create \
         path    "[dict get $first path] and [dict get $second path]" \
         points  [concat [dict get $first points] [dict get $second points]] \
         sources [concat [dict get $first sources] [dict get $second sources]]]
-    dict for {response values} [dict get $first values] {
-        dict set joined values $response [concat $values [dict get $second values $response]]
+    foreach response $responses {
+        dict set joined values $response [concat [dict get $first values $response] \
+            [dict get $second values $response]]
     }
     return $joined
 }

@@ -361,12 +361,10 @@ proc ::doe::worst_case {model base box sphere radius} {
     set form [model_quadratic $model]
     set best {}
     set starts {}
-    set corners {{-1.0 -1.0} {-1.0 1.0} {1.0 -1.0} {1.0 1.0}}
-    if {[llength $box] != 2} {
-        set corners [list [lrepeat [llength $box] 0.0]]
-        if {[llength $box] == 0} {
-            set corners {{}}
-        }
+    # Every vertex of the box, -1 or +1 in each of its factors
+    set corners {{}}
+    foreach index $box {
+        set corners [concat {*}[lmap vertex $corners {list [concat $vertex -1.0] [concat $vertex 1.0]}]]
     }
     foreach vertex $corners {
         set point $base

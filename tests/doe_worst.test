@@ -136,6 +136,12 @@ test worst_newton_inside_box {the least supply lies inside the box, found by New
     worst {1 vdd vdd^2 a} {0.09 -0.6 1.0 0.3}
 } -result {{0.30 -1.00} {3.00 0.00} -0.3000}
 
+test worst_one_box_factor {a box of the supply alone has two vertices} -body {
+    set found [doe::worst_case [model {1 vdd temp a} {0.0 1.0 5.0 0.3}] {0 0 0 0} {0} {2 3} 1.0]
+    list [llength [dict get $found starts]] [figures [lrange [dict get $found point] 0 2] %.2f] \
+        [format %.4f [dict get $found predicted]]
+} -result {2 {-1.00 0.00 -1.00} -1.3000}
+
 test worst_coupled {a local part that turns with the supply} -body {
     worst {1 vdd vdd*a} {0.0 0.1 1.0}
 } -result {{-1.00 -1.00} {3.00 0.00} -1.1000}
