@@ -65,14 +65,7 @@ proc ::doe::row_limit {rows name} {
 # ------------------------------------------------------------------------------
 
 proc ::doe::local_indices {study} {
-    set indices {}
-    set index 0
-    foreach factor [dict get $study factors] {
-        if {[dict get $factor kind] eq "local"} {
-            lappend indices $index
-        }
-        incr index
-    }
+    set indices [factor_columns [dict get $study factors] local]
     if {[llength $indices] == 0} {
         error "[dict get $study path]: the study has no local factor to draw"
     }
@@ -294,7 +287,7 @@ proc ::doe::compare_judge {kit_mean kit_sigma kit_count poly_mean poly_sigma alp
 proc ::doe::local_round_points {study coded paired round order} {
     set indices [local_indices $study]
     set rows [latin_hypercube [llength $indices] [dict get $paired added] \
-        [expr {[dict get $paired seed] + 100 * $round + $order}] 10]
+        [expr {[dict get $paired seed] + 100 * $round + $order}] 10 [range [llength $indices]]]
     return [lmap row $rows {
         set setting $coded
         foreach index $indices value $row {
@@ -389,7 +382,8 @@ proc ::doe::compare_run {study root workers fitted runs} {
                 set keep [dict keys [dict get $local_study responses]]
                 set table [join_tables $base $local_table $keep]
                 set refit [fit_and_judge $study $side [dict get $fitted screening $side kept] \
-                    $table [dict get $fitted heldout_table]]
+                    $table [dict get $fitted heldout_groups] \
+                    [lindex [dict get $fitted spread_tables] [dict get $model rounds]]]
                 dict set refit rounds [dict get $model rounds]
                 dict set refit local_table $table
                 dict set refit local_rounds $round

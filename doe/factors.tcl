@@ -42,6 +42,19 @@ proc ::doe::factor_names {factors} {
     return [lmap factor $factors {dict get $factor name}]
 }
 
+# Places of the factors of one kind, in table order
+proc ::doe::factor_columns {factors kind} {
+    set columns {}
+    set index 0
+    foreach factor $factors {
+        if {[dict get $factor kind] eq $kind} {
+            lappend columns $index
+        }
+        incr index
+    }
+    return $columns
+}
+
 proc ::doe::factor_find {factors name} {
     foreach factor $factors {
         if {[dict get $factor name] eq $name} {

@@ -10,6 +10,8 @@ namespace eval ::doe {
     # The brute-force sweep the study replaces: five corners, three
     # temperatures, two supplies and 1,000 mismatch samples for each bench.
     variable brute_force_points [expr {5 * 3 * 2 * 1000}]
+    # Held-out errors listed in the report for each model
+    variable largest_listed 3
 }
 
 # ------------------------------------------------------------------------------
@@ -49,7 +51,7 @@ proc ::doe::response_values {study table response indices} {
 
 # Whether a plan's local factors may lie past -1 and +1
 proc ::doe::plan_reach {study plan} {
-    return [expr {[dict get $study plans $plan kind] eq "paired"}]
+    return [expr {[dict get $study plans $plan kind] in {paired heldout_vertices}}]
 }
 
 # Runs a step on a table and names the table in any error
@@ -93,6 +95,37 @@ proc ::doe::plan_of_kind {study kind} {
     error "[dict get $study path]: the study has no $kind plan"
 }
 
+proc ::doe::plans_of_kind {study kind} {
+    return [dict keys [dict filter [dict get $study plans] script {name plan} {
+        expr {[dict get $plan kind] eq $kind}
+    }]]
+}
+
+# Points at an analysis point with each kept local factor of its responses at
+# -sigma and +sigma alone, in the study's factor order
+proc ::doe::tail_points {study kept point sigma} {
+    variable local_sigmas
+    set factors [dict get $study factors]
+    set names   [factor_names $factors]
+    set local   {}
+    foreach response [dict get $point responses] {
+        foreach name [dict get $kept $response] {
+            set index [lsearch -exact $names $name]
+            if {[dict get [lindex $factors $index] kind] eq "local" && $index ni $local} {
+                lappend local $index
+            }
+        }
+    }
+    set coded [expr {$sigma / $local_sigmas}]
+    set points {}
+    foreach index [lsort -integer $local] {
+        foreach level [list [expr {-$coded}] $coded] {
+            lappend points [lreplace [dict get $point coded] $index $index $level]
+        }
+    }
+    return $points
+}
+
 # ------------------------------------------------------------------------------
 # Stages
 # ------------------------------------------------------------------------------
@@ -131,14 +164,25 @@ proc ::doe::stage_run {study root plan workers stages tables} {
 # flag leaves a two-level run out of a folded design, its mirror run goes too,
 # because one run of a pair alone brings the two-factor aliases back.
 proc ::doe::screen {study table} {
-    set names  [factor_names [dict get $study factors]]
-    set corner {}
-    set centre {}
-    set index  0
+    set factors [dict get $study factors]
+    set names   [factor_names $factors]
+    set levels  [screening_levels $factors]
+    set corner  {}
+    set centre  {}
+    set index   0
+    # Each run in units of its factors' screening levels, so that a local
+    # factor at 1 sigma reads as -1 or +1
+    set units {}
     foreach point [dict get $table points] source [dict get $table sources] {
         set zero      1
         set two_level 1
-        foreach value $point {
+        set unit      {}
+        foreach value $point level $levels {
+            set value [expr {$value / $level}]
+            if {abs(abs($value) - 1.0) < 1e-9} {
+                set value [expr {$value > 0.0 ? 1.0 : -1.0}]
+            }
+            lappend unit $value
             if {$value != 0.0} {
                 set zero 0
             }
@@ -146,6 +190,7 @@ proc ::doe::screen {study table} {
                 set two_level 0
             }
         }
+        lappend units $unit
         if {$zero} {
             lappend centre $index
         } elseif {$two_level} {
@@ -159,7 +204,7 @@ proc ::doe::screen {study table} {
         error "[dict get $table path]: a screening table needs two-level runs and at least one\
             centre point, it has [llength $corner] and [llength $centre]"
     }
-    set mirrors [mirror_pairs [dict get $table points] $corner]
+    set mirrors [mirror_pairs $units $corner]
     set result [dict create]
     foreach response [fitted_responses $study] {
         set usable  [usable $study $table $response]
@@ -174,13 +219,14 @@ proc ::doe::screen {study table} {
         set values  [response_values $study $table $response $runs]
         set centres [response_values $study $table $response $middles]
         set effects [about_table $table "response $response" {
-            main_effects $names [pick [dict get $table points] $runs] $values
+            main_effects $names [pick $units $runs] $values
         }]
-        set pse [lenth_pse $effects]
+        set keep [screening_keep $effects $factors]
         dict set result $response [dict create \
             effects   $effects \
-            pse       $pse \
-            kept      [kept_factors $effects $pse] \
+            spreads   [dict get $keep spreads] \
+            pse       [dict get $keep pse] \
+            kept      [dict get $keep kept] \
             curvature [about_table $table "response $response" {curvature $values $centres}] \
             runs      [llength $runs] \
             centres   [llength $middles] \
@@ -190,8 +236,10 @@ proc ::doe::screen {study table} {
     return $result
 }
 
-# Fit on the runs of a table that a response may use
-proc ::doe::fit_response {study response kept table} {
+# Fit on the runs of a table that a response may use. The spread of the
+# held-out rule is taken over the usable runs of the spread table, the
+# fitting table itself where none is given.
+proc ::doe::fit_response {study response kept table {spread_table ""}} {
     set names  [factor_names [dict get $study factors]]
     set usable [usable $study $table $response]
     set values [pick [dict get $table values $response] $usable]
@@ -201,29 +249,90 @@ proc ::doe::fit_response {study response kept table} {
         choose_model $names [pick [dict get $table points] $usable] $values $kept \
             [dict get $study responses $response transform]
     }]
-    dict set model spread [about_table $table "response $response" {spread $values}]
+    if {$spread_table eq ""} {
+        set spread_table $table
+    }
+    set spread_values [pick [dict get $spread_table values $response] \
+        [usable $study $spread_table $response]]
+    dict set model spread [about_table $spread_table "response $response" {spread $spread_values}]
     dict set model used [llength $usable]
     return $model
 }
 
-# Fit on the hypercube runs a response may use, judged on its usable
-# held-out points
-proc ::doe::fit_and_judge {study response kept fit_table heldout_table} {
-    set model [fit_response $study $response $kept $fit_table]
-    set held      [usable $study $heldout_table $response]
-    set simulated [pick [dict get $heldout_table values $response] $held]
-    set predicted [predict $model [pick [dict get $heldout_table points] $held]]
-    set check [about_table $heldout_table "response $response" {
-        heldout_check $predicted $simulated [dict get $model spread]
-    }]
-    # The worst point is named by its place in the held-out plan.
-    dict set check worst_point [expr {[lindex $held [dict get $check worst_point]-1] + 1}]
-    dict set model heldout $check
-    dict set model heldout_used [llength $held]
-    dict set model heldout_predicted $predicted
-    dict set model heldout_simulated $simulated
-    dict set model heldout_indices $held
+# Fit on the runs a response may use, judged on its usable points of each
+# held-out group that holds it. Every group is judged by the same rule and a
+# miss in any one rejects the model. The first group gives the RMS error.
+proc ::doe::fit_and_judge {study response kept fit_table groups {spread_table ""}} {
+    variable largest_listed
+    set model  [fit_response $study $response $kept $fit_table $spread_table]
+    set checks [dict create]
+    set errors {}
+    dict for {group table} $groups {
+        if {![dict exists $table values $response]} {
+            continue
+        }
+        set held      [usable $study $table $response]
+        set points    [pick [dict get $table points] $held]
+        set simulated [pick [dict get $table values $response] $held]
+        set predicted [predict $model $points]
+        set check [about_table $table "response $response" {
+            heldout_check $predicted $simulated [dict get $model spread]
+        }]
+        # The worst point is named by its place in the group's plan.
+        dict set check worst_point [expr {[lindex $held [dict get $check worst_point]-1] + 1}]
+        dict set check used      [llength $held]
+        dict set check predicted $predicted
+        dict set check simulated $simulated
+        dict set check indices   $held
+        dict set checks $group $check
+        foreach index $held point $points a $predicted b $simulated {
+            lappend errors [dict create group $group point [expr {$index + 1}] coded $point \
+                error [expr {abs($a - $b)}] share [expr {abs($a - $b) / [dict get $model spread]}]]
+        }
+    }
+    if {[dict size $checks] == 0} {
+        error "no held-out group holds response $response"
+    }
+    set first [lindex [dict values $checks] 0]
+    dict set model heldout [combine_checks $checks]
+    dict set model groups $checks
+    dict set model largest_errors [lrange [lsort -command ::doe::larger_error $errors] \
+        0 [expr {$largest_listed - 1}]]
+    dict set model heldout_used      [dict get $first used]
+    dict set model heldout_predicted [dict get $first predicted]
+    dict set model heldout_simulated [dict get $first simulated]
+    dict set model heldout_indices   [dict get $first indices]
     return $model
+}
+
+# Larger error first; equal errors keep their order
+proc ::doe::larger_error {first second} {
+    set a [dict get $first error]
+    set b [dict get $second error]
+    return [expr {$a > $b ? -1 : ($a < $b ? 1 : 0)}]
+}
+
+# The judgement of every group together: accepted when each group accepts,
+# the largest error of all, and the RMS error of the first group
+proc ::doe::combine_checks {checks} {
+    set accepted 1
+    set largest  -1.0
+    set worst    ""
+    dict for {group check} $checks {
+        if {![dict get $check accepted]} {
+            set accepted 0
+        }
+        if {[dict get $check largest] > $largest} {
+            set largest [dict get $check largest]
+            set worst   $group
+        }
+    }
+    set first [lindex [dict values $checks] 0]
+    set worst_check [dict get $checks $worst]
+    return [dict create accepted $accepted largest $largest \
+        largest_share [dict get $worst_check largest_share] \
+        worst_point [dict get $worst_check worst_point] worst_group $worst \
+        rms [dict get $first rms] rms_share [dict get $first rms_share]]
 }
 
 # Two run tables one after the other, in the given responses or in all of
@@ -266,29 +375,49 @@ proc ::doe::constraint_misses {study tables} {
 }
 
 # The smaller of the two side models against the smaller simulated side at
-# each held-out point. The spread is taken over the runs of the side with
-# more added points.
-proc ::doe::judge_sides {study models fit_tables} {
+# each point of every held-out group that judged both. The spread is taken
+# over the hypercube runs of the side with more added points.
+proc ::doe::judge_sides {study models spread_tables} {
     set figures [dict create]
     dict for {figure pair} [dict get $study sides] {
         lassign $pair first second
         set one   [dict get $models $first]
         set two   [dict get $models $second]
-        set table [lindex $fit_tables [expr {max([dict get $one rounds], [dict get $two rounds])}]]
-        if {[dict get $one heldout_indices] ne [dict get $two heldout_indices]
-                || [usable $study $table $first] ne [usable $study $table $second]} {
+        set table [lindex $spread_tables [expr {max([dict get $one rounds], [dict get $two rounds])}]]
+        if {[usable $study $table $first] ne [usable $study $table $second]} {
             dict set figures $figure [dict create skipped "its two sides use different points"]
             continue
         }
         set used [usable $study $table $first]
         set both [smaller_of [pick [dict get $table values $first] $used] \
                              [pick [dict get $table values $second] $used]]
-        dict set figures $figure [about_table $table "figure $figure" {
-            heldout_check \
-                [smaller_of [dict get $one heldout_predicted] [dict get $two heldout_predicted]] \
-                [smaller_of [dict get $one heldout_simulated] [dict get $two heldout_simulated]] \
-                [spread $both]
-        }]
+        set spread [about_table $table "figure $figure" {spread $both}]
+        set checks [dict create]
+        set skipped ""
+        dict for {group check} [dict get $one groups] {
+            if {![dict exists $two groups $group]} {
+                continue
+            }
+            set other [dict get $two groups $group]
+            if {[dict get $check indices] ne [dict get $other indices]} {
+                set skipped "its two sides use different points of group $group"
+                break
+            }
+            set judged [heldout_check \
+                [smaller_of [dict get $check predicted] [dict get $other predicted]] \
+                [smaller_of [dict get $check simulated] [dict get $other simulated]] $spread]
+            dict set judged worst_point [expr {[lindex [dict get $check indices] \
+                [dict get $judged worst_point]-1] + 1}]
+            dict set judged used [dict get $check used]
+            dict set checks $group $judged
+        }
+        if {$skipped ne ""} {
+            dict set figures $figure [dict create skipped $skipped]
+        } elseif {[dict size $checks] == 0} {
+            dict set figures $figure [dict create skipped "no held-out group judged both sides"]
+        } else {
+            dict set figures $figure [dict merge [combine_checks $checks] [dict create groups $checks]]
+        }
     }
     return $figures
 }
@@ -332,17 +461,50 @@ proc ::doe::study_run {study root workers {options {}}} {
 
     set stages [stage_run $study $root $hypercube_plan $workers $stages $tables]
     set stages [stage_run $study $root $heldout_plan $workers $stages $tables]
+    set vertex_plans  [plans_of_kind $study vertices]
+    set drawn_plans   [plans_of_kind $study heldout_vertices]
+    set tail_plans    [plans_of_kind $study tails]
+    foreach plan [concat $vertex_plans $drawn_plans] {
+        set stages [stage_run $study $root $plan $workers $stages $tables]
+    }
     set run_tables [dict create]
-    foreach plan [list $screening_plan $hypercube_plan $heldout_plan] {
-        dict set run_tables $plan [finished_table $study [dict get $stages $plan path]]
+    foreach plan [concat [list $screening_plan $hypercube_plan $heldout_plan] $vertex_plans $drawn_plans] {
+        dict set run_tables $plan [finished_table $study [dict get $stages $plan path] \
+            [plan_reach $study $plan]]
     }
 
-    set fit_table  [dict get $run_tables $hypercube_plan]
-    set fit_tables [list $fit_table]
+    # Held-out groups, each judged apart: the held-out hypercube, the drawn
+    # vertices and the tail points of each analysis point
+    set groups [dict create $heldout_plan [dict get $run_tables $heldout_plan]]
+    foreach plan $drawn_plans {
+        dict set groups $plan [dict get $run_tables $plan]
+    }
+    foreach plan $tail_plans {
+        dict for {name point} [dict get $study points] {
+            set points [tail_points $study $kept $point [dict get $study plans $plan sigma]]
+            if {[llength $points] == 0} {
+                continue
+            }
+            set derived [figure_study $study [dict get $point responses] ${plan}_$name \
+                [dict create kind coded points $points]]
+            set stages [stage_run $derived $root ${plan}_$name $workers $stages $tables]
+            dict set groups ${plan}_$name [finished_table $derived \
+                [dict get $stages ${plan}_$name path]]
+        }
+    }
+
+    # The vertices join the fit, and the spread comes from the hypercube alone.
+    set spread_table [dict get $run_tables $hypercube_plan]
+    set fit_table    $spread_table
+    foreach plan $vertex_plans {
+        set fit_table [join_tables $fit_table [dict get $run_tables $plan]]
+    }
+    set fit_tables    [list $fit_table]
+    set spread_tables [list $spread_table]
     set models [dict create]
     foreach response [fitted_responses $study] {
         set model [fit_and_judge $study $response [dict get $kept $response] \
-            $fit_table [dict get $run_tables $heldout_plan]]
+            $fit_table $groups $spread_table]
         dict set model rounds 0
         dict set models $response $model
     }
@@ -360,25 +522,27 @@ proc ::doe::study_run {study root workers {options {}}} {
         dict set study plans $plan [dict create kind heldout \
             runs [expr {[dict get $base runs] / 2}] \
             seed [expr {[dict get $base seed] + $extra_seed_offset + $round}] \
-            candidates [dict get $base candidates]]
+            candidates [dict get $base candidates] local [dict get $base local]]
         set stages [stage_run $study $root $plan $workers $stages $tables]
         dict set run_tables $plan [finished_table $study [dict get $stages $plan path]]
-        set fit_table [join_tables $fit_table [dict get $run_tables $plan]]
+        set fit_table    [join_tables $fit_table [dict get $run_tables $plan]]
+        set spread_table [join_tables $spread_table [dict get $run_tables $plan]]
         lappend fit_tables $fit_table
+        lappend spread_tables $spread_table
         foreach response $rejected {
             set model [fit_and_judge $study $response [dict get $kept $response] \
-                $fit_table [dict get $run_tables $heldout_plan]]
+                $fit_table $groups $spread_table]
             dict set model rounds $round
             dict set models $response $model
         }
     }
 
     set result [dict create study $study screening $screening models $models \
-        figures [judge_sides $study $models $fit_tables] stages $stages tables $tables \
+        figures [judge_sides $study $models $spread_tables] stages $stages tables $tables \
         constraints [constraint_misses $study $run_tables] \
         seconds [expr {([clock milliseconds] - $started) / 1000.0}] \
         benches [expr {$tables eq "" ? [llength [study_benches $study]] : 0}] sizes $sizes \
-        fit_tables $fit_tables heldout_table [dict get $run_tables $heldout_plan]]
+        fit_tables $fit_tables spread_tables $spread_tables heldout_groups $groups]
     dict set result verdict [study_verdict $result $rows [dict get $options pending]]
     if {[dict get $options report] ne ""} {
         dict set result report [write_text [dict get $options report] "[study_report $result]\n"]
@@ -532,9 +696,9 @@ proc ::doe::study_report {result} {
         }
     }
 
-    lappend lines "## 2. Screening" "" "Each response keeps the factors whose main effect\
-        exceeds twice Lenth's pseudo standard error (PSE) or is among the five largest, at\
-        most ten. Log responses are screened on their logarithm." ""
+    lappend lines "## 2. Screening" "" "Each response keeps the factors whose added spread\
+        exceeds twice Lenth's pseudo standard error (PSE) of the spreads or is among the five\
+        largest, at most ten. Log responses are screened on their logarithm." ""
     lappend lines {*}[screening_lines [dict get $result screening] "### 2.%d %s"]
 
     lappend lines "## 3. Models" ""
@@ -553,12 +717,14 @@ proc ::doe::study_report {result} {
         }
         lappend lines {*}[coefficient_lines $model] "" {*}[indicator_lines $model]
         lappend lines [format "| held-out points | %d |" [dict get $model heldout_used]]
-        lappend lines [format "| largest held-out error | %.6g (%.1f %%, held-out point %d) |" \
+        lappend lines [format "| largest held-out error | %.6g (%.1f %%, %s point %d) |" \
             [dict get $check largest] [expr {100.0 * [dict get $check largest_share]}] \
-            [dict get $check worst_point]]
+            [dict get $check worst_group] [dict get $check worst_point]]
         lappend lines [format "| RMS held-out error | %.6g (%.1f %%) |" [dict get $check rms] \
             [expr {100.0 * [dict get $check rms_share]}]]
         lappend lines "| verdict | [expr {[dict get $check accepted] ? "accepted" : "rejected"}] |" ""
+        lappend lines {*}[group_lines [dict get $model groups]] ""
+        lappend lines {*}[largest_lines $study [dict get $model largest_errors]] ""
         lappend lines {*}[candidate_lines $model] ""
     }
 
@@ -572,6 +738,7 @@ proc ::doe::study_report {result} {
             continue
         }
         lappend lines [heldout_sentence "For $figure, the smaller of the two side models" $check] ""
+        lappend lines {*}[group_lines [dict get $check groups]] ""
     }
 
     lappend lines "## 5. Constraints" ""
@@ -608,4 +775,58 @@ proc ::doe::study_report {result} {
     }
     lappend lines "" "DOE [dict get $verdict verdict]"
     return [join $lines "\n"]
+}
+
+# Each held-out group's verdict, the spread being that of the hypercube runs
+proc ::doe::group_lines {groups} {
+    set lines [list "Each held-out group is judged apart against 10 % of the spread of the\
+        hypercube runs." "" "| group | points | largest error | share | at point | RMS error | verdict |" \
+        "|---|---|---|---|---|---|---|"]
+    dict for {group check} $groups {
+        lappend lines [format "| %s | %d | %.6g | %.1f %% | %d | %.6g | %s |" $group \
+            [dict get $check used] [dict get $check largest] \
+            [expr {100.0 * [dict get $check largest_share]}] [dict get $check worst_point] \
+            [dict get $check rms] [expr {[dict get $check accepted] ? "accepted" : "rejected"}]]
+    }
+    return $lines
+}
+
+# The largest held-out errors with the conditions of their points
+proc ::doe::largest_lines {study errors} {
+    set lines [list "The largest held-out errors are below, with the local radius in sigma." "" \
+        "| group | point | error | share | vdd | temp | nproc | pproc | local radius |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    foreach entry $errors {
+        set conditions [point_conditions $study [dict get $entry coded]]
+        lappend lines [format "| %s | %d | %.6g | %.1f %% | %s | %s | %s | %s | %s |" \
+            [dict get $entry group] [dict get $entry point] [dict get $entry error] \
+            [expr {100.0 * [dict get $entry share]}] {*}[lmap name {vdd temp nproc pproc radius} {
+                dict get $conditions $name
+            }]]
+    }
+    return $lines
+}
+
+# Supply, temperature, process and local radius of a coded point, each "-"
+# where the study has no such factor
+proc ::doe::point_conditions {study coded} {
+    set conditions [dict create vdd - temp - nproc - pproc - radius -]
+    set squares 0.0
+    set local   0
+    foreach factor [dict get $study factors] value $coded {
+        set physical [decode $factor $value]
+        switch -- [dict get $factor kind] {
+            supply      {dict set conditions vdd [format %.4g $physical]}
+            temperature {dict set conditions temp [format %.4g $physical]}
+            process     {dict set conditions [dict get $factor name] [format %.3g $physical]}
+            local {
+                set squares [expr {$squares + $physical * $physical}]
+                incr local
+            }
+        }
+    }
+    if {$local > 0} {
+        dict set conditions radius [format %.2f [expr {sqrt($squares)}]]
+    }
+    return $conditions
 }

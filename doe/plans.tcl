@@ -6,6 +6,8 @@
 # not cyclic: its first nine rows are given in three blocks A, B and C of nine
 # columns, and the next rows are C A B and B C A.
 namespace eval ::doe {
+    # A local factor's coded -1 to +1 spans this many sigmas either side.
+    variable local_sigmas 3.0
     variable burman_cyclic {
         12  ++-+++---+-
         20  ++--++++-+-+----++-
@@ -135,18 +137,39 @@ proc ::doe::full_factorial {factor_count levels} {
 # ------------------------------------------------------------------------------
 
 # Points sit at stratum centres, so each column holds one point per stratum.
-proc ::doe::hypercube_candidate {factor_count runs} {
+# A column named in normal takes the stratum's normal score instead.
+proc ::doe::hypercube_candidate {factor_count runs {normal {}} {scores {}}} {
+    set uniform [lmap stratum [range $runs] {expr {(2.0 * $stratum + 1.0) / $runs - 1.0}}]
+    if {[llength $normal] > 0 && [llength $scores] != $runs} {
+        set scores [normal_scores $runs]
+    }
     set columns {}
     for {set factor 0} {$factor < $factor_count} {incr factor} {
-        lappend columns [lmap stratum [random::permutation $runs] {
-            expr {(2.0 * $stratum + 1.0) / $runs - 1.0}
-        }]
+        set levels [expr {$factor in $normal ? $scores : $uniform}]
+        lappend columns [lmap stratum [random::permutation $runs] {lindex $levels $stratum}]
     }
     set rows {}
     for {set run 0} {$run < $runs} {incr run} {
         lappend rows [lmap column $columns {lindex $column $run}]
     }
     return $rows
+}
+
+proc ::doe::range {count} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values $index
+    }
+    return $values
+}
+
+# Normal quantiles of the stratum centres, (i - 0.5)/n, coded as z/3 so that
+# a local factor's -1 to +1 spans -3 to +3 sigma
+proc ::doe::normal_scores {runs} {
+    variable local_sigmas
+    return [lmap stratum [range $runs] {
+        expr {[normal_quantile [expr {($stratum + 0.5) / $runs}]] / $local_sigmas}
+    }]
 }
 
 proc ::doe::least_distance {rows} {
@@ -184,7 +207,7 @@ proc ::doe::maximin_pick {candidates} {
     return $best
 }
 
-proc ::doe::latin_hypercube {factor_count runs seed candidates} {
+proc ::doe::latin_hypercube {factor_count runs seed candidates {normal {}}} {
     foreach {name value} [list "factor count" $factor_count runs $runs candidates $candidates] {
         if {![string is entier -strict $value] || $value < 1} {
             error "hypercube $name '$value' is not a whole number above zero"
@@ -193,10 +216,16 @@ proc ::doe::latin_hypercube {factor_count runs seed candidates} {
     if {$runs < 2} {
         error "a hypercube needs at least two runs"
     }
+    foreach column $normal {
+        if {![string is entier -strict $column] || $column < 0 || $column >= $factor_count} {
+            error "hypercube normal column '$column' is not one of the $factor_count columns"
+        }
+    }
+    set scores [expr {[llength $normal] > 0 ? [normal_scores $runs] : {}}]
     random::seed $seed
     set drawn {}
     for {set candidate 0} {$candidate < $candidates} {incr candidate} {
-        lappend drawn [hypercube_candidate $factor_count $runs]
+        lappend drawn [hypercube_candidate $factor_count $runs $normal $scores]
     }
     return [lindex $drawn [maximin_pick $drawn]]
 }

@@ -29,7 +29,8 @@ proc ::doe::fit_study {study table_path {heldout_path ""}} {
     set results [dict create]
     foreach response [fitted_responses $study] {
         if {$heldout_path ne ""} {
-            set model [fit_and_judge $study $response [dict get $kept $response] $table $heldout]
+            set model [fit_and_judge $study $response [dict get $kept $response] $table \
+                [dict create heldout $heldout]]
         } else {
             set model [fit_response $study $response [dict get $kept $response] $table]
         }
@@ -134,10 +135,14 @@ proc ::doe::candidate_lines {model} {
 
 proc ::doe::heldout_sentence {subject check} {
     set verdict [expr {[dict get $check accepted] ? "accepts" : "rejects"}]
+    set place "held-out point [dict get $check worst_point]"
+    if {[dict exists $check worst_group]} {
+        set place "point [dict get $check worst_point] of [dict get $check worst_group]"
+    }
     return [format "%s %s the model. The largest error is %.6g (%.1f %% of the spread,\
-        at held-out point %d) and the RMS error %.6g (%.1f %%)." \
+        at %s) and the RMS error %.6g (%.1f %%)." \
         $subject $verdict [dict get $check largest] \
-        [expr {100.0 * [dict get $check largest_share]}] [dict get $check worst_point] \
+        [expr {100.0 * [dict get $check largest_share]}] $place \
         [dict get $check rms] [expr {100.0 * [dict get $check rms_share]}]]
 }
 
@@ -157,14 +162,18 @@ proc ::doe::screening_lines {screening title} {
         lappend lines "The main effects come from [dict get $screen runs] two-level runs,\
             [expr {[dict get $screen folded] ? "folded over" : "not folded over"}], and\
             [dict get $screen centres] centre points, with [dict get $screen left_out] runs\
-            left out." ""
-        lappend lines "| factor | effect | kept |" "|---|---|---|"
+            left out. A global factor's effect spans its range and a local factor's -1 to\
+            +1 sigma. The spread added is the standard deviation that the factor adds over\
+            the distribution the hypercube samples, the effect over the square root of 12\
+            for a global factor and over 2 for a local one." ""
+        lappend lines "| factor | effect | spread added | kept |" "|---|---|---|---|"
         dict for {name effect} [dict get $screen effects] {
-            lappend lines [format "| %s | %.6g | %s |" $name $effect \
+            lappend lines [format "| %s | %.6g | %.6g | %s |" $name $effect \
+                [dict get $screen spreads $name] \
                 [expr {$name in [dict get $screen kept] ? "yes" : "no"}]]
         }
-        lappend lines "" [format "The pseudo standard error is %.6g, and twice it %.6g." \
-            $pse [expr {2.0 * $pse}]]
+        lappend lines "" [format "The pseudo standard error of the spreads is %.6g, and twice\
+            it %.6g." $pse [expr {2.0 * $pse}]]
         lappend lines [format "The curvature is %.6g, %.1f %% of the spread of the two-level\
             runs, so a linear model %s." [dict get $curvature difference] \
             [expr {100.0 * [dict get $curvature share]}] \
@@ -175,8 +184,9 @@ proc ::doe::screening_lines {screening title} {
 
 proc ::doe::screen_report {study screening path} {
     set lines [list "# Screening of study [dict get $study name]" "" \
-        "The run table is $path. Each response keeps the factors whose main effect exceeds\
-        twice Lenth's pseudo standard error or is among the five largest, at most ten.\
+        "The run table is $path. Each response keeps the factors whose added spread exceeds\
+        twice Lenth's pseudo standard error of the spreads or is among the five largest, at\
+        most ten.\
         Log responses are screened on their logarithm. The curvature is the mean of the\
         two-level runs minus that of the centre points." ""]
     lappend lines {*}[screening_lines $screening "## %d. %s"]

@@ -92,6 +92,26 @@ proc ::doe::kept_factors {effects pse} {
     return [lrange $kept 0 [expr {$most_kept - 1}]]
 }
 
+# The standard deviation that each factor adds over the distribution the
+# hypercube samples: a global effect E over its whole uniform range adds
+# E^2/12, a local effect E over -1 to +1 sigma of a normal draw adds E^2/4.
+proc ::doe::effect_spreads {effects factors} {
+    set spreads [dict create]
+    dict for {name effect} $effects {
+        set kind [dict get [factor_find $factors $name] kind]
+        set variance [expr {$kind eq "local" ? $effect * $effect / 4.0 : $effect * $effect / 12.0}]
+        dict set spreads $name [expr {sqrt($variance)}]
+    }
+    return $spreads
+}
+
+# Kept factors of a response, judged on the spreads its effects add
+proc ::doe::screening_keep {effects factors} {
+    set spreads [effect_spreads $effects $factors]
+    set pse     [lenth_pse $spreads]
+    return [dict create spreads $spreads pse $pse kept [kept_factors $spreads $pse]]
+}
+
 # Mean of the two-level runs minus the mean of the centre points, and that
 # as a share of the spread of the two-level runs. The benches are
 # deterministic, so the centre points carry no pure error, and a linear model

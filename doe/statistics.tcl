@@ -164,6 +164,10 @@ proc ::doe::quantile_of {cdf probability low high} {
     return [expr {0.5 * ($low + $high)}]
 }
 
+proc ::doe::normal_quantile {probability} {
+    return [quantile_of ::doe::normal_cdf $probability -10.0 10.0]
+}
+
 proc ::doe::chi_square_quantile {probability freedom} {
     return [quantile_of [list ::doe::chi_square_cdf_of $freedom] $probability 0.0 [expr {2.0 * $freedom + 10.0}]]
 }

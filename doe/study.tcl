@@ -4,7 +4,7 @@
 
 namespace eval ::doe {
     variable study {}
-    variable plan_kinds {screening hypercube heldout factorial montecarlo points}
+    variable plan_kinds {screening hypercube heldout vertices heldout_vertices tails factorial montecarlo points}
     # (nproc, pproc) of the kit's five lv MOS libraries
     variable corner_positions {tt {0 0} ss {-1 -1} ff {1 1} sf {-0.5 0.5} fs {0.5 -0.5}}
 }
@@ -299,7 +299,7 @@ proc ::doe::study_plan {name args} {
     if {[dict exists $study plans $name]} {
         error "plan $name is named twice"
     }
-    set options [study_options "plan $name" $args {-kind -runs -centre -seed -candidates -levels -corner -physical -fold}]
+    set options [study_options "plan $name" $args {-kind -runs -centre -seed -candidates -levels -corner -physical -fold -corners -sigma -local}]
     if {![dict exists $options kind] || [dict get $options kind] ni $plan_kinds} {
         error "plan $name: -kind is one of [join $plan_kinds {, }]"
     }
@@ -307,6 +307,9 @@ proc ::doe::study_plan {name args} {
         screening {centre}
         hypercube {runs seed candidates}
         heldout   {runs seed candidates}
+        vertices  {}
+        heldout_vertices {seed}
+        tails     {sigma}
         factorial {levels}
         montecarlo {runs seed corner}
         points    {physical}
@@ -317,9 +320,39 @@ proc ::doe::study_plan {name args} {
         }
     }
     dict for {option value} $options {
-        if {$option ni {kind corner physical fold}} {
+        if {$option ni {kind corner physical fold corners sigma local}} {
             study_whole "plan $name" -$option $value
         }
+    }
+    if {[dict exists $options corners]} {
+        if {[dict get $options kind] ni {vertices heldout_vertices}} {
+            error "plan $name: only a vertices plan names -corners"
+        }
+        if {[llength [dict get $options corners]] == 0} {
+            error "plan $name: -corners names no corner"
+        }
+        foreach corner [dict get $options corners] {
+            if {![dict exists $::doe::corner_positions $corner]} {
+                error "plan $name: corner $corner is not one of [join [dict keys $::doe::corner_positions] {, }]"
+            }
+        }
+    }
+    if {[dict get $options kind] in {hypercube heldout}} {
+        if {![dict exists $options local]} {
+            dict set options local normal
+        }
+        if {[dict get $options local] ni {normal uniform}} {
+            error "plan $name: -local '[dict get $options local]' is not normal or uniform"
+        }
+    } elseif {[dict exists $options local]} {
+        error "plan $name: only a hypercube or held-out plan names -local"
+    }
+    if {[dict exists $options sigma]} {
+        set sigma [number "plan $name, -sigma" [dict get $options sigma]]
+        if {!($sigma > 0.0 && $sigma <= $::doe::local_sigmas)} {
+            error "plan $name: -sigma $sigma is not above 0 and at most $::doe::local_sigmas"
+        }
+        dict set options sigma $sigma
     }
     if {[dict get $options kind] eq "screening"} {
         if {[dict get $options centre] < 1} {
@@ -552,7 +585,10 @@ proc ::doe::study_points {study name} {
     set count   [llength $factors]
     switch -- [dict get $plan kind] {
         screening {
-            return [plackett_burman $count [dict get $plan centre] [dict get $plan fold]]
+            set levels [screening_levels $factors]
+            return [lmap row [plackett_burman $count [dict get $plan centre] [dict get $plan fold]] {
+                lmap value $row level $levels {expr {$value * $level}}
+            }]
         }
         factorial {
             return [full_factorial $count [dict get $plan levels]]
@@ -563,11 +599,32 @@ proc ::doe::study_points {study name} {
                 error "[dict get $study path]: plan $name: $message"
             }
             return [latin_hypercube $count [dict get $plan runs] \
-                [dict get $plan seed] [dict get $plan candidates]]
+                [dict get $plan seed] [dict get $plan candidates] [normal_columns $factors $plan]]
         }
         heldout {
             return [latin_hypercube $count [dict get $plan runs] \
-                [dict get $plan seed] [dict get $plan candidates]]
+                [dict get $plan seed] [dict get $plan candidates] [normal_columns $factors $plan]]
+        }
+        vertices {
+            return [vertex_points $study $name]
+        }
+        heldout_vertices {
+            set vertices [vertex_points $study $name]
+            set local    [factor_columns $factors local]
+            random::seed [dict get $plan seed]
+            set draws [random::normals [expr {[llength $vertices] * [llength $local]}]]
+            set start 0
+            return [lmap vertex $vertices {
+                foreach index $local draw [lrange $draws $start [expr {$start + [llength $local] - 1}]] {
+                    lset vertex $index [expr {$draw / $::doe::local_sigmas}]
+                }
+                incr start [llength $local]
+                set vertex
+            }]
+        }
+        tails {
+            error "[dict get $study path]: plan $name is drawn from the kept factors of screening,\
+                which doe study runs first"
         }
         montecarlo {
             set point [lrepeat $count 0]
@@ -600,4 +657,62 @@ proc ::doe::study_points {study name} {
             return $result
         }
     }
+}
+
+# The local columns of a hypercube plan that draws them as normal scores
+proc ::doe::normal_columns {factors plan} {
+    if {[dict exists $plan local] && [dict get $plan local] eq "uniform"} {
+        return {}
+    }
+    return [factor_columns $factors local]
+}
+
+# Screening level of each factor: the ends of its range, or 1 sigma either
+# side for a local factor, where a kit draw lies
+proc ::doe::screening_levels {factors} {
+    return [lmap factor $factors {
+        expr {[dict get $factor kind] eq "local" ? 1.0 / $::doe::local_sigmas : 1.0}
+    }]
+}
+
+# Every corner of the plan with every end of the supply and temperature
+# factors, the local factors at zero. Sizes must be fixed by the design.
+proc ::doe::vertex_points {study name} {
+    set factors [dict get $study factors]
+    set plan    [dict get $study plans $name]
+    if {[llength [factor_columns $factors size]] > 0} {
+        error "[dict get $study path]: plan $name: a vertices plan needs every size held by the design"
+    }
+    set process [factor_columns $factors process]
+    set corners {{}}
+    if {[llength $process] > 0} {
+        if {![dict exists $plan corners]} {
+            error "[dict get $study path]: plan $name: the study has process factors, so the plan names -corners"
+        }
+        if {[lsort [lmap index $process {dict get [lindex $factors $index] name}]] ne {nproc pproc}} {
+            error "[dict get $study path]: plan $name: a corner sets nproc and pproc, and the process factors are\
+                [join [lmap index $process {dict get [lindex $factors $index] name}] {, }]"
+        }
+        set corners [dict get $plan corners]
+    } elseif {[dict exists $plan corners]} {
+        error "[dict get $study path]: plan $name names -corners, and the study has no process factors"
+    }
+    set points {}
+    foreach corner $corners {
+        set base [lrepeat [llength $factors] 0.0]
+        if {$corner ne ""} {
+            lassign [dict get $::doe::corner_positions $corner] nproc pproc
+            foreach index $process {
+                lset base $index [expr {double([set [dict get [lindex $factors $index] name]])}]
+            }
+        }
+        set grown [list $base]
+        foreach index [concat [factor_columns $factors supply] [factor_columns $factors temperature]] {
+            set grown [concat {*}[lmap point $grown {
+                list [lreplace $point $index $index -1.0] [lreplace $point $index $index 1.0]
+            }]]
+        }
+        lappend points {*}$grown
+    }
+    return $points
 }

@@ -43,3 +43,7 @@ point read_hot   -responses {iread}          -at {vdd 1.08 temp 125}
 plan screening  -kind screening  -centre 2
 plan hypercube  -kind hypercube  -runs 30  -seed 11  -candidates 10
 plan heldout    -kind heldout    -runs 10  -seed 12  -candidates 10
+
+plan vertices          -kind vertices
+plan heldout_vertices  -kind heldout_vertices  -seed 12
+plan tails             -kind tails             -sigma 3

@@ -72,5 +72,5 @@ sides wm   wm_q    wm_qb
 # points, so the held-out set has 100 (design review DR-19). Ten kept factors
 # and 31 linear ones give 97 terms, so the hypercube needs 194 runs.
 plan screening  -kind screening  -centre 4
-plan hypercube  -kind hypercube  -runs 200  -seed 1  -candidates 50
-plan heldout    -kind heldout    -runs 100  -seed 2  -candidates 50
+plan hypercube  -kind hypercube  -runs 200  -seed 1  -candidates 50  -local normal
+plan heldout    -kind heldout    -runs 100  -seed 2  -candidates 50  -local normal

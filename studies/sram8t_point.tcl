@@ -93,7 +93,19 @@ worstcase  -radius 3  -corners {tt ss ff sf fs}
 # ------------------------------------------------------------------------------
 
 # Seeds apart from those of studies/sram8t.tcl. Ten kept factors and 26
-# linear ones give 92 terms, so the hypercube needs 184 runs.
+# linear ones give 92 terms, so the hypercube needs 184 runs. The local
+# columns are normal scores, where the kit's own draws lie (design review
+# DR-36).
 plan screening  -kind screening  -centre 4
-plan hypercube  -kind hypercube  -runs 190  -seed 11  -candidates 50
-plan heldout    -kind heldout    -runs 100  -seed 12  -candidates 50
+plan hypercube  -kind hypercube  -runs 190  -seed 11  -candidates 50  -local normal
+plan heldout    -kind heldout    -runs 100  -seed 12  -candidates 50  -local normal
+
+# Every analysis is made at a vertex of supply, temperature and process,
+# which the hypercube seldom reaches, so the fit adds the 20 vertices at zero
+# offsets and the held-out set the same vertices with one normal draw each
+# (DR-38). A 100-point normal column reaches only 2.58 sigma, so the held-out
+# set also holds every kept local factor at -3 and +3 sigma at each analysis
+# point (DR-40).
+plan vertices          -kind vertices          -corners {tt ss ff sf fs}
+plan heldout_vertices  -kind heldout_vertices  -corners {tt ss ff sf fs}  -seed 12
+plan tails             -kind tails             -sigma 3

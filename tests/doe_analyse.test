@@ -270,7 +270,7 @@ test point_verdict_open {the rejected model under its design-point row} -body {
 
 test point_verdict_sizing_row {the rejected model under a sizing-study row only} -body {
     point_study pending_sizing_row
-} -match glob -result {1 {DOE FAIL} {{doe: rough is rejected at 13.8 % of its spread and */pending_sizing_row has no row doe:fit:point:rough}}}
+} -match glob -result {1 {DOE FAIL} {{doe: rough is rejected at 13.7 % of its spread and */pending_sizing_row has no row doe:fit:point:rough}}}
 
 test point_report_widths {the study report names the design widths} -body {
     point_study pending_point

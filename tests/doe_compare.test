@@ -360,11 +360,11 @@ test verdict_sigma_listed {both sigma misses under one row giving both figures} 
 
 test verdict_sigma_unlisted {sigma misses without their rows} -body {
     analyse compare.tcl compare_missed pending_point
-} -result {1 {ANALYSIS FAIL} {{doe: the analysis misses at doe:analyse:mc:exact:cold (sigma ratio 0.523) and pending_point has no row doe:analyse:mc:exact:cold} {doe: the analysis misses at doe:analyse:mc:exact:hot (sigma ratio 0.593) and pending_point has no row doe:analyse:mc:exact:hot}}}
+} -result {1 {ANALYSIS FAIL} {{doe: the analysis misses at doe:analyse:mc:exact:cold (sigma ratio 0.522) and pending_point has no row doe:analyse:mc:exact:cold} {doe: the analysis misses at doe:analyse:mc:exact:hot (sigma ratio 0.584) and pending_point has no row doe:analyse:mc:exact:hot}}}
 
 test verdict_sigma_wrong_figure {a row that gives one of the two figures} -body {
     analyse compare.tcl compare_missed pending_compare_wrong
-} -result {1 {ANALYSIS FAIL} {{doe: pending_compare_wrong line 3: the row doe:analyse:mc:exact:* does not give sigma ratio 0.593}}}
+} -result {1 {ANALYSIS FAIL} {{doe: pending_compare_wrong line 3: the row doe:analyse:mc:exact:* does not give sigma ratio 0.584}}}
 
 test verdict_stale {a comparison row where every comparison agrees} -body {
     analyse compare.tcl compare_runs pending_compare_missed
@@ -383,7 +383,7 @@ test verdict_paired_mended {the rounds of local points mend the paired miss} -bo
         -checks [file join $cases compare_missed] -pending [file join $cases pending_compare_missed] \
         -report [file join $scratch analysis.md]] status output
     lsearch -all -inline -glob [split $output "\n"] {exact:* paired *}
-} -result {{exact:cold       paired mean -0.028 to -0.020 sigma, ratio 0.997 to 1.005, 1 rounds, agrees} {exact:hot        paired mean -0.029 to -0.023 sigma, ratio 0.993 to 0.997, 1 rounds, agrees}}
+} -result {{exact:cold       paired mean -0.046 to -0.025 sigma, ratio 0.988 to 1.010, 1 rounds, agrees} {exact:hot        paired mean -0.039 to -0.018 sigma, ratio 0.974 to 0.991, 1 rounds, agrees}}
 
 test verdict_rejected_listed {a comparison of a rejected model, listed} -body {
     analyse compare_rough.tcl compare_rough pending_compare_rough

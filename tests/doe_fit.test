@@ -260,7 +260,8 @@ test table_fit_no_keep {more than ten factors and no kept list} -body {
 test table_worst_point_in_plan {the worst held-out point is named by its plan place} -body {
     set flagged [doe::study_read [file join $cases flagged.tcl]]
     set table   [doe::finished_table $flagged [file join $cases flagged.csv]]
-    set model   [doe::fit_and_judge $flagged linear [doe::factor_names [dict get $flagged factors]] $table $table]
+    set model   [doe::fit_and_judge $flagged linear [doe::factor_names [dict get $flagged factors]] $table \
+        [dict create heldout $table]]
     set worst 0
     set largest -1.0
     foreach index [doe::usable $flagged $table linear] {

@@ -164,6 +164,19 @@ proc strata {rows} {
     return [lsort -unique $result]
 }
 
+# Whether each named column holds every normal score of the run count once,
+# to the twelve digits of a plan file
+proc normal_columns {rows columns runs} {
+    set scores [lmap value [doe::normal_scores $runs] {format %.10f $value}]
+    foreach column $columns {
+        set values [lsort -real [lmap row $rows {lindex $row $column}]]
+        if {[lmap value $values {format %.10f $value}] ne $scores} {
+            return 0
+        }
+    }
+    return 1
+}
+
 test hypercube_strata {one point per stratum in every column} -body {
     strata [doe::latin_hypercube 10 140 1 5]
 } -result 1
@@ -423,10 +436,16 @@ test front_hypercube_repeats {140-run hypercube for ten factors, twice the same}
     bin_doe plan $study -out [file join $scratch second]
     set first  [file join $scratch first hypercube.csv]
     set second [file join $scratch second hypercube.csv]
-    set rows [doe::plan_read $first [dict get [doe::study_read $study] factors]]
-    list [llength $rows] [strata $rows] \
+    set factors [dict get [doe::study_read $study] factors]
+    set rows [doe::plan_read $first $factors]
+    set local [doe::factor_columns $factors local]
+    set global [lmap row $rows {lmap value $row index [doe::range [llength $row]] {
+        if {$index in $local} continue
+        set value
+    }}]
+    list [llength $rows] [strata $global] [normal_columns $rows $local 140] \
         [string equal [exec cat $first] [exec cat $second]]
-} -result {140 1 1}
+} -result {140 1 1 1}
 
 test front_not_built {later subcommands exit non-zero} -body {
     lindex [bin_doe pick [file join $root studies sram8t.tcl]] 0

@@ -177,7 +177,7 @@ test screen_unfolded_alias_third {the interaction in the other columns of the 12
 proc kept_of {report response} {
     set section [lindex [regexp -inline "## \[0-9\]+\\. $response\n(.*?)(\n## |\$)" $report] 1]
     set kept {}
-    foreach {-> name} [regexp -all -inline -line {^\| (\w+) \| \S+ \| yes \|$} $section] {
+    foreach {-> name} [regexp -all -inline -line {^\| (\w+) \| \S+ \| \S+ \| yes \|$} $section] {
         lappend kept $name
     }
     return $kept
@@ -202,10 +202,10 @@ test screen_unfolded_keeps_true_factors {the 12-run design keeps a, b, c and d} 
 test screen_report_sections {a section for each fitted response, its PSE and curvature} -body {
     set report [read_file [file join $scratch folded.md]]
     list [regexp -all {\n## [0-9]+\. (y|w)\n} $report] \
-        [regexp -all {\| factor \| effect \| kept \|} $report] \
-        [regexp -all {The pseudo standard error is [-0-9.e]+, and twice it [-0-9.e]+\.} $report] \
+        [regexp -all {\| factor \| effect \| spread added \| kept \|} $report] \
+        [regexp -all {The pseudo standard error of the spreads is [-0-9.e]+, and twice\s+it [-0-9.e]+\.} $report] \
         [regexp -all {The curvature is [-0-9.e]+, [0-9.]+ % of the spread} $report] \
-        [regexp -all -line {^\| [a-j] \| \S+ \| (yes|no) \|$} $report]
+        [regexp -all -line {^\| [a-j] \| \S+ \| \S+ \| (yes|no) \|$} $report]
 } -result {2 2 2 2 20}
 
 test screen_off_level {a point that is neither two-level nor a centre point} -body {
