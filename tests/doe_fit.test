@@ -182,6 +182,89 @@ test select_unknown_kept {a kept factor outside the plan} -body {
 } -result {kept factor gate is not a factor of the plan}
 
 # ------------------------------------------------------------------------------
+# Held-out groups
+# ------------------------------------------------------------------------------
+
+set runs_table    [doe::finished_table $study [file join $cases runs.csv]]
+set heldout_table [doe::finished_table $study [file join $cases heldout.csv]]
+
+# A table of one point, the first held-out point, whose linear value lies the
+# given share of the model's spread above its prediction
+proc one_point_group {model share} {
+    set point [lindex [dict get $::heldout_table points] 0]
+    set value [expr {[lindex [doe::predict $model [list $point]] 0] + $share * [dict get $model spread]}]
+    return [dict create path tails.csv points [list $point] sources {{tails.csv line 2}} \
+        values [dict create linear [list $value]]]
+}
+
+test group_tail_past_rule {a tail point just past 10 % of the spread rejects what the 100 points accept} -body {
+    set plain [doe::fit_and_judge $study linear $names $runs_table [dict create heldout $heldout_table]]
+    set past  [doe::fit_and_judge $study linear $names $runs_table \
+        [dict create heldout $heldout_table tails [one_point_group $plain 0.1001]]]
+    set inside [doe::fit_and_judge $study linear $names $runs_table \
+        [dict create heldout $heldout_table tails [one_point_group $plain 0.0999]]]
+    list [dict get $plain heldout accepted] [dict get $past groups heldout accepted] \
+        [dict get $past groups tails accepted] [dict get $past heldout accepted] \
+        [dict get $past heldout worst_group] [dict get $inside heldout accepted]
+} -result {1 1 0 0 tails 1}
+
+test group_spread_hypercube_alone {a vertex point outside the hypercube's range leaves the spread} -body {
+    set point [lindex [dict get $runs_table points] 0]
+    set vertex [dict create path vertices.csv points [list $point] sources {{vertices.csv line 2}} \
+        values [dict map {response values} [dict get $runs_table values] {list 1000.0}]]
+    set joined [doe::join_tables $runs_table $vertex]
+    set alone  [doe::fit_and_judge $study linear $names $runs_table [dict create heldout $heldout_table]]
+    set apart  [doe::fit_and_judge $study linear $names $joined [dict create heldout $heldout_table] $runs_table]
+    set wide   [doe::fit_and_judge $study linear $names $joined [dict create heldout $heldout_table]]
+    list [expr {[dict get $apart spread] == [dict get $alone spread]}] \
+        [expr {[dict get $wide spread] > 900.0}] [dict get $apart used]
+} -result {1 1 41}
+
+test group_response_absent {a group that does not hold the response is not judged for it} -body {
+    set model [doe::fit_and_judge $study linear $names $runs_table \
+        [dict create heldout $heldout_table other [dict create path other.csv points {} \
+            sources {} values [dict create quadratic {}]]]]
+    dict keys [dict get $model groups]
+} -result heldout
+
+# Two groups whose largest errors differ, in both orders
+proc group_check {largest point} {
+    return [dict create accepted [expr {$largest <= 1.0}] largest $largest worst_point $point \
+        largest_share [expr {$largest / 10.0}] rms 0.5 rms_share 0.05]
+}
+
+test combine_worst_first {the group with the larger error, given first} -body {
+    set combined [doe::combine_checks [dict create a [group_check 2.0 3] b [group_check 0.4 7]]]
+    dict get $combined worst_group
+} -result a
+
+test combine_worst_second {the group with the larger error, given second} -body {
+    set combined [doe::combine_checks [dict create a [group_check 0.4 7] b [group_check 2.0 3]]]
+    list [dict get $combined worst_group] [dict get $combined worst_point] \
+        [dict get $combined accepted] [dict get $combined rms]
+} -result {b 3 0 0.5}
+
+test largest_errors_order {the three largest held-out errors, largest first} -body {
+    set model [doe::fit_and_judge $study linear $names $runs_table [dict create heldout $heldout_table]]
+    set errors [lmap entry [dict get $model largest_errors] {dict get $entry error}]
+    set all {}
+    foreach a [dict get $model heldout_predicted] b [dict get $model heldout_simulated] {
+        lappend all [expr {abs($a - $b)}]
+    }
+    expr {$errors eq [lrange [lsort -real -decreasing $all] 0 2]}
+} -result 1
+
+test larger_error_both_orders {larger_error sorts unequal errors either way round} -body {
+    list [doe::larger_error {error 2.0} {error 1.0}] [doe::larger_error {error 1.0} {error 2.0}] \
+        [doe::larger_error {error 1.0} {error 1.0}]
+} -result {-1 1 0}
+
+test point_conditions_hand {supply, temperature and a local radius of sqrt(1 + 4)} -body {
+    set local [doe::study_read [file join $root studies smoke_point.tcl]]
+    doe::point_conditions $local {1.0 -1.0 0.333333333333333 -0.666666666666667}
+} -result {vdd 1.32 temp -40 nproc - pproc - radius 2.24}
+
+# ------------------------------------------------------------------------------
 # Study tables
 # ------------------------------------------------------------------------------
 

@@ -272,6 +272,94 @@ test coding_bad_number {an end that is no number} -body {
 } -result {factor vdd, high end: cell '1.3x' is not a number}
 
 # ------------------------------------------------------------------------------
+# Local factors
+# ------------------------------------------------------------------------------
+
+test normal_scores_four {four strata give -1.1503, -0.3186, +0.3186 and +1.1503 sigma} -body {
+    lmap score [doe::normal_scores 4] {format %.4f [expr {3.0 * $score}]}
+} -result {-1.1503 -0.3186 0.3186 1.1503}
+
+test normal_column_each_once {a normal column of a four-run hypercube holds each score once} -body {
+    set rows [doe::latin_hypercube 3 4 5 2 {1}]
+    list [lsort -real [lmap row $rows {format %.4f [expr {3.0 * [lindex $row 1]}]}]] \
+        [lsort -real [lmap row $rows {format %.4f [lindex $row 0]}]]
+} -result {{-1.1503 -0.3186 0.3186 1.1503} {-0.7500 -0.2500 0.2500 0.7500}}
+
+test normal_column_outside {a normal column that is no column of the plan} -body {
+    catch {doe::latin_hypercube 3 4 5 2 {3}} message
+    set message
+} -result {hypercube normal column '3' is not one of the 3 columns}
+
+test screening_local_levels {screening sets a local factor at -1 and +1 sigma, coded -1/3 and +1/3} -body {
+    set study  [doe::study_read [file join $root studies smoke_point.tcl]]
+    set points [doe::study_points $study screening]
+    set names  [doe::factor_names [dict get $study factors]]
+    lmap name {vdd dvt_pd_l} {
+        set index [lsearch -exact $names $name]
+        lsort -real -unique [lmap point $points {format %.6f [lindex $point $index]}]
+    }
+} -result {{-1.000000 0.000000 1.000000} {-0.333333 0.000000 0.333333}}
+
+test vertices_twenty {the vertex plan holds 20 distinct points at the corner values} -body {
+    set study   [doe::study_read [file join $root studies sram8t_point.tcl]]
+    set factors [dict get $study factors]
+    set points  [doe::study_points $study vertices]
+    set names   [doe::factor_names $factors]
+    set local   [doe::factor_columns $factors local]
+    set corners [lmap point $points {
+        list [lindex $point [lsearch $names nproc]] [lindex $point [lsearch $names pproc]]
+    }]
+    set ends [lsort -unique [lmap point $points {
+        list [lindex $point [lsearch $names vdd]] [lindex $point [lsearch $names temp]]
+    }]]
+    set offsets [lsort -unique [concat {*}[lmap point $points {
+        lmap index $local {lindex $point $index}
+    }]]]
+    list [llength $points] [llength [lsort -unique $points]] \
+        [lsort -unique $corners] [llength [lsearch -all $corners {-0.5 0.5}]] $ends $offsets
+} -result {20 20 {{-0.5 0.5} {-1.0 -1.0} {0.0 0.0} {0.5 -0.5} {1.0 1.0}} 4 {{-1.0 -1.0} {-1.0 1.0} {1.0 -1.0} {1.0 1.0}} 0.0}
+
+test vertices_drawn {the held-out vertices are the vertices with one normal draw each} -body {
+    set study   [doe::study_read [file join $root studies sram8t_point.tcl]]
+    set factors [dict get $study factors]
+    set local   [doe::factor_columns $factors local]
+    set plain   [doe::study_points $study vertices]
+    set drawn   [doe::study_points $study heldout_vertices]
+    set same    [lmap a $plain b $drawn {
+        expr {[lmap index [doe::range [llength $a]] {if {$index in $local} continue; lindex $a $index}]
+              eq [lmap index [doe::range [llength $b]] {if {$index in $local} continue; lindex $b $index}]}
+    }]
+    set zeros 0
+    foreach point $drawn {
+        foreach index $local {
+            if {[lindex $point $index] == 0.0} {
+                incr zeros
+            }
+        }
+    }
+    list [lsort -unique $same] $zeros [expr {$drawn eq [doe::study_points $study heldout_vertices]}]
+} -result {1 0 1}
+
+test vertices_sizes_refused {a vertices plan of a study that varies a size} -body {
+    set study [doe::study_read [file join $root studies sram8t.tcl]]
+    dict set study plans vertices [dict create kind vertices corners {tt ss}]
+    catch {doe::study_points $study vertices} message
+    set message
+} -match glob -result {*sram8t.tcl: plan vertices: a vertices plan needs every size held by the design}
+
+test local_garbled {a study whose local distribution name is garbled} -body {
+    bin_doe plan [file join $cases studies garbled_local.tcl] -out [file join $scratch garbled]
+} -match glob -result {1 {doe: */garbled_local.tcl line 10: plan hypercube: -local 'gausian' is not normal or uniform}}
+
+test local_uniform_kept {-local uniform draws the local columns as before} -body {
+    set study [doe::study_read [file join $root studies smoke_point.tcl]]
+    dict set study plans uniform [dict create kind hypercube runs 30 seed 11 candidates 10 local uniform]
+    dict set study plans normal  [dict create kind hypercube runs 30 seed 11 candidates 10 local normal]
+    list [expr {[doe::study_points $study uniform] eq [doe::latin_hypercube 4 30 11 10]}] \
+        [expr {[doe::study_points $study normal] eq [doe::latin_hypercube 4 30 11 10 {2 3}]}]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
 # Plan files
 # ------------------------------------------------------------------------------
 

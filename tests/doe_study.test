@@ -82,6 +82,47 @@ test kept_at_most_ten {twelve past twice the PSE keep ten} -body {
     doe::kept_factors $many 1.0
 } -result {a b c d e f g h i j}
 
+# Nine global effects of 100 to 108 mV fill nine of the ten places, twenty
+# null factors hold the pseudo standard error low, and two contenders, one
+# global and one local, compete for the tenth by the variance that each
+# adds: E^2/12 for a global effect, E^2/4 for a local one.
+proc contest {global local order} {
+    set factors {}
+    set effects {}
+    foreach index {1 2 3 4 5 6 7 8 9} {
+        lappend factors [doe::factor g$index -1 1 size]
+        lappend effects g$index [expr {99.0 + $index}]
+    }
+    for {set index 1} {$index <= 20} {incr index} {
+        lappend factors [doe::factor null$index -1 1 size]
+        lappend effects null$index [expr {0.1 + 0.01 * $index}]
+    }
+    set pair [list wide $global narrow $local]
+    if {$order eq "local first"} {
+        set pair [list narrow $local wide $global]
+    }
+    foreach {name effect} $pair {
+        lappend factors [doe::factor $name [expr {$name eq "wide" ? -1 : -3}] \
+            [expr {$name eq "wide" ? 1 : 3}] [expr {$name eq "wide" ? "size" : "local"}]]
+        lappend effects $name $effect
+    }
+    set keep [doe::screening_keep $effects $factors]
+    list [expr {"wide" in [dict get $keep kept]}] [expr {"narrow" in [dict get $keep kept]}] \
+        [format %.2f [expr {[dict get $keep spreads wide] ** 2}]] \
+        [format %.2f [expr {[dict get $keep spreads narrow] ** 2}]]
+}
+
+foreach order {"global first" "local first"} {
+    set tag [string map {" " _} $order]
+    test kept_local_over_global_$tag "a local 10 mV over a global 15 mV, $order" -body {
+        contest 15.0 10.0 $order
+    } -result {0 1 18.75 25.00}
+
+    test kept_global_over_local_$tag "a global 15 mV over a local 8 mV, $order" -body {
+        contest 15.0 8.0 $order
+    } -result {1 0 18.75 16.00}
+}
+
 # ------------------------------------------------------------------------------
 # Curvature
 # ------------------------------------------------------------------------------
