@@ -11,8 +11,9 @@ Design review of the 8T bitcell and DOE flow
 
 This table follows the findings DR-1 to DR-11 of "Design Review of the Sizing
 Flow and 8T Bitcell Plan", section 2, the cases of the second review of the
-plan, the cases of the review of the signed-off cell, and the findings DR-19
-and DR-22 to DR-25 of the same review's section 6. Each row gives the failing case in short, its severity, what the project
+plan, the cases of the review of the signed-off cell, the findings DR-19
+and DR-22 to DR-35 of the same review's sections 6 and 7, and DR-36 to DR-40
+of its sections 8 and 9. Each row gives the failing case in short, its severity, what the project
 did about it, and the test or run that covers it. A row is open where that test
 or run does not exist yet. Runs named as ``signoff run`` are the whole run of
 ``signoff/sram8t.toml`` that CI makes, and its items are named as they appear
@@ -535,3 +536,85 @@ cases were written, ``doe::write_text`` was found to move a file into a folder
 that had the target's name and to report success. It now refuses such a path
 (write_text_folder).
 
+
+7. Findings after the analysis studies
+======================================
+
+Section 8 of "Design Review of the Sizing Flow and 8T Bitcell Plan" gives the
+findings on the sensitivity, Monte Carlo and worst-case studies at the design
+point, and its section 9 the finding DR-40 of the review of the sampling work
+order. The figures below come from ``make doe`` on a clean clone of commit
+63862a7, run with an empty HOME on six workers, and from the ``make compare``
+step of ``.ci/run``. The rows are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-36
+     - The plans spread each of the 32 local factors uniformly over -3 to +3
+       sigma, 9.8 sigma from nominal at a typical point, and the q-side write
+       margin was rejected at 18.4 % on a two-step write at held-out point 8.
+     - high
+     - The hypercube and held-out plans draw the local columns as stratified
+       normal scores coded as z/3, screening sets local factors at -1/3 and
+       +1/3 coded, and the kept rule ranks effects by the variance each adds,
+       E^2/12 for a global effect and E^2/4 for a local one.
+     - ``make test``, doe_plans.test normal_scores_four,
+       normal_column_each_once, screening_local_levels, local_garbled and
+       local_uniform_kept, doe_study.test kept_local_over_global_* and
+       kept_global_over_local_* in both column orders. ``make doe`` accepts
+       wm_q at 6.3 % and wm_qb at 6.3 % of their spreads at the design point.
+   * - DR-37
+     - Verdicts rested on one held-out point each, and the report gave only
+       the largest error.
+     - medium
+     - The report lists each model's three largest held-out errors with the
+       point's group, supply, temperature, nproc, pproc and local radius in
+       sigma.
+     - ``make test``, doe_fit.test largest_errors_order,
+       larger_error_both_orders and point_conditions_hand. The fresh held-out
+       set under a new seed that the finding asks of each review is a review
+       step and was not run here.
+   * - DR-38
+     - The read-current model at ss, 1.08 V and -40 C missed its simulation
+       by 1.18 uA, because the hypercube seldom reaches the global vertices
+       where every analysis is made.
+     - medium
+     - The design-point fit adds the 20 vertices of the five corners, two
+       supplies and two temperatures at zero offsets, and the held-out set
+       the same vertices with one normal local draw each, judged apart.
+     - ``make test``, doe_plans.test vertices_twenty, vertices_drawn and
+       vertices_sizes_refused. In ``make doe`` the read-current worst case at
+       ss is predicted 27.42 uA against 27.50 uA simulated, within its
+       largest held-out error of 1.41 uA, and doe:analyse:worst:iread:ss is
+       dropped.
+   * - DR-39
+     - The pending row of wm_q called the sweep at held-out point 8 smooth,
+       while it jumps by 0.31 V at 0.72 V.
+     - low
+     - The row is dropped, because wm_q is accepted. The rows of the models
+       that stay rejected give the point and what its run shows, and the
+       butterfly behind doe:fit:snm was plotted from its run folder before the
+       row described it.
+     - ``signoff/pending``, rows doe:fit:snm, doe:fit:ileak and
+       doe:fit:point:ileak.
+   * - DR-40
+     - A 100-point normal column reaches only 2.58 sigma, while the worst
+       case puts dvt_ax_l at 2.76 sigma, and vertex points in the fit would
+       widen the rule's spread.
+     - medium
+     - The held-out set holds every kept local factor of each analysis point's
+       figure at -3 and +3 sigma with the others at zero, run with that
+       figure's bench alone and judged apart, and the spread of the rule is
+       taken over the hypercube runs alone.
+     - ``make test``, doe_fit.test group_tail_past_rule (a tail point at
+       10.01 % rejects, at 9.99 % accepts), group_spread_hypercube_alone and
+       group_response_absent. In ``make doe`` the tail groups of the six
+       points give at most 3.6 % for the SNM lobes, 3.3 % for the write
+       margins and 0.5 % for the read current.

@@ -109,10 +109,16 @@ command                                        sets
 ``sides FIGURE FIRST SECOND``                  a figure that is the smaller
                                                of two responses
 ``plan NAME -kind K ...``                      a plan, of kind screening,
-                                               hypercube, heldout, factorial,
-                                               montecarlo or points, and for
-                                               screening ``-centre N`` and
-                                               ``-fold yes`` or ``no``
+                                               hypercube, heldout, vertices,
+                                               heldout_vertices, tails,
+                                               factorial, montecarlo or
+                                               points, for screening
+                                               ``-centre N`` and ``-fold yes``
+                                               or ``no``, for a hypercube
+                                               ``-local normal`` or
+                                               ``uniform``, for vertices
+                                               ``-corners L``, and for tails
+                                               ``-sigma S``
 ``workers N``                                  the default worker count
 ``design NAME ...``                            sizes held at the values of
                                                the cell's sizes table, which
@@ -270,6 +276,32 @@ drawn from a 64-bit linear congruential generator under the study's seed, and
 the candidate with the greatest least distance between two of its points is
 kept (maximin). The held-out plan is a second hypercube under another seed.
 
+A local factor's column is drawn as stratified normal scores, so that a plan
+point lies where the kit's own draws lie. Stratum i of n takes the normal
+quantile of its centre, z = the quantile of (i - 0.5)/n, coded as z/3, and the
+column is the same permutation of strata that a uniform column takes, so a
+study's size, supply, temperature and process columns are the ones the plan
+drew before. With 32 local factors a uniform column puts a typical point 9.8
+sigma from nominal and a normal one 5.7 sigma. A 100-run column reaches 2.58
+sigma. ``-local uniform`` on a hypercube or held-out plan keeps the uniform
+columns, and any other word is refused at its line. Screening sets a local
+factor at -1 and +1 sigma, coded -1/3 and +1/3, the radius of a typical draw,
+and every other factor at the ends of its range.
+
+A design-point study adds three plans at the global vertices, where every
+analysis is made. A ``vertices`` plan holds every corner named by
+``-corners``, each with both ends of the supply and of the temperature, at
+zero local offsets, 20 points for the five corners. It joins the fitting
+table. A ``heldout_vertices`` plan holds the same points with one normal draw
+of every local factor each, under its ``-seed``, and runs its draws as
+drawn, past 3 sigma where they fall there. A ``tails`` plan is drawn by
+``doe study`` after screening, one for each analysis point, named
+``tails_POINT``. It sets each local factor that a response of the point keeps
+at -S and +S sigma alone, the point's other factors as the point sets them,
+and runs only the benches of the point's responses. A vertices plan of a
+study that varies a size is refused, because a vertex needs every width
+held. ``doe plan`` writes every plan but the tails, which it names.
+
 Plans are written as CSV. The columns are listed below.
 
 ==================  ==================================================
@@ -345,9 +377,18 @@ the counts in the message.
 
 The held-out rule accepts a model only when every held-out point lies within
 10 % of the response's spread, the maximum minus the minimum of the response
-over the hypercube runs. An error of exactly 10 % is within. The report gives
-the largest and the RMS held-out error in the unit and as a share of the
-spread, and the held-out point of the largest.
+over the hypercube runs. An error of exactly 10 % is within. The spread is
+taken over the hypercube runs and their added rounds alone, so that vertex
+points in the fit cannot widen it.
+
+The held-out points come in groups, the held-out hypercube, the drawn
+vertices and the tail points of each analysis point. Each group that holds a
+response is judged by the same rule and reported apart, and a miss in any
+group rejects the model. The report gives, for each model, the largest and
+RMS error of each group in the unit and as a share of the spread, the group
+and point of the largest, the RMS error of the held-out hypercube, and the
+model's three largest errors with the point's group, supply, temperature,
+nproc, pproc and local radius in sigma.
 
 Hold SNM and write margin are each the smaller of two sides, and the minimum
 has a kink that no polynomial follows. Each side is therefore its own
@@ -360,11 +401,18 @@ two side predictions against the smaller of the two simulated sides as well.
 
 Screening estimates the main effect of every factor on every fitted response
 from the two-level runs of a screening table, as the mean of the runs at the
-factor's high level minus the mean at its low level. A response keeps the
-factors whose effect exceeds twice Lenth's pseudo standard error (PSE), or
-which are among its five largest, at most ten. The PSE is 1.5 times the median
-of the effects' sizes below 2.5 s0, where s0 is 1.5 times the median of all of
-them (Lenth, 1989). The curvature is the mean of the two-level runs minus that
+factor's high level minus the mean at its low level, over the range's ends for
+a global factor and over -1 to +1 sigma for a local one. Effects are compared
+by the spread that each factor adds over the distribution the hypercube
+samples. A global effect E over its uniform range adds a variance of E^2/12
+and a local effect E over -1 to +1 sigma of a normal draw adds E^2/4, so a
+local effect of 10 mV (25 mV^2) ranks above a global one of 15 mV
+(18.75 mV^2), which ranks above a local one of 8 mV (16 mV^2). A response
+keeps the factors whose added spread, the square root of that variance,
+exceeds twice Lenth's pseudo standard error (PSE) of the spreads, or which
+are among its five largest, at most ten. The PSE is 1.5 times the median of
+the spreads below 2.5 s0, where s0 is 1.5 times the median of all of them
+(Lenth, 1989). The curvature is the mean of the two-level runs minus that
 of the centre points, and a linear model is taken to serve where it is within
 10 % of the spread of the two-level runs. A log response is screened on its
 logarithm.
@@ -373,12 +421,12 @@ A point whose flag response does not read 1 is left out, as in the fits. Where
 the two-level runs of the table are a design followed by its mirror image, the
 mirror run of a point left out goes too, because one run of a pair alone
 brings the two-factor aliases back. A table with a point that is neither at
--1 or +1 in every factor nor at the centre, or without a centre point, is
-refused with its file and line.
+its screening level in every factor nor at the centre, or without a centre
+point, is refused with its file and line.
 
 ``doe screen STUDY -table FILE`` writes a section for each fitted response,
-named after it, with a table of factor, effect and kept (yes or no), the PSE
-and the curvature. ``doe study`` writes the same sections into its report.
+named after it, with a table of factor, effect, added spread and kept (yes or
+no), the PSE and the curvature. ``doe study`` writes the same sections into its report.
 The polynomial of ``tests/cases/doe/screen/`` has linear terms of 0.1, 0.08,
 0.06 and 0.05 in a, b, c and d, terms of 0.004 and less in the six others,
 and a*b at -1.0. The case screen_folded_keeps_true_factors keeps a, b, c and d
@@ -671,11 +719,13 @@ a linear term for every other factor, and judges each model on an independent
 100-point hypercube under another seed. Ten kept factors and 31 linear ones
 give 97 terms, so the hypercube needs at least 194 runs. A rejected model gets
 up to two rounds of 100 added hypercube points, drawn under seeds 101 and 102,
-and is refitted. The figures below come from ``make doe`` on a clean clone of
-commit b355920, run with an empty HOME on this machine, 8 workers, whose
-sizing study ended in ``DOE OPEN``. The same study on a clean clone of commit
-96dd593, before the pending rows of section 19.3 were written, gave the same
-figures and ended in ``DOE FAIL``.
+and is refitted. The local columns of the hypercubes are normal scores and
+screening sets the local factors at 1 sigma (section 6). The figures below
+come from ``make doe`` on a clean clone of commit 63862a7, run with an empty
+HOME on this machine with six workers while other jobs shared its cores,
+whose sizing study ended in ``DOE OPEN``. The same study on a clean clone of
+commit bc57f02, before the pending rows of section 19.3 were written, gave the
+same figures and ended in ``DOE FAIL``.
 
 19.1 Factor bounds
 ------------------
@@ -699,21 +749,20 @@ The study's runs are listed below.
 =====================  ============  ========
 plan                   ngspice runs  seconds
 =====================  ============  ========
-screening              368           9.1
-hypercube              800           32.0
-held out               400           15.6
-added points, round 1  400           14.0
-added points, round 2  400           13.3
-all                    2368          139.3
+screening              368           25.8
+hypercube              800           74.1
+held out               400           36.0
+added points, round 1  400           29.3
+added points, round 2  400           26.4
+all                    2368          281.4
 =====================  ============  ========
 
 A brute-force sweep that reaches the same corners, five process corners,
 three temperatures, two supplies and 1,000 mismatch samples through the four
 benches, takes 120,000 runs, 51 times the study's 2,368. The two rounds of
-added points ran for the q = 0 SNM lobe and the leakage, and the first also
-for the q = 1 lobe. The time of all includes the fits. Each point's netlist
-is written by xschem before the pool starts, which shows as a slow start of
-each plan.
+added points ran for the leakage, and the first also for the q = 1 lobe. The
+time of all includes the fits. Each point's netlist is written by xschem
+before the pool starts, which shows as a slow start of each plan.
 
 19.3 Models
 -----------
@@ -723,61 +772,61 @@ Each response keeps the factors listed below after screening.
 ========  ========================================================  ============
 response  kept factors                                              curvature
 ========  ========================================================  ============
-snm_q0    w_pu, vdd, temp, nproc, dvt_pu_l, dvt_pd_l, dvt_pd_r,     6.7 %
-          dw_pd_r
-snm_q1    w_pu, vdd, temp, nproc, dvt_pu_r, dvt_pd_l, dvt_pd_r      7.6 %
-wm_q      w_pu, vdd, temp, nproc, dvt_pd_r, dvt_ax_l, dvt_ax_r,     4.0 %
-          dbeta_ax_l, dw_pu_l, dl_ax_l
-wm_qb     w_pu, vdd, temp, nproc, dvt_pd_l, dvt_ax_l, dvt_ax_r,     4.0 %
-          dbeta_ax_l, dw_pu_l, dl_pu_l
-iread     w_rd, w_ra, vdd, temp, nproc, dvt_rd, dvt_ra, dbeta_rd,   1.6 %
-          dbeta_ra, dl_rd
-ileak     w_pu, w_pd, w_rd, vdd, temp, nproc, pproc, dvt_pd_r,      13.4 %
-          dvt_ax_l, dvt_ra
+snm_q0    w_pu, w_pd, vdd, temp, nproc, dvt_pd_l, dvt_pd_r,         7.1 %
+          dbeta_pd_r, dw_pd_l
+snm_q1    w_pu, w_pd, vdd, temp, nproc, dvt_pd_l, dvt_pd_r          8.0 %
+wm_q      w_pu, w_pd, vdd, temp, nproc, pproc, dvt_pd_r, dvt_ax_l,  3.9 %
+          dvt_ax_r
+wm_qb     w_pu, w_pd, vdd, temp, nproc, pproc, dvt_pd_l, dvt_ax_l,  3.8 %
+          dvt_ax_r, dw_ax_r
+iread     w_rd, w_ra, vdd, temp, nproc, dvt_ra                      1.7 %
+ileak     w_pu, w_pd, w_rd, vdd, temp, nproc, pproc, dvt_ax_l,      11.3 %
+          dvt_ra, dbeta_ra
 ========  ========================================================  ============
 
-The width of the pull-up reaches both write margins, and its length the
-write margin of the qb side, as finding DR-21 of "Design Review of the Sizing
-Flow and 8T Bitcell Plan", section 6, expected of the 0.15 um device. Each
-model is chosen by PRESS, and its held-out error is given as the largest
-error over the 100 held-out points and its share of the response's spread
-over the fitted runs. The models are listed below.
+Ranked by the spread that each adds, the read current keeps one local
+factor, dvt_ra, where the uniform plans of commit b355920 kept five, and both
+SNM lobes now keep w_pd. Each model is chosen by PRESS, and its held-out error is given as the
+largest error over the 100 held-out points and its share of the response's
+spread over the hypercube runs. The models are listed below.
 
 ========  ====================  =========  ======  ======  ==========  ===============  ========
 response  form                  fitted on  R2      Q2      condition   largest error    verdict
 ========  ====================  =========  ======  ======  ==========  ===============  ========
-snm_q0    quadratic, inter.     value      0.988   0.980   8.1         21.9 mV, 11.7 %  rejected
-snm_q1    quadratic, inter.     value      0.988   0.979   7.8         18.6 mV, 9.2 %   accepted
-wm_q      quadratic             value      0.992   0.985   8.2         37.7 mV, 8.0 %   accepted
-wm_qb     quadratic             value      0.990   0.982   7.9         36.3 mV, 8.6 %   accepted
-iread     quadratic, inter.     logarithm  0.998   0.990   14.4        4.52 uA, 4.6 %   accepted
-ileak     linear, inter.        logarithm  0.980   0.966   5.2         2587 pA, 29.6 %  rejected
+snm_q0    quadratic, inter.     value      0.996   0.984   22.3        19.4 mV, 10.0 %  accepted
+snm_q1    quadratic, inter.     value      0.993   0.987   15.1        14.7 mV, 7.8 %   accepted
+wm_q      quadratic, inter.     value      0.994   0.983   22.7        29.6 mV, 7.7 %   accepted
+wm_qb     linear, inter.        value      0.993   0.977   16.4        36.3 mV, 8.5 %   accepted
+iread     quadratic, inter.     logarithm  0.995   0.990   11.6        5.33 uA, 5.5 %   accepted
+ileak     linear, inter.        logarithm  0.976   0.958   12.8        1432 pA, 25.3 %  rejected
 ========  ====================  =========  ======  ======  ==========  ===============  ========
 
-The q = 0 lobe and the leakage are fitted on 400 runs, after both rounds of
-added points, the q = 1 lobe on 300 after one, and the others on the 200 of
-the hypercube. The read current's PRESS in uA was 901.0 on the value and
-698.6 on the logarithm, so it is fitted on the logarithm. The smaller of the
-two SNM lobe models missed the smaller simulated lobe by at most 21.9 mV,
-12.0 % of its spread, so the figure snm is rejected too. That of the two
-write-margin sides missed by at most 26.7 mV, 6.2 %. The RMS held-out errors
-stay at 3.1 % for the q = 0 lobe and 3.7 % for the leakage, so as in the
-25-factor study the misses are the models' reach into one corner of the box.
+The leakage is fitted on 400 runs, after both rounds of added points, the
+q = 1 lobe on 300 after one, and the others on the 200 of the hypercube. The
+q = 0 lobe is accepted at 10.0 % of its spread, 19.38 mV against 19.46 mV
+allowed, so it rests on the edge of the rule. The smaller of the two SNM lobe
+models misses the smaller simulated lobe by 19.4 mV, 11.2 % of the smaller
+lobe's spread, at the same held-out point 4, so the figure snm is rejected.
+That point has pull-ups of 0.428 um beside pull-downs of 0.205 um near the
+slow-NMOS, fast-PMOS corner (nproc -0.99, pproc 0.77) at 1.175 V, and its
+butterfly, plotted from the run folder, is two clean inverter curves with
+trip points at 0.62 and 0.65 V, where the model gives 488.6 mV against
+469.3 mV simulated. The smaller of the two write-margin sides misses by at
+most 29.4 mV, 7.8 %. The leakage misses most at held-out point 44, at 116 C
+with both process factors near ff, by 1432 pA on 3736 pA simulated.
 
-The rejected models stand in the pending list as doe:fit:snm_q0,
-doe:fit:snm and doe:fit:ileak, each with its figure, and the row
-doe:fit:snm_q1 of the 25-factor study is gone. The earlier attempts on the
-leakage, a fit of each stored value apart (14.2 % and 45.9 %) and ten kept
-factors (15.9 %), were made against the 30-point set of the 25-factor study
-at commit 64bcb40 and were not repeated here.
+The rejected figure and model stand in the pending list as doe:fit:snm and
+doe:fit:ileak, each with its figure, and the row doe:fit:snm_q0 is gone. The
+earlier attempts on the leakage, a fit of each stored value apart (14.2 % and
+45.9 %) and ten kept factors (15.9 %), were made against the 30-point set of
+the 25-factor study at commit 64bcb40 and were not repeated here.
 
 19.4 Half-select constraint
 ---------------------------
 
-Half select was lost at points 26, 65 and 76 of the screening plan, where
-every local factor sits at 3 sigma, and at no point of the hypercubes. The
-write-margin screening leaves these three points out with their mirror points
-70, 21 and 32, six runs in all.
+Half select held at every point of every plan. On the uniform plans of
+commit b355920 it was lost at three screening points where every local factor
+sat at 3 sigma, and screening now sets them at 1 sigma.
 
 20. Design-point study
 ======================
@@ -793,7 +842,11 @@ not read, fails the study with the file named. The study has the 36 factors
 vdd, temp, nproc, pproc and the 32 local factors, the same responses as the
 sizing study, seeds 11 and 12 apart from the sizing study's, a 190-run
 hypercube (ten kept factors and 26 linear ones give 92 terms) and 100 held-out
-points. Its report names the widths in its first section. ``make doe`` runs
+points. It adds the 20 vertices of the five corners, 1.08 and 1.32 V and -40
+and 125 C to the fit, the same vertices with one normal draw each under seed
+12 to the held-out set, and the tail points of its six analysis points,
+every local factor that the point's responses keep at -3 and +3 sigma
+(section 6). Its report names the widths in its first section. ``make doe`` runs
 it after the sizing study. The widths of the run below are listed next.
 
 =====  ========
@@ -813,78 +866,81 @@ rejected design-point model listed only under a sizing-study row
 ignores the design-point rows.
 
 The figures below come from the same ``make doe`` run on a clean clone of
-commit b355920 as section 19, whose design-point study ended in ``DOE OPEN``.
-Its plans ran 2,288 ngspice runs in 91.1 s with the fits. The kept factors
-are listed below.
+commit 63862a7 as section 19, whose design-point study ended in ``DOE OPEN``.
+Its plans ran 2,544 ngspice runs in 214.4 s with the fits, among them 80 at
+the vertices, 80 at the drawn vertices and 96 at the tail points. The kept
+factors are listed below.
 
 ========  ========================================================  ============
 response  kept factors                                              curvature
 ========  ========================================================  ============
-snm_q0    vdd, temp, nproc, dvt_pu_l, dvt_pu_r, dvt_pd_l,           4.1 %
-          dvt_pd_r, dbeta_pd_r, dw_pu_r, dl_pd_r
-snm_q1    vdd, temp, nproc, dvt_pu_l, dvt_pd_l, dvt_pd_r,           4.1 %
-          dbeta_pd_l, dw_pu_l, dw_pd_l, dl_pd_l
-wm_q      vdd, temp, nproc, dvt_ax_l, dvt_ax_r                      0.2 %
-wm_qb     vdd, temp, nproc, dvt_pd_l, dvt_ax_r                      0.9 %
+snm_q0    vdd, temp, nproc, dvt_pu_r, dvt_pd_l, dvt_pd_r, dl_pd_r   4.2 %
+snm_q1    vdd, temp, nproc, dvt_pu_l, dvt_pd_l, dvt_pd_r, dw_pd_l,  4.2 %
+          dl_pd_l
+wm_q      vdd, temp, nproc, pproc, dvt_pd_r, dvt_ax_l, dvt_ax_r,    1.0 %
+          dbeta_ax_l, dw_pu_l, dw_ax_l
+wm_qb     vdd, temp, nproc, pproc, dvt_pd_l, dvt_ax_l, dvt_ax_r,    1.0 %
+          dbeta_ax_l, dbeta_ax_r, dw_ax_r
 iread     vdd, temp, nproc, dvt_rd, dvt_ra, dbeta_rd, dbeta_ra,     0.3 %
           dw_rd, dw_ra, dl_rd
-ileak     vdd, temp, nproc, pproc, dvt_pu_r, dvt_pd_l, dvt_pd_r,    13.9 %
-          dvt_ax_l, dvt_ax_r, dvt_ra
+ileak     vdd, temp, nproc, pproc, dvt_pu_r, dvt_pd_r, dvt_ax_l,    11.2 %
+          dvt_ax_r, dvt_ra, dbeta_rd
 ========  ========================================================  ============
 
-The models are listed below.
+The models are listed below. The largest error is that of every held-out
+group together.
 
 ========  ====================  =========  ======  ======  ==========  ===============  ========
 response  form                  fitted on  R2      Q2      condition   largest error    verdict
 ========  ====================  =========  ======  ======  ==========  ===============  ========
-snm_q0    quadratic, inter.     value      0.997   0.994   9.9         16.8 mV, 7.2 %   accepted
-snm_q1    quadratic, inter.     value      0.998   0.995   9.7         15.8 mV, 7.1 %   accepted
-wm_q      quadratic, inter.     value      0.991   0.987   6.2         82.6 mV, 18.4 %  rejected
-wm_qb     linear, inter.        value      0.992   0.986   4.6         20.4 mV, 4.7 %   accepted
-iread     quadratic, inter.     value      1.000   0.999   13.6        1.01 uA, 1.4 %   accepted
-ileak     linear, inter.        logarithm  0.981   0.968   5.3         2328 pA, 22.3 %  rejected
+snm_q0    quadratic, inter.     value      0.998   0.995   18.7        13.4 mV, 6.5 %   accepted
+snm_q1    quadratic, inter.     value      0.998   0.993   23.5        12.9 mV, 6.4 %   accepted
+wm_q      quadratic, inter.     value      1.000   0.999   27.0        24.8 mV, 6.3 %   accepted
+wm_qb     quadratic, inter.     value      1.000   0.999   31.6        23.4 mV, 6.3 %   accepted
+iread     quadratic, inter.     logarithm  1.000   1.000   26.9        1.41 uA, 2.2 %   accepted
+ileak     linear, inter.        logarithm  0.979   0.966   14.0        4024 pA, 46.6 %  rejected
 ========  ====================  =========  ======  ======  ==========  ===============  ========
 
-Both SNM lobes are fitted on 285 runs after one round of added points, the
-q-side write margin and the leakage on 380 after two, and the others on the
-190 of the hypercube. The read current's PRESS in uA was 20.0 on the value
-and 30.1 on the logarithm, so at the design point it is fitted on the value.
-Both SNM lobes, accepted here, were rejected over the whole width box
-(section 19.3), which is the accuracy at the box's edge that the plan's
-section 6.2 names. ``doe study`` writes the widths it ran at beside the run
-tables as ``widths.tcl``, and ``doe analyse`` refuses tables whose widths
-file is missing or holds other widths than the sizes table.
+The errors of each group are listed below as shares of the spread of the
+hypercube runs. The tail groups are those of the analysis points of the
+response.
 
-The q-side write margin misses most at held-out point 8, at 1.30 V and 50 C
-with the NMOS near ff, where that side measures 645.9 mV, near the top of its
-range, while its RMS held-out error stays at 9.4 mV, 2.1 %. Its screening
-kept five factors, the four past twice the pseudo standard error of 24.3 mV
-and dvt_ax_r as the fifth largest, so its model has few squares and
-interactions. Read-port factors such as dw_ra and dl_ra, which cannot reach
-the write margin, showed effects near 30 mV in that screening, which puts the
-screening's noise at the size of the kept dvt_ax_r. The smaller of
-the two side models misses the smaller simulated side by 44.3 mV, 10.2 %, at
-the same point. The rows doe:fit:point:wm_q, doe:fit:point:wm and
-doe:fit:point:ileak carry these figures.
+========  ==========  ========  =================================
+response  100 points  vertices  tail points
+========  ==========  ========  =================================
+snm_q0    3.1 %       6.5 %     2.7 % hold_cold, 2.4 % hold_hot
+snm_q1    3.0 %       6.4 %     2.4 % hold_cold, 3.6 % hold_hot
+wm_q      6.3 %       2.1 %     1.3 % write_tt, 2.5 % write_ss,
+                                1.4 % write_sf
+wm_qb     2.1 %       6.3 %     1.1 % write_tt, 3.3 % write_ss,
+                                1.7 % write_sf
+iread     1.1 %       2.2 %     0.5 % read_ss
+ileak     25.1 %      46.6 %    none, no analysis point reads it
+========  ==========  ========  =================================
 
-Besides the two rounds of added points, three other kept sets were fitted on
-the committed design-point tables of ``tests/cases/doe/sram8t_point/`` by
-``wm_q_attempts.tcl`` beside them, each judged on the same 100 held-out
-points. None is accepted, as listed below, so the held-out point is out of
-reach of the four model forms and the row stays with the study's own figure.
+The three largest errors of each model stand in the report with their
+conditions. Drawn vertex 12, at ff, 1.32 V and 125 C with a local radius of
+5.2 sigma, gives the largest error of both SNM lobes, the qb-side write margin
+and the read current, and the largest error of the q-side write margin lies
+at held-out point 81, at 1.11 V, 113 C and nproc 0.97, with a local radius of
+6.4 sigma. Every model but the leakage is fitted on the 190 hypercube runs and
+the 20 vertices, and the leakage on 400 runs after two rounds of added
+points. The read current's PRESS is smaller on its logarithm at the design
+point now. The smaller of the two side models misses the smaller simulated
+side by at most 13.4 mV, 6.6 %, for the SNM and 12.4 mV, 3.3 %, for the
+write margin. The leakage misses by 4024 pA at drawn vertex 12, where the
+leak bench gives 12358 pA and the model 8334 pA, and stands in the row
+doe:fit:point:ileak with that figure.
 
-=====================================  ====================  ===============
-kept factors                           form                  largest error
-=====================================  ====================  ===============
-the five of screening                  quadratic, inter.     82.6 mV, 18.4 %
-the ten largest screening effects      quadratic             89.8 mV, 20.0 %
-the five and the five pull-up factors  quadratic, inter.     77.7 mV, 17.3 %
-the five kept by wm_qb                 linear, inter.        80.8 mV, 18.0 %
-=====================================  ====================  ===============
-
-The sweep of the write bench at that point falls smoothly through zero with
-no snap, so the figure is a real one of the cell at 3 sigma offsets near ff
-and 1.30 V, and not a failed run.
+On the uniform plans of commit b355920 the q-side write margin was rejected
+at 18.4 % on held-out point 8, at 1.30 V with the NMOS near ff and several
+local factors near 3 sigma, where the cell writes in two steps ("Design
+Review of the Sizing Flow and 8T Bitcell Plan", DR-36). The normal-score
+plans no longer reach such points, and the three refits of that model
+written then were removed with its pending row. ``doe study`` writes the
+widths it ran at beside the run tables as ``widths.tcl``, and ``doe analyse``
+refuses tables whose widths file is missing or holds other widths than the
+sizes table.
 
 21. Sensitivity ranking
 =======================
@@ -933,42 +989,47 @@ FAIL. It is OPEN when each miss is listed or the study's verdict is OPEN,
 because a rejected model is not ranked.
 
 The figures below come from the analysis of the same ``make doe`` run on a
-clean clone of commit b355920, which ended in ``ANALYSIS OPEN``. The largest
+clean clone of commit 63862a7, which ended in ``ANALYSIS OPEN``. The largest
 effects at each point are listed below, in mV for the margins and uA for the
 read current.
 
 =========  ========  ===================  ===================  ===================
 point      response  first                second               third
 =========  ========  ===================  ===================  ===================
-hold_cold  snm_q0    temp -68.3           vdd +64.8            dvt_pd_r +63.6
-hold_cold  snm_q1    temp -69.5           vdd +64.3            dvt_pd_l +62.5
-hold_hot   snm_q0    nproc -74.1          dvt_pd_r +73.8       temp -68.3
-hold_hot   snm_q1    nproc -73.7          dvt_pd_l +69.7       temp -69.5
-write_tt   wm_qb     vdd +163.5           dvt_ax_r -142.2      nproc +128.2
-write_ss   wm_qb     dvt_ax_r -154.4      vdd +152.8           nproc +128.2
-write_sf   wm_qb     vdd +158.2           dvt_ax_r -148.3      nproc +128.2
-read_ss    iread     vdd +27.15           nproc +17.20         dvt_ra -6.31
+hold_cold  snm_q0    temp -69.3           vdd +64.8            dvt_pd_r +63.7
+hold_cold  snm_q1    temp -69.8           vdd +64.4            dvt_pd_l +60.2
+hold_hot   snm_q0    dvt_pd_r +77.2       nproc -74.5          temp -69.3
+hold_hot   snm_q1    nproc -74.5          temp -69.8           dvt_pd_l +68.9
+write_tt   wm_q      vdd +158.8           dvt_ax_l -140.0      nproc +138.2
+write_tt   wm_qb     vdd +159.3           dvt_ax_r -141.6      nproc +135.7
+write_ss   wm_q      vdd +155.5           dvt_ax_l -139.6      nproc +137.7
+write_ss   wm_qb     vdd +154.8           dvt_ax_r -143.9      nproc +135.0
+write_sf   wm_q      vdd +159.0           dvt_ax_l -139.8      nproc +138.5
+write_sf   wm_qb     vdd +159.6           dvt_ax_r -143.1      nproc +136.1
+read_ss    iread     vdd +27.75           nproc +18.06         dvt_ra -6.77
 =========  ========  ===================  ===================  ===================
 
 The threshold of one pull-down, dvt_pd_r for the q = 0 lobe and dvt_pd_l for
 the q = 1 lobe, moves each SNM lobe as much as supply and temperature, and at
-125 C it ranks second. The qb-side write margin depends most on the supply
-and the threshold of the access device ax_r, which trade places at ss. The write margin of the q side is
-not ranked, because its model is rejected (section 20). Every one of the 16
-checks agreed. Their largest difference was 10.4 mV, for dvt_ax_r at
-write_ss, predicted -154.4 mV against -144.0 mV simulated, within the 27.6 mV
-allowed. The table of all 16 is in the second section of ``analysis.md``.
+125 C it ranks first or third. Each side of the write margin depends most on
+the supply and then on the threshold of its own access device, ax_l for the q
+side and ax_r for the qb side, with the NMOS corner third. Every one of the 22
+checks agreed. Their largest difference was 4.34 mV, for dvt_ax_l of wm_q at
+write_ss, predicted -139.6 mV against -144.0 mV simulated, within the 20.8 mV
+allowed. The table of all 22 is in the second section of ``analysis.md``.
 
 The smoke design-point study ``studies/smoke_point.tcl`` has the pull-down
 width as its design size and vdd, temp, dvt_pd_l and dw_pd_l as factors, with
 a point for the hold SNM at 1.08 V and -40 C and one for the read current at
-1.08 V and 125 C. ``make test`` runs it and its analysis. Its log model of the
-read current puts the temperature effect at -2.406 uA against -1.717 uA
-simulated, outside the 10 % and twice the RMS error allowed, and the row
-doe:analyse:rank:iread:read_hot of the smoke study's own pending list,
-``tests/cases/doe/point/smoke_pending``, names it, so its analysis ends in
-``ANALYSIS OPEN``. These figures are from a run of the smoke study and its
-analysis on the clean clone of commit b355920.
+1.08 V and 125 C, and it adds its four vertices, the same vertices with one
+draw each and its tail points. ``make test`` runs it and its analysis. On the
+uniform plans of commit b355920 its log model of the read current put the
+temperature effect at -2.406 uA against -1.717 uA simulated and the check
+missed. With its vertices in the fit the model gives -2.08 uA, within the
+allowance, so its analysis ends in ``ANALYSIS PASS`` and its own pending list,
+``tests/cases/doe/point/smoke_pending``, holds no row. These figures are from
+a run of the smoke study and its analysis on the working tree of commit
+63862a7.
 
 22. Monte Carlo comparison
 ==========================
@@ -1032,52 +1093,56 @@ CI runs the comparison on every change as ``make compare``, on the
 design-point run tables committed in ``tests/cases/doe/sram8t_point/`` by
 ``make_tables.sh`` beside them, with the widths they were made at in
 ``widths.tcl``. The tables are those of the ``make doe`` run of section 20,
-equal byte for byte. The step fits them, runs the ranking checks, the 40 kit
+each with two comment lines naming the command and commit that made it, and
+hold the vertex, drawn-vertex and tail tables beside the plans'. The step fits them, runs the ranking checks, the 40 kit
 and 40 paired runs at the six points and any rounds, prints the twelve
 comparisons and ends on its verdict line, with exit 1 on a miss that the
 pending list does not hold.
 
-The figures below come from ``make compare`` in ``.ci/run`` on a clean clone
-of commit 915311e on two cores, which ended in ``ANALYSIS OPEN``. The
-comparisons are listed below, in mV for the margins and uA for the read
-current.
+The figures below come from the analysis of the ``make doe`` run on a clean
+clone of commit 63862a7, which ended in ``ANALYSIS OPEN``, and ``make
+compare`` on the tables it committed gave the same. The comparisons are
+listed below, in mV for the margins and uA for the read current.
 
 =========  =========  ========  =========  ===========  ==========  ============  ==============
 figure     point      kit mean  kit sigma  model mean   model       sigma ratio   mean offset
                                                         sigma
 =========  =========  ========  =========  ===========  ==========  ============  ==============
-snm        hold_cold  451.9     7.191      452.7        7.924       1.102         +0.111 sigma
-snm        hold_hot   379.6     8.198      381.6        9.345       1.140         +0.241 sigma
-wm         write_tt   406.6     24.85                                             not compared
-wm         write_ss   351.7     24.78                                             not compared
-wm         write_sf   361.7     24.67                                             not compared
-iread      read_ss    31.83     1.526      32.09        1.439       0.943         +0.169 sigma
+snm        hold_cold  451.9     7.191      452.8        8.056       1.120         +0.121 sigma
+snm        hold_hot   379.6     8.198      380.3        9.668       1.179         +0.085 sigma
+wm         write_tt   406.6     24.85      407.4        22.03       0.886         +0.034 sigma
+wm         write_ss   351.7     24.78      357.7        21.75       0.878         +0.241 sigma
+wm         write_sf   361.7     24.67      364.4        22.00       0.892         +0.107 sigma
+iread      read_ss    31.83     1.526      31.75        1.537       1.007         -0.052 sigma
 =========  =========  ========  =========  ===========  ==========  ============  ==============
 
-The six comparisons of the hold SNM and the read current agree. The write
-margin's six are not made, because the q-side model is rejected (section
-20), and stand in the row doe:analyse:mc:wm:write_*. The kit's mean minus
-3 sigma, 332.1 mV at write_tt, 277.4 mV at write_ss, 287.7 mV at write_sf,
-355.0 mV at hold_hot and 27.25 uA at read_ss, lie within 3.4 mV and 0.72 uA
-of the figures that ``signoff`` gives for the same rows in the datasheet,
-from its own 40 samples on the extracted netlist, while the runner
-simulates the schematic netlist. The largest variance shares were dvt_pd_r and dvt_pd_l for the SNM
-(35.1 % and 31.5 % at hold_cold) and dvt_ra and dvt_rd for the read current
-(54.2 % and 30.8 %).
+All twelve comparisons agree, the write margin's six among them now that the
+q-side model is accepted. The write-margin model's spread is 11 to 12 %
+under the kit's at all three points, within the 0.751 to 1.455 that 40 kit
+runs resolve. The largest variance shares were dvt_pd_r and dvt_pd_l for the
+SNM (37.9 % and 33.3 % at hold_cold), dvt_ax_l and dvt_ax_r for the write
+margin (42.9 % and 41.6 % at write_tt) and dvt_ra and dvt_rd for the read
+current (55.4 % and 29.2 %).
 
 The paired reference is listed below.
 
 ===============  =====  ==============  ======  =======================  ==============
 comparison       pairs  past 3 sigma    rounds  mean difference          sigma ratio
 ===============  =====  ==============  ======  =======================  ==============
-snm:hold_cold    40     1               1       -0.129 to -0.013 sigma   0.939 to 1.058
-snm:hold_hot     40     1               0       -0.045 to 0.137 sigma    0.886 to 1.067
-iread:read_ss    40     1               0       0.096 to 0.188 sigma     0.922 to 1.008
+snm:hold_cold    40     1               1       -0.174 to 0.009 sigma    0.920 to 1.108
+snm:hold_hot     40     1               0       -0.216 to 0.008 sigma    0.930 to 1.160
+wm:write_tt      40     1               0       -0.047 to 0.020 sigma    0.933 to 0.988
+wm:write_ss      40     1               0       0.145 to 0.237 sigma     0.908 to 0.983
+wm:write_sf      40     1               0       0.026 to 0.093 sigma     0.933 to 0.989
+iread:read_ss    40     1               0       -0.065 to 0.003 sigma    0.959 to 1.029
 ===============  =====  ==============  ======  =======================  ==============
 
 The SNM model at hold_cold missed on its first judgement and agreed after
-one round of local points, and the other two agreed at once. The yield
-bounds are listed below.
+one round of local points, and the other five agreed at once. At write_ss
+the paired mean lies 0.145 to 0.237 sigma above the runs, inside the 0.25
+allowed, which is the 6.0 mV by which the polynomial mean exceeds the kit's
+there. The yield bounds, which come from the kit runs alone and so did not
+change, are listed below.
 
 =========  ==========================  ========  =========  ======  ===========
 point      row                         mean      sigma      margin  64 cells
@@ -1141,50 +1206,53 @@ figure its smaller side, taken at the set of the side predicted lower and
 simulated on both sides, as ``doe:analyse:worst:FIGURE:CORNER``. A figure
 with a rejected side is not formed and is listed the same way.
 
-The figures below come from ``make compare`` in ``.ci/run`` on a clean clone
-of commit 86ed1e5 on two cores, which ended in ``ANALYSIS OPEN``. Every set
-lies on the 3 sigma sphere at 1.08 V. The worst sets are listed below, in mV
-and uA, with their largest local offsets in sigma.
+The figures below come from the analysis of the ``make doe`` run on a clean
+clone of commit 63862a7, which ended in ``ANALYSIS OPEN``. Every set lies on
+the 3 sigma sphere at 1.08 V. The worst sets are listed below, in mV and uA,
+with their largest local offsets in sigma.
 
 ======  ======  =====  ====================================  =========  =========  ======
 side    corner  temp   largest offsets                       predicted  simulated  diff.
                                                                                    (RMS)
 ======  ======  =====  ====================================  =========  =========  ======
-snm_q0  tt      125    dvt_pd_r -2.84, dvt_pd_l +0.60        352.1      351.2      +0.27
-snm_q1  tt      125    dvt_pd_l -2.87, dl_pd_l +0.52         352.7      351.1      +0.47
-snm_q0  ss      125    dvt_pd_r -2.75, dvt_pd_l +0.94        385.3      387.8      -0.76
-snm_q1  ss      125    dvt_pd_l -2.84, dvt_pd_r +0.64        388.3      387.3      +0.30
-snm_q0  ff      125    dvt_pd_r -2.90, dl_pd_r +0.45         312.6      316.8      -1.31
-snm_q1  ff      125    dvt_pd_l -2.87, dl_pd_l +0.55         310.8      316.8      -1.79
-snm_q0  sf      125    dvt_pd_r -2.80, dvt_pd_l +0.77        371.3      372.1      -0.27
-snm_q1  sf      125    dvt_pd_l -2.85, dvt_pd_r +0.53        372.8      372.1      +0.19
-snm_q0  fs      125    dvt_pd_r -2.88, dl_pd_r +0.46         331.3      327.4      +1.21
-snm_q1  fs      125    dvt_pd_l -2.87, dl_pd_l +0.54         331.0      327.3      +1.12
-wm_qb   tt      -40    dvt_ax_r +2.79, dvt_ax_l +0.69        339.3      343.6      -0.65
-wm_qb   ss      -40    dvt_ax_r +2.83, dvt_ax_l +0.64        286.5      288.6      -0.32
-wm_qb   ff      -40    dvt_ax_r +2.75, dvt_ax_l +0.74        391.9      396.6      -0.71
-wm_qb   sf      -40    dvt_ax_r +2.81, dvt_ax_l +0.66        295.9      298.6      -0.41
-wm_qb   fs      -40    dvt_ax_r +2.77, dvt_ax_l +0.71        382.6      387.6      -0.76
-iread   tt      125    dvt_ra +2.27, dvt_rd +1.47            35.48      35.40      +0.25
-iread   ss      -40    dvt_ra +2.38, dvt_rd +1.61            25.61      27.32      -5.82
-iread   ff      125    dvt_ra +2.30, dvt_rd +1.34            43.68      43.98      -1.03
-iread   sf      -40    dvt_ra +2.39, dvt_rd +1.55            30.59      31.33      -2.53
-iread   fs      125    dvt_ra +2.29, dvt_rd +1.40            39.44      39.56      -0.41
+snm_q0  tt      125    dvt_pd_r -2.84, dl_pd_r +0.69         347.5      351.3      -1.48
+snm_q1  tt      125    dvt_pd_l -2.91, dl_pd_l +0.49         350.2      352.4      -0.87
+snm_q0  ss      125    dvt_pd_r -2.79, dl_pd_r +0.67         385.9      387.3      -0.57
+snm_q1  ss      125    dvt_pd_l -2.88, dw_pd_l -0.45         385.3      388.3      -1.15
+snm_q0  ff      125    dvt_pd_r -2.86, dl_pd_r +0.70         305.4      317.2      -4.65
+snm_q1  ff      125    dvt_pd_l -2.88, dl_pd_l +0.57         311.3      319.0      -2.99
+snm_q0  sf      125    dvt_pd_r -2.82, dl_pd_r +0.68         369.2      372.5      -1.28
+snm_q1  sf      125    dvt_pd_l -2.91, dl_pd_l +0.45         370.0      373.5      -1.34
+snm_q0  fs      125    dvt_pd_r -2.86, dl_pd_r +0.69         324.9      327.4      -0.99
+snm_q1  fs      125    dvt_pd_l -2.90, dl_pd_l +0.53         329.4      329.0      +0.16
+wm_q    tt      -40    dvt_ax_l +2.84, dw_ax_l +0.55         346.1      342.6      +1.09
+wm_qb   tt      -40    dvt_ax_r +2.84, dvt_ax_l +0.53        343.8      342.6      +0.60
+wm_q    ss      -40    dvt_ax_l +2.87, dw_ax_l +0.50         296.6      288.6      +2.52
+wm_qb   ss      -40    dvt_ax_r +2.88, dvt_ax_l +0.45        295.1      288.6      +3.23
+wm_q    ff      -40    dvt_ax_l +2.82, dw_ax_l +0.61         398.1      396.6      +0.47
+wm_qb   ff      -40    dvt_ax_r +2.79, dvt_ax_l +0.61        395.7      396.6      -0.48
+wm_q    sf      -40    dvt_ax_l +2.84, dw_ax_l +0.54         303.1      298.6      +1.40
+wm_qb   sf      -40    dvt_ax_r +2.85, dw_ax_r +0.49         300.8      298.6      +1.07
+wm_q    fs      -40    dvt_ax_l +2.84, dw_ax_l +0.57         389.5      386.6      +0.91
+wm_qb   fs      -40    dvt_ax_r +2.83, dvt_ax_l +0.59        387.3      386.6      +0.36
+iread   tt      125    dvt_ra +2.37, dvt_rd +1.56            35.21      35.41      -0.76
+iread   ss      125    dvt_ra +2.27, dvt_rd +1.65            27.42      27.50      -0.29
+iread   ff      125    dvt_ra +2.47, dvt_rd +1.44            44.03      44.03      +0.01
+iread   sf      125    dvt_ra +2.32, dvt_rd +1.60            31.20      31.26      -0.25
+iread   fs      125    dvt_ra +2.42, dvt_rd +1.50            39.48      39.59      -0.39
 ======  ======  =====  ====================================  =========  =========  ======
 
-Every simulated worst case meets its row. The least are the hold SNM at ff,
-316.8 mV against 200 mV, the qb-side write margin at ss, 288.6 mV against
-250 mV, and the read current at ss, 27.32 uA against 15 uA. Each SNM lobe is
-least with the pull-down of its own side made stronger by nearly 3 sigma, the
-qb-side write margin with its access device ax_r weakened, and the read
-current with both read devices weakened. The scans follow the models along
-each direction, within 7.7 mV and 1.71 uA at every sigma. The read current at
-ss is least at -40 C, not at the 125 C of its row, and there its model is
-5.82 RMS errors, 1.71 uA, below the simulation, past its largest held-out
-error of 1.01 uA. That miss stands in the row doe:analyse:worst:iread:ss.
-The q-side write margin is not searched, because its model is rejected
-(section 20), so the write margin's smaller side is not formed at any corner
-and stands in the row ``doe:analyse:worst:wm:*``.
+Every simulated worst case meets its row, and every prediction lies within
+its model's largest held-out error of its simulation. The least are the hold
+SNM at ff, 317.2 mV against 200 mV, the write margin at ss, 288.6 mV on both
+sides against 250 mV, and the read current at ss, 27.50 uA against 15 uA.
+Each SNM lobe is least with the pull-down of its own side made stronger by
+nearly 3 sigma, each write-margin side with its own access device weakened,
+and the read current with both read devices weakened. The smaller side of
+the write margin is formed at every corner now, and at ss it is 288.6 mV. The
+read current is least at 125 C at every corner, where the uniform plans put
+its ss worst case at -40 C and missed the simulation by 1.71 uA, and the
+vertices in the fit bring the prediction to within 0.08 uA there.
 
 24. Tests
 =========

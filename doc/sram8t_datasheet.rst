@@ -301,70 +301,76 @@ extracted one.
 The DOE tool's sizing study fits a polynomial model of each figure of the
 cell over the 41 factors of "doe, the DOE sizing tool method", section 3, and
 judges it on 100 held-out ngspice points. A model is accepted when every
-held-out point lies within 10 % of the figure's spread. The models from
-``make doe`` on a clean clone of commit b355920 are listed below.
+held-out point lies within 10 % of the figure's spread over the hypercube
+runs. The plans draw each local factor as stratified normal scores, where the
+kit's own draws lie. The models from ``make doe`` on a clean clone of commit
+63862a7 are listed below.
 
 ========  ====================  =========  ================  ========
 figure    form                  fitted on  largest error     verdict
 ========  ====================  =========  ================  ========
-snm_q0    quadratic, inter.     value      21.9 mV, 11.7 %   rejected
-snm_q1    quadratic, inter.     value      18.6 mV, 9.2 %    accepted
-wm_q      quadratic             value      37.7 mV, 8.0 %    accepted
-wm_qb     quadratic             value      36.3 mV, 8.6 %    accepted
-iread     quadratic, inter.     logarithm  4.52 uA, 4.6 %    accepted
-ileak     linear, inter.        logarithm  2587 pA, 29.6 %   rejected
+snm_q0    quadratic, inter.     value      19.4 mV, 10.0 %   accepted
+snm_q1    quadratic, inter.     value      14.7 mV, 7.8 %    accepted
+wm_q      quadratic, inter.     value      29.6 mV, 7.7 %    accepted
+wm_qb     linear, inter.        value      36.3 mV, 8.5 %    accepted
+iread     quadratic, inter.     logarithm  5.33 uA, 5.5 %    accepted
+ileak     linear, inter.        logarithm  1432 pA, 25.3 %   rejected
 ========  ====================  =========  ================  ========
+
+The smaller of the two SNM lobe models misses the smaller simulated lobe by
+19.4 mV, 11.2 % of its spread, so the figure snm is rejected over the whole
+width box, though each lobe alone is accepted.
 
 The same run's design-point study holds the five widths at the values of
 section 3 and varies supply, temperature, process and the 32 local factors.
-Its models are listed below.
+Its fit also holds the 20 vertices of the five corners, two supplies and two
+temperatures, and its held-out set the same vertices with one local draw
+each and every kept local factor at 3 sigma at each analysis point. Its
+models are listed below, with the largest error over every held-out group.
 
 ========  ====================  =========  ================  ========
 figure    form                  fitted on  largest error     verdict
 ========  ====================  =========  ================  ========
-snm_q0    quadratic, inter.     value      16.8 mV, 7.2 %    accepted
-snm_q1    quadratic, inter.     value      15.8 mV, 7.1 %    accepted
-wm_q      quadratic, inter.     value      82.6 mV, 18.4 %   rejected
-wm_qb     linear, inter.        value      20.4 mV, 4.7 %    accepted
-iread     quadratic, inter.     value      1.01 uA, 1.4 %    accepted
-ileak     linear, inter.        logarithm  2328 pA, 22.3 %   rejected
+snm_q0    quadratic, inter.     value      13.4 mV, 6.5 %    accepted
+snm_q1    quadratic, inter.     value      12.9 mV, 6.4 %    accepted
+wm_q      quadratic, inter.     value      24.8 mV, 6.3 %    accepted
+wm_qb     quadratic, inter.     value      23.4 mV, 6.3 %    accepted
+iread     quadratic, inter.     logarithm  1.41 uA, 2.2 %    accepted
+ileak     linear, inter.        logarithm  4024 pA, 46.6 %   rejected
 ========  ====================  =========  ================  ========
 
-At the cell's own sizes both SNM lobes are accepted, and the write margin of
-the q side misses at one held-out point, where its RMS error stays at 2.1 %.
-The rejected models and the figures snm of the sizing study and wm of the
-design-point study stand in ``signoff/pending`` with these figures. The
-ranking of the factors at the six analysis points and its ngspice check are
-in the method note, section 21. The cell's own rows are judged by
-``signoff`` on its simulations and do not depend on the models.
+At the cell's own sizes every model but the leakage is accepted, on the
+held-out hypercube, the drawn vertices and the tail points alike. The
+rejected leakage models and the sizing study's figure snm stand in
+``signoff/pending`` with these figures. The ranking of the factors at the six
+analysis points and its ngspice check are in the method note, section 21.
+The cell's own rows are judged by ``signoff`` on its simulations and do not
+depend on the models.
 
-The design-point models of the hold SNM and the read current agree with the
-kit's 40-run Monte Carlo at their analysis points, on both mean and sigma at
-the family level of twelve comparisons, in the ``make compare`` step of
-``.ci/run`` on a clean clone of commit 915311e. The comparisons are listed
-below, in mV and uA.
+The design-point models agree with the kit's 40-run Monte Carlo at all six
+analysis points, on both mean and sigma at the family level of twelve
+comparisons, in the same run and in ``make compare`` on the run tables it
+committed. The comparisons are listed below, in mV and uA.
 
 =========  =========  ========  =========  ==========  ===========  ===========
 figure     point      kit mean  kit sigma  model mean  model sigma  verdict
 =========  =========  ========  =========  ==========  ===========  ===========
-snm        hold_cold  451.9     7.191      452.7       7.924        agrees
-snm        hold_hot   379.6     8.198      381.6       9.345        agrees
-wm         write_tt   406.6     24.85                               not made
-wm         write_ss   351.7     24.78                               not made
-wm         write_sf   361.7     24.67                               not made
-iread      read_ss    31.83     1.526      32.09       1.439        agrees
+snm        hold_cold  451.9     7.191      452.8       8.056        agrees
+snm        hold_hot   379.6     8.198      380.3       9.668        agrees
+wm         write_tt   406.6     24.85      407.4       22.03        agrees
+wm         write_ss   351.7     24.78      357.7       21.75        agrees
+wm         write_sf   361.7     24.67      364.4       22.00        agrees
+iread      read_ss    31.83     1.526      31.75       1.537        agrees
 =========  =========  ========  =========  ==========  ===========  ===========
 
-The write margin is not compared, because its q-side model is rejected, and
-its rows stand in ``signoff/pending``. From the same kit runs, the lower
-bound on all 64 cells of the array meeting the mismatch row, under a normal
-distribution with the mean and sigma at their pessimistic family-level ends,
-is 0.998 for the write margin at tt, 0.665 at ss and 0.841 at sf, and 1.000
-to six places for the hold SNM and the read current. The row itself judges
-the mean minus 3 sigma of 40 samples and is met, so these bounds do not
-change the sign-off, but they show that the slow write corner holds the
-array's yield. The method note, section 22, gives the paired reference and
-the plots.
+From the same kit runs, the lower bound on all 64 cells of the array meeting
+the mismatch row, under a normal distribution with the mean and sigma at
+their pessimistic family-level ends, is 0.998 for the write margin at tt,
+0.665 at ss and 0.841 at sf, and 1.000 to six places for the hold SNM and the
+read current. The row itself judges the mean minus 3 sigma of 40 samples and
+is met, so these bounds do not change the sign-off, but they show that the
+slow write corner holds the array's yield. The method note, section 22,
+gives the paired reference and the plots.
 
 The same run searched the worst case of each figure at each corner, over the
 supply and temperature box and local offsets within a sphere of 3 sigma, and
@@ -374,17 +380,14 @@ listed below.
 ===========  ======  ==================  ==========  ==========  =========
 figure       corner  conditions          simulated   predicted   limit
 ===========  ======  ==================  ==========  ==========  =========
-hold SNM     ff      1.08 V, 125 C       316.8 mV    310.8 mV    200 mV
-write, qb    ss      1.08 V, -40 C       288.6 mV    286.5 mV    250 mV
-read         ss      1.08 V, -40 C       27.32 uA    25.61 uA    15 uA
+hold SNM     ff      1.08 V, 125 C       317.2 mV    305.4 mV    200 mV
+write        ss      1.08 V, -40 C       288.6 mV    295.1 mV    250 mV
+read         ss      1.08 V, 125 C       27.50 uA    27.42 uA    15 uA
 ===========  ======  ==================  ==========  ==========  =========
 
-Every worst set of every corner meets its row, in the ``make compare`` step
-of ``.ci/run`` on a clean clone of commit 86ed1e5. The read-current model
-misses its simulation at ss by more than its largest held-out error, and the
-q side of the write margin is not searched while its model is rejected. Both
-stand in ``signoff/pending``. The method note, section 23, gives every
-corner.
+Every worst set of every corner meets its row, and every prediction lies
+within its model's largest held-out error of its simulation. The method
+note, section 23, gives every corner.
 
 10. Planted fault
 =================
@@ -417,11 +420,8 @@ The items below are not built yet and stand in ``signoff/pending``.
   section 3. The plans, the fit, the runner, the sizing and design-point
   studies, the sensitivity ranking, the Monte Carlo comparison and the
   worst-case search are built.
-- The write-margin comparisons with the kit's Monte Carlo and its worst case,
-  which wait for an accepted q-side model at the design point (section 9).
-- Accepted models of the q = 0 SNM lobe and the leakage in the sizing study,
-  and of the q-side write margin and the leakage at the design point
-  (section 9).
+- Accepted models of the SNM figure and the leakage in the sizing study, and
+  of the leakage at the design point (section 9).
 - The CACE datasheet, the project's own rule scripts and the crossing runs.
 
 12. CI time

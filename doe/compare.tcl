@@ -283,7 +283,8 @@ proc ::doe::compare_judge {kit_mean kit_sigma kit_count poly_mean poly_sigma alp
         sigma_agrees $sigma_agrees mean_agrees $mean_agrees]
 }
 
-# Points of a round that varies only the local factors at the point
+# Points of a round that varies only the local factors at the point, drawn
+# as normal scores
 proc ::doe::local_round_points {study coded paired round order} {
     set indices [local_indices $study]
     set rows [latin_hypercube [llength $indices] [dict get $paired added] \

@@ -113,7 +113,7 @@ proc ::doe::coefficient_lines {model} {
 proc ::doe::indicator_lines {model} {
     set lines {"| indicator | value |" "|---|---|"}
     foreach {label key} {R2 r2 "adjusted R2" adjusted_r2 Q2 q2 "RMS residual" rms \
-            "condition number" condition "spread of the fitted runs" spread} {
+            "condition number" condition "spread of the hypercube runs" spread} {
         lappend lines [format "| %s | %.6g |" $label [dict get $model $key]]
     }
     return $lines

@@ -361,7 +361,7 @@ test smoke_point_analysis {both points ranked and checked, ending on the verdict
         [llength [lsearch -all -glob $lines {| hold_cold | snm_q*}]] \
         [llength [lsearch -all -glob $lines {| read_hot | iread |*}]] \
         [lindex [split [string trim $analyse_output] "\n"] end] [lindex $lines end]
-} -result {0 3 4 2 {ANALYSIS OPEN} {ANALYSIS OPEN}}
+} -result {0 3 4 2 {ANALYSIS PASS} {ANALYSIS PASS}}
 
 file delete -force [file join $root build doe smoke_point]
 cleanupTests
