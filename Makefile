@@ -16,9 +16,18 @@ CELL      := cells/sram8t
 # Eight workers where the machine has them
 DOE_WORKERS ?= $(shell n=$$(getconf _NPROCESSORS_ONLN); [ $$n -gt 8 ] && n=8; echo $$n)
 
-.PHONY: all netlist layout doe compare test signoff sweep clean
+.PHONY: all packages netlist layout doe compare test signoff sweep clean
 
 all: netlist layout
+
+# ------------------------------------------------------------------------------
+# Packages
+# ------------------------------------------------------------------------------
+
+# Installs the missing packages of .ci/packages with apt-get, through sudo
+# where the user is not root, and does nothing where all are there.
+packages:
+	bash .ci/install .ci/packages
 
 # ------------------------------------------------------------------------------
 # Netlist
@@ -54,7 +63,7 @@ build/mag/sram8t_cell.mag: $(CELL)/layout.tcl $(CELL)/geometry.tcl $(CELL)/sizes
 
 # The sizing study's verdict is printed and the design-point study goes on,
 # so that make ends on the analysis verdict line.
-doe:
+doe: packages
 	rm -rf build/doe/sram8t build/doe/sram8t_point
 	mkdir -p "$$HOME/.xschem"
 	bin/doe study studies/sram8t.tcl -workers $(DOE_WORKERS)
@@ -63,7 +72,7 @@ doe:
 
 # The Monte Carlo comparison on the committed design-point run tables, which
 # CI runs on every change without the full study
-compare:
+compare: packages
 	mkdir -p "$$HOME/.xschem"
 	bin/doe analyse studies/sram8t_point.tcl -tables tests/cases/doe/sram8t_point \
 		-workers $(DOE_WORKERS)
@@ -73,7 +82,7 @@ compare:
 # ------------------------------------------------------------------------------
 
 # The bench cases simulate the schematic netlist and copy the layout.
-test: netlist layout
+test: packages netlist layout
 	tclsh tests/run.tcl
 
 signoff: netlist layout

@@ -23,6 +23,8 @@ The project needs the tools below, all found on PATH. Every ngspice run sets `PD
 | GNU parallel | runs the DOE job list, tested in `make test` |
 | gnuplot | the plots of the DOE Monte Carlo comparison |
 
+The Debian packages among them, Tcl, make, patch, Python 3 with NumPy, GNU parallel and gnuplot, are listed in `.ci/packages`. `make doe`, `make compare` and `make test` first make the target `packages`, which installs those of the list that are missing with apt-get, through sudo where the user is not root. It does nothing where all are installed, and where apt-get fails it stops make with a message. `.ci/run` installs from the same list. The other tools and the kit under PDK_ROOT come with the machine and are not installed by the project.
+
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## 3. Commands
@@ -36,6 +38,8 @@ The main job is the DOE study of the bitcell. It screens the 41 factors on a fol
 The tests build the netlist and the layout that their bench cases use, run the project's own scripts on committed cases and end on a line `N passed, N failed`.
 
     make test
+
+A failed case listed in `tests/known_misses` with its reason is counted among the failed ones and printed as a known miss, but does not fail the run. The list holds one case, `screen_unfolded_keeps_true_factors`, so a clean run ends on `N passed, 1 failed` and exits 0. Any other failed case makes `make test` exit 1.
 
 The DOE front end writes the plans of a study, runs them through the benches into run tables, and fits the tables. For a design-point study, whose widths come from the cell's sizes table, it also ranks the factors at each analysis point and checks the largest effects in ngspice. `make doe` runs the sizing study `studies/sram8t.tcl`, the design-point study `studies/sram8t_point.tcl` and its analysis, and ends on the analysis verdict line. Its method is in "doe, the DOE sizing tool method" under doc/.
 
@@ -66,3 +70,4 @@ The folders are listed below.
 | signoff/ | configuration, locked limits copy, pending list, and the benches of the second simulations that `make test` runs through `signoff sim` |
 | tests/ | test runner and tests, cases/ (own inputs), faults/ (planted faults) |
 | doc/ | datasheet, DOE method note and design review |
+| .ci/ | CI job, package list and its install script |
