@@ -74,7 +74,9 @@ command                    does
 =========================  ==================================================
 
 ``doe fit`` exits 1 when the held-out rule rejects a model or a two-sided
-figure, ``doe run`` and
+figure, and refuses with both file names a held-out table that lacks a point
+of the study's held-out plan, holds another point or shares a point with the
+fit table. ``doe run`` and
 ``doe collect`` exit 1 when a point failed and 3 when points are still
 missing, and every command exits 1 with a message that names the file and line
 on a missing or garbled input. ``doe plan`` draws every plan before it writes

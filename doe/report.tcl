@@ -25,6 +25,7 @@ proc ::doe::fit_study {study table_path {heldout_path ""}} {
     }
     if {$heldout_path ne ""} {
         set heldout [finished_table $study $heldout_path]
+        heldout_apart $study $table $heldout
     }
     set results [dict create]
     foreach response [fitted_responses $study] {
@@ -44,6 +45,45 @@ proc ::doe::fit_study {study table_path {heldout_path ""}} {
         set figures [judge_sides $study $results [list $table]]
     }
     return [dict create results $results figures $figures runs [llength [dict get $table points]]]
+}
+
+# A held-out table holds every point of the study's held-out plan and no
+# point of the fit table, or it judges nothing.
+proc ::doe::heldout_apart {study table heldout} {
+    set fit_path [dict get $table path]
+    set path     [dict get $heldout path]
+    set plan     [plan_of_kind $study heldout]
+    set planned  [study_points $study $plan]
+    set given    [dict get $heldout points]
+    if {[llength $given] != [llength $planned]} {
+        error "$path holds [llength $given] points and the held-out plan $plan\
+            [llength $planned], so it cannot judge the fit of $fit_path"
+    }
+    set index 0
+    foreach point $given expected $planned source [dict get $heldout sources] {
+        incr index
+        foreach a $point b $expected {
+            if {abs($a - $b) > 1e-11 * max(1.0, abs($b))} {
+                error "$source: point $index is not point $index of the held-out plan $plan,\
+                    so the table cannot judge the fit of $fit_path"
+            }
+        }
+    }
+    foreach point $given source [dict get $heldout sources] {
+        foreach other [dict get $table points] other_source [dict get $table sources] {
+            set same 1
+            foreach a $point b $other {
+                if {abs($a - $b) > 1e-11 * max(1.0, abs($b))} {
+                    set same 0
+                    break
+                }
+            }
+            if {$same} {
+                error "$source: the held-out point is the fit table's point at $other_source,\
+                    so the held-out table cannot judge the fit"
+            }
+        }
+    }
 }
 
 # A run table with a failed or missing point is never fitted.

@@ -239,6 +239,41 @@ test table_fit_sides {the smaller of two sides is judged point by point} -body {
     dict get $fitted figures smaller accepted
 } -result 1
 
+# ------------------------------------------------------------------------------
+# Held-out tables
+# ------------------------------------------------------------------------------
+
+proc heldout_error {study table heldout} {
+    catch {doe::fit_study [doe::study_read [file join $::cases $study]] [file join $::cases $table] \
+        [file join $::cases $heldout]} message
+    return $message
+}
+
+test heldout_one_point {a held-out table of one of the plan's twelve points} -body {
+    heldout_error study.tcl runs.csv heldout_one.csv
+} -match glob -result {*/heldout_one.csv holds 1 points and the held-out plan heldout 12, so it cannot judge the fit of */runs.csv}
+
+test heldout_fit_table {the fit table given as its own held-out table} -body {
+    heldout_error study.tcl runs.csv runs.csv
+} -match glob -result {*/runs.csv holds 40 points and the held-out plan heldout 12, so it cannot judge the fit of */runs.csv}
+
+test heldout_other_points {twelve points that are not the held-out plan's} -body {
+    heldout_error study.tcl runs.csv heldout_other.csv
+} -match glob -result {*/heldout_other.csv line 3: point 1 is not point 1 of the held-out plan heldout, so the table cannot judge the fit of */runs.csv}
+
+test heldout_shared_point {a held-out plan drawn as the fit plan shares its points} -body {
+    heldout_error same_plan.tcl runs.csv runs.csv
+} -match glob -result {*/runs.csv line 3: the held-out point is the fit table's point at */runs.csv line 3, so the held-out table cannot judge the fit}
+
+test heldout_front_end {doe fit exits 1 and names both tables} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root bin doe] fit \
+        [file join $cases study.tcl] -table [file join $cases runs.csv] \
+        -heldout [file join $cases heldout_one.csv] 2>@1} output options]
+    list [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}] \
+        [regexp {^doe: \S+/heldout_one\.csv holds 1 points .* the fit of \S+/runs\.csv$} \
+            [regsub {\nchild process exited abnormally$} $output ""]]
+} -result {1 1}
+
 test table_fit_flagged {points whose flag reads 0 are left out of the fit} -body {
     set flagged [doe::study_read [file join $cases flagged.tcl]]
     set fitted  [doe::fit_study $flagged [file join $cases flagged.csv]]

@@ -105,3 +105,8 @@ foreach row $rows {
         [expr {$lost ? 0 : 1}]]
 }
 write_table [file join $here flagged.csv] [concat $header kept] $flagged
+
+# Held-out tables that cannot judge the fit: one point of the held-out plan,
+# and twelve points of the fit table in place of the plan's twelve
+write_table [file join $here heldout_one.csv] $heldout_header [lrange $heldout_rows 0 0]
+write_table [file join $here heldout_other.csv] $header [lrange $rows 0 11]
