@@ -79,9 +79,13 @@ of the study's held-out plan, holds another point or shares a point with the
 fit table. ``doe run`` and
 ``doe collect`` exit 1 when a point failed and 3 when points are still
 missing, and every command exits 1 with a message that names the file and line
-on a missing or garbled input. ``doe plan`` draws every plan before it writes
-any and writes each through a temporary file and a rename, so a plan that
-fails leaves no plan file of the study behind. ``doe study`` exits as its
+on a missing or garbled input. ``doe plan`` draws every plan and checks its
+place before it writes any. It refuses a plan path that is a folder and a
+plan beside a run table of other points, and writes the plans under staged
+names that it renames into place once all are written, so a plan that fails
+or is refused leaves the plan files there as they were. ``doe run``, ``doe
+collect`` and a job list write the plan file only once the run table beside
+it is accepted for a resume. ``doe study`` exits as its
 verdict says (section 10), and ``doe analyse`` as its own verdict says
 (section 21).
 

@@ -510,11 +510,11 @@ proc ::doe::write_run_table {context results} {
 # Runs
 # ------------------------------------------------------------------------------
 
-# Everything a run of one plan needs, with its points written as a plan file
+# Everything a run of one plan needs. The plan file is written by
+# write_plan_file once the run table beside it is accepted.
 proc ::doe::run_context {study root plan} {
     set points [study_points $study $plan]
     set build  [file join $root build doe [dict get $study name]]
-    plan_write [file join $build $plan.csv] [dict get $study factors] $points
     set settings [dict get $study plans $plan]
     set mode   [expr {[dict get $settings kind] eq "montecarlo" ? "montecarlo" : "factors"}]
     set seeds  {}
@@ -541,6 +541,11 @@ proc ::doe::run_context {study root plan} {
         benches [signoff_benches [file join $root [dict get $cell benches]]] \
         sets    [corner_read] \
         model   [local_model]]
+}
+
+proc ::doe::write_plan_file {context} {
+    set path [file join [file dirname [dict get $context table]] [dict get $context plan].csv]
+    plan_write $path [dict get $context study factors] [dict get $context points]
 }
 
 # Job lines of the points not yet in the table
@@ -617,6 +622,7 @@ proc ::doe::pool_read {context channel index} {
 proc ::doe::run_plan {study root plan workers {stop 0}} {
     set context [run_context $study $root $plan]
     set results [earlier_results $context]
+    write_plan_file $context
     set jobs    [prepare_jobs $context $results]
     write_run_table $context $results
     set before  [dict size $results]
@@ -630,6 +636,7 @@ proc ::doe::run_plan {study root plan workers {stop 0}} {
 proc ::doe::write_jobs {study root plan path} {
     set context [run_context $study $root $plan]
     set results [earlier_results $context]
+    write_plan_file $context
     set jobs    [prepare_jobs $context $results]
     write_run_table $context $results
     write_text $path [join [lmap line [dict values $jobs] {string cat $line "\n"}] ""]
@@ -640,6 +647,7 @@ proc ::doe::write_jobs {study root plan path} {
 proc ::doe::collect_plan {study root plan} {
     set context [run_context $study $root $plan]
     set results [earlier_results $context]
+    write_plan_file $context
     set index 0
     foreach coded [dict get $context points] {
         incr index

@@ -403,6 +403,48 @@ test front_plan_leaves_nothing {a plan that fails leaves no plan of the study be
     list $status [glob -nocomplain -directory $folder *]
 } -result {1 {}}
 
+# Contents and inode of each file, so that a file written again with the same
+# text still shows
+proc file_states {folder names} {
+    lmap name $names {
+        set path [file join $folder $name]
+        if {![file isfile $path]} {
+            list $name absent
+        } else {
+            file stat $path state
+            list $name [exec cat $path] $state(ino)
+        }
+    }
+}
+
+test plan_failure_keeps_plans {a plan path that is a folder leaves the plans there as they were} -body {
+    set folder [file join $scratch kept]
+    bin_doe plan [file join $root studies smoke.tcl] -out $folder
+    file delete [file join $folder heldout.csv]
+    file mkdir [file join $folder heldout.csv]
+    set names {corners.csv reference.csv screening.csv hypercube.csv}
+    set before [file_states $folder $names]
+    lassign [bin_doe plan [file join $root studies smoke.tcl] -out $folder] status output
+    list $status $output [expr {[file_states $folder $names] eq $before}]
+} -match glob -result {1 {doe: */kept/heldout.csv: is a folder, no plan is written} 1}
+
+test plan_beside_other_runs {a plan beside a run table of other points is refused before any is written} -body {
+    set folder [file join $scratch other_runs]
+    bin_doe plan [file join $root studies smoke.tcl] -out $folder
+    file copy [file join $folder corners.csv] [file join $folder corners_runs.csv]
+    set names {corners.csv reference.csv corners_runs.csv}
+    set before [file_states $folder $names]
+    lassign [bin_doe plan [file join $cases studies smoke_range.tcl] -out $folder] status output
+    list $status $output [expr {[file_states $folder $names] eq $before}]
+} -match glob -result {1 {doe: */other_runs/corners_runs.csv line 2: vdd 1.08 is not the decoded value of coded -1.0, so no plan is written; remove the table to plan again} 1}
+
+test plan_beside_own_runs {a plan beside a run table of its own points is written} -body {
+    set folder [file join $scratch own_runs]
+    bin_doe plan [file join $root studies smoke.tcl] -out $folder
+    file copy [file join $folder corners.csv] [file join $folder corners_runs.csv]
+    lindex [bin_doe plan [file join $root studies smoke.tcl] -out $folder] 0
+} -result 0
+
 test write_text_folder {a path that is a folder is refused, and nothing is written in it} -body {
     set folder [file join $scratch blocked plan.csv]
     file mkdir $folder

@@ -409,6 +409,21 @@ test failure_missing_not_fitted {doe fit refuses a table with a missing point} -
     bin_doe fit $smoke -table $table
 } -match glob -result {1 {doe: */corners_runs.csv: not fitted, line 5, point 4 missing; *}}
 
+# The supply range moved, so the coded points stay and their supplies change.
+test resume_other_points_plan_kept {a resume refused for other points leaves the plan file as it was} -body {
+    set study [doe::study_read $smoke]
+    dict set study factors [lmap factor [dict get $study factors] {
+        if {[dict get $factor name] eq "vdd"} {
+            dict set factor low 1.0
+        }
+        set factor
+    }]
+    set plan [file join $root build doe smoke corners.csv]
+    set before [read_file $plan]
+    list [catch {doe::run_plan $study $root corners 1} message] $message \
+        [string equal [read_file $plan] $before]
+} -match glob -result {1 {*/corners_runs.csv line 2: vdd 1.08 is not the decoded value of coded -1.0, remove the table to start again} 1}
+
 # ------------------------------------------------------------------------------
 # Agreement with signoff sim
 # ------------------------------------------------------------------------------
