@@ -206,6 +206,18 @@ proc ::doe::widths_text {sizes} {
     return "[join $lines \n]\n"
 }
 
+# Run tables beside a widths file of other widths were made at those, so the
+# file is kept and the run refused before it is written again.
+proc ::doe::write_widths {study root sizes} {
+    set folder [file join $root build doe [dict get $study name]]
+    if {[file isfile [file join $folder widths.tcl]]
+            && [llength [glob -nocomplain -directory $folder *_runs.csv]] > 0
+            && [catch {widths_check $study $root $folder} message]} {
+        error "$message, remove the run tables to start again"
+    }
+    return [write_text [file join $folder widths.tcl] [widths_text $sizes]]
+}
+
 # Options are tables, the folder of the study's run tables, checks, a folder
 # of the analysis's own run tables that stand in for running them, report
 # and pending.

@@ -319,7 +319,7 @@ proc ::doe::study_run {study root workers {options {}}} {
     set rows  [pending_read [dict get $options pending]]
     set sizes [design_sizes $study $root]
     if {$tables eq "" && [dict size $sizes] > 0} {
-        write_text [file join $root build doe [dict get $study name] widths.tcl] [widths_text $sizes]
+        write_widths $study $root $sizes
     }
 
     set stages    [stage_run $study $root $screening_plan $workers $stages $tables]

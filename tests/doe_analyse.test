@@ -188,6 +188,24 @@ test design_analyse_missing_width {doe analyse names the sizes file too} -body {
     list $status [lindex [split $output "\n"] end-1] [lindex [split $output "\n"] end]
 } -match glob -result {1 {doe: */tests/cases/doe/point/sizes.tcl has no size w_xx} {ANALYSIS FAIL}}
 
+# The sizes file moved w_pd from 0.25 to 0.3 um after the run tables were
+# made, so the runner refuses them and the widths file must stay as it was.
+test design_widths_kept {a run refused at other widths leaves the widths file beside its tables} -body {
+    set folder [file join $root build doe study]
+    file delete -force $folder
+    file mkdir $folder
+    set widths "set w_pd 0.25\nset w_ax 0.15\n"
+    set channel [open [file join $folder widths.tcl] w]
+    puts -nonewline $channel $widths
+    close $channel
+    file copy [file join $cases tables screening_runs.csv] $folder
+    set failed [catch {doe::study_run $check_study $root 1 [dict create report "" \
+        pending [file join $cases pending_point]]} message]
+    set kept [string equal [read_file [file join $folder widths.tcl]] $widths]
+    file delete -force $folder
+    list $failed $message $kept
+} -match glob -result {1 {*/build/doe/study/widths.tcl: the run tables were made at w_pd 0.25 um and tests/cases/doe/point/sizes.tcl has 0.3 um, remove the run tables to start again} 1}
+
 test analyse_sizing_study {the sizing study holds no design widths} -body {
     bin_doe analyse [file join $root studies sram8t.tcl]
 } -match glob -result {1 {doe: */studies/sram8t.tcl: the study holds no design widths, so it has no analysis
