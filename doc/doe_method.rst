@@ -289,7 +289,12 @@ NAME                the physical value of each factor
 A plan or run table is read back only when its points count up from 1 in
 whole numbers written as digits alone, every coded value lies within -1 to
 +1, and every physical value is the decoded coded value. A point index such
-as 3e0, 3.0 or an empty cell is refused with the file and line.
+as 3e0, 3.0 or an empty cell is refused with the file and line. A file whose
+last line has no line end, as a file cut off while it was written ends, is
+refused at that line. A run table read for a study holds no column but the
+plan's, seed, status, reason and the study's responses, and a response that
+flags another reads 0 or 1 at every point. Another column is refused at the
+header line and another flag value at its line and column.
 
 7. Models and fit
 =================
@@ -408,8 +413,9 @@ line           exit    when
                        prints it (such as 13.4 %)
 ``DOE FAIL``   1       a rejected one has no such row, or its row gives another
                        figure, a point failed, a plan did not finish, a table
-                       or the pending list cannot be read, or a ``doe:fit``
-                       row covers only accepted models
+                       or the pending list cannot be read, a ``doe:fit`` row
+                       covers only accepted models or names no response or
+                       two-sided figure of the study, or a row is named twice
 =============  ======  ========================================================
 
 A row key may hold ``*``, so that ``doe:fit:*`` covers every model of the
@@ -449,6 +455,11 @@ bench                        the deck that ``signoff/sram8t.toml`` names for the
                              bench, without its ``.end``
 ``.param vdd``               again, and the response's bench parameters
 ===========================  ==================================================
+
+The runner simulates ihp-sg13g2 alone. The sign-off configuration that names
+the benches, or a file it includes, names that kit in a ``kit`` line at its
+top, as the specification's limits do, and a configuration that names another
+kit or none is refused at its line before anything is written.
 
 The sizes table is read by the layout geometry's own ``bitcell::read_sizes``,
 so that the runner and the layout generator take the same sizes. The cell

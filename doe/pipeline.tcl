@@ -22,9 +22,30 @@ proc ::doe::finished_table {study path {reach 0}} {
     set table [csv_read $path]
     refuse_unfinished $table
     set points [plan_read $path [dict get $study factors] $reach]
+    set known  [concat [plan_header [dict get $study factors]] seed status reason \
+        [dict keys [dict get $study responses]]]
+    foreach name [dict get $table header] {
+        if {$name ni $known} {
+            error "$path line [dict get $table header_line]: column '$name' is no factor,\
+                response or run column of the study"
+        }
+    }
     set values [dict create]
     foreach response [dict keys [dict get $study responses]] {
         dict set values $response [lmap row [csv_numbers $table $response] {lindex $row 0}]
+    }
+    # A flag reads 1 where the point keeps it and 0 where it is lost.
+    set flags [lsort -unique [lmap settings [dict values [dict get $study responses]] {
+        if {[dict get $settings flag] eq ""} continue
+        dict get $settings flag
+    }]]
+    foreach flag $flags {
+        set column [csv_column $table $flag]
+        foreach value [dict get $values $flag] cells [dict get $table rows] line [dict get $table lines] {
+            if {$value != 0.0 && $value != 1.0} {
+                error "$path line $line, column $flag: flag [lindex $cells $column] is not 0 or 1"
+            }
+        }
     }
     return [dict create path $path points $points values $values \
         sources [lmap line [dict get $table lines] {string cat $path " line " $line}]]
@@ -401,6 +422,11 @@ proc ::doe::pending_read {path} {
             continue
         }
         regexp {^(\S+)\s*(.*)$} $line -> key reason
+        foreach row $rows {
+            if {[dict get $row key] eq $key} {
+                error "$path line $line_number: the row $key is named on line [dict get $row line] already"
+            }
+        }
         lappend rows [dict create key $key reason $reason line $line_number]
     }
     return $rows
@@ -461,8 +487,17 @@ proc ::doe::study_verdict {result rows pending} {
             lappend listed [list $name [dict get [lindex $giving 0] key] $figure]
         }
     }
+    set names [concat [dict keys [dict get $result models]] [dict keys [dict get $result figures]]]
     foreach row $rows {
         set key [dict get $row key]
+        if {[llength [lmap name $names {
+                if {![string match $key $prefix$name]} continue
+                set name
+            }]] == 0} {
+            lappend problems "$pending line [dict get $row line]: the row $key names no response\
+                or two-sided figure of the study"
+            continue
+        }
         set covers_rejected 0
         set covers_accepted {}
         dict for {name entry} $judged {

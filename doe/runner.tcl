@@ -10,6 +10,8 @@ namespace eval ::doe {
     # not converge ends by count and not by time.
     variable iteration_limits {itl1=200 itl2=100 itl6=100}
     variable figure_pattern {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$}
+    # Every deck and corner file the runner writes is of this kit.
+    variable kit ihp-sg13g2
 }
 
 # ------------------------------------------------------------------------------
@@ -219,6 +221,40 @@ proc ::doe::signoff_benches {path} {
         error "$path: no \[\[bench\]\] with a name and a deck"
     }
     return $benches
+}
+
+# Each kit named at the top of a sign-off configuration and the files it
+# includes, with its file and line
+proc ::doe::signoff_kits {path root} {
+    set kits {}
+    set line_number 0
+    foreach line [split [read_text $path "sign-off configuration"] "\n"] {
+        incr line_number
+        set line [string trim [lindex [split $line "#"] 0]]
+        if {[string index $line 0] eq "\["} {
+            break
+        }
+        if {[regexp {^kit\s*=\s*"([^"]*)"$} $line -> kit]} {
+            lappend kits [list $kit $path $line_number]
+        } elseif {[regexp {^include\s*=\s*"([^"]*)"$} $line -> included]} {
+            lappend kits {*}[signoff_kits [file join $root $included] $root]
+        }
+    }
+    return $kits
+}
+
+proc ::doe::kit_check {path root} {
+    variable kit
+    set kits [signoff_kits $path $root]
+    if {[llength $kits] == 0} {
+        error "$path: no kit is named in it or in a file it includes, and the runner simulates $kit alone"
+    }
+    foreach entry $kits {
+        lassign $entry named file line
+        if {$named ne $kit} {
+            error "$file line $line: kit '$named' is not $kit, the one kit the runner simulates"
+        }
+    }
 }
 
 proc ::doe::deck_body {path} {
@@ -527,6 +563,7 @@ proc ::doe::run_context {study root plan} {
     if {[dict size $cell] == 0} {
         error "[dict get $study path]: the study names no cell"
     }
+    kit_check [file join $root [dict get $cell benches]] $root
     return [dict create \
         study   $study \
         root    $root \

@@ -76,6 +76,11 @@ proc ::doe::write_text {path text} {
 # quoting is read. A line that starts with # is a comment.
 proc ::doe::csv_read {path} {
     set text   [read_text $path]
+    # A file cut off while it was written ends inside its last line.
+    if {[string trim [lindex [split $text "\n"] end]] ne ""} {
+        error "$path line [llength [split $text "\n"]]: the last line has no line end,\
+            so the file may be cut short"
+    }
     set header {}
     set rows   {}
     set lines  {}

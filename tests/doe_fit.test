@@ -222,6 +222,14 @@ test table_too_few {a table of 29 runs where four kept factors need 30} -body {
     fit_file too_few.csv
 } -match glob -result {*/too_few.csv: a hypercube of 29 runs is too small: response * keeps 4 factors, so its richest model has 15 terms and needs at least 30 runs}
 
+test table_extra_column {a column that is no factor, response or run column} -body {
+    fit_file extra_column.csv
+} -match glob -result {*/extra_column.csv line 2: column 'extra' is no factor, response or run column of the study}
+
+test table_cut_line {a last line cut inside its last number, with no line end} -body {
+    fit_file cut_line.csv
+} -match glob -result {*/cut_line.csv line 42: the last line has no line end, so the file may be cut short}
+
 test table_missing_file {a run table that does not exist} -body {
     fit_file absent.csv
 } -match glob -result {*/absent.csv: no such file}

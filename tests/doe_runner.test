@@ -345,6 +345,22 @@ test seeds_in_deck {the seed is set in the deck, with the kit's mismatch library
     list [regexp {\n\.option seed=2\n} $deck] [regexp {cornerMOSlv\.lib mos_tt_mismatch\n} $deck]
 } -result {1 1}
 
+# The cut leaves the last figure a number, one digit past its point.
+test resume_cut_line {a table whose last line is cut is refused and left as it was} -body {
+    set path [file join $root build doe smoke reference_runs.csv]
+    set text [read_file $path]
+    set cut  [string range $text 0 [expr {[string last . $text] + 1}]]
+    set channel [open $path w]
+    puts -nonewline $channel $cut
+    close $channel
+    set outcome [bin_doe run $smoke -plan reference]
+    set kept [string equal [read_file $path] $cut]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    concat $outcome $kept
+} -match glob -result {1 {doe: */reference_runs.csv line 3: the last line has no line end, so the file may be cut short} 1}
+
 test resume_other_seed {a table run under other seeds is not resumed} -body {
     set study [doe::study_read $smoke]
     dict set study plans reference seed 7
@@ -398,6 +414,17 @@ test failure_nan {a deck that prints nan} -body {
 test failure_limit {an output that reports the iteration limit} -body {
     failure_rows limit
 } -result {1 {{failed {bench limit passed its step-count limit (doAnalyses: iteration limit reached)}} {failed {bench limit passed its step-count limit (doAnalyses: iteration limit reached)}}}}
+
+test kit_nokit {limits that name the kit nokit are refused before anything is written} -body {
+    file delete -force [file join $root build doe nokit]
+    concat [bin_doe run [file join $cases nokit.tcl]] \
+        [list [glob -nocomplain -directory [file join $root build doe nokit] *]]
+} -match glob -result {1 {doe: */tests/cases/doe/runner/nokit_limits.toml line 6: kit 'nokit' is not ihp-sg13g2, the one kit the runner simulates} {}}
+
+test kit_absent {a configuration that names no kit is refused} -body {
+    file delete -force [file join $root build doe without_kit]
+    bin_doe run [file join $cases without_kit.tcl]
+} -match glob -result {1 {doe: */tests/cases/doe/runner/without_kit.toml: no kit is named in it or in a file it includes, and the runner simulates ihp-sg13g2 alone}}
 
 test failure_not_fitted {doe fit refuses a table with a failed point, naming it} -body {
     failure_rows nan

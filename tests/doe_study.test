@@ -212,6 +212,10 @@ test screen_off_level {a point that is neither two-level nor a centre point} -bo
     bin_doe screen [file join $screen_cases study.tcl] -table [file join $screen_cases off_level.csv]
 } -match glob -result {1 {doe: */off_level.csv line 7: point 5 is neither a two-level run nor a centre point}}
 
+test screen_flag_seven {a flag cell that is neither 0 nor 1} -body {
+    bin_doe screen [file join $screen_cases study.tcl] -table [file join $screen_cases flag_seven.csv]
+} -match glob -result {1 {doe: */flag_seven.csv line 7, column kept: flag 7 is not 0 or 1}}
+
 test screen_missing_table {a table that does not exist} -body {
     bin_doe screen [file join $screen_cases study.tcl] -table [file join $screen_cases absent.csv]
 } -match glob -result {1 {doe: */absent.csv: no such file}}
@@ -240,7 +244,7 @@ proc verdict {study tables pending} {
 }
 
 test verdict_pass {every model accepted} -body {
-    verdict accepted.tcl complete pending_listed
+    verdict accepted.tcl accepted pending_none
 } -result {0 {DOE PASS} {}}
 
 test verdict_open {each rejected model listed with its figure} -body {
@@ -260,8 +264,20 @@ test verdict_wrong_figure {a row whose reason gives another figure} -body {
 } -match glob -result {1 {DOE FAIL} {{doe: */pending_wrong_figure line 2: the row doe:fit:rough does not give the figure of rough, 28.4 % of its spread}}}
 
 test verdict_stale {a row over a model that is accepted} -body {
-    verdict accepted.tcl complete pending_stale
+    verdict accepted.tcl accepted pending_stale
 } -match glob -result {1 {DOE FAIL} {{doe: */pending_stale line 2: the row doe:fit:exact is stale, exact is accepted}}}
+
+test verdict_unknown_row {a row of a response the study lacks} -body {
+    verdict study.tcl complete pending_unknown
+} -match glob -result {1 {DOE FAIL} {{doe: */pending_unknown line 5: the row doe:fit:nosuch names no response or two-sided figure of the study}}}
+
+test verdict_empty_name {a row that names no response} -body {
+    verdict study.tcl complete pending_empty_name
+} -match glob -result {1 {DOE FAIL} {{doe: */pending_empty_name line 5: the row doe:fit: names no response or two-sided figure of the study}}}
+
+test verdict_row_twice {a row named twice} -body {
+    verdict study.tcl complete pending_twice
+} -match glob -result {1 {DOE FAIL} {{doe: */pending_twice line 5: the row doe:fit:rough is named on line 3 already}}}
 
 test verdict_failed_point {a table with a failed point} -body {
     verdict study.tcl failed pending_listed

@@ -94,19 +94,33 @@ write_table [file join $here negative_log.csv] $header \
 write_table [file join $here too_few.csv] $header [lrange $rows 0 28]
 
 # A kept column that is 0 at points 3 and 7, where the linear response reads
-# a flag value of 0 that no fit may use
+# a flag value of 0 that no fit may use. The table holds the columns of
+# flagged.tcl alone.
 set linear [lsearch -exact $header linear]
 set flagged {}
 set index 0
 foreach row $rows {
     incr index
     set lost [expr {$index in {3 7}}]
-    lappend flagged [concat [lreplace $row $linear $linear [expr {$lost ? 0 : [lindex $row $linear]}]] \
+    lappend flagged [concat [lrange $row 0 $linear-1] [expr {$lost ? 0 : [lindex $row $linear]}] \
         [expr {$lost ? 0 : 1}]]
 }
-write_table [file join $here flagged.csv] [concat $header kept] $flagged
+write_table [file join $here flagged.csv] [concat [lrange $header 0 $linear] kept] $flagged
 
 # Held-out tables that cannot judge the fit: one point of the held-out plan,
 # and twelve points of the fit table in place of the plan's twelve
 write_table [file join $here heldout_one.csv] $heldout_header [lrange $heldout_rows 0 0]
 write_table [file join $here heldout_other.csv] $header [lrange $rows 0 11]
+
+# A column the study does not know, and the last line cut inside its last
+# number with no line end after it
+write_table [file join $here extra_column.csv] [concat $header extra] \
+    [lmap row $rows {concat $row 1.0}]
+write_table [file join $here cut_line.csv] $header $rows
+set channel [open [file join $here cut_line.csv] r]
+set text [read $channel]
+close $channel
+set channel [open [file join $here cut_line.csv] w]
+fconfigure $channel -translation lf
+puts -nonewline $channel [string range $text 0 end-4]
+close $channel

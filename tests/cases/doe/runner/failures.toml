@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------------
 # failures.toml : benches of the runner's failure tests
 # ------------------------------------------------------------------------------
-# Read by the doe runner only, for its [[bench]] entries.
+# Read by the doe runner only, for its kit and its [[bench]] entries.
+
+kit = "ihp-sg13g2"
 
 [[bench]]
 name = "error"

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # make_tables.tcl : screening tables of a polynomial with one interaction
 # ------------------------------------------------------------------------------
-# Writes folded_runs.csv, unfolded_runs.csv and a garbled copy beside this
+# Writes folded_runs.csv, unfolded_runs.csv and garbled copies beside this
 # script. The true factors a, b, c and d have linear terms of 0.1 and less, the
 # others far smaller ones, and a*b enters at -1.0. The response w is y again,
 # flagged off at point 3 by the constraint kept.
@@ -39,9 +39,16 @@ foreach plan {folded unfolded} {
     }
     set header [concat [dict get $table header] y w kept]
     write_table [file join $here ${plan}_runs.csv] $header $rows
+    set written($plan) $rows
 }
 
 # Point 5 moved off its two levels, coded and physical alike
 set row [lindex $rows 4]
 write_table [file join $here off_level.csv] $header \
     [lreplace $rows 4 4 [lreplace [lreplace $row 1 1 0.5] 11 11 0.5]]
+
+# The flag of point 5 of the folded table written as 7, which is neither
+# kept nor lost
+set row [lindex $written(folded) 4]
+write_table [file join $here flag_seven.csv] $header \
+    [lreplace $written(folded) 4 4 [lreplace $row end end 7]]

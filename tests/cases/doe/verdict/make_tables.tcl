@@ -2,10 +2,10 @@
 # make_tables.tcl : run tables of the study verdict tests
 # ------------------------------------------------------------------------------
 # Writes the run tables of study.tcl, with the two rounds of added points that
-# doe study draws for a rejected model, into complete/, and copies with one
-# fault each into failed/, unfinished/ and absent/. The response exact is a
-# quadratic, which the fit meets, and rough grows as exp(2.5 a), which no
-# quadratic follows to 10 % of its spread.
+# doe study draws for a rejected model, into complete/, copies with one fault
+# each into failed/, unfinished/ and absent/, and the tables of accepted.tcl
+# into accepted/. The response exact is a quadratic, which the fit meets, and
+# rough grows as exp(2.5 a), which no quadratic follows to 10 % of its spread.
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file dirname [file dirname [file dirname [file dirname $here]]]]
@@ -55,5 +55,10 @@ foreach plan $plans {
             continue
         }
         write_table [file join $here $folder ${plan}_runs.csv] $header $written
+    }
+    # The same points in the columns of accepted.tcl, which lacks rough
+    if {$plan in {screening hypercube heldout}} {
+        write_table [file join $here accepted ${plan}_runs.csv] [lrange $header 0 end-1] \
+            [lmap row $rows {lrange $row 0 end-1}]
     }
 }
