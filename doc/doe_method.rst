@@ -79,7 +79,10 @@ of the study's held-out plan, holds another point or shares a point with the
 fit table. ``doe run`` and
 ``doe collect`` exit 1 when a point failed and 3 when points are still
 missing, and every command exits 1 with a message that names the file and line
-on a missing or garbled input. ``doe plan`` draws every plan and checks its
+on a missing or garbled input. A table or study file that starts with a
+byte-order mark is refused at its first line, a response of a bench that the
+sign-off configuration lacks at the study's line, and a run table without its
+settings file by name. ``doe plan`` draws every plan and checks its
 place before it writes any. It refuses a plan path that is a folder and a
 plan beside a run table of other points, and writes the plans under staged
 names that it renames into place once all are written, so a plan that fails
@@ -945,8 +948,9 @@ flag is lost is a miss. A miss is listed in the pending list as
 ``doe:analyse:rank:RESPONSE:POINT`` with every missed factor named in the
 reason. The analysis ends on ``ANALYSIS PASS``, ``OPEN`` or ``FAIL`` and
 exits 1 on FAIL. It is FAIL when a miss has no row or its row names no missed
-factor, when a rank row covers no miss, and when the study's own verdict is
-FAIL. It is OPEN when each miss is listed or the study's verdict is OPEN,
+factor, when a rank row covers no miss, when an analysis row names no point,
+comparison or searched corner of the study, each with its line, and when the
+study's own verdict is FAIL. It is OPEN when each miss is listed or the study's verdict is OPEN,
 because a rejected model is not ranked.
 
 The figures below come from the analysis of the same ``make doe`` run on a

@@ -315,6 +315,28 @@ proc ::doe::analysis_misses {result} {
     return $misses
 }
 
+# Every key that a miss of the study's analysis can take, by kind
+proc ::doe::analysis_keys {study} {
+    set keys [dict create rank {} mc {} paired {} worst {}]
+    dict for {name point} [dict get $study points] {
+        foreach response [dict get $point responses] {
+            dict lappend keys rank doe:analyse:rank:$response:$name
+        }
+    }
+    foreach name [dict keys [dict get $study compares]] {
+        dict lappend keys mc doe:analyse:mc:$name
+        dict lappend keys paired doe:analyse:paired:$name
+    }
+    dict for {figure worst} [dict get $study worsts] {
+        foreach corner [dict get $study worstcase corners] {
+            foreach name [lsort -unique [concat $figure [figure_sides $study $figure]]] {
+                dict lappend keys worst doe:analyse:worst:$name:$corner
+            }
+        }
+    }
+    return $keys
+}
+
 # PASS when every check and comparison agrees, OPEN when each miss stands in
 # the pending list under its key (doe:analyse:rank:RESPONSE:POINT,
 # doe:analyse:mc:FIGURE:POINT, doe:analyse:paired:FIGURE:POINT or
@@ -348,9 +370,17 @@ proc ::doe::analyse_verdict {result rows pending} {
             lappend listed [list $key [dict get $row key]]
         }
     }
+    set keys [analysis_keys [dict get $result study]]
     foreach row $rows {
         set key [dict get $row key]
-        if {![regexp {^doe:analyse:(rank|mc|paired|worst):} $key]} {
+        if {![regexp {^doe:analyse:(rank|mc|paired|worst):} $key -> kind]} {
+            continue
+        }
+        if {[llength [lsearch -all -glob -inline [dict get $keys $kind] $key]] == 0} {
+            set named [dict get {rank "response at an analysis point" mc comparison
+                paired comparison worst "searched figure or side at a corner"} $kind]
+            lappend problems "$pending line [dict get $row line]: the row $key names no $named\
+                of the study"
             continue
         }
         set covers 0

@@ -482,7 +482,10 @@ proc ::doe::earlier_results {context} {
         return $results
     }
     set settings [settings_path $path]
-    if {![file isfile $settings] || [read_text $settings] ne [run_settings $context]} {
+    if {![file isfile $settings]} {
+        error "$path: the run table has no settings file $settings beside it, remove the table to start again"
+    }
+    if {[read_text $settings] ne [run_settings $context]} {
         error "$path: the run table was run under other settings than the study's, remove it to start again"
     }
     set table [csv_read $path]
@@ -563,7 +566,20 @@ proc ::doe::run_context {study root plan} {
     if {[dict size $cell] == 0} {
         error "[dict get $study path]: the study names no cell"
     }
-    kit_check [file join $root [dict get $cell benches]] $root
+    set benches_path [file join $root [dict get $cell benches]]
+    kit_check $benches_path $root
+    set benches [signoff_benches $benches_path]
+    dict for {response options} [dict get $study responses] {
+        set bench [dict get $options bench]
+        if {$bench ne "" && ![dict exists $benches $bench]} {
+            set where [dict get $study path]
+            if {[dict exists $study response_lines $response]} {
+                append where " line [dict get $study response_lines $response]"
+            }
+            error "$where: response $response names the bench $bench, and $benches_path has no\
+                bench of that name"
+        }
+    }
     return [dict create \
         study   $study \
         root    $root \
@@ -575,7 +591,7 @@ proc ::doe::run_context {study root plan} {
         folder  [file join $build $plan] \
         cache   [file join $build netlists] \
         table   [file join $build ${plan}_runs.csv] \
-        benches [signoff_benches [file join $root [dict get $cell benches]]] \
+        benches $benches \
         sets    [corner_read] \
         model   [local_model]]
 }

@@ -4,6 +4,8 @@
 
 namespace eval ::doe {
     variable study {}
+    # Line of the study command that runs, for messages that come later
+    variable study_line 0
     variable plan_kinds {screening hypercube heldout factorial montecarlo points}
     # (nproc, pproc) of the kit's five lv MOS libraries
     variable corner_positions {tt {0 0} ss {-1 -1} ff {1 1} sf {-0.5 0.5} fs {0.5 -0.5}}
@@ -13,7 +15,9 @@ namespace eval ::doe {
 # below under Study commands.
 proc ::doe::study_read {path} {
     variable study
+    variable study_line
     set script [read_text $path study]
+    refuse_byte_order_mark $path $script
     set study [dict create \
         name      [file rootname [file tail $path]] \
         path      $path \
@@ -30,7 +34,8 @@ proc ::doe::study_read {path} {
         paired    [dict create] \
         worsts    [dict create] \
         worstcase [dict create] \
-        workers   0]
+        workers   0 \
+        response_lines [dict create]]
     set child [interp create -safe]
     foreach command {factor response sides plan fixed cell workers design point compare montecarlo paired worst worstcase} {
         interp alias $child $command {} ::doe::study_$command
@@ -47,6 +52,7 @@ proc ::doe::study_read {path} {
         if {![info complete $command]} {
             continue
         }
+        set study_line $start
         if {[catch {interp eval $child $command} message]} {
             interp delete $child
             error "$path line $start: $message"
@@ -251,7 +257,9 @@ proc ::doe::study_new_name {what key name} {
 
 proc ::doe::study_response {name args} {
     variable study
+    variable study_line
     study_new_name response responses $name
+    dict set study response_lines $name $study_line
     set options [dict merge \
         [dict create transform none keep {} bench "" figure $name params {} flag "" role fitted unit ""] \
         [study_options "response $name" $args {-transform -keep -bench -figure -params -flag -role -unit}]]

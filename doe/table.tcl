@@ -46,6 +46,14 @@ proc ::doe::read_text {path {what file}} {
     return $text
 }
 
+# Read in the system encoding, a mark is one character or three.
+proc ::doe::refuse_byte_order_mark {path text} {
+    if {[string index $text 0] eq "\uFEFF" || [string range $text 0 2] eq "\xEF\xBB\xBF"} {
+        error "$path line 1: the file starts with a byte-order mark, which the tool does not\
+            read; save it without one"
+    }
+}
+
 # Written through a temporary file and a rename, so a reader never sees half
 # a file.
 proc ::doe::write_text {path text} {
@@ -76,6 +84,7 @@ proc ::doe::write_text {path text} {
 # quoting is read. A line that starts with # is a comment.
 proc ::doe::csv_read {path} {
     set text   [read_text $path]
+    refuse_byte_order_mark $path $text
     # A file cut off while it was written ends inside its last line.
     if {[string trim [lindex [split $text "\n"] end]] ne ""} {
         error "$path line [llength [split $text "\n"]]: the last line has no line end,\

@@ -320,6 +320,10 @@ test analyse_stale {a rank row where every check agrees} -body {
     analyse checks pending_rank
 } -result {1 {ANALYSIS FAIL} {{doe: pending_rank line 3: the row doe:analyse:rank:exact:* is stale, the analysis agrees there}}}
 
+test analyse_unknown_point {a rank row for a point the study lacks} -body {
+    analyse checks pending_unknown_point
+} -result {1 {ANALYSIS FAIL} {{doe: pending_unknown_point line 3: the row doe:analyse:rank:exact:warm names no response at an analysis point of the study}}}
+
 test analyse_study_fails {the study's own FAIL fails the analysis} -body {
     analyse checks pending_sizing_row
 } -result {1 {ANALYSIS FAIL} {{doe: the study's own verdict on its models is DOE FAIL}}}

@@ -370,6 +370,10 @@ test verdict_stale {a comparison row where every comparison agrees} -body {
     analyse compare.tcl compare_runs pending_compare_missed
 } -result {1 {ANALYSIS FAIL} {{doe: pending_compare_missed line 3: the row doe:analyse:mc:exact:* is stale, the analysis agrees there}}}
 
+test verdict_unknown_point {a comparison row for a point the study lacks} -body {
+    analyse compare.tcl compare_runs pending_compare_unknown
+} -result {1 {ANALYSIS FAIL} {{doe: pending_compare_unknown line 3: the row doe:analyse:mc:exact:warm names no comparison of the study}}}
+
 test verdict_paired_stuck {paired misses that two rounds do not mend, listed} -body {
     analyse compare.tcl compare_stuck pending_compare_stuck
 } -result {0 {ANALYSIS OPEN} {}}

@@ -230,6 +230,10 @@ test table_cut_line {a last line cut inside its last number, with no line end} -
     fit_file cut_line.csv
 } -match glob -result {*/cut_line.csv line 42: the last line has no line end, so the file may be cut short}
 
+test table_byte_order_mark {a table behind a byte-order mark} -body {
+    fit_file byte_order_mark.csv
+} -match glob -result {*/byte_order_mark.csv line 1: the file starts with a byte-order mark, which the tool does not read; save it without one}
+
 test table_missing_file {a run table that does not exist} -body {
     fit_file absent.csv
 } -match glob -result {*/absent.csv: no such file}

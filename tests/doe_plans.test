@@ -299,6 +299,19 @@ test study_garbled {a study with swapped ends names the file and line} -body {
     set message
 } -match glob -result {*/garbled.tcl line 6: factor b: high end -1.0 is not above low end 1.0}
 
+test study_byte_order_mark {a study behind a byte-order mark} -body {
+    set channel [open [file join $cases studies garbled.tcl] r]
+    set text [read $channel]
+    close $channel
+    set path [file join $scratch byte_order_mark.tcl]
+    set channel [open $path w]
+    fconfigure $channel -encoding utf-8
+    puts -nonewline $channel "\uFEFF$text"
+    close $channel
+    catch {doe::study_read $path} message
+    set message
+} -match glob -result {*/byte_order_mark.tcl line 1: the file starts with a byte-order mark, which the tool does not read; save it without one}
+
 test study_unknown_side {a side that is no response} -body {
     catch {doe::study_read [file join $cases studies unknown_side.tcl]} message
     set message

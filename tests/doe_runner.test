@@ -361,6 +361,17 @@ test resume_cut_line {a table whose last line is cut is refused and left as it w
     concat $outcome $kept
 } -match glob -result {1 {doe: */reference_runs.csv line 3: the last line has no line end, so the file may be cut short} 1}
 
+test resume_settings_missing {a table without its settings file} -body {
+    set path [file join $root build doe smoke reference_runs.settings]
+    set text [read_file $path]
+    file delete $path
+    set outcome [bin_doe run $smoke -plan reference]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set outcome
+} -match glob -result {1 {doe: */reference_runs.csv: the run table has no settings file */reference_runs.settings beside it, remove the table to start again}}
+
 test resume_other_seed {a table run under other seeds is not resumed} -body {
     set study [doe::study_read $smoke]
     dict set study plans reference seed 7
@@ -425,6 +436,11 @@ test kit_absent {a configuration that names no kit is refused} -body {
     file delete -force [file join $root build doe without_kit]
     bin_doe run [file join $cases without_kit.tcl]
 } -match glob -result {1 {doe: */tests/cases/doe/runner/without_kit.toml: no kit is named in it or in a file it includes, and the runner simulates ihp-sg13g2 alone}}
+
+test bench_unknown {a response of a bench the configuration lacks} -body {
+    file delete -force [file join $root build doe unknown_bench]
+    bin_doe run [file join $cases unknown_bench.tcl]
+} -match glob -result {1 {doe: */tests/cases/doe/runner/unknown_bench.tcl line 13: response snm_q0 names the bench holdx, and */signoff/sram8t.toml has no bench of that name}}
 
 test failure_not_fitted {doe fit refuses a table with a failed point, naming it} -body {
     failure_rows nan

@@ -243,7 +243,7 @@ test verdict_worst_off_listed {the same with a row that gives both figures} -bod
 
 test verdict_worst_stale {a worst row where the study searches no worst case} -body {
     analyse compare.tcl compare_runs pending_worst
-} -result {1 {ANALYSIS FAIL} {{doe: pending_worst line 3: the row doe:analyse:worst:exact:tt is stale, the analysis agrees there}}}
+} -result {1 {ANALYSIS FAIL} {{doe: pending_worst line 3: the row doe:analyse:worst:exact:tt names no searched figure or side at a corner of the study}}}
 
 test verdict_worst_absent {a worst-case table that is not there} -body {
     file delete -force [file join $scratch partial]

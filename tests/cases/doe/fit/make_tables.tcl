@@ -124,3 +124,12 @@ set channel [open [file join $here cut_line.csv] w]
 fconfigure $channel -translation lf
 puts -nonewline $channel [string range $text 0 end-4]
 close $channel
+
+# The fit table behind a byte-order mark, which lands in its first line
+set channel [open [file join $here runs.csv] r]
+set text [read $channel]
+close $channel
+set channel [open [file join $here byte_order_mark.csv] w]
+fconfigure $channel -translation lf -encoding utf-8
+puts -nonewline $channel "\uFEFF$text"
+close $channel
