@@ -67,6 +67,23 @@ test distributions_known {the normal, t and chi-square at known points} -body {
         [doe::chi_square_quantile 0.95 1]]
 } -result {0.9750 0.1587 2.2281 3.8415}
 
+# No caller reaches the reflection branch below 0.5. The values are Python's
+# math.lgamma, a second computation, and 0.49 and 0.51 lie either side of the
+# branch's edge. At 1e-9 the Lanczos sum alone is 3e-8 off.
+test log_gamma_reflection {log Gamma below 0.5 and beside it against math.lgamma} -body {
+    lmap x {1e-9 0.1 0.25 0.49 0.51} expected {20.723265836369194 2.2527126517342055
+            1.2880225246980772 0.592249629335267 0.5529738179298005} {
+        expr {abs([doe::log_gamma $x] - $expected) < 1e-12}
+    }
+} -result {1 1 1 1 1}
+
+test log_gamma_zero {log Gamma at 0 and below is refused} -body {
+    lmap x {0.0 -1.5} {
+        catch {doe::log_gamma $x} message
+        set message
+    }
+} -result {{log_gamma of 0.0, which is not above zero} {log_gamma of -1.5, which is not above zero}}
+
 test quantile_bad_probability {a probability of 1 has no quantile} -body {
     catch {doe::t_quantile 1.0 10} message
     set message
@@ -93,6 +110,17 @@ test pitman_morgan_ends {the statistic at each end of the ratio interval is the 
 test ratio_exact_double {y = 2 x has the ratio 2 at both ends} -body {
     figures [lrange [doe::ratio_interval {1 2 3 4 5} {2 4 6 8 10} 0.05] 0 1]
 } -result {2.0000 2.0000}
+
+# The decimals leave the discriminant a rounding error from zero, where the
+# whole numbers above make it exactly zero.
+test ratio_exact_double_decimals {y = 2 x for x of 0.1 to 0.5 has the ratio 2 at both ends} -body {
+    figures [lrange [doe::ratio_interval {0.1 0.2 0.3 0.4 0.5} {0.2 0.4 0.6 0.8 1.0} 0.05] 0 1]
+} -result {2.0000 2.0000}
+
+# Position (5 - 1) 0.3 = 1.2, so 0.8 of the second value and 0.2 of the third
+test sample_quantile_between {the 0.3 quantile of 1 to 5 lies between the second and third} -body {
+    doe::sample_quantile {1 2 3 4 5} 0.3
+} -result 2.2
 
 # Differences 1, 2, 3, 4, 5: mean 3, sigma 1.5811, t(0.975, 4) 2.7764,
 # half width 2.7764 * 1.5811 / sqrt(5) = 1.9632

@@ -62,6 +62,12 @@ test lenth_by_hand {seven effects} -body {
     doe::lenth_pse $effects
 } -result 0.75
 
+# |e| = 3, 1, 0.6, 0.5, 0.4, 0.3, 0.2: s0 = 1.5 x 0.5 = 0.75, so 3 lies past
+# 1.875 and the six left have the even median (0.4 + 0.5) / 2, a PSE of 0.675.
+test lenth_even_median {six effects left below 2.5 s0} -body {
+    doe::lenth_pse {a 3.0 b 1.0 c 0.6 d 0.5 e 0.4 f 0.3 g 0.2}
+} -result 0.675
+
 test kept_top_five {five largest kept although only two pass twice the PSE} -body {
     doe::kept_factors $effects [doe::lenth_pse $effects]
 } -result {a b c d e}
@@ -278,6 +284,22 @@ test verdict_empty_name {a row that names no response} -body {
 test verdict_row_twice {a row named twice} -body {
     verdict study.tcl complete pending_twice
 } -match glob -result {1 {DOE FAIL} {{doe: */pending_twice line 5: the row doe:fit:rough is named on line 3 already}}}
+
+# One rejected model and one row, judged without the front end
+proc judged {sizes key reason} {
+    set result [dict create figures {} sizes $sizes models [dict create rough \
+        [dict create heldout [dict create accepted 0 largest_share 0.138]]]]
+    set rows [list [dict create key $key reason $reason line 2]]
+    dict get [doe::study_verdict $result $rows pending] verdict
+}
+
+test verdict_point_one_size {a design point of one design size takes its own row} -body {
+    judged {w_pd 0.3} doe:fit:point:rough "rejected at 13.8 % of its spread"
+} -result OPEN
+
+test verdict_figure_first {a reason that starts with the figure} -body {
+    judged {} doe:fit:rough "13.8 % of its spread, after two rounds of added points"
+} -result OPEN
 
 test verdict_failed_point {a table with a failed point} -body {
     verdict study.tcl failed pending_listed

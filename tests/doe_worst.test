@@ -80,6 +80,22 @@ test trust_region_convex_boundary {a convex part whose least point lies outside}
     list [figures $point] [format %.4f $value] $kind
 } -result {{-1.0000 0.0000} -3.0000 boundary}
 
+# x + y + x^2 / 2 + 3 y^2 / 2 on a sphere of 0.5, where the unconstrained
+# least point (-1, -1/3) lies outside. The bisection of mu must compare the
+# length of the step with the radius, not its square.
+test trust_region_small_radius {a convex part on a sphere of radius 0.5} -body {
+    lassign [doe::trust_region {1 1} {{1 0} {0 3}} 0.5] point value kind
+    list [figures $point] [format %.5f $value] $kind [format %.4f [doe::norm $point]]
+} -result {{-0.4416 -0.2345} -0.49611 boundary 0.5000}
+
+# y + y^2 with x free: the least value -0.25 at y = -0.5 for every x. The
+# flat direction misses the gradient, so the least-norm point (0, -0.5) is
+# the one returned.
+test trust_region_flat_missed {a flat direction that the gradient misses} -body {
+    lassign [doe::trust_region {0 1} {{0 0} {0 2}} 1.0] point value kind
+    list [figures $point] [format %.4f $value] $kind
+} -result {{0.0000 -0.5000} -0.2500 interior}
+
 test trust_region_rotated {a rotated indefinite part against a direct scan of the circle} -body {
     set hessian {{1.0 -2.0} {-2.0 -0.5}}
     set gradient {0.3 0.7}
@@ -263,6 +279,18 @@ test report_worst_table {the report's worst-case table with its scan} -body {
     list [regexp {## 4\. Worst-case factor sets} $report] \
         [regexp {\| exact \| tt \| 1\.080 \| 125\.0 \| 3\.00 sigma \| dvt_pd_l -2\.83, dw_pd_l \+0\.98 \| 51\.15 \| 51\.15 \| [-+][0-9.]+ RMS \| 62\.92 / 56\.64 / 51\.15 \| 62\.92 / 56\.64 / 51\.15 \| miss, simulated 51\.15 \|} $report]
 } -result {1 1}
+
+# A figure with one side rejected and the other searched, without the front end
+test worst_report_rejected_side {the smaller-side table keeps a not formed row} -body {
+    set found [dict create predicted {300.0 320.0 310.0 300.0} simulated {301.0 321.0 311.0 301.0} \
+        offsets {{dvt_ax_r 2.8 2.8}} rms 2.0 vdd 1.08 temp -40.0 norm 3.0 phrases {}]
+    set result [dict create study [dict create worstcase [dict create radius 3 corners tt]] \
+        worsts [dict create wm:tt [dict create figure wm corner tt row write_margin limit 250 \
+            unit mV sides [dict create wm_qb $found] rejected wm_q phrases {{wm_q is rejected}}]]]
+    set lines [doe::worst_report $result 4]
+    list [lsearch -all -inline -glob $lines {| wm | tt |*}] \
+        [llength [lsearch -all -glob $lines {| wm_q | tt |*not searched*}]]
+} -result {{{| wm | tt | | | | 250 | not formed, wm_q is rejected |}} 1}
 
 file delete -force [file join $root build doe worst] [file join $root build doe compare]
 cleanupTests
