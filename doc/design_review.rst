@@ -12,7 +12,8 @@ Design review of the 8T bitcell and DOE flow
 This table follows the findings DR-1 to DR-11 of "Design Review of the Sizing
 Flow and 8T Bitcell Plan", section 2, the cases of the second review of the
 plan, the cases of the review of the signed-off cell, and the findings DR-19
-and DR-22 to DR-25 of the same review's section 6. Each row gives the failing case in short, its severity, what the project
+and DR-22 to DR-25 of the same review's section 6, and the findings of the
+review of commit fd2866d (section 7). Each row gives the failing case in short, its severity, what the project
 did about it, and the test or run that covers it. A row is open where that test
 or run does not exist yet. Runs named as ``signoff run`` are the whole run of
 ``signoff/sram8t.toml`` that CI makes, and its items are named as they appear
@@ -535,3 +536,150 @@ cases were written, ``doe::write_text`` was found to move a file into a folder
 that had the target's name and to report success. It now refuses such a path
 (write_text_folder).
 
+7. Findings of the review after the analysis studies
+====================================================
+
+The review of commit fd2866d, as reported in "Review repair after the
+analysis studies: set-up on a fresh machine, bad inputs, test gaps", tried
+the project as a new user on a fresh clone, fed the DOE front end bad inputs
+and drew mutants of the analysis files. Its findings are listed below. The
+cases named for findings 1 to 5 were run on the scripts of commit 95edec1
+and failed there, and each passes on the commit that mends it. The
+exceptions are plan_beside_own_runs, which guards the other side and passes
+on both, and verdict_pass and verdict_stale, whose inputs changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - On a machine without GNU parallel and gnuplot, ``make test`` ended
+       with 11 failed cases, because only ``.ci/run`` installed them and the
+       README named no install step.
+     - medium
+     - ``make packages`` installs the missing packages of ``.ci/packages``
+       with apt-get, through sudo where the user is not root, and does
+       nothing where all are installed. ``make doe``, ``make compare`` and
+       ``make test`` depend on it, ``.ci/run`` installs from the same list,
+       and the README names the step and the one listed known miss.
+     - ``make test``, packages.test. Its install cases run the install
+       script on stub dpkg-query, apt-get, id and sudo with the made-up
+       package nopackage, for a user with and without sudo and for apt-get
+       failing, and packages_project_here runs it on this machine, where
+       every listed package is installed and nothing is done. No run was
+       made on a machine without the packages.
+   * - 2
+     - ``doe fit`` accepted a held-out file of one of the plan's twelve
+       points, and the fit table itself as its held-out file, with every
+       model accepted and exit 0.
+     - high
+     - A held-out table must hold every point of the study's held-out plan,
+       in order, and no point of the fit table, or the fit fails with both
+       file names.
+     - ``make test``, doe_fit.test heldout_one_point, heldout_fit_table,
+       heldout_other_points, heldout_shared_point and heldout_front_end.
+   * - 3
+     - A ``doe plan`` that failed deleted the plans that were there before,
+       ``doe plan`` rewrote a plan beside a finished run table of other
+       points, and ``doe run`` rewrote its plan before it refused to resume.
+     - high
+     - ``doe plan`` checks every plan path and every run table beside one
+       before it writes any, and renames staged plans into place once all
+       are written. The runner writes its plan file after the run table is
+       accepted.
+     - ``make test``, doe_plans.test plan_failure_keeps_plans,
+       plan_beside_other_runs and plan_beside_own_runs, doe_runner.test
+       resume_other_points_plan_kept.
+   * - 3a
+     - Found while the cases of 3 were written: a design-point run refused
+       at other widths had already rewritten the widths file beside its run
+       tables.
+     - medium
+     - The widths file is kept while it disagrees with the sizes table and
+       run tables lie beside it, and the run is refused.
+     - ``make test``, doe_analyse.test design_widths_kept.
+   * - 4
+     - Inputs accepted with exit 0: limits that name the kit nokit, a flag
+       cell of 7, an extra column in a run table, a last line cut inside a
+       number, which a resume then rewrote, a pending row that names no
+       response and a pending row named twice.
+     - high
+     - The runner refuses a sign-off configuration whose kit lines, with
+       those of the files it includes, name another kit than ihp-sg13g2 or
+       none. A run table holds only the plan's, run and response columns, a
+       flag reads 0 or 1, and a file's last line ends with a line end. A
+       doe:fit row that names no response or two-sided figure fails the
+       study, and a pending row named twice is refused. Each names its file
+       and line.
+     - ``make test``, doe_runner.test kit_nokit, kit_absent and
+       resume_cut_line, doe_study.test screen_flag_seven,
+       verdict_unknown_row, verdict_empty_name and verdict_row_twice,
+       doe_fit.test table_extra_column and table_cut_line. verdict_pass
+       and verdict_stale read tables in the columns of their study now,
+       and verdict_pass a list without rows of another study.
+   * - 5
+     - Messages that did not say what was wrong: an unknown bench gave a
+       dictionary error, a pending row of an unknown point was called stale,
+       a missing settings file was called other settings, and a byte-order
+       mark was reported as a cell count.
+     - low
+     - Each message names what is wrong and the file and line, the study's
+       line of the response for a bench.
+     - ``make test``, doe_runner.test bench_unknown and
+       resume_settings_missing, doe_analyse.test analyse_unknown_point,
+       doe_compare.test verdict_unknown_point, doe_worst.test
+       verdict_worst_stale, doe_fit.test table_byte_order_mark and
+       doe_plans.test study_byte_order_mark.
+   * - 6
+     - Mutants of the analysis files that the tests did not kill, and two
+       branches of ``doe::log_gamma`` that no caller reaches.
+     - medium
+     - A case for each mutant, listed below, and direct tests of the
+       reflection branch below 0.5 and of the refusal at 0 and below, which
+       are kept.
+     - ``make test``, the cases below and doe_compare.test
+       log_gamma_reflection and log_gamma_zero.
+   * - 7
+     - Calls between the files of doe/ run both ways between steps of the
+       data flow.
+     - low
+     - open. The procs are to move to files below both of their callers
+       once the work on the studies lands, with no change of behaviour.
+     - open, for ``make test`` and ``make compare`` before and after the
+       move.
+
+The mutants of case 6 and the cases that now fail on them are listed below.
+The review named each by the call that tells it apart, and the mutant drawn
+here for each is a guess at the review's. Each was applied to a scratch copy,
+passed the tests of commit 95edec1 there, and failed the case named.
+
+=========================  ==============================  ================================
+place                      mutant                          case
+=========================  ==============================  ================================
+doe/worst.tcl,             ``sqrt($squares) > $radius``    trust_region_small_radius
+trust_region               becomes ``$squares > $radius``
+doe/worst.tcl,             ``$least <= $tolerance`` of     trust_region_flat_missed
+trust_region               the flat branch becomes
+                           ``$least <= -$tolerance``
+doe/statistics.tcl,        the weights of the two order    sample_quantile_between
+sample_quantile            statistics swapped
+doe/statistics.tcl,        ``$a > 0.0`` becomes            ratio_exact_double_decimals
+ratio_interval             ``$a > 1.0``
+doe/screening.tcl,         the even median takes the       lenth_even_median
+median and lenth_pse       middle value twice, or s0 is
+                           2.5 times the median
+doe/pipeline.tcl,          the design sizes' ``> 0``       verdict_point_one_size
+study_verdict              becomes ``> 1``
+doe/pipeline.tcl,          ``string first ... < 0``        verdict_figure_first
+study_verdict              becomes ``<= 0``
+doe/worst.tcl,             the rejected sides' ``> 0``     worst_report_rejected_side
+worst_report               becomes ``> 1``
+doe/statistics.tcl,        the reflection's ``-`` becomes  log_gamma_reflection
+log_gamma                  ``+``, or its edge 0.5 becomes
+                           0.0
+=========================  ==============================  ================================

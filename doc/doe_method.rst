@@ -1221,36 +1221,48 @@ doe_plans.test        balanced, orthogonal Plackett-Burman columns for all
                       factorial grids down to one factor, one point per
                       stratum, seed repeats, maximin picks, the pinned
                       generator words and hypercube, coding, plan and study
-                      files with point indices that are no whole numbers and
-                      a factor kept twice, the plan-size rule just under and
-                      at its edge, and ``bin/doe plan`` for the bitcell's 41
-                      factors, the design point's 36, ten factors and a
-                      study whose second plan fails
+                      files with point indices that are no whole numbers, a
+                      factor kept twice and a byte-order mark, the plan-size
+                      rule just under and at its edge, and ``bin/doe plan``
+                      for the bitcell's 41 factors, the design point's 36,
+                      ten factors, a study whose second plan fails, a plan
+                      path that is a folder and a plan beside a run table of
+                      other points
 doe_fit.test          coefficients, R2, adjusted R2, Q2, PRESS, RMS residual
-                      and condition number against numpy's ``lstsq``, ``cond``
-                      and hat matrix to 1e-9 relative for a linear, an
-                      interaction, a full quadratic and a log model, the rank
-                      check, selection by PRESS and the half rule, and
-                      garbled and too small run tables, each named with its
+                      and condition number against numpy's ``lstsq``,
+                      ``cond`` and hat matrix to 1e-9 relative for a linear,
+                      an interaction, a full quadratic and a log model, the
+                      rank check, selection by PRESS and the half rule,
+                      garbled and too small run tables, among them an extra
+                      column, a cut last line and a byte-order mark, and
+                      held-out tables that lack a point of the held-out plan
+                      or share one with the fit table, each named with its
                       file and line
 doe_rules.test        the held-out rule just inside, at and just past 10 %,
                       spreads and the smaller of two sides in both orders
 doe_corner.test       the five kit libraries, the ngspice operating point at
                       (-0.5, +0.5) and garbled libraries
-doe_study.test        main effects, Lenth's pseudo standard error, kept
-                      factors in both orders, curvature, flags and seeds,
-                      mirror pairs, ``bin/doe screen`` on the folded and
-                      unfolded tables of section 9, the study verdicts of
-                      section 10 from committed tables, and the whole smoke
-                      study chain with its held-out points apart from its
-                      fitted ones
+doe_study.test        main effects, Lenth's pseudo standard error with an
+                      odd and an even median, kept factors in both orders,
+                      curvature, flags and seeds, mirror pairs,
+                      ``bin/doe screen`` on the folded and unfolded tables
+                      of section 9 and on a flag of 7, the study verdicts of
+                      section 10 from committed tables, among them rows of
+                      no response and rows named twice, a design point of
+                      one size and a reason that starts with its figure, and
+                      the whole smoke study chain with its held-out points
+                      apart from its fitted ones
 doe_runner.test       the local model copy and its offsets, the width and
                       length factors against plain instances drawn wider,
-                      shorter and narrower, point settings,
-                      the smoke plan complete, resumed, on one worker and
-                      through GNU parallel, reference seeds, the failures of
-                      section 16 and the refusal to fit them, and the
-                      agreement with ``signoff sim`` at tt and ss
+                      shorter and narrower, point settings, the smoke plan
+                      complete, resumed, on one worker and through GNU
+                      parallel, reference seeds, the failures of section 16
+                      and the refusal to fit them, kits other than
+                      ihp-sg13g2 or none, an unknown bench, resumes refused
+                      for a cut table, a missing settings file and other
+                      points, each leaving the table and the plan as they
+                      were, and the agreement with ``signoff sim`` at tt and
+                      ss
 doe_analyse.test      the ranking of known polynomials, among them an
                       interaction that turns a factor's sign at one point,
                       ties, unequal effects in both orders and a log model,
@@ -1259,35 +1271,41 @@ doe_analyse.test      the ranking of known polynomials, among them an
                       a swapped sign and a lost flag, analysis points and
                       design sizes refused at their lines, a design width
                       the sizes table lacks and a garbled sizes table, both
-                      failing with the file named, the design-point verdict
-                      against a sizing-study row, the analysis verdicts of
-                      section 21 from committed tables, and the smoke
+                      failing with the file named, a run refused at other
+                      widths that keeps its widths file, the design-point
+                      verdict against a sizing-study row, the analysis
+                      verdicts of section 21 from committed tables, among
+                      them a row of a point the study lacks, and the smoke
                       design-point study and its analysis
 doe_compare.test      the family intervals against their quantiles to four
-                      figures, the normal, t and chi-square at known
-                      points, the Pitman-Morgan statistic and the mean
-                      difference against hand calculations, a linear model
-                      in unit normals whose sigma is the root sum of its
-                      coefficients over 3, a pure square of known mean and
-                      variance, the smaller side of two, both intervals
-                      and both paired tolerances just inside and just past
-                      each bound on both sides, the yield bound against a
-                      hand calculation, offsets past 3 sigma refused in a
-                      plan of factors and run at 3.5 sigma in a paired
-                      plan, study files and specification rows, and the
-                      verdicts of section 22 from committed tables,
-                      among them missing and garbled kit and paired tables
-                      and tables made at other widths
+                      figures, the normal, t and chi-square at known points,
+                      log Gamma below 0.5 against Python's, the
+                      Pitman-Morgan statistic and the mean difference
+                      against hand calculations, a sample quantile between
+                      two order statistics, a linear model in unit normals
+                      whose sigma is the root sum of its coefficients over
+                      3, a pure square of known mean and variance, the
+                      smaller side of two, both intervals and both paired
+                      tolerances just inside and just past each bound on
+                      both sides, the yield bound against a hand
+                      calculation, offsets past 3 sigma refused in a plan of
+                      factors and run at 3.5 sigma in a paired plan, study
+                      files and specification rows, and the verdicts of
+                      section 22 from committed tables, among them missing
+                      and garbled kit and paired tables, tables made at
+                      other widths and a row of a point the study lacks
 doe_worst.test        the trust-region subproblem on the two local parts of
-                      section 23, a hard case, a linear part least at
-                      3 sigma against its gradient, an optimum inside the
-                      sphere, a convex part on the sphere and a rotated
-                      part against a scan of the circle, box vertices with
-                      unequal values in both orders, a supply least inside
-                      the box that only the Newton search finds, a log
-                      model, garbled models, the scan and its zero
-                      direction, study files, and the verdicts of section
-                      23 from committed tables
+                      section 23, a hard case, a linear part least at 3
+                      sigma against its gradient, an optimum inside the
+                      sphere, a convex part on spheres of radius 1 and 0.5,
+                      a flat direction that the gradient misses and a
+                      rotated part against a scan of the circle, box
+                      vertices with unequal values in both orders, a supply
+                      least inside the box that only the Newton search
+                      finds, a log model, garbled models, the scan and its
+                      zero direction, study files, the verdicts of section
+                      23 from committed tables and the smaller-side table
+                      with one side rejected
 ====================  ======================================================
 
 The run tables of ``doe_fit.test`` are generated by
