@@ -582,7 +582,8 @@ on both, and verdict_pass and verdict_stale, whose inputs changed.
        in order, and no point of the fit table, or the fit fails with both
        file names.
      - ``make test``, doe_fit.test heldout_one_point, heldout_fit_table,
-       heldout_other_points, heldout_shared_point and heldout_front_end.
+       heldout_other_points, heldout_shared_point, heldout_no_plan and
+       heldout_front_end.
    * - 3
      - A ``doe plan`` that failed deleted the plans that were there before,
        ``doe plan`` rewrote a plan beside a finished run table of other

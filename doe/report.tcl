@@ -52,7 +52,9 @@ proc ::doe::fit_study {study table_path {heldout_path ""}} {
 proc ::doe::heldout_apart {study table heldout} {
     set fit_path [dict get $table path]
     set path     [dict get $heldout path]
-    set plan     [plan_of_kind $study heldout]
+    if {[catch {plan_of_kind $study heldout} plan]} {
+        error "$path cannot judge the fit of $fit_path: $plan"
+    }
     set planned  [study_points $study $plan]
     set given    [dict get $heldout points]
     if {[llength $given] != [llength $planned]} {

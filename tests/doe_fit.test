@@ -277,6 +277,10 @@ test heldout_shared_point {a held-out plan drawn as the fit plan shares its poin
     heldout_error same_plan.tcl runs.csv runs.csv
 } -match glob -result {*/runs.csv line 3: the held-out point is the fit table's point at */runs.csv line 3, so the held-out table cannot judge the fit}
 
+test heldout_no_plan {a held-out table for a study without a held-out plan} -body {
+    heldout_error flagged.tcl flagged.csv flagged.csv
+} -match glob -result {*/flagged.csv cannot judge the fit of */flagged.csv: */flagged.tcl: the study has no heldout plan}
+
 test heldout_front_end {doe fit exits 1 and names both tables} -body {
     set status [catch {exec [info nameofexecutable] [file join $root bin doe] fit \
         [file join $cases study.tcl] -table [file join $cases runs.csv] \
