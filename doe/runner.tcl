@@ -10,6 +10,8 @@ namespace eval ::doe {
     # not converge ends by count and not by time.
     variable iteration_limits {itl1=200 itl2=100 itl6=100}
     variable figure_pattern {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$}
+    # Every deck and corner file the runner writes is of this kit.
+    variable kit ihp-sg13g2
 }
 
 # ------------------------------------------------------------------------------
@@ -219,6 +221,40 @@ proc ::doe::signoff_benches {path} {
         error "$path: no \[\[bench\]\] with a name and a deck"
     }
     return $benches
+}
+
+# Each kit named at the top of a sign-off configuration and the files it
+# includes, with its file and line
+proc ::doe::signoff_kits {path root} {
+    set kits {}
+    set line_number 0
+    foreach line [split [read_text $path "sign-off configuration"] "\n"] {
+        incr line_number
+        set line [string trim [lindex [split $line "#"] 0]]
+        if {[string index $line 0] eq "\["} {
+            break
+        }
+        if {[regexp {^kit\s*=\s*"([^"]*)"$} $line -> kit]} {
+            lappend kits [list $kit $path $line_number]
+        } elseif {[regexp {^include\s*=\s*"([^"]*)"$} $line -> included]} {
+            lappend kits {*}[signoff_kits [file join $root $included] $root]
+        }
+    }
+    return $kits
+}
+
+proc ::doe::kit_check {path root} {
+    variable kit
+    set kits [signoff_kits $path $root]
+    if {[llength $kits] == 0} {
+        error "$path: no kit is named in it or in a file it includes, and the runner simulates $kit alone"
+    }
+    foreach entry $kits {
+        lassign $entry named file line
+        if {$named ne $kit} {
+            error "$file line $line: kit '$named' is not $kit, the one kit the runner simulates"
+        }
+    }
 }
 
 proc ::doe::deck_body {path} {
@@ -446,7 +482,10 @@ proc ::doe::earlier_results {context} {
         return $results
     }
     set settings [settings_path $path]
-    if {![file isfile $settings] || [read_text $settings] ne [run_settings $context]} {
+    if {![file isfile $settings]} {
+        error "$path: the run table has no settings file $settings beside it, remove the table to start again"
+    }
+    if {[read_text $settings] ne [run_settings $context]} {
         error "$path: the run table was run under other settings than the study's, remove it to start again"
     }
     set table [csv_read $path]
@@ -510,11 +549,11 @@ proc ::doe::write_run_table {context results} {
 # Runs
 # ------------------------------------------------------------------------------
 
-# Everything a run of one plan needs, with its points written as a plan file
+# Everything a run of one plan needs. The plan file is written by
+# write_plan_file once the run table beside it is accepted.
 proc ::doe::run_context {study root plan} {
     set points [study_points $study $plan]
     set build  [file join $root build doe [dict get $study name]]
-    plan_write [file join $build $plan.csv] [dict get $study factors] $points
     set settings [dict get $study plans $plan]
     set mode   [expr {[dict get $settings kind] eq "montecarlo" ? "montecarlo" : "factors"}]
     set seeds  {}
@@ -527,6 +566,20 @@ proc ::doe::run_context {study root plan} {
     if {[dict size $cell] == 0} {
         error "[dict get $study path]: the study names no cell"
     }
+    set benches_path [file join $root [dict get $cell benches]]
+    kit_check $benches_path $root
+    set benches [signoff_benches $benches_path]
+    dict for {response options} [dict get $study responses] {
+        set bench [dict get $options bench]
+        if {$bench ne "" && ![dict exists $benches $bench]} {
+            set where [dict get $study path]
+            if {[dict exists $study response_lines $response]} {
+                append where " line [dict get $study response_lines $response]"
+            }
+            error "$where: response $response names the bench $bench, and $benches_path has no\
+                bench of that name"
+        }
+    }
     return [dict create \
         study   $study \
         root    $root \
@@ -538,9 +591,14 @@ proc ::doe::run_context {study root plan} {
         folder  [file join $build $plan] \
         cache   [file join $build netlists] \
         table   [file join $build ${plan}_runs.csv] \
-        benches [signoff_benches [file join $root [dict get $cell benches]]] \
+        benches $benches \
         sets    [corner_read] \
         model   [local_model]]
+}
+
+proc ::doe::write_plan_file {context} {
+    set path [file join [file dirname [dict get $context table]] [dict get $context plan].csv]
+    plan_write $path [dict get $context study factors] [dict get $context points]
 }
 
 # Job lines of the points not yet in the table
@@ -617,6 +675,7 @@ proc ::doe::pool_read {context channel index} {
 proc ::doe::run_plan {study root plan workers {stop 0}} {
     set context [run_context $study $root $plan]
     set results [earlier_results $context]
+    write_plan_file $context
     set jobs    [prepare_jobs $context $results]
     write_run_table $context $results
     set before  [dict size $results]
@@ -630,6 +689,7 @@ proc ::doe::run_plan {study root plan workers {stop 0}} {
 proc ::doe::write_jobs {study root plan path} {
     set context [run_context $study $root $plan]
     set results [earlier_results $context]
+    write_plan_file $context
     set jobs    [prepare_jobs $context $results]
     write_run_table $context $results
     write_text $path [join [lmap line [dict values $jobs] {string cat $line "\n"}] ""]
@@ -640,6 +700,7 @@ proc ::doe::write_jobs {study root plan path} {
 proc ::doe::collect_plan {study root plan} {
     set context [run_context $study $root $plan]
     set results [earlier_results $context]
+    write_plan_file $context
     set index 0
     foreach coded [dict get $context points] {
         incr index

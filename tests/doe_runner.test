@@ -345,6 +345,33 @@ test seeds_in_deck {the seed is set in the deck, with the kit's mismatch library
     list [regexp {\n\.option seed=2\n} $deck] [regexp {cornerMOSlv\.lib mos_tt_mismatch\n} $deck]
 } -result {1 1}
 
+# The cut leaves the last figure a number, one digit past its point.
+test resume_cut_line {a table whose last line is cut is refused and left as it was} -body {
+    set path [file join $root build doe smoke reference_runs.csv]
+    set text [read_file $path]
+    set cut  [string range $text 0 [expr {[string last . $text] + 1}]]
+    set channel [open $path w]
+    puts -nonewline $channel $cut
+    close $channel
+    set outcome [bin_doe run $smoke -plan reference]
+    set kept [string equal [read_file $path] $cut]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    concat $outcome $kept
+} -match glob -result {1 {doe: */reference_runs.csv line 3: the last line has no line end, so the file may be cut short} 1}
+
+test resume_settings_missing {a table without its settings file} -body {
+    set path [file join $root build doe smoke reference_runs.settings]
+    set text [read_file $path]
+    file delete $path
+    set outcome [bin_doe run $smoke -plan reference]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set outcome
+} -match glob -result {1 {doe: */reference_runs.csv: the run table has no settings file */reference_runs.settings beside it, remove the table to start again}}
+
 test resume_other_seed {a table run under other seeds is not resumed} -body {
     set study [doe::study_read $smoke]
     dict set study plans reference seed 7
@@ -399,6 +426,22 @@ test failure_limit {an output that reports the iteration limit} -body {
     failure_rows limit
 } -result {1 {{failed {bench limit passed its step-count limit (doAnalyses: iteration limit reached)}} {failed {bench limit passed its step-count limit (doAnalyses: iteration limit reached)}}}}
 
+test kit_nokit {limits that name the kit nokit are refused before anything is written} -body {
+    file delete -force [file join $root build doe nokit]
+    concat [bin_doe run [file join $cases nokit.tcl]] \
+        [list [glob -nocomplain -directory [file join $root build doe nokit] *]]
+} -match glob -result {1 {doe: */tests/cases/doe/runner/nokit_limits.toml line 6: kit 'nokit' is not ihp-sg13g2, the one kit the runner simulates} {}}
+
+test kit_absent {a configuration that names no kit is refused} -body {
+    file delete -force [file join $root build doe without_kit]
+    bin_doe run [file join $cases without_kit.tcl]
+} -match glob -result {1 {doe: */tests/cases/doe/runner/without_kit.toml: no kit is named in it or in a file it includes, and the runner simulates ihp-sg13g2 alone}}
+
+test bench_unknown {a response of a bench the configuration lacks} -body {
+    file delete -force [file join $root build doe unknown_bench]
+    bin_doe run [file join $cases unknown_bench.tcl]
+} -match glob -result {1 {doe: */tests/cases/doe/runner/unknown_bench.tcl line 13: response snm_q0 names the bench holdx, and */signoff/sram8t.toml has no bench of that name}}
+
 test failure_not_fitted {doe fit refuses a table with a failed point, naming it} -body {
     failure_rows nan
     bin_doe fit [file join $cases nan.tcl] -table [file join $root build doe nan one_runs.csv]
@@ -408,6 +451,21 @@ test failure_missing_not_fitted {doe fit refuses a table with a missing point} -
     fresh_run -workers 2 -stop 3
     bin_doe fit $smoke -table $table
 } -match glob -result {1 {doe: */corners_runs.csv: not fitted, line 5, point 4 missing; *}}
+
+# The supply range moved, so the coded points stay and their supplies change.
+test resume_other_points_plan_kept {a resume refused for other points leaves the plan file as it was} -body {
+    set study [doe::study_read $smoke]
+    dict set study factors [lmap factor [dict get $study factors] {
+        if {[dict get $factor name] eq "vdd"} {
+            dict set factor low 1.0
+        }
+        set factor
+    }]
+    set plan [file join $root build doe smoke corners.csv]
+    set before [read_file $plan]
+    list [catch {doe::run_plan $study $root corners 1} message] $message \
+        [string equal [read_file $plan] $before]
+} -match glob -result {1 {*/corners_runs.csv line 2: vdd 1.08 is not the decoded value of coded -1.0, remove the table to start again} 1}
 
 # ------------------------------------------------------------------------------
 # Agreement with signoff sim

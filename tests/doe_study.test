@@ -62,6 +62,12 @@ test lenth_by_hand {seven effects} -body {
     doe::lenth_pse $effects
 } -result 0.75
 
+# |e| = 3, 1, 0.6, 0.5, 0.4, 0.3, 0.2: s0 = 1.5 x 0.5 = 0.75, so 3 lies past
+# 1.875 and the six left have the even median (0.4 + 0.5) / 2, a PSE of 0.675.
+test lenth_even_median {six effects left below 2.5 s0} -body {
+    doe::lenth_pse {a 3.0 b 1.0 c 0.6 d 0.5 e 0.4 f 0.3 g 0.2}
+} -result 0.675
+
 test kept_top_five {five largest kept although only two pass twice the PSE} -body {
     doe::kept_factors $effects [doe::lenth_pse $effects]
 } -result {a b c d e}
@@ -253,6 +259,10 @@ test screen_off_level {a point that is neither two-level nor a centre point} -bo
     bin_doe screen [file join $screen_cases study.tcl] -table [file join $screen_cases off_level.csv]
 } -match glob -result {1 {doe: */off_level.csv line 7: point 5 is neither a two-level run nor a centre point}}
 
+test screen_flag_seven {a flag cell that is neither 0 nor 1} -body {
+    bin_doe screen [file join $screen_cases study.tcl] -table [file join $screen_cases flag_seven.csv]
+} -match glob -result {1 {doe: */flag_seven.csv line 7, column kept: flag 7 is not 0 or 1}}
+
 test screen_missing_table {a table that does not exist} -body {
     bin_doe screen [file join $screen_cases study.tcl] -table [file join $screen_cases absent.csv]
 } -match glob -result {1 {doe: */absent.csv: no such file}}
@@ -281,7 +291,7 @@ proc verdict {study tables pending} {
 }
 
 test verdict_pass {every model accepted} -body {
-    verdict accepted.tcl complete pending_listed
+    verdict accepted.tcl accepted pending_none
 } -result {0 {DOE PASS} {}}
 
 test verdict_open {each rejected model listed with its figure} -body {
@@ -301,8 +311,36 @@ test verdict_wrong_figure {a row whose reason gives another figure} -body {
 } -match glob -result {1 {DOE FAIL} {{doe: */pending_wrong_figure line 2: the row doe:fit:rough does not give the figure of rough, 28.4 % of its spread}}}
 
 test verdict_stale {a row over a model that is accepted} -body {
-    verdict accepted.tcl complete pending_stale
+    verdict accepted.tcl accepted pending_stale
 } -match glob -result {1 {DOE FAIL} {{doe: */pending_stale line 2: the row doe:fit:exact is stale, exact is accepted}}}
+
+test verdict_unknown_row {a row of a response the study lacks} -body {
+    verdict study.tcl complete pending_unknown
+} -match glob -result {1 {DOE FAIL} {{doe: */pending_unknown line 5: the row doe:fit:nosuch names no response or two-sided figure of the study}}}
+
+test verdict_empty_name {a row that names no response} -body {
+    verdict study.tcl complete pending_empty_name
+} -match glob -result {1 {DOE FAIL} {{doe: */pending_empty_name line 5: the row doe:fit: names no response or two-sided figure of the study}}}
+
+test verdict_row_twice {a row named twice} -body {
+    verdict study.tcl complete pending_twice
+} -match glob -result {1 {DOE FAIL} {{doe: */pending_twice line 5: the row doe:fit:rough is named on line 3 already}}}
+
+# One rejected model and one row, judged without the front end
+proc judged {sizes key reason} {
+    set result [dict create figures {} sizes $sizes models [dict create rough \
+        [dict create heldout [dict create accepted 0 largest_share 0.138]]]]
+    set rows [list [dict create key $key reason $reason line 2]]
+    dict get [doe::study_verdict $result $rows pending] verdict
+}
+
+test verdict_point_one_size {a design point of one design size takes its own row} -body {
+    judged {w_pd 0.3} doe:fit:point:rough "rejected at 13.8 % of its spread"
+} -result OPEN
+
+test verdict_figure_first {a reason that starts with the figure} -body {
+    judged {} doe:fit:rough "13.8 % of its spread, after two rounds of added points"
+} -result OPEN
 
 test verdict_failed_point {a table with a failed point} -body {
     verdict study.tcl failed pending_listed
