@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# geometry.tcl : shapes and outline of the 8T bitcell
+# geometry.tcl : shapes, outline and placements of the 8T bitcell
 # ------------------------------------------------------------------------------
 # Plain Tcl, so that the sizing step can call bitcell::outline without Magic.
 # Coordinates are integer nm. Cuts are given at their drawn GDS size.
@@ -20,23 +20,39 @@ namespace eval bitcell {
         contact_gate        110
         contact_region      300
         gate_endcap         180
+        gate_extension      230
         poly_active          70
+        poly_space          180
         poly_pad            300
         poly_contact_active 140
         metal1_space        180
         metal1_endcap        50
         via                 190
         via_side             10
-        via_endcap           50
         metal2_space        210
         metal2_width        200
+        metal2_pad          260
         metal3_width        200
+        metal3_space        210
         nwell_active        310
         nwell_tap           240
-        tap_bloat            30
-        psd_ndiff           180
-        rail                160
-        margin              105
+        nwell_gap           620
+        tap_length          300
+        tap_gate            300
+        half_band           150
+        mirror_metal1        90
+        mirror_poly          90
+    }
+
+    # Widths the generator is drawn and checked for, um: the sizing
+    # study's box
+    variable box
+    array set box {
+        w_pu 0.50
+        w_pd 0.50
+        w_ax 0.25
+        w_rd 0.50
+        w_ra 0.50
     }
 }
 
@@ -62,6 +78,10 @@ proc bitcell::max {args} {
     return [tcl::mathfunc::max {*}$args]
 }
 
+proc bitcell::min {args} {
+    return [tcl::mathfunc::min {*}$args]
+}
+
 proc bitcell::rect {layer x0 y0 x1 y1} {
     variable shapes
     if {$x1 <= $x0 || $y1 <= $y0} {
@@ -77,49 +97,97 @@ proc bitcell::label {name layer x0 y0 x1 y1 {port 1}} {
 
 # Contact to gate spacing; an active that widens at the contact must step
 # back 70 nm from the gate, so the contact moves out to 140 nm.
-proc bitcell::gate_gap {device_width region_height} {
+proc bitcell::gate_gap {device_width column_width} {
     variable rule
-    if {$device_width >= $region_height} {
+    if {$device_width >= $column_width} {
         return $rule(contact_gate)
     }
     return [expr {$rule(contact_active) + $rule(poly_active)}]
 }
 
-# Active of a contact region between two gates, stepped back where narrower
-proc bitcell::region {layer start start_width end end_width across base {direction horizontal}} {
+# Square cut with its lower left corner at x y
+proc bitcell::cut {layer x y} {
     variable rule
-    if {$start_width ne "" && $start_width < $across} {
-        incr start $rule(poly_active)
-    }
-    if {$end_width ne "" && $end_width < $across} {
-        incr end -$rule(poly_active)
-    }
-    if {$direction eq "horizontal"} {
-        rect $layer $start $base $end [expr {$base + $across}]
-    } else {
-        rect $layer $base $start [expr {$base + $across}] $end
-    }
+    rect $layer $x $y [expr {$x + $rule(contact)}] [expr {$y + $rule(contact)}]
 }
 
-# Poly pad with its contact, centred on x y
+# Poly pad with its contact, lower left corner of the cut at x y
 proc bitcell::poly_contact {x y} {
     variable rule
-    set pad  [expr {$rule(poly_pad) / 2}]
-    set cut  [expr {$rule(contact) / 2}]
-    rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect pc   [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    set enclosure [expr {($rule(poly_pad) - $rule(contact)) / 2}]
+    rect poly [expr {$x - $enclosure}] [expr {$y - $enclosure}] \
+              [expr {$x + $rule(contact) + $enclosure}] [expr {$y + $rule(contact) + $enclosure}]
+    cut pc $x $y
 }
 
+# Via centred on x y, with its metal below and above
 proc bitcell::via {layer x y} {
     variable rule
-    set cut [expr {$rule(via) / 2}]
-    rect $layer [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    set half_cut [expr {$rule(via) / 2}]
+    rect $layer [expr {$x - $half_cut}] [expr {$y - $half_cut}] \
+                [expr {$x + $half_cut}] [expr {$y + $half_cut}]
 }
 
-# Diffusion contact, bottom edge at y
-proc bitcell::diffusion_contact {layer x0 y} {
+# Gate over an active column: the device, its active at the device width and
+# the poly with end caps on both sides
+proc bitcell::gate {x width y length} {
     variable rule
-    rect $layer $x0 $y [expr {$x0 + $rule(contact)}] [expr {$y + $rule(contact)}]
+    rect ndiff $x $y [expr {$x + $width}] [expr {$y + $length}]
+    rect poly [expr {$x - $rule(gate_endcap)}] $y \
+              [expr {$x + $width + $rule(gate_endcap)}] [expr {$y + $length}]
+}
+
+proc bitcell::pgate {x width y length} {
+    variable rule
+    rect pdiff $x $y [expr {$x + $width}] [expr {$y + $length}]
+    rect poly [expr {$x - $rule(gate_endcap)}] $y \
+              [expr {$x + $width + $rule(gate_endcap)}] [expr {$y + $length}]
+}
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+
+proc bitcell::check_sizes {sizes} {
+    variable box
+    foreach name {w_pu l_pu w_pd l_pd w_ax l_ax w_rd l_rd w_ra l_ra} {
+        if {![dict exists $sizes $name]} {
+            error "size $name is missing"
+        }
+    }
+    set checked [dict create]
+    foreach name {w_pu l_pu w_pd l_pd w_ax l_ax w_rd l_rd w_ra l_ra} {
+        dict set checked $name [nm [dict get $sizes $name]]
+    }
+    foreach name {w_pu w_pd w_ax w_rd w_ra} {
+        if {[dict get $checked $name] < 150} {
+            error "$name is under the 0.15 um minimum"
+        }
+        if {[dict get $checked $name] > [nm $box($name)]} {
+            error "$name [dict get $sizes $name] um is past the $box($name) um edge of the sizing box"
+        }
+    }
+    foreach name {l_pu l_pd l_ax l_rd l_ra} {
+        if {[dict get $checked $name] < 130} {
+            error "$name is under the 0.13 um minimum"
+        }
+    }
+    return $checked
+}
+
+# Active of a column from a list of pieces {y0 y1 width} stacked bottom up,
+# each aligned to the column's left or right side
+proc bitcell::column {layer x column_width side pieces} {
+    foreach {y0 y1 width} $pieces {
+        if {$y1 <= $y0} {
+            continue
+        }
+        if {$side eq "left"} {
+            rect $layer $x $y0 [expr {$x + $width}] $y1
+        } else {
+            rect $layer [expr {$x + $column_width - $width}] $y0 [expr {$x + $column_width}] $y1
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -127,31 +195,15 @@ proc bitcell::diffusion_contact {layer x0 y} {
 # ------------------------------------------------------------------------------
 
 # Builds the shapes from a dict of sizes in um (w_pu l_pu w_pd ... as in
-# sizes.tcl) and returns a dict with shapes, labels, width and height.
+# sizes.tcl) and returns a dict with shapes, labels, width, height and the
+# vertical overlap of mirrored neighbours.
 proc bitcell::build {sizes} {
     variable rule
     variable shapes {}
     variable labels {}
 
-    foreach name {w_pu l_pu w_pd l_pd w_ax l_ax w_rd l_rd w_ra l_ra} {
-        if {![dict exists $sizes $name]} {
-            error "size $name is missing"
-        }
-        set $name [nm [dict get $sizes $name]]
-    }
-    foreach name {w_pu w_pd w_ax w_rd w_ra} {
-        if {[set $name] < 150} {
-            error "$name is under the 0.15 um minimum"
-        }
-    }
-    foreach name {l_pu l_pd l_ax l_rd l_ra} {
-        if {[set $name] < 130} {
-            error "$name is under the 0.13 um minimum"
-        }
-    }
-
-    set contact $rule(contact)
-    set region  $rule(contact_region)
+    set checked [check_sizes $sizes]
+    dict with checked {}
 
     # each pull-down has its own size so that one can differ
     set pd_left_width   $w_pd
@@ -159,321 +211,398 @@ proc bitcell::build {sizes} {
     set pd_right_width  $w_pd
     set pd_right_length $l_pd
 
-    # ties are grown past the square for the active and pSD area rules
-    set ntap_length 410
-    set ptap_length 640
-    set ptap_height 300
+    set contact $rule(contact)
+    set region  $rule(contact_region)
+    set band    [expr {2 * $rule(half_band)}]
+    set inset   $rule(contact_active)
+    set extend  $rule(gate_extension)
+    set narrow  150
 
     # --------------------------------------------------------------------------
-    # Region heights
+    # Columns, left edges; every contact sits in the middle of its column
     # --------------------------------------------------------------------------
-    set bit_height    [max $region $w_ax]
-    set node_height   [max $region $w_ax $pd_left_width $pd_right_width]
-    set ground_height [max $region $pd_left_width $pd_right_width]
-    set pmos_height   [max $region $w_pu]
-    set strip_width   [max $region $w_rd $w_ra]
+    set read_width  [max $region $w_rd $w_ra]
+    set left_width  [max $region $pd_left_width $w_ax]
+    set right_width [max $region $pd_right_width $w_ax]
+    set pmos_width  [max $region $w_pu]
 
-    # --------------------------------------------------------------------------
-    # Columns, left edges of contacts and gates
-    # --------------------------------------------------------------------------
-    set axl_gap   [gate_gap $w_ax $bit_height]
-    set axq_gap   [gate_gap $w_ax $node_height]
-    set pdlq_gap  [gate_gap $pd_left_width $node_height]
-    set pdls_gap  [gate_gap $pd_left_width $ground_height]
-    set pdrs_gap  [gate_gap $pd_right_width $ground_height]
-    set pdrq_gap  [gate_gap $pd_right_width $node_height]
-    set pu_gap    [gate_gap $w_pu $pmos_height]
+    # the read and left columns hold the rwl and wwl pads between them, each
+    # beside a narrowed stretch of the other column
+    set pad_room [expr {2 * $rule(poly_contact_active) + $contact}]
+    set read_x   [expr {$rule(mirror_poly) + $rule(gate_endcap)}]
+    set left_x   [expr {$read_x + [max [expr {$read_width + $rule(active_space)}] \
+                                       [expr {$read_width + $pad_room + $narrow - $left_width}] \
+                                       [expr {$narrow + $pad_room}] \
+                                       [expr {$narrow + $rule(poly_contact_active) + $contact + 50 \
+                                              + $rule(metal1_space) - ($left_width - $contact) / 2}]]}]
+    set pmos_left_x  [expr {$left_x + $left_width + $rule(nwell_gap)}]
+    set endcap_out   [max 0 [expr {$w_pu + $rule(gate_endcap) - $pmos_width}]]
+    set pmos_gap     [max $rule(active_space) [expr {2 * $endcap_out + $rule(poly_space)}] \
+                          [expr {$endcap_out + $rule(poly_active)}]]
+    set pmos_right_x [expr {$pmos_left_x + $pmos_width + $pmos_gap}]
+    set right_x      [expr {$pmos_right_x + $pmos_width + $rule(nwell_gap)}]
+    set width        [expr {$right_x + $right_width + $rule(poly_contact_active) + $contact \
+                            + $rule(mirror_poly)}]
 
-    set wbl_x   0
-    set axl_x   [expr {$wbl_x + $contact + $axl_gap}]
-    set q_x     [expr {$axl_x + $l_ax + $axq_gap}]
-    set left_centre [max [expr {$q_x + $contact + $pdlq_gap + [half $pd_left_length]}] \
-                         [expr {$q_x + $contact + $pu_gap + [half $l_pu]}]]
-    set pdl_x   [expr {$left_centre - [half $pd_left_length]}]
-    set pul_x   [expr {$left_centre - [half $l_pu]}]
-    set s_x     [max [expr {$pdl_x + $pd_left_length + $pdls_gap}] [expr {$pul_x + $l_pu + $pu_gap}]]
-    set right_centre [max [expr {$s_x + $contact + $pdrs_gap + [half $pd_right_length]}] \
-                          [expr {$s_x + $contact + $pu_gap + [half $l_pu]}]]
-    set pdr_x   [expr {$right_centre - [half $pd_right_length]}]
-    set pur_x   [expr {$right_centre - [half $l_pu]}]
-    set qb_x    [max [expr {$pdr_x + $pd_right_length + $pdrq_gap}] [expr {$pur_x + $l_pu + $pu_gap}]]
-    set axr_x   [expr {$qb_x + $contact + $axq_gap}]
-    set wblb_x  [expr {$axr_x + $l_ax + $axl_gap}]
-
-    # ntap in the pmos row, left of the q contact
-    set ntap_x0 $rule(nwell_tap)
-    set ntap_x1 [expr {$ntap_x0 + $region}]
-    set shift [max [expr {$rule(margin) + $rule(contact_active) - $wbl_x}] \
-                   [expr {$ntap_x1 + $rule(active_space) + $rule(contact_active) - $q_x}]]
-    foreach name {wbl_x axl_x q_x pdl_x pul_x s_x pdr_x pur_x qb_x axr_x wblb_x} {
-        incr $name $shift
-    }
-    incr left_centre $shift
-    incr right_centre $shift
-
-    set nmos_x0  [expr {$wbl_x - $rule(contact_active)}]
-    set nmos_x1  [expr {$wblb_x + $contact + $rule(contact_active)}]
-    set pmos_x0  [expr {$q_x - $rule(contact_active)}]
-    set pmos_x1  [expr {$qb_x + $contact + $rule(contact_active)}]
-    set nwell_x1 [expr {$pmos_x1 + $rule(nwell_active)}]
-
-    # --------------------------------------------------------------------------
-    # Rows
-    # --------------------------------------------------------------------------
-    set endcap     $rule(metal1_endcap)
-    set via_half   [expr {$rule(via) / 2}]
-    set pad_half   [expr {$via_half + $rule(via_side)}]
-    set ground_y0  0
-    set ground_y1  $rule(rail)
-    set contact_y  [expr {$ground_y1 + $rule(metal1_space) + $endcap}]
-    set nmos_y0    [expr {$contact_y - $rule(contact_active)}]
-    set nmos_y1    [expr {$nmos_y0 + $node_height}]
-    set middle     [expr {$contact_y + $contact / 2}]
-    set bit_pad_m2 145
-    # the low track clears the poly contact rule, the bitline pads and the
-    # nmos contacts on metal1 and the bitline pads on metal2
-    set track_low  [max [expr {$nmos_y1 + $rule(poly_contact_active) + $contact / 2}] \
-                        [expr {$middle + $pad_half + $rule(metal1_space) + $contact / 2 + $endcap}] \
-                        [expr {$middle + $bit_pad_m2 + $rule(metal2_space) + $rule(metal2_width) / 2}]]
-    set track_high [expr {$track_low + $rule(metal2_width) + $rule(metal2_space)}]
-    # the pmos contacts also clear the metal1 of the pads on the high track
-    set pmos_y0    [max [expr {$track_high + $contact / 2 + $rule(poly_contact_active)}] \
-                        [expr {$track_high + $contact / 2 + $endcap + $rule(metal1_space) \
-                               - $rule(contact_active)}]]
-    set pmos_y1    [expr {$pmos_y0 + $pmos_height}]
-    set pcontact_y [expr {$pmos_y0 + $rule(contact_active)}]
-    set nwell_y0   [expr {$pmos_y0 - $rule(nwell_active)}]
-    set ntap_y1    [expr {$pmos_y0 + $ntap_length}]
-    set nwell_y1   [max [expr {$pmos_y1 + $rule(nwell_active)}] [expr {$ntap_y1 + $rule(nwell_tap)}]]
-
-    # --------------------------------------------------------------------------
-    # Read strip, right of the nmos row, rbl contact above the wwl track
-    # --------------------------------------------------------------------------
-    set rd_gap     [gate_gap $w_rd $strip_width]
-    set ra_gap     [gate_gap $w_ra $strip_width]
-    # The rd pad steps 40 nm further out to keep metal1 clear of the rmid pad.
-    # 400 nm leaves it room between the nmos row and the strip, and it sits
-    # 145 nm across from the ax_r pad, 110 nm below it.
-    set rd_pad_offset [expr {$rule(poly_contact_active) + $contact / 2 + 40}]
-    set axr_pad_x  [expr {$qb_x + $contact + $rule(metal1_space) + $via_half + $rule(via_endcap)}]
-    set strip_x0   [max [expr {$nmos_x1 + 400}] [expr {$nwell_x1 + $rule(nwell_active)}] \
-                        [expr {$axr_pad_x + $rule(poly_pad) + 145 + $rd_pad_offset}]]
-    set strip_x1   [expr {$strip_x0 + $strip_width}]
-    set strip_contact_x [expr {$strip_x0 + $rule(contact_active)}]
-    set strip_centre    [expr {$strip_contact_x + $contact / 2}]
-    set rd_pad_x   [expr {$strip_x0 - $rd_pad_offset}]
-
-    # strip from the rbl contact down, then raised to clear the p tap under it
-    set ptap_y0    30
-    set ptap_y1    [expr {$ptap_y0 + $ptap_height}]
-    set rbl_y      [expr {$track_high + $rule(metal2_width) / 2 + $rule(metal2_space) + $pad_half \
-                          - $contact / 2}]
-    set ra_y       [expr {$rbl_y - $ra_gap - $l_ra}]
-    set rmid_y     [expr {$ra_y - $ra_gap - $contact}]
-    set rd_y       [expr {$rmid_y - $rd_gap - $l_rd}]
-    set svss_y     [expr {$rd_y - $rd_gap - $contact}]
-    set strip_y0   [expr {$svss_y - $rule(contact_active)}]
-    set raise      [max 0 [expr {$ptap_y1 + $rule(tap_bloat) + $rule(psd_ndiff) - $strip_y0}] \
-                          [expr {$ptap_y1 + $rule(active_space) - $strip_y0}]]
-    foreach name {rbl_y ra_y rmid_y rd_y svss_y strip_y0} {
-        incr $name $raise
-    }
-    set rbl_centre [expr {$rbl_y + $contact / 2}]
-    set strip_y1   [expr {$rbl_y + $contact + $rule(contact_active)}]
-    set rbl_pad_x1 [expr {$strip_centre + $via_half + $rule(via_endcap)}]
-    set ra_pad_x   [max [expr {$strip_x1 + $rule(poly_active) + $rule(poly_pad) / 2}] \
-                        [expr {max($rbl_pad_x1, $strip_x1) + $rule(metal1_space) + $pad_half}]]
-    # half the poly space beyond the ra pad, for a mirrored neighbour
-    set width      [expr {$ra_pad_x + $rule(poly_pad) / 2 + 90}]
-
-    set rail_y0    [max [expr {$pcontact_y + $contact + $endcap + $rule(metal1_space)}] \
-                        [expr {$rbl_centre + $pad_half + $rule(metal1_space)}]]
-    set rail_y1    [expr {$rail_y0 + $rule(rail)}]
-    set height     [max $rail_y1 $nwell_y1]
-
-    # --------------------------------------------------------------------------
-    # Nmos row
-    # --------------------------------------------------------------------------
-    region ndiff $nmos_x0 "" $axl_x $w_ax $bit_height $nmos_y0
-    region ndiff [expr {$axl_x + $l_ax}] $w_ax $pdl_x $pd_left_width $node_height $nmos_y0
-    region ndiff [expr {$pdl_x + $pd_left_length}] $pd_left_width $pdr_x $pd_right_width \
-                 $ground_height $nmos_y0
-    region ndiff [expr {$pdr_x + $pd_right_length}] $pd_right_width $axr_x $w_ax $node_height $nmos_y0
-    region ndiff [expr {$axr_x + $l_ax}] $w_ax $nmos_x1 "" $bit_height $nmos_y0
-    foreach {x l w} [list $axl_x $l_ax $w_ax $pdl_x $pd_left_length $pd_left_width \
-                          $pdr_x $pd_right_length $pd_right_width $axr_x $l_ax $w_ax] {
-        rect ndiff [expr {$x - $rule(poly_active)}] $nmos_y0 \
-                   [expr {$x + $l + $rule(poly_active)}] [expr {$nmos_y0 + $w}]
-    }
-    foreach x [list $wbl_x $q_x $s_x $qb_x $wblb_x] {
-        diffusion_contact ndc $x $contact_y
+    foreach {name x column_width} [list read $read_x $read_width left $left_x $left_width \
+                                       pleft $pmos_left_x $pmos_width pright $pmos_right_x $pmos_width \
+                                       right $right_x $right_width] {
+        set cut_x($name) [expr {$x + [half [expr {$column_width - $contact}]]}]
     }
 
     # --------------------------------------------------------------------------
-    # Pmos row and n tap
+    # Pmos columns: n tap, vdd, pu_l and q bottom up on the left, qb, pu_r
+    # and vdd on the right
     # --------------------------------------------------------------------------
-    rect nwell 0 $nwell_y0 $nwell_x1 $nwell_y1
-    region pdiff $pmos_x0 "" $pul_x $w_pu $pmos_height $pmos_y0
-    region pdiff [expr {$pul_x + $l_pu}] $w_pu $pur_x $w_pu $pmos_height $pmos_y0
-    region pdiff [expr {$pur_x + $l_pu}] $w_pu $pmos_x1 "" $pmos_height $pmos_y0
-    foreach x [list $pul_x $pur_x] {
-        rect pdiff [expr {$x - $rule(poly_active)}] $pmos_y0 \
-                   [expr {$x + $l_pu + $rule(poly_active)}] [expr {$pmos_y0 + $w_pu}]
-    }
-    foreach x [list $q_x $s_x $qb_x] {
-        diffusion_contact pdc $x $pcontact_y
-    }
-    set ntap_contact_x [expr {$ntap_x0 + $rule(contact_active)}]
-    rect nsd $ntap_x0 $pmos_y0 $ntap_x1 $ntap_y1
-    diffusion_contact nsc $ntap_contact_x $pcontact_y
+    set pu_gap      [gate_gap $w_pu $pmos_width]
+    set tap_y0      [max $rule(nwell_tap) [expr {$rule(half_band) + [half $rule(active_space)] + 5}]]
+    set pvdd_y0     [expr {$tap_y0 + $rule(tap_length)}]
+    # the vdd contact keeps 90 nm of pSD between it and the tap
+    set pvdd_cut    [expr {$pvdd_y0 + 90}]
+    set pul_y       [expr {$pvdd_cut + $contact + $pu_gap}]
+    # the qb route crosses over pu_l between the vdd and q contacts
+    set qb_route    [expr {$pvdd_cut + $contact + $rule(metal1_space)}]
+    set pq_cut      [max [expr {$pul_y + $l_pu + $pu_gap}] \
+                         [expr {$qb_route + $contact + $rule(metal1_space)}]]
+    set pleft_top   [expr {$pq_cut + $contact + $inset}]
 
-    # --------------------------------------------------------------------------
-    # Read strip and substrate tie under it
-    # --------------------------------------------------------------------------
-    region ndiff $strip_y0 "" $rd_y $w_rd $strip_width $strip_x0 vertical
-    region ndiff [expr {$rd_y + $l_rd}] $w_rd $ra_y $w_ra $strip_width $strip_x0 vertical
-    region ndiff [expr {$ra_y + $l_ra}] $w_ra $strip_y1 "" $strip_width $strip_x0 vertical
-    foreach {y l w} [list $rd_y $l_rd $w_rd $ra_y $l_ra $w_ra] {
-        rect ndiff $strip_x0 [expr {$y - $rule(poly_active)}] \
-                   [expr {$strip_x0 + $w}] [expr {$y + $l + $rule(poly_active)}]
-    }
-    foreach y [list $svss_y $rmid_y $rbl_y] {
-        diffusion_contact ndc $strip_contact_x $y
-    }
-    rect psd [expr {$strip_centre - $ptap_length / 2}] $ptap_y0 \
-             [expr {$strip_centre + $ptap_length / 2}] $ptap_y1
-    diffusion_contact psc $strip_contact_x [expr {$ptap_y0 + $rule(contact_active)}]
+    # pu_r, its vdd via clear of the qb route below and the q route above
+    set via_pad     [expr {$rule(via) / 2 + $rule(via_side)}]
+    set pvdd_r_cut  [max [expr {$qb_route + $contact + $rule(metal1_space) + $via_pad - $contact / 2}] \
+                         [expr {$rule(nwell_active) + $inset + $contact + 2 * $pu_gap + $l_pu}]]
+    set pur_y       [expr {$pvdd_r_cut - $pu_gap - $l_pu}]
+    set pqb_cut     [expr {$pur_y - $pu_gap - $contact}]
+    set pright_y0   [expr {$pqb_cut - $inset}]
+    set pright_top  [expr {$pvdd_r_cut + $contact + $inset}]
+    set pvdd_r_via  [expr {$pvdd_r_cut + $contact / 2}]
+    set q_route     [expr {$pvdd_r_via + $via_pad + $rule(metal1_space)}]
 
     # --------------------------------------------------------------------------
-    # Gates
+    # Left column and read column: vss, pd_l and rd, then the rwl pad, q,
+    # ax_l and the wwl pad
     # --------------------------------------------------------------------------
-    set nmos_poly_y0 [expr {$nmos_y0 - $rule(gate_endcap)}]
-    set pmos_poly_y1 [expr {$pmos_y0 + $w_pu + $rule(gate_endcap)}]
-    set gap_y0 [expr {$nmos_y1 + $rule(poly_active)}]
-    set gap_y1 [expr {$pmos_y0 - $rule(poly_active)}]
-    foreach {nx nl px} [list $pdl_x $pd_left_length $pul_x $pdr_x $pd_right_length $pur_x] {
-        rect poly $nx $nmos_poly_y0 [expr {$nx + $nl}] $gap_y0
-        rect poly [expr {min($nx, $px)}] $gap_y0 [expr {max($nx + $nl, $px + $l_pu)}] $gap_y1
-        rect poly $px $gap_y1 [expr {$px + $l_pu}] $pmos_poly_y1
+    set pdl_gap  [gate_gap $pd_left_width $left_width]
+    set rd_gap   [gate_gap $w_rd $read_width]
+    set ra_gap   [gate_gap $w_ra $read_width]
+    set ax_left_gap  [gate_gap $w_ax $left_width]
+    set qb_y     [expr {$band - $inset + [max $pdl_gap $rd_gap]}]
+    set pdl_top  [expr {$qb_y + $pd_left_length}]
+    set rd_top   [expr {$qb_y + $l_rd}]
+
+    # rwl pad beside the narrowed drain of pd_l
+    set rpad_y0  [max [expr {$pdl_top + $extend + $rule(poly_active)}] \
+                      [expr {$rd_top + $rule(poly_space)}]]
+    set rpad_cut [expr {$rpad_y0 + ($rule(poly_pad) - $contact) / 2}]
+    set rmid_gap [expr {$w_rd == $w_ra ? $extend : $extend + $rule(poly_active)}]
+    set ra_y     [max [expr {$rpad_cut + $contact / 2 - [half $l_ra]}] [expr {$rd_top + $rmid_gap}]]
+    set ra_top   [expr {$ra_y + $l_ra}]
+    set rpad_y0  [max $rpad_y0 [expr {$ra_top - $rule(poly_pad)}]]
+    set rpad_cut [max $rpad_cut [expr {$ra_top + $l_ra / 2 - $rule(poly_pad)}]]
+    set rpad_cut [expr {$rpad_y0 + ($rule(poly_pad) - $contact) / 2}]
+
+    # q contact above the rwl pad and above the qb route in gap_L
+    set q_low    [expr {$qb_route + $contact + $rule(metal1_space)}]
+    set lq_cut   [max [expr {$rpad_y0 + $rule(poly_pad) + $rule(poly_contact_active)}] \
+                      [expr {$rpad_cut + $contact + $rule(metal1_space)}] \
+                      [expr {$pdl_top + $pdl_gap}] \
+                      [expr {$ra_top + $ra_gap - $contact - 2 * $inset}] \
+                      [expr {$rpad_cut + $contact / 2 + 105 + $rule(metal1_space) + 50}]]
+    set ax_l_y   [expr {$lq_cut + $contact + $ax_left_gap}]
+    set ax_l_top [expr {$ax_l_y + $l_ax}]
+
+    # --------------------------------------------------------------------------
+    # Right column: wblb, ax_r, qb, pd_r, vss and the p tap in the top band
+    # --------------------------------------------------------------------------
+    set ax_right_gap [gate_gap $w_ax $right_width]
+    set pdr_gap      [gate_gap $pd_right_width $right_width]
+    set ax_r_y       [expr {$band - $inset + $ax_right_gap}]
+    set rqb_cut      [expr {$ax_r_y + $l_ax + $ax_right_gap}]
+    set qpad_cut     [expr {$rqb_cut + $contact + $rule(metal1_space) + 50}]
+    set pdr_y        [expr {$rqb_cut + $contact + $pdr_gap}]
+    set pdr_top      [expr {$pdr_y + $pd_right_length}]
+
+    # --------------------------------------------------------------------------
+    # Height: the pmos columns in their NWell, the columns and the routes
+    # --------------------------------------------------------------------------
+    set tap_clear [expr {$rule(tap_length) + [half $rule(active_space)] + 5}]
+    set terms [list [expr {$pleft_top + $rule(nwell_active)}] \
+                    [expr {$pright_top + $rule(nwell_active)}] \
+                    [expr {$q_route + $contact + $rule(half_band) + $rule(mirror_metal1)}] \
+                    [expr {$ax_l_top + $ax_left_gap + $contact + $inset}] \
+                    [expr {$ax_l_top + $rule(poly_active) + $band}] \
+                    [expr {$ra_top + $ra_gap + $contact + $inset}] \
+                    [expr {$ra_top + $extend + 2 * $rule(poly_active) + $rule(poly_pad) + $band}] \
+                    [expr {$pdr_top + $extend + $band}] \
+                    [expr {$pq_cut + $contact + $rule(half_band) + $rule(mirror_metal1)}]]
+    set height [expr {([max {*}$terms] + 4) / 5 * 5}]
+    set top_cut  [expr {$height - $band + $inset}]
+    # pd_r's source reaches the top band, where the p tap beside it is tied
+    # to it through the silicide. The tap sits at the right edge, far enough
+    # from the pull-ups that Magic's pSD does not bridge to it.
+
+    # wwl pad of ax_l beside the narrowed drain of ra, under the rbl contact
+    set lpad_y0  [max [min [expr {$ax_l_y + [half $l_ax] - $rule(poly_pad) / 2}] \
+                           [expr {$height - $band - $rule(poly_active) - $rule(poly_pad)}]] \
+                      [expr {$ra_top + $extend + $rule(poly_active)}]]
+    set lpad_cut [expr {$lpad_y0 + ($rule(poly_pad) - $contact) / 2}]
+
+    # --------------------------------------------------------------------------
+    # Actives
+    # --------------------------------------------------------------------------
+    set read_notch [expr {$ra_top + $extend}]
+    set rmid_pieces [list $rd_top [expr {$rd_top + $extend}] $w_rd \
+                          [expr {$ra_y - $extend}] $ra_y $w_ra]
+    if {$w_rd == $w_ra} {
+        set rmid_pieces [list $rd_top $ra_y $w_rd]
     }
+    column ndiff $read_x $read_width left [list \
+        0 $band $read_width \
+        $band $qb_y $w_rd \
+        $qb_y $rd_top $w_rd \
+        {*}$rmid_pieces \
+        $ra_y $ra_top $w_ra \
+        $ra_top $read_notch $w_ra \
+        $read_notch [expr {$height - $band}] $narrow \
+        [expr {$height - $band}] $height $read_width]
 
-    # cross coupling, qb on the low track and q on the high track
-    set qb_pad_x [expr {$q_x + $contact + $rule(metal1_space) + $contact / 2}]
-    set q_pad_x  [expr {$qb_x - $rule(metal1_space) - $contact / 2}]
-    poly_contact $qb_pad_x $track_low
-    poly_contact $q_pad_x $track_high
+    set left_notch [expr {$pdl_top + $extend}]
+    column ndiff $left_x $left_width right [list \
+        0 $band $left_width \
+        $band $qb_y $pd_left_width \
+        $qb_y $pdl_top $pd_left_width \
+        $pdl_top $left_notch $pd_left_width \
+        $left_notch [expr {$lq_cut - $inset}] $narrow \
+        [expr {$lq_cut - $inset}] [expr {$lq_cut + $contact + $inset}] $left_width \
+        [expr {$lq_cut + $contact + $inset}] $ax_l_top $w_ax \
+        $ax_l_top [expr {$height - $band}] $w_ax \
+        [expr {$height - $band}] $height $left_width]
 
-    # access gates, pads with via1 on the high track
-    set axl_pad_x [expr {$q_x - $rule(metal1_space) - $via_half - $rule(via_endcap)}]
-    foreach {x pad} [list $axl_x $axl_pad_x $axr_x $axr_pad_x] {
-        rect poly $x $nmos_poly_y0 [expr {$x + $l_ax}] $track_high
-        poly_contact $pad $track_high
-        via via1 $pad $track_high
-    }
+    column ndiff $right_x $right_width left [list \
+        0 $band $right_width \
+        $band $ax_r_y $w_ax \
+        $ax_r_y [expr {$rqb_cut - $inset}] $w_ax \
+        [expr {$rqb_cut - $inset}] [expr {$rqb_cut + $contact + $inset}] $right_width \
+        [expr {$rqb_cut + $contact + $inset}] $pdr_top $pd_right_width \
+        $pdr_top [expr {$height - $band}] $pd_right_width \
+        [expr {$height - $band}] $height $right_width]
+    # taller than the band, for the pSD area of a lone cell
+    rect psd [expr {$right_x + $right_width}] [expr {$height - $band - 240}] $width $height
 
-    # read driver, pad left of the strip on the qb track
-    set link_x0 [expr {$rd_pad_x - $contact / 2}]
-    set link_x1 [expr {$strip_x0 - $rule(poly_active)}]
-    poly_contact $rd_pad_x $track_low
-    rect poly $link_x0 [expr {min($rd_y, $track_low)}] $link_x1 [expr {max($rd_y + $l_rd, $track_low)}]
-    rect poly $link_x0 $rd_y [expr {$strip_x1 + $rule(gate_endcap)}] [expr {$rd_y + $l_rd}]
+    rect nwell [expr {$pmos_left_x - $rule(nwell_active)}] 0 \
+               [expr {$pmos_right_x + $pmos_width + $rule(nwell_active)}] $height
+    rect nsd $pmos_left_x $tap_y0 [expr {$pmos_left_x + $pmos_width}] $pvdd_y0
+    column pdiff $pmos_left_x $pmos_width left [list \
+        $pvdd_y0 [expr {$pvdd_cut + $contact + $inset}] $pmos_width \
+        [expr {$pvdd_cut + $contact + $inset}] [expr {$pq_cut - $inset}] $w_pu \
+        [expr {$pq_cut - $inset}] $pleft_top $pmos_width]
+    column pdiff $pmos_right_x $pmos_width right [list \
+        $pright_y0 [expr {$pqb_cut + $contact + $inset}] $pmos_width \
+        [expr {$pqb_cut + $contact + $inset}] [expr {$pvdd_r_cut - $inset}] $w_pu \
+        [expr {$pvdd_r_cut - $inset}] $pright_top $pmos_width]
 
-    # read access, pad right of the strip
-    set ra_centre [expr {$ra_y + [half $l_ra]}]
-    rect poly [expr {$strip_x0 - $rule(gate_endcap)}] $ra_y $ra_pad_x [expr {$ra_y + $l_ra}]
-    poly_contact $ra_pad_x $ra_centre
+    # --------------------------------------------------------------------------
+    # Gates and poly
+    # --------------------------------------------------------------------------
+    set endcap $rule(gate_endcap)
+    set pad_half [expr {$rule(poly_pad) / 2}]
+    set left_gate_x [expr {$left_x + $left_width - $pd_left_width}]
+    gate $read_x $w_rd $qb_y $l_rd
+    gate $left_gate_x $pd_left_width $qb_y $pd_left_length
+    rect poly $read_x $qb_y $left_gate_x [expr {$qb_y + $l_rd}]
+
+    # ra with the rwl pad to its right
+    gate $read_x $w_ra $ra_y $l_ra
+    set rpad_x [expr {$read_x + $read_width + $rule(poly_contact_active)}]
+    poly_contact $rpad_x $rpad_cut
+    rect poly [expr {$read_x + $w_ra}] $ra_y [expr {$rpad_x + $contact}] $ra_top
+
+    # ax_l with the wwl pad to its left
+    set ax_l_x [expr {$left_x + $left_width - $w_ax}]
+    gate $ax_l_x $w_ax $ax_l_y $l_ax
+    set lpad_x [expr {$read_x + $narrow + $rule(poly_contact_active)}]
+    poly_contact $lpad_x $lpad_cut
+    rect poly $lpad_x $ax_l_y $ax_l_x $ax_l_top
+
+    # qb: pd_l up through gap_L to its pad and pu_l
+    set qbpad_x   [expr {$pmos_left_x - $rule(poly_contact_active) - $contact}]
+    set qbpad_cut $qb_route
+    poly_contact $qbpad_x $qbpad_cut
+    set riser_x [expr {$left_x + $left_width + $rule(poly_active)}]
+    rect poly $riser_x $qb_y [expr {$riser_x + 130}] [expr {$qbpad_cut + $contact + 70}]
+    rect poly [expr {$left_x + $left_width}] $qb_y [expr {$riser_x + 130}] [expr {$qb_y + 130}]
+    rect poly $riser_x [expr {$qbpad_cut - 70}] [expr {$qbpad_x + $contact}] [expr {$qbpad_cut + $contact + 70}]
+    pgate $pmos_left_x $w_pu $pul_y $l_pu
+
+    # q: pu_r, its pad in gap_R and pd_r
+    set pur_x [expr {$pmos_right_x + $pmos_width - $w_pu}]
+    pgate $pur_x $w_pu $pur_y $l_pu
+    set qpad_x [expr {$pmos_right_x + $pmos_width + $rule(poly_contact_active) + 40}]
+    poly_contact $qpad_x $qpad_cut
+    gate $right_x $pd_right_width $pdr_y $pd_right_length
+    set link_y0 [min $pur_y $qpad_cut $pdr_y]
+    set link_y1 [max [expr {$pur_y + 130}] [expr {$qpad_cut + $contact}] [expr {$pdr_y + 130}]]
+    rect poly [expr {$pur_x + $w_pu}] [max $pur_y [min [expr {$pur_y + $l_pu - 130}] $qpad_cut]] \
+              [expr {$qpad_x + $contact}] [min [expr {$pur_y + $l_pu}] [max [expr {$pur_y + 130}] [expr {$qpad_cut + $contact}]]]
+    rect poly $qpad_x $link_y0 [expr {$qpad_x + $contact}] $link_y1
+    rect poly $qpad_x $pdr_y $right_x [expr {$pdr_y + 130}]
+
+    # ax_r with the wwl pad at the right edge, shared with the next column
+    gate $right_x $w_ax $ax_r_y $l_ax
+    set rpad2_x  [expr {$right_x + $right_width + $rule(poly_contact_active)}]
+    set rpad2_cut [max [expr {$ax_r_y + [half $l_ax] - $contact / 2}] \
+                       [expr {$rule(half_band) + $rule(mirror_poly) + 70}]]
+    poly_contact $rpad2_x $rpad2_cut
+    rect poly [expr {$rpad2_x + $contact}] [expr {$rpad2_cut - 70}] $width [expr {$rpad2_cut + $contact + 70}]
+    rect poly $right_x $ax_r_y $rpad2_x [expr {$ax_r_y + $l_ax}]
+
+    # --------------------------------------------------------------------------
+    # Contacts
+    # --------------------------------------------------------------------------
+    cut ndc $cut_x(read) $inset
+    cut ndc $cut_x(left) $inset
+    cut ndc $cut_x(right) $inset
+    cut ndc $cut_x(read) $top_cut
+    cut ndc $cut_x(left) $top_cut
+    cut ndc $cut_x(left) $lq_cut
+    cut ndc $cut_x(right) $rqb_cut
+    set ptap_cut [expr {$width - $rule(mirror_metal1) - $contact}]
+    cut psc $ptap_cut $top_cut
+    cut pdc $cut_x(pleft) $pvdd_cut
+    cut pdc $cut_x(pleft) $pq_cut
+    cut pdc $cut_x(pright) $pqb_cut
+    cut pdc $cut_x(pright) $pvdd_r_cut
+
+    # --------------------------------------------------------------------------
+    # Metal2 lines and metal3 tracks, x positions
+    # --------------------------------------------------------------------------
+    # A via pad reaches 145 nm from the via centre along its long side and
+    # 105 nm across, which covers Magic's 200 nm via by 45 and 5 nm.
+    set m2 $rule(metal2_width)
+    set m2s $rule(metal2_space)
+    set long 145
+    set short 105
+    set side_pad $rule(metal2_pad)
+    set side_x   $long
+    set rbl_x  [expr {$side_pad + $m2s + $m2 / 2}]
+    set wbl_x  [max [expr {$rbl_x + $m2 + $m2s}] [expr {$cut_x(left) + $contact / 2}]]
+    set vssl_x [max [expr {$wbl_x + $m2 + $m2s}] [expr {$left_x + $left_width + $rule(metal1_space) + $long}]]
+    set vddl_x [max [expr {$vssl_x + $m2 + $m2s}] \
+                    [expr {$cut_x(pright) - $rule(metal1_space) - $long}]]
+    set vddr_x [expr {$cut_x(pright) + $contact / 2}]
+    set vssr_x [expr {$ptap_cut + $contact / 2}]
+    set vssr_half 120
+    set wwlr_x0 [expr {$right_x + $right_width + $rule(poly_contact_active)}]
+    set wwlr_x  [expr {$wwlr_x0 + $short}]
+    set wblb_x [expr {$right_x - $m2s}]
+    set wblb_x [max $wblb_x [expr {$vddr_x + $m2 + $m2s}]]
+
+    set mid $rule(half_band)
+    set top_mid [expr {$height - $rule(half_band)}]
 
     # --------------------------------------------------------------------------
     # Metal1
     # --------------------------------------------------------------------------
-    rect m1 0 $ground_y0 $width $ground_y1
-    rect m1 0 $rail_y0 $width $rail_y1
+    # vss strip in the bottom band, to the vss line in gap_L; band metal of
+    # a bit line or supply reaches the edge, where the mirrored row has the same
+    rect m1 0 0 [expr {$vssl_x + $long}] [expr {$mid + $short}]
 
-    # bitline contacts with stacked vias
-    foreach x [list $wbl_x $wblb_x] {
-        set centre [expr {$x + $contact / 2}]
-        rect m1 [expr {$centre - 215}] [expr {$middle - $pad_half}] \
-                [expr {$centre + 215}] [expr {$middle + $pad_half}]
-        via via1 $centre $middle
-        via via2 $centre $middle
-        rect m2 [expr {$centre - 250}] [expr {$middle - $bit_pad_m2}] \
-                [expr {$centre + 250}] [expr {$middle + $bit_pad_m2}]
-    }
+    # bit-line contacts to their vias
+    rect m1 [expr {$cut_x(read) - 50}] [expr {$top_mid - $short}] [expr {$rbl_x + $long}] $height
+    rect m1 [min $cut_x(left) [expr {$wbl_x - $short}]] [min [expr {$top_cut - 50}] [expr {$top_mid - $long}]] \
+            [max [expr {$wbl_x + $short}] [expr {$left_x + $left_width + 140}]] $height
+    rect m1 [expr {$wblb_x - $long}] 0 [expr {$cut_x(right) + $contact}] [expr {$inset + $contact + 50}]
 
-    # q and qb columns and the cross coupling tracks
-    foreach x [list $q_x $qb_x] {
-        rect m1 $x [expr {$contact_y - $endcap}] [expr {$x + $contact}] \
-                [expr {$pcontact_y + $contact + $endcap}]
-    }
-    rect m1 $q_x [expr {$track_high - $contact / 2}] [expr {$q_pad_x + $contact / 2}] \
-            [expr {$track_high + $contact / 2}]
-    rect m1 [expr {$qb_pad_x - $contact / 2}] [expr {$track_low - $contact / 2}] \
-            [expr {$rd_pad_x - $contact / 2}] [expr {$track_low + $contact / 2}]
-    foreach {x y} [list $q_pad_x $track_high $qb_pad_x $track_low $rd_pad_x $track_low] {
-        rect m1 [expr {$x - $contact / 2}] [expr {$y - $contact / 2 - $endcap}] \
-                [expr {$x + $contact / 2}] [expr {$y + $contact / 2 + $endcap}]
-    }
+    # q: left contact, across gap_L over the qb route, pmos contact, over the
+    # top of pu_r and down to its pad
+    set q_x0 $cut_x(left)
+    rect m1 $q_x0 [expr {$lq_cut - 50}] [expr {$q_x0 + $contact}] [max [expr {$lq_cut + $contact + 50}] [expr {$q_low + $contact}]]
+    rect m1 $q_x0 $q_low [expr {$cut_x(pleft) + $contact}] [expr {$q_low + $contact}]
+    set q_top [max [expr {$q_route + $contact}] [expr {$pq_cut + $contact + 50}]]
+    rect m1 $cut_x(pleft) [min $q_low [expr {$pq_cut - 50}]] [expr {$cut_x(pleft) + $contact}] $q_top
+    rect m1 $cut_x(pleft) $q_route [expr {$qpad_x + $contact}] [expr {$q_route + $contact}]
+    rect m1 $qpad_x [expr {$qpad_cut - 50}] [expr {$qpad_x + $contact}] [expr {$q_route + $contact}]
 
-    # supplies
-    rect m1 $s_x $ground_y1 [expr {$s_x + $contact}] [expr {$contact_y + $contact + $endcap}]
-    rect m1 [expr {$s_x - $endcap}] $pcontact_y [expr {$s_x + $contact + $endcap}] $rail_y0
-    rect m1 [expr {$ntap_contact_x - $endcap}] $pcontact_y \
-            [expr {$ntap_contact_x + $contact + $endcap}] $rail_y0
-    rect m1 $strip_contact_x $ground_y1 [expr {$strip_contact_x + $contact}] \
-            [expr {$svss_y + $contact + $endcap}]
+    # qb: pad in gap_L, over pu_l, down the pmos column and across to the
+    # right contact
+    rect m1 [expr {$qbpad_x - 50}] $qb_route [expr {$cut_x(pright) + $contact}] [expr {$qb_route + $contact}]
+    rect m1 $cut_x(pright) [min [expr {$pqb_cut - 50}] $rqb_cut] [expr {$cut_x(pright) + $contact}] [expr {$qb_route + $contact}]
+    rect m1 $cut_x(pright) $rqb_cut [expr {$cut_x(right) + $contact}] [expr {$rqb_cut + $contact}]
+    rect m1 $cut_x(right) [expr {$rqb_cut - 50}] [expr {$cut_x(right) + $contact}] [expr {$rqb_cut + $contact + 50}]
 
-    # access pads, stretched away from the q and qb columns for the area rule
-    foreach {pad side} [list $axl_pad_x -1 $axr_pad_x 1] {
-        set near [expr {$pad - $side * ($via_half + $rule(via_endcap))}]
-        set far  [expr {$pad + $side * ($via_half + $rule(via_endcap) + 140)}]
-        rect m1 [expr {min($near, $far)}] [expr {$track_high - $pad_half}] \
-                [expr {max($near, $far)}] [expr {$track_high + $pad_half}]
-    }
+    # vdd contacts to their vias, the left one in gap_p, the right one on the
+    # contact
+    set pvdd_l_via [expr {$pvdd_cut + $contact - $short}]
+    rect m1 [expr {$cut_x(pleft) - 50}] [min $pvdd_cut [expr {$mid + $short + $rule(metal1_space)}]] \
+            [expr {$vddl_x + $long}] [expr {$pvdd_cut + $contact}]
+    rect m1 [expr {$vddl_x - $long}] [expr {$pvdd_l_via - $short}] [expr {$vddl_x + $long}] [expr {$pvdd_cut + $contact}]
+    rect m1 [expr {$cut_x(pleft) + $contact + $rule(metal1_space)}] [expr {$pvdd_r_via - $short}] \
+            [max [expr {$vddr_x + $long}] [expr {$qpad_x - $rule(metal1_space)}]] [expr {$pvdd_r_via + $short}]
 
-    # rmid pad, sized for the metal1 area rule
-    set rmid_centre [expr {$rmid_y + $contact / 2}]
-    rect m1 $strip_x0 [expr {$rmid_centre - 150}] $strip_x1 [expr {$rmid_centre + 150}]
+    # word-line pads to the side pads and the right edge
+    set rwl_via [expr {$rpad_cut + $contact / 2}]
+    rect m1 0 [expr {$rwl_via - $short}] [expr {$rpad_x + $contact + 50}] [expr {$rwl_via + $short}]
+    set wwl_via [expr {$lpad_cut + $contact - $short}]
+    rect m1 0 [expr {$wwl_via - $short}] [expr {$lpad_x + $contact + 50}] [expr {$lpad_cut + $contact}]
+    set axr_via [expr {$rpad2_cut + $contact / 2}]
+    rect m1 $rpad2_x [expr {$mid + $rule(mirror_metal1)}] $width \
+            [max [expr {$axr_via + $long}] [expr {$mid + $rule(mirror_metal1) + 460}]]
 
-    # rbl contact with stacked vias
-    rect m1 [expr {$strip_centre - 290}] [expr {$rbl_centre - $pad_half}] \
-            $rbl_pad_x1 [expr {$rbl_centre + $pad_half}]
-    via via1 $strip_centre $rbl_centre
-    via via2 $strip_centre $rbl_centre
-    rect m2 [expr {$strip_centre - 350}] [expr {$rbl_centre - $pad_half}] \
-            [expr {$strip_centre + 350}] [expr {$rbl_centre + $pad_half}]
-
-    # ra pad down to the rwl track
-    rect m1 [expr {$ra_pad_x - $pad_half}] [expr {$track_low - $via_half - $rule(via_endcap)}] \
-            [expr {$ra_pad_x + $pad_half}] [expr {$ra_centre + $contact / 2 + $endcap}]
-    via via1 $ra_pad_x $track_low
+    # right p tap to its via
+    set rvss_via $top_mid
+    rect m1 [expr {$ptap_cut - 65}] [expr {$rvss_via - $short - 200}] $width $height
 
     # --------------------------------------------------------------------------
-    # Metal2 wordlines, metal3 bitlines
+    # Via1, metal2, via2 and metal3
     # --------------------------------------------------------------------------
-    set half2 [expr {$rule(metal2_width) / 2}]
-    set half3 [expr {$rule(metal3_width) / 2}]
-    rect m2 0 [expr {$track_high - $half2}] $width [expr {$track_high + $half2}]
-    rect m2 0 [expr {$track_low - $half2}] $width [expr {$track_low + $half2}]
-    set bitlines [list wbl [expr {$wbl_x + $contact / 2}] wblb [expr {$wblb_x + $contact / 2}] \
-                       rbl $strip_centre]
-    foreach {name x} $bitlines {
-        rect m3 [expr {$x - $half3}] 0 [expr {$x + $half3}] $height
+    set half_m2 [expr {$m2 / 2}]
+    foreach {x y} [list $vssl_x $mid $rbl_x $top_mid $wbl_x $top_mid $wblb_x $mid \
+                        $vddl_x $pvdd_l_via $vddr_x $pvdd_r_via $side_x $rwl_via $side_x $wwl_via \
+                        $wwlr_x $axr_via $vssr_x $rvss_via] {
+        via via1 $x $y
     }
+    foreach {x} [list $rbl_x $wbl_x $vssl_x $wblb_x] {
+        rect m2 [expr {$x - $half_m2}] 0 [expr {$x + $half_m2}] $height
+    }
+    set vdd_join [expr {($pvdd_l_via + $pvdd_r_via) / 2}]
+    rect m2 [expr {$vddl_x - $half_m2}] 0 [expr {$vddl_x + $half_m2}] [expr {$vdd_join + $half_m2}]
+    rect m2 [expr {$vddr_x - $half_m2}] [expr {$vdd_join - $half_m2}] [expr {$vddr_x + $half_m2}] $height
+    rect m2 [expr {$vddl_x - $half_m2}] [expr {$vdd_join - $half_m2}] [expr {$vddr_x + $half_m2}] [expr {$vdd_join + $half_m2}]
+    rect m2 [expr {$wblb_x + $m2 / 2 + $m2s}] [expr {$rvss_via - $long}] $width $height
 
+    # metal3 tracks: rwl at its pad, wwl at the ax_l pad, vss in the top band
+    set m3h [expr {$rule(metal3_width) / 2}]
+    set rwl_y $rwl_via
+    set wwl_y [min $wwl_via [expr {$top_mid - 2 * $long - $m2s}]]
+    set side_height [expr {(144000 + $side_pad - 1) / $side_pad / 5 * 5 + 5}]
+    set rwl_pad_y0 [max [expr {$mid + $short}] [expr {$rwl_via + $long - $side_height}]]
+    set wwl_pad_y1 [min [expr {$top_mid - $short}] [expr {$wwl_via - $long + $side_height}]]
+    rect m2 0 $rwl_pad_y0 $side_pad [expr {$rwl_pad_y0 + $side_height}]
+    rect m2 0 [expr {$wwl_pad_y1 - $side_height}] $side_pad $wwl_pad_y1
+    rect m2 $wwlr_x0 [expr {$axr_via - $long}] $width [expr {max($axr_via + $long, $wwl_y + $long)}]
+
+    foreach {x y} [list $side_x $rwl_y $side_x $wwl_y $wwlr_x $wwl_y $vssl_x $top_mid $vssr_x $top_mid] {
+        via via2 $x $y
+    }
+    foreach y [list $rwl_y $wwl_y $top_mid] {
+        rect m3 0 [expr {$y - $m3h}] $width [expr {$y + $m3h}]
+    }
+    foreach {x y} [list $side_x $rwl_y $side_x $wwl_y $wwlr_x $wwl_y] {
+        rect m3 [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]
+    }
     # --------------------------------------------------------------------------
     # Labels
     # --------------------------------------------------------------------------
-    label vss m1 0 $ground_y0 $width $ground_y1
-    label vdd m1 0 $rail_y0 $width $rail_y1
-    label wwl m2 0 [expr {$track_high - $half2}] $width [expr {$track_high + $half2}]
-    label rwl m2 0 [expr {$track_low - $half2}] $width [expr {$track_low + $half2}]
-    foreach {name x} $bitlines {
-        label $name m3 [expr {$x - $half3}] 0 [expr {$x + $half3}] $height
-    }
-    label q  m1 $q_x  $contact_y [expr {$q_x + $contact}]  [expr {$contact_y + $contact}] 0
-    label qb m1 $qb_x $contact_y [expr {$qb_x + $contact}] [expr {$contact_y + $contact}] 0
+    label wwl m3 0 [expr {$wwl_y - $m3h}] $width [expr {$wwl_y + $m3h}]
+    label rwl m3 0 [expr {$rwl_y - $m3h}] $width [expr {$rwl_y + $m3h}]
+    label wbl m2 [expr {$wbl_x - $half_m2}] 0 [expr {$wbl_x + $half_m2}] $height
+    label wblb m2 [expr {$wblb_x - $half_m2}] 0 [expr {$wblb_x + $half_m2}] $height
+    label rbl m2 [expr {$rbl_x - $half_m2}] 0 [expr {$rbl_x + $half_m2}] $height
+    label vdd m2 [expr {$vddl_x - $half_m2}] 0 [expr {$vddl_x + $half_m2}] [expr {$vdd_join - $half_m2}]
+    label vss m2 [expr {$vssl_x - $half_m2}] 0 [expr {$vssl_x + $half_m2}] $height
+    label q  m1 $cut_x(left) $lq_cut [expr {$cut_x(left) + $contact}] [expr {$lq_cut + $contact}] 0
+    label qb m1 $cut_x(right) $rqb_cut [expr {$cut_x(right) + $contact}] [expr {$rqb_cut + $contact}] 0
 
-    return [dict create shapes $shapes labels $labels width $width height $height]
+    return [dict create shapes $shapes labels $labels width $width height $height overlap $band]
 }
 
 # Cell outline in um from the sizes: width, height and area
@@ -482,6 +611,31 @@ proc bitcell::outline {sizes} {
     set width  [expr {[dict get $cell width] / 1000.0}]
     set height [expr {[dict get $cell height] / 1000.0}]
     return [dict create width $width height $height area [expr {$width * $height}]]
+}
+
+# Placement of a block of ROWS x COLUMNS cells: one {row column x y
+# orientation} a cell, x and y in nm at the lower left corner of the placed
+# outline, orientations as in DEF. Odd rows are mirrored about the
+# horizontal axis and share the band of contacts at the edge, odd columns
+# about the vertical axis and abut.
+proc bitcell::placements {sizes rows columns} {
+    foreach {name value} [list rows $rows columns $columns] {
+        if {![string is digit -strict $value] || $value < 1} {
+            error "$name must be a whole number above 0, not $value"
+        }
+    }
+    set cell [build $sizes]
+    set width  [dict get $cell width]
+    set height [dict get $cell height]
+    set pitch  [expr {$height - [dict get $cell overlap]}]
+    set placed {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set orientation [lindex {N FN FS S} [expr {($row % 2) * 2 + $column % 2}]]
+            lappend placed [list $row $column [expr {$column * $width}] [expr {$row * $pitch}] $orientation]
+        }
+    }
+    return $placed
 }
 
 # Sizes dict from a sizes.tcl file
