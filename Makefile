@@ -24,7 +24,7 @@ all: netlist layout
 # Netlist
 # ------------------------------------------------------------------------------
 
-netlist: build/netlist/sram8t_cell.spice build/schematic/sram8t_cell.sch
+netlist: build/netlist/sram8t_cell.spice build/netlist/sram8t_tile.spice build/schematic/sram8t_cell.sch
 
 build/netlist/sram8t_cell.spice: $(CELL)/sram8t_cell.sch $(CELL)/sram8t_cell.sym $(CELL)/sizes.tcl
 	rm -f $@
@@ -32,6 +32,11 @@ build/netlist/sram8t_cell.spice: $(CELL)/sram8t_cell.sch $(CELL)/sram8t_cell.sym
 	cd $(CELL) && $(XSCHEM) --tcl "set top_is_subckt 1; source [file normalize sizes.tcl]" \
 		-o $(CURDIR)/build/netlist -N sram8t_cell.spice sram8t_cell.sch
 	grep -q '^XMpd_l ' $@
+
+# The 2 x 2 tile holds instances only; sram8t_cell.spice gives the cell.
+build/netlist/sram8t_tile.spice: $(CELL)/block_netlist.tcl
+	mkdir -p build/netlist
+	tclsh $< sram8t_tile 2 2 > $@
 
 build/schematic/sram8t_cell.sch: $(CELL)/make_schematic.tcl
 	mkdir -p build/schematic
@@ -41,12 +46,18 @@ build/schematic/sram8t_cell.sch: $(CELL)/make_schematic.tcl
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: build/mag/sram8t_cell.mag
+layout: build/mag/sram8t_cell.mag build/mag/sram8t_tile.mag
 
 build/mag/sram8t_cell.mag: $(CELL)/layout.tcl $(CELL)/geometry.tcl $(CELL)/sizes.tcl
 	rm -f $@ build/gds/sram8t_cell.gds
 	$(MAGIC) $(CELL)/layout.tcl
 	test -s $@ && test -s build/gds/sram8t_cell.gds
+
+# 2 x 2 cells, mirrored about both axes, placed by block.tcl
+build/mag/sram8t_tile.mag: $(CELL)/block.tcl $(CELL)/block_netlist.tcl build/mag/sram8t_cell.mag
+	rm -f $@ build/gds/sram8t_tile.gds
+	BLOCK_NAME=sram8t_tile BLOCK_ROWS=2 BLOCK_COLUMNS=2 $(MAGIC) $(CELL)/block.tcl
+	test -s $@ && test -s build/gds/sram8t_tile.gds
 
 # ------------------------------------------------------------------------------
 # DOE study of the bitcell

@@ -342,7 +342,8 @@ proc bitcell::build {sizes} {
 
     # wwl pad of ax_l beside the narrowed drain of ra, under the rbl contact
     set lpad_y0  [max [min [expr {$ax_l_y + [half $l_ax] - $rule(poly_pad) / 2}] \
-                           [expr {$height - $band - $rule(poly_active) - $rule(poly_pad)}]] \
+                           [expr {$height - $band - $rule(poly_active) - $rule(poly_pad)}] \
+                           [expr {$height - $rule(half_band) - 145 - $rule(metal1_space) - 230}]] \
                       [expr {$ra_top + $extend + $rule(poly_active)}]]
     set lpad_cut [expr {$lpad_y0 + ($rule(poly_pad) - $contact) / 2}]
 
@@ -481,18 +482,21 @@ proc bitcell::build {sizes} {
     set m2s $rule(metal2_space)
     set long 145
     set short 105
-    set side_pad $rule(metal2_pad)
-    set side_x   $long
+    set side_pad [expr {$rule(metal2_pad) + 50}]
+    # vias 205 nm from the edge keep 220 nm from the mirrored column's
+    set side_x   [expr {$long + 60}]
     set rbl_x  [expr {$side_pad + $m2s + $m2 / 2}]
-    set wbl_x  [max [expr {$rbl_x + $m2 + $m2s}] [expr {$cut_x(left) + $contact / 2}]]
+    # 10 nm over the space: at exactly 210 nm Magic's GDS reading joins the
+    # rbl and wbl lines
+    set wbl_x  [max [expr {$rbl_x + $m2 + $m2s + 10}] [expr {$cut_x(left) + $contact / 2}]]
     set vssl_x [max [expr {$wbl_x + $m2 + $m2s}] [expr {$left_x + $left_width + $rule(metal1_space) + $long}]]
     set vddl_x [max [expr {$vssl_x + $m2 + $m2s}] \
                     [expr {$cut_x(pright) - $rule(metal1_space) - $long}]]
     set vddr_x [expr {$cut_x(pright) + $contact / 2}]
-    set vssr_x [expr {$ptap_cut + $contact / 2}]
+    set vssr_x [expr {$width - $rule(mirror_metal1) - 20 - $rule(via) / 2}]
     set vssr_half 120
-    set wwlr_x0 [expr {$right_x + $right_width + $rule(poly_contact_active)}]
-    set wwlr_x  [expr {$wwlr_x0 + $short}]
+    set wwlr_x  [expr {$width - $rule(mirror_metal1) - 20 - $rule(via) / 2}]
+    set wwlr_x0 [expr {$wwlr_x - $short}]
     set wblb_x [expr {$right_x - $m2s}]
     set wblb_x [max $wblb_x [expr {$vddr_x + $m2 + $m2s}]]
 
@@ -504,13 +508,14 @@ proc bitcell::build {sizes} {
     # --------------------------------------------------------------------------
     # vss strip in the bottom band, to the vss line in gap_L; band metal of
     # a bit line or supply reaches the edge, where the mirrored row has the same
-    rect m1 0 0 [expr {$vssl_x + $long}] [expr {$mid + $short}]
+    rect m1 0 [expr {$mid - $short}] [expr {$vssl_x + $long}] [expr {$mid + $short}]
 
     # bit-line contacts to their vias
-    rect m1 [expr {$cut_x(read) - 50}] [expr {$top_mid - $short}] [expr {$rbl_x + $long}] $height
-    rect m1 [min $cut_x(left) [expr {$wbl_x - $short}]] [min [expr {$top_cut - 50}] [expr {$top_mid - $long}]] \
-            [max [expr {$wbl_x + $short}] [expr {$left_x + $left_width + 140}]] $height
-    rect m1 [expr {$wblb_x - $long}] 0 [expr {$cut_x(right) + $contact}] [expr {$inset + $contact + 50}]
+    rect m1 [expr {$cut_x(read) - 50}] [expr {$top_mid - 125}] [expr {$rbl_x + $short}] [expr {$top_mid + 125}]
+    rect m1 [expr {$rbl_x - $short}] [expr {$top_mid - $long}] [expr {$rbl_x + $short}] [expr {$top_mid + $long}]
+    rect m1 [min $cut_x(left) [expr {$wbl_x - $short}]] [expr {$top_mid - $long}] \
+            [max [expr {$wbl_x + $short}] [expr {$left_x + $left_width + 140}]] [expr {$top_mid + $long}]
+    rect m1 [expr {$wblb_x - $long}] [expr {$mid - 130}] [expr {$cut_x(right) + $contact}] [expr {$mid + 130}]
 
     # q: left contact, across gap_L over the qb route, pmos contact, over the
     # top of pu_r and down to its pad
@@ -543,13 +548,14 @@ proc bitcell::build {sizes} {
     rect m1 0 [expr {$rwl_via - $short}] [expr {$rpad_x + $contact + 50}] [expr {$rwl_via + $short}]
     set wwl_via [expr {$lpad_cut + $contact - $short}]
     rect m1 0 [expr {$wwl_via - $short}] [expr {$lpad_x + $contact + 50}] [expr {$lpad_cut + $contact}]
-    set axr_via [expr {$rpad2_cut + $contact / 2}]
-    rect m1 $rpad2_x [expr {$mid + $rule(mirror_metal1)}] $width \
-            [max [expr {$axr_via + $long}] [expr {$mid + $rule(mirror_metal1) + 460}]]
+    # the ax_r via sits above the qb contact, clear of the next column's via
+    set axr_via [expr {$rqb_cut + $contact + 50 + $rule(metal1_space) + $long}]
+    rect m1 $rpad2_x [expr {$rpad2_cut - 50}] [expr {$rpad2_x + $contact}] [expr {$axr_via + $long}]
+    rect m1 [expr {$wwlr_x - $short}] [expr {$axr_via - $long}] [expr {$wwlr_x + $short}] [expr {$axr_via + $long}]
 
     # right p tap to its via
     set rvss_via $top_mid
-    rect m1 [expr {$ptap_cut - 65}] [expr {$rvss_via - $short - 200}] $width $height
+    rect m1 [min [expr {$ptap_cut - 65}] [expr {$vssr_x - $long}]] [expr {$rvss_via - $short - 200}] $width [expr {$rvss_via + $short}]
 
     # --------------------------------------------------------------------------
     # Via1, metal2, via2 and metal3
@@ -567,7 +573,7 @@ proc bitcell::build {sizes} {
     rect m2 [expr {$vddl_x - $half_m2}] 0 [expr {$vddl_x + $half_m2}] [expr {$vdd_join + $half_m2}]
     rect m2 [expr {$vddr_x - $half_m2}] [expr {$vdd_join - $half_m2}] [expr {$vddr_x + $half_m2}] $height
     rect m2 [expr {$vddl_x - $half_m2}] [expr {$vdd_join - $half_m2}] [expr {$vddr_x + $half_m2}] [expr {$vdd_join + $half_m2}]
-    rect m2 [expr {$wblb_x + $m2 / 2 + $m2s}] [expr {$rvss_via - $long}] $width $height
+    rect m2 [expr {$wblb_x + $m2 / 2 + $m2s}] [expr {$rvss_via - $long}] $width [expr {$rvss_via + $long}]
 
     # metal3 tracks: rwl at its pad, wwl at the ax_l pad, vss in the top band
     set m3h [expr {$rule(metal3_width) / 2}]
@@ -575,10 +581,11 @@ proc bitcell::build {sizes} {
     set wwl_y [min $wwl_via [expr {$top_mid - 2 * $long - $m2s}]]
     set side_height [expr {(144000 + $side_pad - 1) / $side_pad / 5 * 5 + 5}]
     set rwl_pad_y0 [max [expr {$mid + $short}] [expr {$rwl_via + $long - $side_height}]]
-    set wwl_pad_y1 [min [expr {$top_mid - $short}] [expr {$wwl_via - $long + $side_height}]]
+    set wwl_pad_y0 [expr {min($wwl_y, $wwl_via) - $long}]
+    set wwl_pad_y1 [max [expr {$wwl_pad_y0 + $side_height}] [expr {max($wwl_y, $wwl_via) + $long}]]
     rect m2 0 $rwl_pad_y0 $side_pad [expr {$rwl_pad_y0 + $side_height}]
-    rect m2 0 [expr {$wwl_pad_y1 - $side_height}] $side_pad $wwl_pad_y1
-    rect m2 $wwlr_x0 [expr {$axr_via - $long}] $width [expr {max($axr_via + $long, $wwl_y + $long)}]
+    rect m2 0 $wwl_pad_y0 $side_pad $wwl_pad_y1
+    rect m2 $wwlr_x0 [expr {min($axr_via, $wwl_y) - $long}] $width [expr {max($axr_via, $wwl_y) + $long}]
 
     foreach {x y} [list $side_x $rwl_y $side_x $wwl_y $wwlr_x $wwl_y $vssl_x $top_mid $vssr_x $top_mid] {
         via via2 $x $y
@@ -586,9 +593,9 @@ proc bitcell::build {sizes} {
     foreach y [list $rwl_y $wwl_y $top_mid] {
         rect m3 0 [expr {$y - $m3h}] $width [expr {$y + $m3h}]
     }
-    foreach {x y} [list $side_x $rwl_y $side_x $wwl_y $wwlr_x $wwl_y] {
-        rect m3 [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]
-    }
+    rect m3 0 [expr {$rwl_y - $long}] [expr {$side_x + $short}] [expr {$rwl_y + $long}]
+    rect m3 0 [expr {$wwl_y - $long}] [expr {$side_x + $short}] [expr {$wwl_y + $long}]
+    rect m3 $wwlr_x0 [expr {$wwl_y - $long}] $width [expr {$wwl_y + $long}]
     # --------------------------------------------------------------------------
     # Labels
     # --------------------------------------------------------------------------
@@ -602,7 +609,12 @@ proc bitcell::build {sizes} {
     label q  m1 $cut_x(left) $lq_cut [expr {$cut_x(left) + $contact}] [expr {$lq_cut + $contact}] 0
     label qb m1 $cut_x(right) $rqb_cut [expr {$cut_x(right) + $contact}] [expr {$rqb_cut + $contact}] 0
 
-    return [dict create shapes $shapes labels $labels width $width height $height overlap $band]
+    # Magic grows pSD 30 nm past the p tap, so the outline reaches that far
+    # beyond the right and top edges where the tap meets its neighbours.
+    set margin 30
+    return [dict create shapes $shapes labels $labels \
+                width [expr {$width + $margin}] height [expr {$height + $margin}] \
+                pitch_x $width pitch_y [expr {$height - $band}] margin $margin]
 }
 
 # Cell outline in um from the sizes: width, height and area
@@ -617,22 +629,23 @@ proc bitcell::outline {sizes} {
 # orientation} a cell, x and y in nm at the lower left corner of the placed
 # outline, orientations as in DEF. Odd rows are mirrored about the
 # horizontal axis and share the band of contacts at the edge, odd columns
-# about the vertical axis and abut.
+# about the vertical axis and abut. The outline of a mirrored cell starts a
+# margin before its drawn edge, because the pSD margin turns with it.
 proc bitcell::placements {sizes rows columns} {
     foreach {name value} [list rows $rows columns $columns] {
         if {![string is digit -strict $value] || $value < 1} {
             error "$name must be a whole number above 0, not $value"
         }
     }
-    set cell [build $sizes]
-    set width  [dict get $cell width]
-    set height [dict get $cell height]
-    set pitch  [expr {$height - [dict get $cell overlap]}]
+    set cell   [build $sizes]
+    set margin [dict get $cell margin]
     set placed {}
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
             set orientation [lindex {N FN FS S} [expr {($row % 2) * 2 + $column % 2}]]
-            lappend placed [list $row $column [expr {$column * $width}] [expr {$row * $pitch}] $orientation]
+            set x [expr {$column * [dict get $cell pitch_x] - ($column % 2) * $margin}]
+            set y [expr {$row * [dict get $cell pitch_y] - ($row % 2) * $margin}]
+            lappend placed [list $row $column $x $y $orientation]
         }
     }
     return $placed
