@@ -520,7 +520,7 @@ proc bitcell::build {sizes} {
     # q: left contact, across gap_L over the qb route, pmos contact, over the
     # top of pu_r and down to its pad
     set q_x0 $cut_x(left)
-    rect m1 $q_x0 [expr {$lq_cut - 50}] [expr {$q_x0 + $contact}] [max [expr {$lq_cut + $contact + 50}] [expr {$q_low + $contact}]]
+    rect m1 $q_x0 [min [expr {$lq_cut - 50}] $q_low] [expr {$q_x0 + $contact}] [max [expr {$lq_cut + $contact + 50}] [expr {$q_low + $contact}]]
     rect m1 $q_x0 $q_low [expr {$cut_x(pleft) + $contact}] [expr {$q_low + $contact}]
     set q_top [max [expr {$q_route + $contact}] [expr {$pq_cut + $contact + 50}]]
     rect m1 $cut_x(pleft) [min $q_low [expr {$pq_cut - 50}]] [expr {$cut_x(pleft) + $contact}] $q_top
