@@ -384,8 +384,8 @@ proc bitcell::build {sizes} {
         $ax_r_y [expr {$rqb_cut - $inset}] $w_ax \
         [expr {$rqb_cut - $inset}] [expr {$rqb_cut + $contact + $inset}] $right_width \
         [expr {$rqb_cut + $contact + $inset}] $pdr_top $pd_right_width \
-        $pdr_top [expr {$height - $band}] $pd_right_width \
-        [expr {$height - $band}] $height $right_width]
+        $pdr_top [expr {$height - $band - 240}] $pd_right_width \
+        [expr {$height - $band - 240}] $height $right_width]
     # taller than the band, for the pSD area of a lone cell
     rect psd [expr {$right_x + $right_width}] [expr {$height - $band - 240}] $width $height
 

@@ -14,10 +14,13 @@ set names  {w_pu l_pu w_pd l_pd w_ax l_ax w_rd l_rd w_ra l_ra}
 set cases {
     reference             {}
     at_minimum            {w_pd 0.15 w_rd 0.15 w_ra 0.15 l_pu 0.13}
-    wide                  {w_pd 0.60 w_ax 0.35 l_pu 0.30 w_ra 0.20}
+    wide                  {w_pd 0.50 w_ax 0.25 l_pu 0.30 w_ra 0.20}
     width_under_minimum   {w_ax 0.145}
     length_under_minimum  {l_pu 0.125}
     off_grid              {w_pd 0.402}
+    past_box              {w_pd 0.55}
+    box_smallest          {w_pu 0.15 l_pu 0.45 w_pd 0.15 w_ax 0.15 w_rd 0.15 w_ra 0.15}
+    box_largest           {w_pu 0.50 l_pu 0.45 w_pd 0.50 w_ax 0.25 w_rd 0.50 w_ra 0.50}
     missing_size          {l_ra {}}
     garbled               {w_rd {[expr {0.30}}}
 }
