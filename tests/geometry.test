@@ -20,7 +20,17 @@ if {![info exists env(PDK_ROOT)]} {
 # ------------------------------------------------------------------------------
 
 proc sizes {name} {
+    if {$name eq "committed"} {
+        return [bitcell::read_sizes [file join $::root cells sram8t sizes.tcl]]
+    }
     return [bitcell::read_sizes [file join $::cases $name.sizes]]
+}
+
+proc sizes_path {name} {
+    if {$name eq "committed"} {
+        return [file join $::root cells sram8t sizes.tcl]
+    }
+    return [file join $::cases $name.sizes]
 }
 
 proc refusal {name} {
@@ -48,7 +58,7 @@ proc drawn_outline {name} {
     set here [pwd]
     cd $scratch
     try {
-        set ::env(SRAM8T_SIZES) [file join $::cases $name.sizes]
+        set ::env(SRAM8T_SIZES) [sizes_path $name]
         exec magic -dnull -noconsole \
             -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] \
             [file join $::root cells sram8t layout.tcl] 2>@1
@@ -76,6 +86,10 @@ proc same_outline {name} {
 # Outline against the drawn layout
 # ------------------------------------------------------------------------------
 
+test geometry_outline_committed {outline of the committed sizes as drawn} -body {
+    same_outline committed
+} -result same
+
 test geometry_outline_reference {outline of the reference sizes as drawn} -body {
     same_outline reference
 } -result same
@@ -84,7 +98,7 @@ test geometry_outline_minimum {outline of minimum sizes as drawn} -body {
     same_outline at_minimum
 } -result same
 
-test geometry_outline_wide {outline of wide sizes, dogbones on the read strip} -body {
+test geometry_outline_wide {outline of wide sizes, narrow ra} -body {
     same_outline wide
 } -result same
 
@@ -112,6 +126,14 @@ test geometry_length_under_minimum {0.125 um pull-up length} -body {
 test geometry_off_grid {0.402 um pull-down width} -body {
     refusal off_grid
 } -result {size 0.402 um is off the 5 nm grid}
+
+test geometry_past_box {0.55 um pull-down width, past the sizing box} -body {
+    refusal past_box
+} -result {w_pd 0.55 um is past the 0.50 um edge of the sizing box}
+
+test geometry_box_edge {0.50 um pull-down width, at the edge of the box} -body {
+    refusal box_largest
+} -result built
 
 test geometry_missing_size {sizes file without l_ra} -body {
     catch {sizes missing_size} message
