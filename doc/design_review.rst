@@ -501,6 +501,22 @@ yet and stands under doe:pick:*.
        analyse_unlisted, doe_compare.test verdict_sigma_unlisted and
        verdict_rejected_unlisted, doe_worst.test verdict_worst_unlisted. CI
        runs ``make compare`` and fails on its exit.
+   * - DR-41
+     - The extracted netlist draws mismatch in its own device order, and the
+       slow write row moved by up to 13 mV between schematic and extracted
+       runs of one tree.
+     - high
+     - Devices are never reordered to get a better draw, and the thin cell's
+       rows are decided by their own 40-sample runs on its extracted cell.
+       The write rows of the thin cell read 348.07 mV at tt and 292.55 mV at
+       ss and sf after extraction, against 332.0 and 277.4 mV in the
+       schematic runs of ``cells/sram8t/size_runs.tcl`` at the same sizes
+       (datasheet, section 3), so the draw moved them by 16.1 and 15.2 mV,
+       both upwards. The hold and read mismatch rows read 352.16 mV and
+       27.523 uA after extraction; their schematic figures at the 0.45 um
+       pull-up were not run in this work.
+     - ``signoff run signoff/sram8t.toml`` on the working tree of commit
+       807fbbf (datasheet, section 5).
 
 The four mutants of DR-25 and the cases that now fail on them are listed
 below.

@@ -29,14 +29,18 @@ The ports are listed below in the order of the schematic's subcircuit.
 ======  =========  ======================  =====================================
 port    direction  layout                  function
 ======  =========  ======================  =====================================
-wwl     input      Metal2, full width      write wordline
-wbl     inout      Metal3, full height     write bitline, true side
-wblb    inout      Metal3, full height     write bitline, complement side
-rwl     input      Metal2, full width      read wordline
-rbl     inout      Metal3, full height     read bitline, held at VDD to read
-vdd     inout      Metal1 rail, top        supply, also the NWell tie
-vss     inout      Metal1 rail, bottom     ground, also the substrate tie
+wwl     input      Metal3, full width      write wordline
+wbl     inout      Metal2, full height     write bitline, true side
+wblb    inout      Metal2, full height     write bitline, complement side
+rwl     input      Metal3, full width      read wordline
+rbl     inout      Metal2, full height     read bitline, held at VDD to read
+vdd     inout      Metal2, full height     supply, also the NWell tie
+vss     inout      Metal2, full height     ground, also the substrate tie
 ======  =========  ======================  =====================================
+
+The word lines run on Metal3 rather than Metal2, because the thin cell
+carries five vertical Metal2 lines (the three bit lines and both supplies).
+vss also runs on Metal3 along the top band and on Metal1 along the bottom band.
 
 The storage nodes q and qb and the read stack node rmid are internal. q and qb
 are labelled on Metal1 in the layout, so benches can reach them by name.
@@ -144,59 +148,121 @@ carries the drawn junction areas.
 4. Layout
 =========
 
-The cell is 4.625 um wide and 2.225 um high, an outline of 10.2906 um2, which is
-the bounding box that ``signoff`` measures and also what
-``bitcell::outline`` in ``cells/sram8t/geometry.tcl`` computes from the sizes.
+The cell is drawn thin: every active runs vertically, parallel to the bit
+lines, and every gate horizontally. From left to right it holds the read
+column (rd under ra), the left column (pd_l under ax_l), the two pull-ups in
+one NWell strip and the right column (ax_r under pd_r). One poly line, stepped
+up in the gap to the NWell, is the gate of rd, pd_l and pu_l, and a second
+one the gate of pu_r and pd_r. The pull-ups keep their 0.45 um length, so
+their gates are 0.45 um tall, and the pull-up columns with the NWell around
+them set the height. The cross coupling runs on Metal1, qb over pu_l and down
+the pu_r column, q over the top of pu_r. The rwl and wwl pads of ra and ax_l
+sit between the read and left columns, each beside a narrowed drain of the
+other column, and the ax_r pad at the right edge. The n tap is a contactless
+n+ region butted under the vdd contact of pu_l, and the p tap sits at the top
+right corner, butted to the source of pd_r, with its own contact.
 
-The nmos devices of the 6T core share one active row above the ground rail, in
-the order wbl, ax_l, q, pd_l, vss, pd_r, qb, ax_r, wblb. The pmos devices sit in
-a row above them inside the NWell, on the same gate columns, and the read stack
-is a vertical strip to the right. Two tracks between the rows carry the cross
-coupling on Metal1 and the wordlines on Metal2. An n tap of 0.30 x 0.41 um sits
-in the pmos row and a p tap of 0.64 x 0.30 um under the read strip, both whole.
-Vias are stacked on the contacts of the bitlines.
+The picture below is drawn by ``klayout -zz -r doc/layout_pictures.py`` from
+the GDS that ``make layout`` writes.
 
-The rails lie on the top and bottom edges and the wordlines and bitlines run
-the whole cell, so that the cell is meant to tile by mirroring. The tiling
-itself is not checked yet, because the array is not drawn.
+.. image:: sram8t_cell.png
+
+The outline that ``signoff`` measures is the bounding box of the GDS,
+3.980 um by 2.150 um, 8.557 um2, 17 % under the old arrangement's 10.29 um2.
+``bitcell::outline`` in ``cells/sram8t/geometry.tcl`` computes the same box
+from the sizes, and ``tests/geometry.test`` compares the two at the committed
+sizes and four other size sets. The box includes 30 nm of pSD that Magic
+grows past the p tap at the right and top edges.
+
+The outline misses the goal of 5.0 um2 and the bound of 7.0 um2 of the
+thin-cell work order. The height is the pull-up column, 1.19 um of active
+from the vdd contact over the 0.45 um gate to the q contact, with 0.31 um of
+NWell above and below, 1.81 um, plus 0.3 um under pu_l for the n tap, whose
+pSD must stay 0.30 um from every pull-up gate (pSD.i). A tap beside the
+pull-ups instead would widen the NWell strip by at least as much. The width
+is five active columns, the two NWell gaps of 0.62 um and the end caps, about
+3.7 um, with 0.3 um more for the word-line pads between the read and left
+columns and at the right edge. Neither figure was cut further in this work.
+
+The cell is drawn to abut mirrored about both axes. Rows share a band of
+0.30 um at the top and bottom edges, where the bit-line, vss and tie contacts
+of mirrored neighbours fall on each other, and columns abut at the drawn
+edge. ``bitcell::placements SIZES ROWS COLUMNS`` gives the lower left corner
+of each placed outline and its orientation (N, FN, FS, S), and
+``cells/sram8t/block.tcl`` places a block with it. The 2 x 2 tile
+sram8t_tile, 7.90 um by 3.94 um, is built by ``make layout`` and checked as a
+second cell, with the LVS netlist of ``cells/sram8t/block_netlist.tcl``. Each
+column's vdd line is its own piece in the tile, listed as joined, since only
+the level above the block connects the columns' vdd lines.
+
+.. image:: sram8t_tile.png
+
+The generator was also built at the smallest and largest widths of the sizing
+study's box, with the lengths of ``sizes.tcl``, and checked by ``signoff run
+signoff/sram8t.toml --only drawn`` on a copy of commit c5558ad whose
+``sizes.tcl`` held those widths (``tests/cases/geometry/box_smallest.sizes``
+and ``box_largest.sizes``). The results are listed below.
+
+===============  =========================  ======  =====  ===========================
+widths           outline                    lvs     drc    detail
+===============  =========================  ======  =====  ===========================
+all 0.15 um      3.980 x 2.150 um, 8.557    pass    fail   pSD.d, 0.18 um from the p
+                 um2                                       tap's pSD to the narrow pd_r
+                                                           drain, cell and tile
+0.50, w_ax 0.25  5.180 x 2.150 um, 11.137   pass    pass
+                 um2
+===============  =========================  ======  =====  ===========================
+
+The failure at the smallest widths is a product miss of the generator, not
+of the committed cell, whose pd_r is the full column width there.
 
 5. Sign-off results
 ===================
 
-The checks of the run are listed below.
+The figures of this section come from ``signoff run signoff/sram8t.toml`` on
+the working tree of commit 807fbbf, held to cores 3 and 4, beside the old
+arrangement's from the run named in section 1. The checks of the run are
+listed below.
 
 ==========  ======  =============================================================
 check       result  detail
 ==========  ======  =============================================================
 lock        pass    limits copy and pending list agree with the locked ones
-drc         pass    kit's KLayout deck, no violation
-lvs         pass    8 devices and 7 ports match, port order as configured
-pex         pass    5.82 fF of wiring capacitance, no resistance extracted
+drc         pass    kit's KLayout deck, no violation in sram8t_cell or sram8t_tile
+lvs         pass    8 devices and 7 ports of the cell, 32 devices and 17 ports of
+                    the tile, vdd of the tile joined
+pex         pass    both cells extracted, no resistance extracted
 rebuilt     pass    committed schematic equals the one make_schematic.tcl writes
-faults      pass    weak_pulldown caught by spec:hold_snm, flip_coefficient_sign
-                    by the fit tests
+faults      pass    weak_pulldown caught by spec:hold_snm at 198.776 mV, the four
+                    DOE faults by their tests
 spec        open    every bitcell row met, array_pattern pending
 ==========  ======  =============================================================
 
 The binding rows of the bitcell are listed below with the worst value over
 their conditions on the extracted netlist, where it fell, and the margin to the
-limit.
+limit, for the thin cell and the old arrangement.
 
-==========================  ================  ========  ==================  ========
-row                         limit             worst     where               margin
-==========================  ================  ========  ==================  ========
-hold_snm                    at least 200 mV   357.0     ff, 1.08 V, 125 C   157.0
-hold_snm_mismatch           at least 200 mV   358.4     tt, 1.08 V, 125 C   158.4
-write_margin                at least 250 mV   363.6     ss, 1.08 V, -40 C   113.6
-write_margin_mismatch       at least 250 mV   333.7     tt, 1.08 V, -40 C   83.7
-write_margin_mismatch_slow  at least 250 mV   279.1     ss, 1.08 V, -40 C   29.1
-read_current                at least 15 uA    31.89     ss, 1.08 V, 125 C   16.89
-read_current_mismatch       at least 15 uA    26.53     ss, 1.08 V, 125 C   11.53
-cell_area                   at most 12 um2    10.2906   bounding box        1.7094
-==========================  ================  ========  ==================  ========
+==========================  ================  ========  =======  ========  =======
+row                         limit             thin      margin   old       margin
+==========================  ================  ========  =======  ========  =======
+hold_snm                    at least 200 mV   356.99    156.99   357.0     157.0
+hold_snm_mismatch           at least 200 mV   352.16    152.16   358.4     158.4
+write_margin                at least 250 mV   363.59    113.59   363.6     113.6
+write_margin_mismatch       at least 250 mV   348.07    98.07    333.7     83.7
+write_margin_mismatch_slow  at least 250 mV   292.55    42.55    279.1     29.1
+read_current                at least 15 uA    31.885    16.885   31.89     16.89
+read_current_mismatch       at least 15 uA    27.523    12.523   26.53     11.53
+cell_area                   at most 12 um2    8.557     3.443    10.2906   1.7094
+==========================  ================  ========  =======  ========  =======
 
-The mismatch rows give the mean minus 3 sigma of 40 fixed-seed samples.
-write_margin_mismatch_slow is a project row, and at sf it gave 288.8 mV.
+Each row fell where it fell before: hold_snm at ff, 1.08 V, 125 C, the
+mismatch rows at tt and ss, 1.08 V, at -40 C for the write margin and 125 C
+for the hold margin and the read current. The mismatch rows give the mean
+minus 3 sigma of 40 fixed-seed samples. The nominal rows agree with the old
+cell within 0.01 mV and 0.01 uA, because the benches are DC and the devices
+are the same. The mismatch rows moved by -6.2 to +14.4 mV and +1.0 uA, since
+the extracted netlist of the new layout lists its devices in another order and
+so draws other samples. Standby leakage, a stretch row, is 29.449 pA.
 
 6. Half select
 ==============
@@ -391,9 +457,13 @@ corner.
 
 The fault weak_pulldown draws pd_l 0.15 um wide and 40 um long in both the
 schematic and the layout generator of a copy. It is the weakest variant of the
-sweep in the design review that breaks the hold_snm row, and the run caught it
-at 198.776 mV at ff, 1.08 V and 125 C, 1.2 mV under the limit. A single
-0.15 x 35 um device still meets the row, at 203.8 mV in the sweep.
+sweep in the design review that breaks the hold_snm row. In the thin cell the
+pull-down's gate runs along the left active column, so the generator draws the
+40 um device as a column 40 um tall and the copy's cell grows to 3.98 x 41.99
+um; the real cell is not changed. The run of section 5 caught it at
+198.776 mV at ff, 1.08 V and 125 C, 1.2 mV under the limit, as the old
+arrangement's run did. A single 0.15 x 35 um device still meets the row, at
+203.8 mV in the sweep.
 
 The fault flip_coefficient_sign negates one fitted coefficient in the DOE
 tool's fit code of a copy, and the run's faults check saw the fit tests fail

@@ -50,7 +50,7 @@ The DOE front end writes the plans of a study, runs them through the benches int
 
 `bin/doe_benchmark` times the worker pool on a 140-point plan, and `tests/doe_agreement.tcl tt ss ff sf fs` compares the runner's bench figures with `signoff sim` at the corners.
 
-`make netlist` and `make layout` build the views alone, and `make sweep` reruns the pull-down sweep that chose the planted fault. CI runs `.ci/run`, which installs what it uses, builds, tests, signs off and prints the pending list.
+`make netlist` and `make layout` build the views alone, the cell and the mirrored 2 x 2 tile `sram8t_tile` that `cells/sram8t/block.tcl` places (BLOCK_NAME, BLOCK_ROWS and BLOCK_COLUMNS set its name and size for a larger block), and `klayout -zz -r doc/layout_pictures.py` draws their pictures under doc/, and `make sweep` reruns the pull-down sweep that chose the planted fault. CI runs `.ci/run`, which installs what it uses, builds, tests, signs off and prints the pending list.
 
 ## 4. Layout of the repository
 
@@ -61,7 +61,7 @@ The folders are listed below.
 | doe/ | the DOE package |
 | bin/ | the DOE front end |
 | studies/ | DOE study files |
-| cells/sram8t/ | schematic, symbol, sizes table, layout geometry and Magic generator |
+| cells/sram8t/ | schematic, symbol, sizes table, layout geometry, Magic generator and block placer |
 | benches/ | ngspice decks and their post scripts |
 | signoff/ | configuration, locked limits copy, pending list, and the benches of the second simulations that `make test` runs through `signoff sim` |
 | tests/ | test runner and tests, cases/ (own inputs), faults/ (planted faults) |
