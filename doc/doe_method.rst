@@ -188,7 +188,7 @@ each of the eight devices
 ===========================  ==================  =========================
 
 At the widest corner of this box the outline from ``bitcell::outline`` is
-4.705 x 2.500 um, 11.76 um2, within the specification's 12 um2 cell area.
+5.180 x 2.150 um, 11.14 um2, within the specification's 12 um2 cell area.
 Section 19.1 gives the reasons for the two upper bounds.
 
 ``studies/sram8t_point.tcl`` names the five widths with ``design`` and varies
@@ -751,8 +751,10 @@ same figures and ended in ``DOE FAIL``.
 ------------------
 
 The widths run from 0.15 um to 0.50 um, except the access width, which ends at
-0.25 um. At the widest corner of that box ``bitcell::outline`` gives 11.76 um2,
-and 0.52 um would give 12.00 um2. The access bound comes from the plans of
+0.25 um. The box was set on the wide cell of commit b355920, whose outline at
+the widest corner was 11.76 um2 and would have reached 12.00 um2 at 0.52 um.
+The thin cell gives 11.14 um2 there, and its generator refuses a width past
+the box. The access bound comes from the plans of
 ``studies/half_select.tcl``. With a 0.15 um pull-down and no local offsets,
 half select holds at every corner, 1.08 and 1.32 V, -40 and 125 C for access
 widths up to 0.25 um and pull-ups of 0.15 and 0.60 um, and is lost at fs,

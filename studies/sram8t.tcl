@@ -1,10 +1,10 @@
 # ------------------------------------------------------------------------------
 # sram8t.tcl : bitcell sizing study, 41 factors
 # ------------------------------------------------------------------------------
-# The widths run from the kit's 0.15 um minimum. With the lengths of
-# cells/sram8t/sizes.tcl, bitcell::outline gives 4.705 x 2.500 um (11.76 um2)
-# at the widest corner of the box below, within the specification's 12 um2
-# cell_area, and 12.00 um2 with the four wide devices at 0.52 um.
+# The widths run from the kit's 0.15 um minimum. The box was set on the wide
+# cell, where bitcell::outline gave 11.76 um2 at its widest corner against
+# the specification's 12 um2 cell_area. The thin cell gives 5.180 x 2.150 um
+# (11.14 um2) there, and its generator refuses a width past the box.
 #
 # The access bound comes from the plans of studies/half_select.tcl, whose
 # worst case is the narrowest pull-down, 0.15 um. Without local offsets, half
