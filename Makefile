@@ -72,14 +72,15 @@ build/mag/sram8t_tile.mag: $(CELL)/block.tcl $(CELL)/block_netlist.tcl build/mag
 # DOE study of the bitcell
 # ------------------------------------------------------------------------------
 
-# The sizing study's verdict is printed and the design-point study goes on,
-# so that make ends on the analysis verdict line.
+# Each step ends on its verdict line and exits 0 on PASS or OPEN, so make
+# goes on to the next and ends on the sizing step's verdict.
 doe: packages
-	rm -rf build/doe/sram8t build/doe/sram8t_point
+	rm -rf build/doe/sram8t build/doe/sram8t_point build/doe/sram8t_point_round* build/doe/pick
 	mkdir -p "$$HOME/.xschem"
 	bin/doe study studies/sram8t.tcl -workers $(DOE_WORKERS)
 	bin/doe study studies/sram8t_point.tcl -workers $(DOE_WORKERS)
 	bin/doe analyse studies/sram8t_point.tcl -workers $(DOE_WORKERS)
+	bin/doe pick studies/sram8t.tcl -workers $(DOE_WORKERS)
 
 # The Monte Carlo comparison on the committed design-point run tables, which
 # CI runs on every change without the full study

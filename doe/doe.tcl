@@ -8,7 +8,7 @@ namespace eval ::doe {
     variable root [file dirname [file normalize [info script]]]
 }
 
-foreach part {random table factors corner plans model rules study report runner screening pipeline statistics compare worst analysis} {
+foreach part {random table factors corner plans model rules study report runner screening pipeline statistics compare worst analysis pick} {
     source [file join $::doe::root $part.tcl]
 }
 unset part

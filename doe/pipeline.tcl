@@ -567,6 +567,8 @@ proc ::doe::study_run {study root workers {options {}}} {
     dict set result verdict [study_verdict $result $rows [dict get $options pending]]
     if {[dict get $options report] ne ""} {
         dict set result report [write_text [dict get $options report] "[study_report $result]\n"]
+        write_text [file join [file dirname [dict get $options report]] models.tcl] \
+            [models_text $result "doe study [dict get $study path]"]
     }
     return $result
 }

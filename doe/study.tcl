@@ -34,10 +34,11 @@ proc ::doe::study_read {path} {
         paired    [dict create] \
         worsts    [dict create] \
         worstcase [dict create] \
+        pick      [dict create] \
         workers   0 \
         response_lines [dict create]]
     set child [interp create -safe]
-    foreach command {factor response sides plan fixed cell workers design point compare montecarlo paired worst worstcase} {
+    foreach command {factor response sides plan fixed cell workers design point compare montecarlo paired worst worstcase pick} {
         interp alias $child $command {} ::doe::study_$command
     }
     # Each command runs alone, so that an error names the line it starts on.
@@ -549,6 +550,44 @@ proc ::doe::study_worstcase {args} {
         error "worstcase: -corners names no corner"
     }
     dict set study worstcase [dict create radius $radius corners [dict get $options corners]]
+    return
+}
+
+# The sizing step: its width grid, rounds, local sphere, guard band and the
+# design-point study that checks a candidate
+proc ::doe::study_pick {args} {
+    variable study
+    if {[dict size [dict get $study pick]] > 0} {
+        error "pick is named twice"
+    }
+    set options [dict merge [dict create radius 3 guard 0.75] \
+        [study_options pick $args {-step -rounds -radius -guard -point -judge}]]
+    foreach option {step rounds point judge} {
+        if {![dict exists $options $option]} {
+            error "pick: -$option is not given"
+        }
+    }
+    set step [number "pick, -step" [dict get $options step]]
+    if {!($step > 0.0)} {
+        error "pick: -step $step is not above zero"
+    }
+    study_whole pick -rounds [dict get $options rounds]
+    study_whole pick -judge [dict get $options judge]
+    if {[dict get $options judge] < 1} {
+        error "pick: -judge is fewer than one"
+    }
+    if {[dict get $options rounds] < 1} {
+        error "pick: -rounds is fewer than one"
+    }
+    foreach option {radius guard} {
+        set value [number "pick, -$option" [dict get $options $option]]
+        if {$value < 0.0 || ($option eq "radius" && $value == 0.0)} {
+            error "pick: -$option $value is not above zero"
+        }
+        dict set options $option $value
+    }
+    dict set options step $step
+    dict set study pick $options
     return
 }
 

@@ -201,11 +201,16 @@ proc ::doe::eigen_step {values gammas vectors mu {skip {}}} {
 
 # The least of g'c + c'Hc / 2 over |c| <= radius, exactly, from the
 # eigenvalues of H, the hard case included. Returns the point, its value and
-# the case that gave it.
-proc ::doe::trust_region {gradient hessian radius} {
+# the case that gave it. A caller that solves many problems with one Hessian
+# passes its eigenvalues and eigenvectors.
+proc ::doe::trust_region {gradient hessian radius {eigen {}}} {
     variable secular_steps
     set count [llength $gradient]
-    lassign [symmetric_eigen $hessian] values vectors
+    if {[llength $eigen] == 2} {
+        lassign $eigen values vectors
+    } else {
+        lassign [symmetric_eigen $hessian] values vectors
+    }
     set gammas {}
     for {set index 0} {$index < $count} {incr index} {
         lappend gammas [dot [column $vectors $index] $gradient]

@@ -74,3 +74,12 @@ sides wm   wm_q    wm_qb
 plan screening  -kind screening  -centre 4
 plan hypercube  -kind hypercube  -runs 200  -seed 1  -candidates 50  -local normal
 plan heldout    -kind heldout    -runs 100  -seed 2  -candidates 50  -local normal
+
+# ------------------------------------------------------------------------------
+# Sizing step
+# ------------------------------------------------------------------------------
+
+# A 25 nm grid of the box gives 253,125 candidates (design review DR-43). A
+# candidate is checked by the design-point study at its widths, and a
+# simulated miss grows that row's guard band for the next of three rounds.
+pick  -step 0.025  -rounds 3  -radius 3  -guard 0.75  -judge 5000  -point studies/sram8t_point.tcl

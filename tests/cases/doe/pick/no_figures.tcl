@@ -1,0 +1,2 @@
+# models of the sizing-step tests with no figures, hand-written
+models {}
