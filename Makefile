@@ -12,6 +12,7 @@ KIT       := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGIC     := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 XSCHEM    := xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc
 CELL      := cells/sram8t
+ARRAY     := cells/sram8t_array
 
 # Eight workers where the machine has them
 DOE_WORKERS ?= $(shell n=$$(getconf _NPROCESSORS_ONLN); [ $$n -gt 8 ] && n=8; echo $$n)
@@ -24,7 +25,8 @@ all: netlist layout
 # Netlist
 # ------------------------------------------------------------------------------
 
-netlist: build/netlist/sram8t_cell.spice build/schematic/sram8t_cell.sch
+netlist: build/netlist/sram8t_cell.spice build/schematic/sram8t_cell.sch \
+         build/netlist/sram8t_array.spice build/benches/pattern.sp build/benches/pattern_full.sp
 
 build/netlist/sram8t_cell.spice: $(CELL)/sram8t_cell.sch $(CELL)/sram8t_cell.sym $(CELL)/sizes.tcl
 	rm -f $@
@@ -36,6 +38,20 @@ build/netlist/sram8t_cell.spice: $(CELL)/sram8t_cell.sch $(CELL)/sram8t_cell.sym
 build/schematic/sram8t_cell.sch: $(CELL)/make_schematic.tcl
 	mkdir -p build/schematic
 	tclsh $< > $@
+
+build/netlist/sram8t_array.spice: $(ARRAY)/netlist.tcl $(CELL)/block_netlist.tcl
+	mkdir -p build/netlist
+	tclsh $< > $@.partial
+	mv $@.partial $@
+
+# The committed pattern decks are compared with these by signoff.
+build/benches/pattern.sp: benches/pattern_deck.tcl
+	mkdir -p build/benches
+	tclsh $< short > $@
+
+build/benches/pattern_full.sp: benches/pattern_deck.tcl
+	mkdir -p build/benches
+	tclsh $< full > $@
 
 # ------------------------------------------------------------------------------
 # Layout
