@@ -26,7 +26,8 @@ all: netlist layout
 # ------------------------------------------------------------------------------
 
 netlist: build/netlist/sram8t_cell.spice build/schematic/sram8t_cell.sch \
-         build/netlist/sram8t_array.spice build/benches/pattern.sp build/benches/pattern_full.sp
+         build/netlist/sram8t_array.spice \
+         build/benches/pattern.sp build/benches/pattern_full.sp build/benches/read_time.sp
 
 build/netlist/sram8t_cell.spice: $(CELL)/sram8t_cell.sch $(CELL)/sram8t_cell.sym $(CELL)/sizes.tcl
 	rm -f $@
@@ -52,6 +53,10 @@ build/benches/pattern.sp: benches/pattern_deck.tcl
 build/benches/pattern_full.sp: benches/pattern_deck.tcl
 	mkdir -p build/benches
 	tclsh $< full > $@
+
+build/benches/read_time.sp: benches/pattern_deck.tcl
+	mkdir -p build/benches
+	tclsh $< column > $@
 
 # ------------------------------------------------------------------------------
 # Layout

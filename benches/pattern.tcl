@@ -281,7 +281,7 @@ foreach strobe $strobes {
         set before [value_at sense$column $begun]
         if {$before > $settled * $supply} {
             puts stderr "[file tail $argv0]: $where, sense$column was at\
-                         [format %.4g $before] V when the read began"
+                         [format %.4f $before] V when the read began"
             incr errors
             continue
         }
@@ -292,7 +292,7 @@ foreach strobe $strobes {
             set read 0
         } else {
             puts stderr "[file tail $argv0]: $where, sense$column at\
-                         [format %.4g $value] V has not settled"
+                         [format %.4f $value] V has not settled"
             incr errors
             continue
         }

@@ -10,27 +10,27 @@
 
 * Two-stage buffer from a row enable to a wordline
 .subckt row_driver enable line vdd vss
-XMn1 middle enable vss  vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-XMp1 middle enable vdd  vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
-XMn2 line   middle vss  vss sg13_lv_nmos w=1.00u l=0.13u ng=1
-XMp2 line   middle vdd  vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
+XMn1 middle enable vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMp1 middle enable vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
+XMn2 line   middle vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
+XMp2 line   middle vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1
 .ends row_driver
 
 * Both write bitlines driven from one data input
 .subckt write_driver data bit bitb vdd vss
-XMn1 datab  data   vss  vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-XMp1 datab  data   vdd  vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
-XMn2 bit    datab  vss  vss sg13_lv_nmos w=1.00u l=0.13u ng=1
-XMp2 bit    datab  vdd  vdd sg13_lv_pmos w=1.00u l=0.13u ng=1
-XMn3 bitb   data   vss  vss sg13_lv_nmos w=1.00u l=0.13u ng=1
-XMp3 bitb   data   vdd  vdd sg13_lv_pmos w=1.00u l=0.13u ng=1
+XMn1 datab data  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMp1 datab data  vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
+XMn2 bit   datab vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
+XMp2 bit   datab vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1
+XMn3 bitb  data  vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1
+XMp3 bitb  data  vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1
 .ends write_driver
 
 * Read bitline precharge and sense inverter of one column
 .subckt read_column prechargeb line sense vdd vss
-XMpre line   prechargeb vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
-XMn   sense  line       vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-XMp   sense  line       vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
+XMpre line  prechargeb vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
+XMn   sense line       vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+XMp   sense line       vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
 .ends read_column
 
 * Inverter from the precharge input to the gates of the column devices
@@ -47,7 +47,8 @@ vsupply vdd 0 {vdd}
 
 xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5
 + rwl6 rwl7 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wblb0 wblb1 wblb2 wblb3
-+ wblb4 wblb5 wblb6 wblb7 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 vdd 0 sram8t_array
++ wblb4 wblb5 wblb6 wblb7 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 vdd 0
++ sram8t_array
 
 xwrite_row0 we0 wwl0 vdd 0 row_driver
 xread_row0  re0 rwl0 vdd 0 row_driver

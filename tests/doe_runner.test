@@ -269,7 +269,7 @@ test benches_missing_file {a sign-off configuration that does not exist} -body {
 test benches_read {the decks and post scripts signoff runs} -body {
     set benches [doe::signoff_benches [file join $root signoff sram8t.toml]]
     list [dict keys $benches] [dict get $benches hold post] [dict get $benches read post]
-} -result {{hold write read leak} {tclsh benches/snm.tcl} {}}
+} -result {{hold write read leak pattern} {tclsh benches/snm.tcl} {}}
 
 # ------------------------------------------------------------------------------
 # Smoke plan through the pool, resumed, and through GNU parallel
