@@ -59,7 +59,7 @@ dict with timing {}
 # Stimulus
 # ------------------------------------------------------------------------------
 
-# Each input holds its level between events; a change ramps over one edge.
+# Each input holds its level between events, and a change ramps over one edge.
 proc level_at {name} {
     upvar #0 events events
     if {![dict exists $events $name]} {
@@ -151,10 +151,6 @@ proc source_line {name list} {
     lappend lines "$line)"
     return $lines
 }
-
-# ------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------
 
 # ------------------------------------------------------------------------------
 # Periphery

@@ -407,12 +407,175 @@ the worst-case search's trust-region subproblem. The faults check of
 rank_known_centre``, ``FAILED: family_sigma_bounds`` and ``FAILED:
 trust_region_product`` and passed all five faults.
 
-11. Open items
+11. Array
+=========
+
+sram8t_array is 8 rows by 8 columns of sram8t_cell with no periphery. Each
+row shares its write and read wordlines and each column its three bitlines.
+Its LVS netlist of 64 instances, ``Xcell_ROW_COLUMN``, is typed out by
+``cells/sram8t_array/netlist.tcl`` through the block netlist script of the
+cell. The layout is not drawn yet, so every figure of this section is from the
+schematic netlist, with the cell's schematic in each of the 64 instances and
+no wiring parasitics.
+
+The ports are listed below in the order of the netlist's subcircuit.
+
+==========  =========  ================================================
+port        direction  function
+==========  =========  ================================================
+wwl[0..7]   input      write wordline of rows 0 to 7
+rwl[0..7]   input      read wordline of rows 0 to 7
+wbl[0..7]   inout      write bitline of columns 0 to 7, true side
+wblb[0..7]  inout      write bitline of columns 0 to 7, complement side
+rbl[0..7]   inout      read bitline of columns 0 to 7, precharged to VDD
+vdd         inout      supply
+vss         inout      ground
+==========  =========  ================================================
+
+11.1 Pattern bench
+------------------
+
+The bench ``benches/pattern.sp`` drives the array as a macro would. A
+two-stage buffer drives each of the 16 wordlines from its row enable, a write
+driver drives both write bitlines of a column from its data input, and each
+read bitline has a precharge device and a sense inverter. One inverter drives
+the gates of the eight precharge devices. Ideal sources feed only the supply,
+the row enables, the data inputs, the precharge input and a strobe that drives
+nothing and marks when the outputs are read. The bench holds 650 devices, 512
+of them in the array. The periphery's devices are listed below, all 0.13 um
+long.
+
+==================  ============  ======  ===========================================
+block               type          W (um)  role
+==================  ============  ======  ===========================================
+row driver          sg13_lv_nmos  0.30    first inverter of the buffer
+                    sg13_lv_pmos  0.60
+                    sg13_lv_nmos  1.00    wordline driver
+                    sg13_lv_pmos  2.00
+write driver        sg13_lv_nmos  0.30    inverter of the data input
+                    sg13_lv_pmos  0.60
+                    sg13_lv_nmos  1.00    wbl driver, from the inverted data
+                    sg13_lv_pmos  1.00
+                    sg13_lv_nmos  1.00    wblb driver, from the data input
+                    sg13_lv_pmos  1.00
+read column         sg13_lv_pmos  0.60    precharge of rbl to VDD
+                    sg13_lv_nmos  0.30    sense inverter, rbl in
+                    sg13_lv_pmos  0.60
+precharge driver    sg13_lv_nmos  1.00    inverter to the eight precharge gates
+                    sg13_lv_pmos  2.00
+==================  ============  ======  ===========================================
+
+The stored bit is q, and the read driver conducts when q is 0, so a read of 0
+discharges the read bitline and raises the sense output. Every cycle is 2 ns
+and the first starts at 1 ns. Each pattern is written row by row from row 0
+to row 7 and then read back in the same order, 16 cycles in all. The events
+within a cycle are listed below in ns from its start. Every input ramps over
+0.05 ns.
+
+============  ===========================================================
+cycle         events
+============  ===========================================================
+write         data inputs change at 0, row enable rises at 0.25 and falls
+              at 1.5
+read          precharge off at 0.2, row enable rises at 0.3, strobe rises
+              at 1.3, row enable falls at 1.5, precharge on at 1.6
+============  ===========================================================
+
+The short form that ``signoff`` runs writes and reads a diagonal of ones on a
+background of zeros, its inverse, and the diagonal again. Every cell is
+written both ways, and each one of the diagonal is read beside seven cells
+whose read stacks conduct on its read bitline. It runs for 97 ns and reads
+192 bits. The full form ``benches/pattern_full.sp`` runs all zeros, all ones,
+a checkerboard, its inverse and the diagonal, for 161 ns and 320 bits. Both
+decks are typed out by ``benches/pattern_deck.tcl``, and ``signoff`` compares
+the committed decks with its output.
+
+The deck writes its waveforms with ngspice's wrdata, and
+``benches/pattern.tcl`` judges them. Each write stores the data inputs as
+they are when its row enable falls through half the supply. At each strobe
+crossing half the supply, exactly one row enable must be high, and each bit
+of that row is an error when its sense output is not within 10 % of the rail
+of the written value, was above 10 % of VDD when the row enable rose, or rose
+before the wordline, or when the wordline did not rise. The read time of a
+bit that reads 0 runs from the read wordline crossing half the supply to the
+sense output crossing it, both rising, and tread is the greatest over the
+run. A table that is missing, garbled, or holds fewer strobes than the deck
+planned stops the script with a message, and no figure is printed.
+
+11.2 Results
+------------
+
+The short form gave the figures below at each corner on the schematic array,
+from ``signoff sim signoff/sram8t.toml pattern --schematic --corner C`` at
+commit dacc402, each corner run alone on two cores held with ``taskset``.
+The full form gave the figures of the last two columns, from ``signoff sim
+signoff/sram8t_second.toml pattern_full --schematic`` at the same commit.
+
+======  ======  =====  ======  =========  ========  ======  =========
+corner  VDD     temp   errors  tread      run time  full    full
+        (V)     (C)            (ns)       (s)       errors  tread (ns)
+======  ======  =====  ======  =========  ========  ======  =========
+tt      1.20    27     0       0.0909     170       0       0.0914
+ss      1.08    125    0       0.1562     194       0       0.1570
+ff      1.32    -40    0       0.0582     175       0       0.0585
+sf      1.08    -40    0       0.1305     164       0       0.1310
+fs      1.32    125    0       0.0769     171       0       0.0773
+======  ======  =====  ======  =========  ========  ======  =========
+
+The wordline crosses half the supply 0.45 ns into a read at ss, so the strobe
+at 1.325 ns comes 0.72 ns after the slowest read there. The five corners took
+874 s in a row, while other jobs kept the machine's load at 4 to 6 of its 8
+cores. An earlier round on the same circuit, at commit e4e0a44, took 145, 163,
+155, 160 and 171 s. ``signoff sim`` runs two corners at a time on two cores,
+so the short form adds about three runs of 160 to 200 s, 8 to 10 minutes, to
+CI, against the 21 minutes that "Design-of-Experiments Sizing Flow and
+Dual-Port 8T Bitcell on SG13G2", section 9, allows. The cycle time and the
+simulation step were left as they are for that reason. The full form took
+879 s for all five corners, two at a time on two cores.
+
+The read time was compared once with a second simulation. The deck
+``benches/read_time.sp`` holds one column of eight cells with the same
+periphery, starts with q = 0 in row 0 and q = 1 in the others, and reads row
+0 with ngspice's own measure between the same two crossings. Its figures from
+``signoff sim signoff/sram8t_second.toml read_time --schematic`` at commit
+dacc402 are listed below beside tread.
+
+======  ===========  ===========  ==========
+corner  tread (ns)   column (ns)  difference
+======  ===========  ===========  ==========
+tt      0.0909       0.0875       3.9 %
+ss      0.1562       0.1515       3.1 %
+ff      0.0582       0.0560       4.0 %
+sf      0.1305       0.1270       2.8 %
+fs      0.0769       0.0741       3.8 %
+======  ===========  ===========  ==========
+
+The column deck reads a 0 beside seven stacks that do not conduct, as in the
+inverse diagonal. In the short form's waveform table at ss, the reads of that
+pattern took 0.1514 to 0.1515 ns, the same case as the column deck, and the
+slowest reads, of 0.1562 ns, were the zeros of the diagonal beside six
+conducting stacks.
+
+11.3 Planted fault
+------------------
+
+The patch ``tests/faults/swapped_read_wordlines.patch`` exchanges the read
+wordlines of rows 3 and 4 in the array's netlist script of a copy. LVS would
+pass it, since the layout script is to get the same exchange. On the
+schematic netlist of such a copy, ``signoff sim signoff/sram8t.toml pattern
+--schematic --corner tt`` counted 12 errors, the bits of columns 3 and 4 in
+each read of rows 3 and 4 of the three patterns, and ended with exit status 1
+and the line ``row array_pattern, missed on the schematic: 12 bits (at most 0)
+at tt``. The fault enters the sign-off configuration with the layout.
+
+12. Open items
 ==============
 
 The items below are not built yet and stand in ``signoff/pending``.
 
-- The 8x8 array, its layout, its LVS netlist and its pattern bench.
+- The layout of the 8x8 array, its DRC and LVS, the pattern row on its
+  extracted netlist and the planted exchange of two read wordlines
+  (section 11).
 - The sizing step of the DOE tool, which replaces the hand sizing of
   section 3. The plans, the fit, the runner, the sizing and design-point
   studies, the sensitivity ranking, the Monte Carlo comparison and the
@@ -424,7 +587,7 @@ The items below are not built yet and stand in ``signoff/pending``.
   (section 9).
 - The CACE datasheet, the project's own rule scripts and the crossing runs.
 
-12. CI time
+13. CI time
 ===========
 
 The steps of the CI run took the times below on two cores.

@@ -222,6 +222,10 @@ test pattern_no_strobe {no column strobe} -body {
     refusal {*}[case no_strobe]
 } -match glob -result {pattern.tcl: */no_strobe/pattern.txt: no column strobe}
 
+test pattern_no_enables {no write enable columns} -body {
+    refusal {*}[case no_enables]
+} -match glob -result {pattern.tcl: */no_enables/pattern.txt: no columns we0 and din0}
+
 test pattern_no_reads_file {no pattern_reads.txt beside the table} -body {
     refusal {*}[case no_reads_file]
 } -match glob -result {pattern.tcl: */no_reads_file/pattern_reads.txt: no such file}

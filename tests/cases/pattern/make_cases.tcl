@@ -274,6 +274,7 @@ proc without {lines column} {
 edited_case no_sense1       [without $clean v(sense1)]
 edited_case no_rwl1         [without $clean v(rwl1)]
 edited_case no_strobe       [without $clean v(strobe)]
+edited_case no_enables      [without [without $clean v(we0)] v(we1)]
 
 write_case $here no_reads_file pattern.txt $clean
 write_case $here reads_fraction pattern.txt $clean
