@@ -526,12 +526,15 @@ The wordline crosses half the supply 0.45 ns into a read at ss, so the strobe
 at 1.325 ns comes 0.72 ns after the slowest read there. The five corners took
 874 s in a row, while other jobs kept the machine's load at 4 to 6 of its 8
 cores. An earlier round on the same circuit, at commit e4e0a44, took 145, 163,
-155, 160 and 171 s. ``signoff sim`` runs two corners at a time on two cores,
-so the short form adds about three runs of 160 to 200 s, 8 to 10 minutes, to
-CI, against the 21 minutes that "Design-of-Experiments Sizing Flow and
-Dual-Port 8T Bitcell on SG13G2", section 9, allows. The cycle time and the
-simulation step were left as they are for that reason. The full form took
-879 s for all five corners, two at a time on two cores.
+155, 160 and 171 s. ``signoff`` runs two corners at a time on two cores. A
+whole ``signoff run signoff/sram8t.toml`` at commit f0aa090, held to two
+cores, took 764 s, 720 s of it in the spec check with the pattern row on the
+schematic array, where the run of section 13 took 167 s in all. The short form
+thus adds about 10 minutes to CI, within the 21 minutes that
+"Design-of-Experiments Sizing Flow and Dual-Port 8T Bitcell on SG13G2",
+section 9, allows, so the cycle time and the simulation step were left as
+they are. The full form took 879 s for all five corners, two at a time on two
+cores.
 
 The read time was compared once with a second simulation. The deck
 ``benches/read_time.sp`` holds one column of eight cells with the same
