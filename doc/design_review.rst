@@ -635,6 +635,38 @@ step of ``.ci/run``. The rows are listed below.
        group_response_absent. In ``make doe`` the tail groups of the six
        points give at most 3.6 % for the SNM lobes, 3.3 % for the write
        margins and 0.5 % for the read current.
+   * - DR-42
+     - The sizing step would rewrite the sizes table after the design-point
+       work had been done at the hand-chosen sizes, and a candidate whose
+       design-point model is rejected cannot be decided.
+     - medium
+     - ``doe pick`` runs the design-point study and its analyses at each
+       candidate's widths, in ``build/doe/sram8t_point_roundN``, and takes a
+       candidate only when every design-point model of a binding figure is
+       accepted, its comparisons agree and its simulated worst cases and
+       sign-off rows meet their limits. A candidate that cannot be decided is
+       left out of the later rounds. The committed run tables are regenerated
+       from the taken candidate's study.
+     - ``make test``, doe_pick.test rounds_undecided_skipped,
+       rounds_guard_grows, rounds_run_out and run_taken_written. ``doe pick``
+       on the tables of ``make doe`` took no candidate, so the sizes table
+       and the committed tables stand (method note, section 24).
+   * - DR-43
+     - The outline takes few distinct values, so many candidates tie on area,
+       and a 5 nm grid would take hours of outline calls.
+     - medium
+     - The study sets a 25 nm grid, the search visits area classes from the
+       least and takes the largest least margin relative to each limit in a
+       class, a miss grows that row's guard band by its shortfall, a search
+       judges at most ``-judge`` candidates in whole classes, and when the
+       rounds run out the sizes table is left as it was and the step is
+       listed with its best figure.
+     - ``make test``, doe_pick.test search_known_least_area,
+       search_unequal_area_*, search_equal_area_* in both orders,
+       search_just_past_guard, search_just_inside_guard, search_limit_* and
+       run_rounds_out_sizes_kept. ``doe pick`` took 117.7 s for the 253,125
+       outlines, 102 area classes, and judged 4,870 candidates of five
+       classes in 189.4 s (method note, section 24).
 
 8. Findings of the review after the analysis studies
 ====================================================

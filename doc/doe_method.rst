@@ -1277,7 +1277,119 @@ read current is least at 125 C at every corner, where the uniform plans put
 its ss worst case at -40 C and missed the simulation by 1.71 uA, and the
 vertices in the fit bring the prediction to within 0.08 uA there.
 
-24. Tests
+24. Sizing step
+===============
+
+``doe pick STUDY`` chooses the widths of the smallest cell that meets every
+binding row over corners, supply, temperature and mismatch ("Design-of-
+Experiments Sizing Flow and Dual-Port 8T Bitcell on SG13G2", section 6.5).
+It is the last step of ``make doe``. The study's ``pick`` line sets it, as
+listed below.
+
+===========  ==========================================================
+option       sets
+===========  ==========================================================
+``-step``    the width grid, a whole number of the kit's 5 nm grid
+``-rounds``  the rounds of search and candidate check
+``-radius``  the local sphere of a mismatch row, in sigma, 3 by default
+``-guard``   a mismatch row's first guard band in its sigma, 0.75 by
+             default
+``-judge``   the most candidates that one search judges
+``-point``   the design-point study that checks a candidate
+===========  ==========================================================
+
+``studies/sram8t.tcl`` sets a 25 nm step, three rounds, 3 sigma, 0.75 and
+5,000 candidates, with ``studies/sram8t_point.tcl`` as the check. The rows
+come from the sign-off configuration that the study's cell names, every row
+of the cell that is not a stretch row, with its corners and its ``at``
+supplies and temperatures. A row's figure is the study's two-sided figure or
+response read from the same bench, the write margin for ``write.wm``, and
+``CELL.area_um2`` is the outline of ``bitcell::outline``. The models come
+from ``build/doe/STUDY/models.tcl``, which ``doe study`` writes beside its
+report. A model file whose model lacks a key or holds a coefficient that is
+no number fails with its name.
+
+The grid of the bitcell's box holds 253,125 candidates. Their outlines fall
+into area classes, and the search visits the classes from the least. In a
+class it judges every candidate and takes the feasible one with the largest
+least margin, each row's margin relative to its limit, the first in grid
+order on a tie. A row held by an accepted model is feasible at a candidate
+when the model's worst case over the row's conditions, at zero local offsets
+or within the local sphere for a mismatch row, minus the model's largest
+held-out error and the row's guard band still meets the limit. The worst case
+over the sphere is solved exactly as a trust-region subproblem in the
+eigenbasis of the model's local Hessian, which is the same at every
+candidate, and a two-sided figure takes the smaller side. A mismatch row's
+sigma is a third of the drop from the zero-offset value to the 3 sigma worst
+case, and its guard band starts at 0.75 of it, two standard errors of the
+mean minus 3 sigma of 40 samples. A row whose sizing-study model or figure is
+rejected is not judged in the search and is checked at the candidate through
+its design-point study (DR-27). A run of the sizing study that lost its value
+in half select refuses every candidate whose access device is at least as wide
+and whose pull-down is at most as wide, the two widths whose ratio sets the
+half-select fight. The search judges whole classes and begins no class that
+would take it past ``-judge`` candidates.
+
+The search's pick is then checked. Its widths are written with the lengths of
+the sizes table to ``build/doe/pick/round_N/sizes.tcl``, the design-point study
+and its analyses run at them, and the cell is built at them in a copy of the
+project and judged by ``signoff run signoff/sram8t.toml --only spec``. A
+candidate whose design-point model of a binding figure is rejected, or whose
+Monte Carlo comparison disagrees, cannot be decided and is left out of the
+later rounds. A simulated worst case or a sign-off figure under its row's
+limit is a miss by its shortfall, that row's guard band grows by it, and the
+search starts again. A candidate with no miss is taken and written to
+``cells/sram8t/sizes.tcl`` with a header that names the command, and read
+back. When no candidate is taken the sizes table stays as it was, and its own
+widths are checked in the same way, so that ``pick.md`` sets their predicted
+and simulated worst cases side by side. ``doe pick`` ends on ``PICK PASS``
+when a candidate is taken, ``PICK OPEN`` when none is and the pending row
+``doe:pick`` gives the best least margin, and ``PICK FAIL`` otherwise, with
+exit 1 on FAIL.
+
+The figures below come from ``doe pick studies/sram8t.tcl`` on six workers in
+a clean clone of commit ce34d31, on the sizing and design-point run tables of
+``make doe`` on a clean clone of commit 63862a7. The outline took 117.7 s for
+the 253,125 candidates, 102 area classes, and the search judged 4,870
+candidates of the five least classes in 189.4 s. None is feasible. The check
+of the table's own widths took 408.3 s, its design-point plans resuming from
+the tables of ``make doe``. The table's widths and the best of the
+infeasible candidates are listed below, in mV and uA.
+
+==========================  =========  =========  ======  ======  ==========
+row                         kept:      kept:      best:   best:   bound
+                            predicted  simulated  pred.   margin
+==========================  =========  =========  ======  ======  ==========
+hold_snm                    design     317.2,     design          200
+                            point      357.0      point
+hold_snm_mismatch           design     352.2      design          200
+                            point                 point
+write_margin                352.0      288.6,     361.4   75.0    250
+                                       363.6
+write_margin_mismatch       326.8      348.1      336.1   31.5    250
+write_margin_mismatch_slow  274.6      292.6      285.1   -20.4   250
+read_current                31.85      27.50,     22.93   2.6     15
+                                       31.89
+read_current_mismatch       28.16      27.52      20.08   -0.96   15
+==========================  =========  =========  ======  ======  ==========
+
+The kept widths are w_pu 0.15, w_pd 0.30, w_ax 0.15, w_rd 0.30 and w_ra 0.30
+um, and the best candidate w_pu 0.15, w_pd 0.15, w_ax 0.25, w_rd 0.15 and
+w_ra 0.15 um, both at 8.557 um2, the least outline of the grid. A simulated
+figure with two values gives the design-point worst case over the 3 sigma
+sphere first and the sign-off figure second. The best candidate's margins are
+in the unit after the largest held-out error and the guard band. Its least
+margin is -8.1 %, where the slow write row is predicted at 285.1 mV, less
+36.3 mV of held-out error and a 19.1 mV guard band against 250 mV, and the
+mismatch read current binds too. The sizing-study models lie within their
+held-out errors of the simulations, 274.6 mV against 292.6 mV on the slow
+write row at the kept widths, but those errors are wider than the rows leave,
+so no candidate of the judged classes is feasible. Larger area does not
+help the slow write row, whose predicted worst case falls as w_pu or w_pd
+grows. No candidate is taken, the sizes table keeps its widths, and the row
+doe:pick gives the best least margin.
+
+25. Tests
 =========
 
 ``make test`` runs the tool's tests beside the bench tests. The cases are

@@ -72,6 +72,20 @@ ra      sg13_lv_nmos  rwl     rbl    rmid    0.30 x  read access
                                              0.13
 ======  ============  ======  =====  ======  ======  =========================
 
+The DOE tool's sizing step, the last part of ``make doe``, searches a 25 nm
+grid of the sizing study's width box for the least outline at which the
+sizing study's models hold every binding row. Run as ``doe pick
+studies/sram8t.tcl`` on the tables of ``make doe`` on a clean clone of commit
+63862a7, it judged 4,870 candidates of the five least area classes and found
+none feasible, because the models' largest held-out errors, 36.3 mV for the
+write margin and 5.33 uA for the read current, take more than the mismatch
+rows leave. Its best candidate has a least margin of -8.1 %, on the slow
+write row and the mismatch read current. The sizes below therefore stay
+those chosen by hand, whose outline is already the least of the grid, and
+the step stands in ``signoff/pending`` as doe:pick. The method note, section
+24, sets the step's predicted worst cases beside the simulated ones at these
+sizes.
+
 The sizes were chosen by hand from the runs of ``tclsh
 cells/sram8t/size_runs.tcl``, which runs the four benches with ``signoff sim
 --schematic`` on each candidate at every corner of the rows, with 40 mismatch
@@ -652,10 +666,8 @@ The items below are not built yet and stand in ``signoff/pending``.
 - The layout of the 8x8 array, its DRC and LVS, the pattern row on its
   extracted netlist and the planted exchange of two read wordlines
   (section 11).
-- The sizing step of the DOE tool, which replaces the hand sizing of
-  section 3. The plans, the fit, the runner, the sizing and design-point
-  studies, the sensitivity ranking, the Monte Carlo comparison and the
-  worst-case search are built.
+- A pick of the DOE tool's sizing step, which is built and takes no
+  candidate on the present models (section 3).
 - Accepted models of the SNM figure and the leakage in the sizing study, and
   of the leakage at the design point (section 9).
 - The CACE datasheet, the project's own rule scripts and the crossing runs.

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The block is a dual-port 8T SRAM bitcell, `sram8t_cell`, in IHP SG13G2 1.2 V CMOS, built from sg13_lv_nmos and sg13_lv_pmos only. A 6T core holds the data and is written through the write port (wwl, wbl, wblb). A two-transistor stack forms the decoupled read port (rwl, rbl), so reading never disturbs the storage nodes. An 8x8 array of the cell follows. A design-of-experiments (DOE) sizing tool in Tcl, the package `doe`, is to choose the widths. Its plans, its polynomial fit, its runner and the bitcell study are built, and its analyses and sizing step are not yet, so the sizes are still set by hand in `cells/sram8t/sizes.tcl`.
+The block is a dual-port 8T SRAM bitcell, `sram8t_cell`, in IHP SG13G2 1.2 V CMOS, built from sg13_lv_nmos and sg13_lv_pmos only. A 6T core holds the data and is written through the write port (wwl, wbl, wblb). A two-transistor stack forms the decoupled read port (rwl, rbl), so reading never disturbs the storage nodes. An 8x8 array of the cell follows. A design-of-experiments (DOE) sizing tool in Tcl, the package `doe`, chooses the widths. Its plans, fit, runner, studies, analyses and sizing step are built. The sizing step takes no candidate on the present models, so the sizes in `cells/sram8t/sizes.tcl` are still those set by hand, and the row `doe:pick` of `signoff/pending` says why.
 
 The same sizes table drives the xschem schematic, the Magic layout generator and the benches. The layout is painted by a Magic Tcl script under the kit's logic rules, with its own NWell and substrate ties, and is never copied from a kit cell. The cell's figures and their margins are in its datasheet, "sram8t_cell, dual-port 8T SRAM bitcell", and the findings of the plan's review with the tests that cover them are in "Design review of the 8T bitcell and DOE flow", both under doc/.
 
@@ -29,7 +29,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 
 ## 3. Commands
 
-The main job is the DOE study of the bitcell. It screens the 41 factors on a folded Plackett-Burman plan, fits a model of each figure on a Latin hypercube, checks each model on 100 held-out ngspice points and writes `build/doe/sram8t/report.md`. It ends on one verdict line. `DOE PASS` means every model is accepted, and `DOE OPEN` that each rejected model stands in `signoff/pending` as `doe:fit:RESPONSE` with its figure, and both exit 0. `DOE FAIL` exits 1. The design-point study and its analysis follow, the ranking, its ngspice check, the Monte Carlo comparison with the kit's 40-run Monte Carlo and the worst-case factor sets at the five corners, in `build/doe/sram8t_point/analysis.md`, ending on `ANALYSIS PASS`, `OPEN` or `FAIL`. `make compare` runs the analysis alone on the design-point run tables committed in `tests/cases/doe/sram8t_point/`, as CI does. Beside them, `make signoff` builds the netlist and the layout of the cell and signs them off.
+The main job is the DOE study of the bitcell. It screens the 41 factors on a folded Plackett-Burman plan, fits a model of each figure on a Latin hypercube, checks each model on 100 held-out ngspice points and writes `build/doe/sram8t/report.md`. It ends on one verdict line. `DOE PASS` means every model is accepted, and `DOE OPEN` that each rejected model stands in `signoff/pending` as `doe:fit:RESPONSE` with its figure, and both exit 0. `DOE FAIL` exits 1. The design-point study and its analysis follow, the ranking, its ngspice check, the Monte Carlo comparison with the kit's 40-run Monte Carlo and the worst-case factor sets at the five corners, in `build/doe/sram8t_point/analysis.md`, ending on `ANALYSIS PASS`, `OPEN` or `FAIL`. The sizing step ends the job. It searches the width grid for the least area that the sizing study's models hold every binding row at, checks its pick by the design-point study and signoff's rows, writes the sizes table when a pick is taken and `build/doe/sram8t/pick.md` in any case, and ends on `PICK PASS`, `OPEN` or `FAIL`. `make compare` runs the analysis alone on the design-point run tables committed in `tests/cases/doe/sram8t_point/`, as CI does. Beside them, `make signoff` builds the netlist and the layout of the cell and signs them off.
 
     make doe
     make compare
@@ -41,7 +41,7 @@ The tests build the netlist and the layout that their bench cases use, run the p
 
 A failed case listed in `tests/known_misses` with its reason is counted among the failed ones and printed as a known miss, but does not fail the run. The list holds one case, `screen_unfolded_keeps_true_factors`, so a clean run ends on `N passed, 1 failed` and exits 0. Any other failed case makes `make test` exit 1.
 
-The DOE front end writes the plans of a study, runs them through the benches into run tables, and fits the tables. For a design-point study, whose widths come from the cell's sizes table, it also ranks the factors at each analysis point and checks the largest effects in ngspice. `make doe` runs the sizing study `studies/sram8t.tcl`, the design-point study `studies/sram8t_point.tcl` and its analysis, and ends on the analysis verdict line. Its method is in "doe, the DOE sizing tool method" under doc/.
+The DOE front end writes the plans of a study, runs them through the benches into run tables, and fits the tables. For a design-point study, whose widths come from the cell's sizes table, it also ranks the factors at each analysis point and checks the largest effects in ngspice. `make doe` runs the sizing study `studies/sram8t.tcl`, the design-point study `studies/sram8t_point.tcl` and its analysis, and the sizing step, and ends on the step's verdict line. Its method is in "doe, the DOE sizing tool method" under doc/.
 
     bin/doe plan studies/sram8t.tcl
     bin/doe run studies/smoke.tcl
@@ -51,6 +51,7 @@ The DOE front end writes the plans of a study, runs them through the benches int
     bin/doe study STUDY
     bin/doe study STUDY -tables FOLDER
     bin/doe analyse studies/sram8t_point.tcl
+    bin/doe pick studies/sram8t.tcl
 
 `bin/doe_benchmark` times the worker pool on a 140-point plan, and `tests/doe_agreement.tcl tt ss ff sf fs` compares the runner's bench figures with `signoff sim` at the corners.
 
