@@ -13,28 +13,6 @@ namespace eval ::doe {
 }
 
 # ------------------------------------------------------------------------------
-# Design widths
-# ------------------------------------------------------------------------------
-
-# The sizes a design-point study holds, read from the cell's sizes file
-proc ::doe::design_sizes {study root} {
-    set names [dict get $study design]
-    if {[llength $names] == 0} {
-        return [dict create]
-    }
-    set path  [file join $root [dict get $study cell sizes]]
-    set sizes [cell_sizes $study $root]
-    set result [dict create]
-    foreach name $names {
-        if {![dict exists $sizes $name]} {
-            error "$path has no size $name"
-        }
-        dict set result $name [dict get $sizes $name]
-    }
-    return $result
-}
-
-# ------------------------------------------------------------------------------
 # Ranking
 # ------------------------------------------------------------------------------
 
@@ -163,60 +141,6 @@ proc ::doe::judge_checks {study checks table} {
 # ------------------------------------------------------------------------------
 # Whole analysis
 # ------------------------------------------------------------------------------
-
-# The widths file beside a design-point study's run tables must hold the
-# design sizes of the cell's sizes file.
-proc ::doe::widths_check {study root tables} {
-    set sizes [design_sizes $study $root]
-    set path  [file join $tables widths.tcl]
-    set text  [read_text $path "widths file"]
-    set child [interp create -safe]
-    set failed [catch {interp eval $child $text} message]
-    set given [dict create]
-    if {!$failed} {
-        foreach name [dict keys $sizes] {
-            if {[interp eval $child [list info exists $name]]} {
-                dict set given $name [interp eval $child [list set $name]]
-            }
-        }
-    }
-    interp delete $child
-    if {$failed} {
-        error "$path does not read: $message"
-    }
-    dict for {name value} $sizes {
-        if {![dict exists $given $name]} {
-            error "$path has no size $name"
-        }
-        set made [number "$path, $name" [dict get $given $name]]
-        if {abs($made - $value) > 1e-9} {
-            error "$path: the run tables were made at $name [format_number $made] um and\
-                [dict get $study cell sizes] has [format_number $value] um"
-        }
-    }
-    return $sizes
-}
-
-proc ::doe::widths_text {sizes} {
-    set lines [list "# widths of the design-point run tables beside this file, um" \
-        "# written by the doe package from the cell's sizes file, do not edit"]
-    dict for {name value} $sizes {
-        lappend lines "set $name [format_number $value]"
-    }
-    return "[join $lines \n]\n"
-}
-
-# Run tables beside a widths file of other widths were made at those, so the
-# file is kept and the run refused before it is written again.
-proc ::doe::write_widths {study root sizes} {
-    set folder [file join $root build doe [dict get $study name]]
-    if {[file isfile [file join $folder widths.tcl]]
-            && [llength [glob -nocomplain -directory $folder *_runs.csv]] > 0
-            && [catch {widths_check $study $root $folder} message]} {
-        error "$message, remove the run tables to start again"
-    }
-    return [write_text [file join $folder widths.tcl] [widths_text $sizes]]
-}
 
 # Options are tables, the folder of the study's run tables, checks, a folder
 # of the analysis's own run tables that stand in for running them, report

@@ -8,7 +8,9 @@ namespace eval ::doe {
     variable root [file dirname [file normalize [info script]]]
 }
 
-foreach part {random table factors corner plans model rules study report runner screening pipeline statistics compare worst analysis} {
+# Each file calls only the files before it in this list.
+foreach part {table random factors statistics rules screening model plans corner study runner
+        fitting report specification pipeline compare worst analysis} {
     source [file join $::doe::root $part.tcl]
 }
 unset part

@@ -10,117 +10,11 @@ namespace eval ::doe {
     # The brute-force sweep the study replaces: five corners, three
     # temperatures, two supplies and 1,000 mismatch samples for each bench.
     variable brute_force_points [expr {5 * 3 * 2 * 1000}]
-    # Held-out errors listed in the report for each model
-    variable largest_listed 3
 }
 
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
-
-# Coded points, the values of every response and the file and line of each
-# point of a finished run table
-proc ::doe::finished_table {study path {reach 0}} {
-    set table [csv_read $path]
-    refuse_unfinished $table
-    set points [plan_read $path [dict get $study factors] $reach]
-    set known  [concat [plan_header [dict get $study factors]] seed status reason \
-        [dict keys [dict get $study responses]]]
-    foreach name [dict get $table header] {
-        if {$name ni $known} {
-            error "$path line [dict get $table header_line]: column '$name' is no factor,\
-                response or run column of the study"
-        }
-    }
-    set values [dict create]
-    foreach response [dict keys [dict get $study responses]] {
-        dict set values $response [lmap row [csv_numbers $table $response] {lindex $row 0}]
-    }
-    # A flag reads 1 where the point keeps it and 0 where it is lost.
-    set flags [lsort -unique [lmap settings [dict values [dict get $study responses]] {
-        if {[dict get $settings flag] eq ""} continue
-        dict get $settings flag
-    }]]
-    foreach flag $flags {
-        set column [csv_column $table $flag]
-        foreach value [dict get $values $flag] cells [dict get $table rows] line [dict get $table lines] {
-            if {$value != 0.0 && $value != 1.0} {
-                error "$path line $line, column $flag: flag [lindex $cells $column] is not 0 or 1"
-            }
-        }
-    }
-    return [dict create path $path points $points values $values \
-        sources [lmap line [dict get $table lines] {string cat $path " line " $line}]]
-}
-
-# The values of a response at the given points, on its logarithm for a log
-# response, each error naming the point's file and line
-proc ::doe::response_values {study table response indices} {
-    set values  [dict get $table values $response]
-    set sources [dict get $table sources]
-    if {[dict get $study responses $response transform] ne "log"} {
-        return [pick $values $indices]
-    }
-    return [lmap index $indices {
-        set value [lindex $values $index]
-        if {!($value > 0.0)} {
-            error "[lindex $sources $index], column $response: $value has no logarithm"
-        }
-        expr {log($value)}
-    }]
-}
-
-# Whether a plan's local factors may lie past -1 and +1
-proc ::doe::plan_reach {study plan} {
-    return [expr {[dict get $study plans $plan kind] in {paired heldout_vertices}}]
-}
-
-# Runs a step on a table and names the table in any error
-proc ::doe::about_table {table subject script} {
-    if {[catch {uplevel 1 $script} result]} {
-        error "[dict get $table path]: $subject: $result"
-    }
-    return $result
-}
-
-# Indices of the points a response may use: where its flag response reads 1
-proc ::doe::usable {study table response} {
-    set flag    [dict get $study responses $response flag]
-    set indices {}
-    set index   0
-    foreach point [dict get $table points] {
-        if {$flag eq "" || [lindex [dict get $table values $flag] $index] == 1.0} {
-            lappend indices $index
-        }
-        incr index
-    }
-    return $indices
-}
-
-proc ::doe::pick {items indices} {
-    return [lmap index $indices {lindex $items $index}]
-}
-
-proc ::doe::fitted_responses {study} {
-    return [dict keys [dict filter [dict get $study responses] script {name settings} {
-        expr {[dict get $settings role] eq "fitted"}
-    }]]
-}
-
-proc ::doe::plan_of_kind {study kind} {
-    dict for {name plan} [dict get $study plans] {
-        if {[dict get $plan kind] eq $kind} {
-            return $name
-        }
-    }
-    error "[dict get $study path]: the study has no $kind plan"
-}
-
-proc ::doe::plans_of_kind {study kind} {
-    return [dict keys [dict filter [dict get $study plans] script {name plan} {
-        expr {[dict get $plan kind] eq $kind}
-    }]]
-}
 
 # Points at an analysis point with each kept local factor of its responses at
 # -sigma and +sigma alone, in the study's factor order
@@ -147,39 +41,48 @@ proc ::doe::tail_points {study kept point sigma} {
     return $points
 }
 
-# ------------------------------------------------------------------------------
-# Stages
-# ------------------------------------------------------------------------------
-
-# Runs a plan, or with a tables folder reads its run table from there, whose
-# points must be the plan's
-proc ::doe::stage_run {study root plan workers stages tables} {
-    set started [clock milliseconds]
-    puts "== plan $plan"
-    flush stdout
-    if {$tables ne ""} {
-        set path [file join $tables ${plan}_runs.csv]
-        if {![file isfile $path]} {
-            error "plan $plan did not finish: there is no run table $path"
-        }
-        plan_points_check $path [dict get $study factors] [study_points $study $plan] \
-            [plan_reach $study $plan]
-        dict set stages $plan [dict create runs 0 seconds 0.0 path $path]
-        return $stages
+# Two run tables one after the other, in the given responses or in all of
+# the first's
+proc ::doe::join_tables {first second {responses {}}} {
+    if {[llength $responses] == 0} {
+        set responses [dict keys [dict get $first values]]
     }
-    lassign [run_plan $study $root $plan $workers] path results ran
-    set failed [dict keys [dict filter $results script {index result} {
-        expr {[lindex $result 0] ne "ok"}
-    }]]
-    if {[llength $failed] > 0} {
-        error "plan $plan has failed points [join $failed {, }], see $path"
+    set joined [dict create \
+        path    "[dict get $first path] and [dict get $second path]" \
+        points  [concat [dict get $first points] [dict get $second points]] \
+        sources [concat [dict get $first sources] [dict get $second sources]]]
+    foreach response $responses {
+        dict set joined values $response [concat [dict get $first values $response] \
+            [dict get $second values $response]]
     }
-    # Points kept from an earlier run of the plan are not counted.
-    set runs [expr {$ran * [llength [study_benches $study]]}]
-    dict set stages $plan [dict create runs $runs \
-        seconds [expr {([clock milliseconds] - $started) / 1000.0}] path $path]
-    return $stages
+    return $joined
 }
+
+# Points of each plan where a constraint response is not 1
+proc ::doe::constraint_misses {study tables} {
+    set misses [dict create]
+    dict for {response settings} [dict get $study responses] {
+        if {[dict get $settings role] ne "constraint"} {
+            continue
+        }
+        dict for {plan table} $tables {
+            set lost {}
+            set index 0
+            foreach value [dict get $table values $response] {
+                incr index
+                if {$value != 1.0} {
+                    lappend lost $index
+                }
+            }
+            dict set misses $response $plan $lost
+        }
+    }
+    return $misses
+}
+
+# ------------------------------------------------------------------------------
+# Screening
+# ------------------------------------------------------------------------------
 
 # Main effects, kept factors and curvature of each fitted response. Where a
 # flag leaves a two-level run out of a folded design, its mirror run goes too,
@@ -255,192 +158,6 @@ proc ::doe::screen {study table} {
             left_out  [expr {[llength $corner] + [llength $centre] - [llength $runs] - [llength $middles]}]]
     }
     return $result
-}
-
-# Fit on the runs of a table that a response may use. The spread of the
-# held-out rule is taken over the usable runs of the spread table, the
-# fitting table itself where none is given.
-proc ::doe::fit_response {study response kept table {spread_table ""}} {
-    set names  [factor_names [dict get $study factors]]
-    set usable [usable $study $table $response]
-    set values [pick [dict get $table values $response] $usable]
-    # Log values with no logarithm, named by file and line
-    response_values $study $table $response $usable
-    set model  [about_table $table "response $response" {
-        choose_model $names [pick [dict get $table points] $usable] $values $kept \
-            [dict get $study responses $response transform]
-    }]
-    if {$spread_table eq ""} {
-        set spread_table $table
-    }
-    set spread_values [pick [dict get $spread_table values $response] \
-        [usable $study $spread_table $response]]
-    dict set model spread [about_table $spread_table "response $response" {spread $spread_values}]
-    dict set model used [llength $usable]
-    return $model
-}
-
-# Fit on the runs a response may use, judged on its usable points of each
-# held-out group that holds it. Every group is judged by the same rule and a
-# miss in any one rejects the model. The first group gives the RMS error.
-proc ::doe::fit_and_judge {study response kept fit_table groups {spread_table ""}} {
-    variable largest_listed
-    set model  [fit_response $study $response $kept $fit_table $spread_table]
-    set checks [dict create]
-    set errors {}
-    dict for {group table} $groups {
-        if {![dict exists $table values $response]} {
-            continue
-        }
-        set held      [usable $study $table $response]
-        set points    [pick [dict get $table points] $held]
-        set simulated [pick [dict get $table values $response] $held]
-        set predicted [predict $model $points]
-        set check [about_table $table "response $response" {
-            heldout_check $predicted $simulated [dict get $model spread]
-        }]
-        # The worst point is named by its place in the group's plan.
-        dict set check worst_point [expr {[lindex $held [dict get $check worst_point]-1] + 1}]
-        dict set check used      [llength $held]
-        dict set check predicted $predicted
-        dict set check simulated $simulated
-        dict set check indices   $held
-        dict set checks $group $check
-        foreach index $held point $points a $predicted b $simulated {
-            lappend errors [dict create group $group point [expr {$index + 1}] coded $point \
-                error [expr {abs($a - $b)}] share [expr {abs($a - $b) / [dict get $model spread]}]]
-        }
-    }
-    if {[dict size $checks] == 0} {
-        error "no held-out group holds response $response"
-    }
-    set first [lindex [dict values $checks] 0]
-    dict set model heldout [combine_checks $checks]
-    dict set model groups $checks
-    dict set model largest_errors [lrange [lsort -command ::doe::larger_error $errors] \
-        0 [expr {$largest_listed - 1}]]
-    dict set model heldout_used      [dict get $first used]
-    dict set model heldout_predicted [dict get $first predicted]
-    dict set model heldout_simulated [dict get $first simulated]
-    dict set model heldout_indices   [dict get $first indices]
-    return $model
-}
-
-# Larger error first; equal errors keep their order
-proc ::doe::larger_error {first second} {
-    set a [dict get $first error]
-    set b [dict get $second error]
-    return [expr {$a > $b ? -1 : ($a < $b ? 1 : 0)}]
-}
-
-# The judgement of every group together: accepted when each group accepts,
-# the largest error of all, and the RMS error of the first group
-proc ::doe::combine_checks {checks} {
-    set accepted 1
-    set largest  -1.0
-    set worst    ""
-    dict for {group check} $checks {
-        if {![dict get $check accepted]} {
-            set accepted 0
-        }
-        if {[dict get $check largest] > $largest} {
-            set largest [dict get $check largest]
-            set worst   $group
-        }
-    }
-    set first [lindex [dict values $checks] 0]
-    set worst_check [dict get $checks $worst]
-    return [dict create accepted $accepted largest $largest \
-        largest_share [dict get $worst_check largest_share] \
-        worst_point [dict get $worst_check worst_point] worst_group $worst \
-        rms [dict get $first rms] rms_share [dict get $first rms_share]]
-}
-
-# Two run tables one after the other, in the given responses or in all of
-# the first's
-proc ::doe::join_tables {first second {responses {}}} {
-    if {[llength $responses] == 0} {
-        set responses [dict keys [dict get $first values]]
-    }
-    set joined [dict create \
-        path    "[dict get $first path] and [dict get $second path]" \
-        points  [concat [dict get $first points] [dict get $second points]] \
-        sources [concat [dict get $first sources] [dict get $second sources]]]
-    foreach response $responses {
-        dict set joined values $response [concat [dict get $first values $response] \
-            [dict get $second values $response]]
-    }
-    return $joined
-}
-
-# Points of each plan where a constraint response is not 1
-proc ::doe::constraint_misses {study tables} {
-    set misses [dict create]
-    dict for {response settings} [dict get $study responses] {
-        if {[dict get $settings role] ne "constraint"} {
-            continue
-        }
-        dict for {plan table} $tables {
-            set lost {}
-            set index 0
-            foreach value [dict get $table values $response] {
-                incr index
-                if {$value != 1.0} {
-                    lappend lost $index
-                }
-            }
-            dict set misses $response $plan $lost
-        }
-    }
-    return $misses
-}
-
-# The smaller of the two side models against the smaller simulated side at
-# each point of every held-out group that judged both. The spread is taken
-# over the hypercube runs of the side with more added points.
-proc ::doe::judge_sides {study models spread_tables} {
-    set figures [dict create]
-    dict for {figure pair} [dict get $study sides] {
-        lassign $pair first second
-        set one   [dict get $models $first]
-        set two   [dict get $models $second]
-        set table [lindex $spread_tables [expr {max([dict get $one rounds], [dict get $two rounds])}]]
-        if {[usable $study $table $first] ne [usable $study $table $second]} {
-            dict set figures $figure [dict create skipped "its two sides use different points"]
-            continue
-        }
-        set used [usable $study $table $first]
-        set both [smaller_of [pick [dict get $table values $first] $used] \
-                             [pick [dict get $table values $second] $used]]
-        set spread [about_table $table "figure $figure" {spread $both}]
-        set checks [dict create]
-        set skipped ""
-        dict for {group check} [dict get $one groups] {
-            if {![dict exists $two groups $group]} {
-                continue
-            }
-            set other [dict get $two groups $group]
-            if {[dict get $check indices] ne [dict get $other indices]} {
-                set skipped "its two sides use different points of group $group"
-                break
-            }
-            set judged [heldout_check \
-                [smaller_of [dict get $check predicted] [dict get $other predicted]] \
-                [smaller_of [dict get $check simulated] [dict get $other simulated]] $spread]
-            dict set judged worst_point [expr {[lindex [dict get $check indices] \
-                [dict get $judged worst_point]-1] + 1}]
-            dict set judged used [dict get $check used]
-            dict set checks $group $judged
-        }
-        if {$skipped ne ""} {
-            dict set figures $figure [dict create skipped $skipped]
-        } elseif {[dict size $checks] == 0} {
-            dict set figures $figure [dict create skipped "no held-out group judged both sides"]
-        } else {
-            dict set figures $figure [dict merge [combine_checks $checks] [dict create groups $checks]]
-        }
-    }
-    return $figures
 }
 
 # ------------------------------------------------------------------------------
@@ -574,27 +291,6 @@ proc ::doe::study_run {study root workers {options {}}} {
 # ------------------------------------------------------------------------------
 # Verdict
 # ------------------------------------------------------------------------------
-
-# Rows of a pending list, with their keys, reasons and lines
-proc ::doe::pending_read {path} {
-    set rows {}
-    set line_number 0
-    foreach line [split [read_text $path "pending list"] "\n"] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        regexp {^(\S+)\s*(.*)$} $line -> key reason
-        foreach row $rows {
-            if {[dict get $row key] eq $key} {
-                error "$path line $line_number: the row $key is named on line [dict get $row line] already"
-            }
-        }
-        lappend rows [dict create key $key reason $reason line $line_number]
-    }
-    return $rows
-}
 
 # PASS when every model and two-sided figure is accepted, OPEN when each
 # rejected one stands in the pending list as doe:fit:NAME with its largest

@@ -89,29 +89,6 @@ proc ::doe::heldout_apart {study table heldout} {
     }
 }
 
-# A run table with a failed or missing point is never fitted.
-proc ::doe::refuse_unfinished {table} {
-    if {"status" ni [dict get $table header]} {
-        return
-    }
-    set status [csv_column $table status]
-    set reason [expr {"reason" in [dict get $table header] ? [csv_column $table reason] : -1}]
-    set points [csv_points $table]
-    set bad {}
-    foreach row [dict get $table rows] point $points line [dict get $table lines] {
-        if {[lindex $row $status] ne "ok"} {
-            set text "line $line, point $point [lindex $row $status]"
-            if {$reason >= 0 && [lindex $row $reason] ne ""} {
-                append text " ([lindex $row $reason])"
-            }
-            lappend bad $text
-        }
-    }
-    if {[llength $bad] > 0} {
-        error "[dict get $table path]: not fitted, [join $bad {; }]"
-    }
-}
-
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------

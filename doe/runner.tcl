@@ -124,6 +124,82 @@ proc ::doe::point_settings {study root coded} {
 }
 
 # ------------------------------------------------------------------------------
+# Design widths
+# ------------------------------------------------------------------------------
+
+# The sizes a design-point study holds, read from the cell's sizes file
+proc ::doe::design_sizes {study root} {
+    set names [dict get $study design]
+    if {[llength $names] == 0} {
+        return [dict create]
+    }
+    set path  [file join $root [dict get $study cell sizes]]
+    set sizes [cell_sizes $study $root]
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $sizes $name]} {
+            error "$path has no size $name"
+        }
+        dict set result $name [dict get $sizes $name]
+    }
+    return $result
+}
+
+# The widths file beside a design-point study's run tables must hold the
+# design sizes of the cell's sizes file.
+proc ::doe::widths_check {study root tables} {
+    set sizes [design_sizes $study $root]
+    set path  [file join $tables widths.tcl]
+    set text  [read_text $path "widths file"]
+    set child [interp create -safe]
+    set failed [catch {interp eval $child $text} message]
+    set given [dict create]
+    if {!$failed} {
+        foreach name [dict keys $sizes] {
+            if {[interp eval $child [list info exists $name]]} {
+                dict set given $name [interp eval $child [list set $name]]
+            }
+        }
+    }
+    interp delete $child
+    if {$failed} {
+        error "$path does not read: $message"
+    }
+    dict for {name value} $sizes {
+        if {![dict exists $given $name]} {
+            error "$path has no size $name"
+        }
+        set made [number "$path, $name" [dict get $given $name]]
+        if {abs($made - $value) > 1e-9} {
+            error "$path: the run tables were made at $name [format_number $made] um and\
+                [dict get $study cell sizes] has [format_number $value] um"
+        }
+    }
+    return $sizes
+}
+
+proc ::doe::widths_text {sizes} {
+    set lines [list "# widths of the design-point run tables beside this file, um" \
+        "# written by the doe package from the cell's sizes file, do not edit"]
+    dict for {name value} $sizes {
+        lappend lines "set $name [format_number $value]"
+    }
+    return "[join $lines \n]\n"
+}
+
+# Run tables beside a widths file of other widths were made at those, so the
+# file is kept and the run refused before it is written again.
+proc ::doe::write_widths {study root sizes} {
+    set folder [file join $root build doe [dict get $study name]]
+    if {[file isfile [file join $folder widths.tcl]]
+            && [llength [glob -nocomplain -directory $folder *_runs.csv]] > 0
+            && [catch {widths_check $study $root $folder} message]} {
+        error "$message, remove the run tables to start again"
+    }
+    return [write_text [file join $folder widths.tcl] [widths_text $sizes]]
+}
+
+# ------------------------------------------------------------------------------
 # Cell netlist
 # ------------------------------------------------------------------------------
 
@@ -545,6 +621,64 @@ proc ::doe::write_run_table {context results} {
     csv_write [dict get $context table] [run_header $study] $rows
 }
 
+# Coded points, the values of every response and the file and line of each
+# point of a finished run table
+proc ::doe::finished_table {study path {reach 0}} {
+    set table [csv_read $path]
+    refuse_unfinished $table
+    set points [plan_read $path [dict get $study factors] $reach]
+    set known  [concat [plan_header [dict get $study factors]] seed status reason \
+        [dict keys [dict get $study responses]]]
+    foreach name [dict get $table header] {
+        if {$name ni $known} {
+            error "$path line [dict get $table header_line]: column '$name' is no factor,\
+                response or run column of the study"
+        }
+    }
+    set values [dict create]
+    foreach response [dict keys [dict get $study responses]] {
+        dict set values $response [lmap row [csv_numbers $table $response] {lindex $row 0}]
+    }
+    # A flag reads 1 where the point keeps it and 0 where it is lost.
+    set flags [lsort -unique [lmap settings [dict values [dict get $study responses]] {
+        if {[dict get $settings flag] eq ""} continue
+        dict get $settings flag
+    }]]
+    foreach flag $flags {
+        set column [csv_column $table $flag]
+        foreach value [dict get $values $flag] cells [dict get $table rows] line [dict get $table lines] {
+            if {$value != 0.0 && $value != 1.0} {
+                error "$path line $line, column $flag: flag [lindex $cells $column] is not 0 or 1"
+            }
+        }
+    }
+    return [dict create path $path points $points values $values \
+        sources [lmap line [dict get $table lines] {string cat $path " line " $line}]]
+}
+
+# A run table with a failed or missing point is never fitted.
+proc ::doe::refuse_unfinished {table} {
+    if {"status" ni [dict get $table header]} {
+        return
+    }
+    set status [csv_column $table status]
+    set reason [expr {"reason" in [dict get $table header] ? [csv_column $table reason] : -1}]
+    set points [csv_points $table]
+    set bad {}
+    foreach row [dict get $table rows] point $points line [dict get $table lines] {
+        if {[lindex $row $status] ne "ok"} {
+            set text "line $line, point $point [lindex $row $status]"
+            if {$reason >= 0 && [lindex $row $reason] ne ""} {
+                append text " ([lindex $row $reason])"
+            }
+            lappend bad $text
+        }
+    }
+    if {[llength $bad] > 0} {
+        error "[dict get $table path]: not fitted, [join $bad {; }]"
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -714,4 +848,34 @@ proc ::doe::collect_plan {study root plan} {
     }
     write_run_table $context $results
     return [list [dict get $context table] $results]
+}
+
+# Runs a plan, or with a tables folder reads its run table from there, whose
+# points must be the plan's
+proc ::doe::stage_run {study root plan workers stages tables} {
+    set started [clock milliseconds]
+    puts "== plan $plan"
+    flush stdout
+    if {$tables ne ""} {
+        set path [file join $tables ${plan}_runs.csv]
+        if {![file isfile $path]} {
+            error "plan $plan did not finish: there is no run table $path"
+        }
+        plan_points_check $path [dict get $study factors] [study_points $study $plan] \
+            [plan_reach $study $plan]
+        dict set stages $plan [dict create runs 0 seconds 0.0 path $path]
+        return $stages
+    }
+    lassign [run_plan $study $root $plan $workers] path results ran
+    set failed [dict keys [dict filter $results script {index result} {
+        expr {[lindex $result 0] ne "ok"}
+    }]]
+    if {[llength $failed] > 0} {
+        error "plan $plan has failed points [join $failed {, }], see $path"
+    }
+    # Points kept from an earlier run of the plan are not counted.
+    set runs [expr {$ran * [llength [study_benches $study]]}]
+    dict set stages $plan [dict create runs $runs \
+        seconds [expr {([clock milliseconds] - $started) / 1000.0}] path $path]
+    return $stages
 }

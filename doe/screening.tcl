@@ -37,13 +37,6 @@ proc ::doe::main_effects {names points values} {
     return $effects
 }
 
-proc ::doe::mean {values} {
-    if {[llength $values] == 0} {
-        error "a mean of no values"
-    }
-    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
-}
-
 proc ::doe::median {values} {
     set sorted [lsort -real $values]
     set count  [llength $sorted]

@@ -188,6 +188,13 @@ proc ::doe::t_cdf_of {freedom t} {
 # Sample figures
 # ------------------------------------------------------------------------------
 
+proc ::doe::mean {values} {
+    if {[llength $values] == 0} {
+        error "a mean of no values"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
 proc ::doe::sample_sigma {values} {
     set count [llength $values]
     if {$count < 2} {

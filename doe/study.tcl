@@ -584,6 +584,26 @@ proc ::doe::study_kept {study} {
     return $kept
 }
 
+# Whether a plan's local factors may lie past -1 and +1
+proc ::doe::plan_reach {study plan} {
+    return [expr {[dict get $study plans $plan kind] in {paired heldout_vertices}}]
+}
+
+proc ::doe::plan_of_kind {study kind} {
+    dict for {name plan} [dict get $study plans] {
+        if {[dict get $plan kind] eq $kind} {
+            return $name
+        }
+    }
+    error "[dict get $study path]: the study has no $kind plan"
+}
+
+proc ::doe::plans_of_kind {study kind} {
+    return [dict keys [dict filter [dict get $study plans] script {name plan} {
+        expr {[dict get $plan kind] eq $kind}
+    }]]
+}
+
 proc ::doe::study_points {study name} {
     if {![dict exists $study plans $name]} {
         error "[dict get $study path]: no plan $name"
