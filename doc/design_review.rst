@@ -746,13 +746,29 @@ on both, and verdict_pass and verdict_stale, whose inputs changed.
      - ``make test``, the cases below and doe_compare.test
        log_gamma_reflection and log_gamma_zero.
    * - 7
-     - Calls between the files of doe/ run both ways between steps of the
-       data flow.
+     - Calls between the files of doe/ ran both ways between steps of the
+       data flow. worst.tcl took the specification rows and figure runs
+       from compare.tcl, pipeline.tcl and analysis.tcl called each other,
+       runner.tcl called plan_reach in pipeline.tcl, which calls the
+       runner, and report.tcl called the fitting of pipeline.tcl.
      - low
-     - open. The procs are to move to files below both of their callers
-       once the work on the studies lands, with no change of behaviour.
-     - open, for ``make test`` and ``make compare`` before and after the
-       move.
+     - Each shared proc moved unchanged to a file that doe.tcl loads before
+       both of its callers. The specification rows, the pending list and
+       the figure runs went to specification.tcl, the fit and held-out
+       check to fitting.tcl, the plan helpers to study.tcl, the design
+       widths, finished tables and plan stages to runner.tcl, and the mean
+       to statistics.tcl. The method note's section 25 gives the order and
+       what each file holds. The loaded package defines every proc with the
+       same arguments and body, and every namespace variable with the same
+       value, as before the move.
+     - ``make test``, doe_package.test package_calls_downward, which finds
+       12 calls into later files on the files of commit 9147a48 and none
+       after the move, package_upward_call and the planted fault
+       upward_call. ``make test`` and ``make compare DOE_WORKERS=2`` on
+       9147a48 and on 1078b00 gave the same counts, 569 passed and 1 failed
+       before and 581 and 1 after with the 12 cases of doe_package.test,
+       the same printed lines but for the order in which the two workers
+       finished points, and the same ``analysis.md``.
 
 The mutants of case 6 and the cases that now fail on them are listed below.
 The review named each by the call that tells it apart, and the mutant drawn
