@@ -768,7 +768,9 @@ on both, and verdict_pass and verdict_stale, whose inputs changed.
        9147a48 and on 1078b00 gave the same counts, 569 passed and 1 failed
        before and 581 and 1 after with the 12 cases of doe_package.test,
        the same printed lines but for the order in which the two workers
-       finished points, and the same ``analysis.md``.
+       finished points, and the same ``analysis.md``. ``signoff run
+       signoff/sram8t.toml --only faults`` on d5b4339 passed all six faults,
+       upward_call with ``FAILED: package_calls_downward``.
 
 The mutants of case 6 and the cases that now fail on them are listed below.
 The review named each by the call that tells it apart, and the mutant drawn
