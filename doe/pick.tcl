@@ -14,34 +14,6 @@ namespace eval ::doe {
 # Model file
 # ------------------------------------------------------------------------------
 
-# The fitted models of a study and its two-sided figures, as a Tcl dict that
-# the sizing step reads without fitting again
-proc ::doe::models_text {result command} {
-    set models [dict create]
-    dict for {response model} [dict get $result models] {
-        dict set models $response [dict create \
-            names        [dict get $model names] \
-            terms        [dict get $model terms] \
-            coefficients [dict get $model coefficients] \
-            transform    [dict get $model transform] \
-            form         [dict get $model form] \
-            spread       [dict get $model spread] \
-            accepted     [dict get $model heldout accepted] \
-            largest      [dict get $model heldout largest] \
-            share        [dict get $model heldout largest_share]]
-    }
-    set figures [dict create]
-    dict for {figure check} [dict get $result figures] {
-        if {[dict exists $check skipped]} {
-            dict set figures $figure [dict create accepted 0 largest Inf share Inf]
-            continue
-        }
-        dict set figures $figure [dict create accepted [dict get $check accepted] \
-            largest [dict get $check largest] share [dict get $check largest_share]]
-    }
-    return "# models of study [dict get $result study name], written by $command\n[list models $models figures $figures]\n"
-}
-
 # Models and figures of a model file, each model checked before use
 proc ::doe::models_read {path} {
     set text [read_text $path "model file"]

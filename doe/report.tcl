@@ -89,29 +89,6 @@ proc ::doe::heldout_apart {study table heldout} {
     }
 }
 
-# A run table with a failed or missing point is never fitted.
-proc ::doe::refuse_unfinished {table} {
-    if {"status" ni [dict get $table header]} {
-        return
-    }
-    set status [csv_column $table status]
-    set reason [expr {"reason" in [dict get $table header] ? [csv_column $table reason] : -1}]
-    set points [csv_points $table]
-    set bad {}
-    foreach row [dict get $table rows] point $points line [dict get $table lines] {
-        if {[lindex $row $status] ne "ok"} {
-            set text "line $line, point $point [lindex $row $status]"
-            if {$reason >= 0 && [lindex $row $reason] ne ""} {
-                append text " ([lindex $row $reason])"
-            }
-            lappend bad $text
-        }
-    }
-    if {[llength $bad] > 0} {
-        error "[dict get $table path]: not fitted, [join $bad {; }]"
-    }
-}
-
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
@@ -233,4 +210,36 @@ proc ::doe::screen_report {study screening path} {
         two-level runs minus that of the centre points." ""]
     lappend lines {*}[screening_lines $screening "## %d. %s"]
     return [join $lines "\n"]
+}
+
+# ------------------------------------------------------------------------------
+# Model file
+# ------------------------------------------------------------------------------
+
+# The fitted models of a study and its two-sided figures, as a Tcl dict that
+# the sizing step reads without fitting again
+proc ::doe::models_text {result command} {
+    set models [dict create]
+    dict for {response model} [dict get $result models] {
+        dict set models $response [dict create \
+            names        [dict get $model names] \
+            terms        [dict get $model terms] \
+            coefficients [dict get $model coefficients] \
+            transform    [dict get $model transform] \
+            form         [dict get $model form] \
+            spread       [dict get $model spread] \
+            accepted     [dict get $model heldout accepted] \
+            largest      [dict get $model heldout largest] \
+            share        [dict get $model heldout largest_share]]
+    }
+    set figures [dict create]
+    dict for {figure check} [dict get $result figures] {
+        if {[dict exists $check skipped]} {
+            dict set figures $figure [dict create accepted 0 largest Inf share Inf]
+            continue
+        }
+        dict set figures $figure [dict create accepted [dict get $check accepted] \
+            largest [dict get $check largest] share [dict get $check largest_share]]
+    }
+    return "# models of study [dict get $result study name], written by $command\n[list models $models figures $figures]\n"
 }
