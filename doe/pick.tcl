@@ -584,6 +584,7 @@ proc ::doe::pick_check {study root workers problem round pick} {
     set analysis [analyse_run $point $root $workers \
         [dict create report [file join $folder analysis.md] pending $pending]]
     set outcome [pick_judge_analysis $problem $analysis]
+    dict set outcome folder $folder
     if {![dict get $outcome decided]} {
         return $outcome
     }
@@ -828,9 +829,17 @@ proc ::doe::pick_outline {sizes candidate} {
 proc ::doe::pick_check_round {study root workers problem round pick} {
     puts "== pick round $round: [join [lmap {name value} [dict get $pick sizes] {string cat $name " " $value}] {, }]"
     flush stdout
+    set build [file join $root build doe]
+    file mkdir $build
+    set stamp [file join $build pick_round_$round.stamp]
+    write_text $stamp "$round\n"
     set started [clock milliseconds]
     set outcome [pick_check $study $root $workers $problem $round $pick]
     dict set outcome seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    # The ngspice runs of the check are the run folders written since it began.
+    set runs [exec find $build -name ngspice.status -newer $stamp]
+    dict set outcome runs [llength [split [string trim $runs] "\n"]]
+    file delete $stamp
     return $outcome
 }
 
@@ -966,6 +975,11 @@ proc ::doe::pick_candidate_lines {title rows entry check} {
     if {$check ne ""} {
         if {![dict get $check decided]} {
             lappend lines "Its design-point check cannot decide it: [join [dict get $check reasons] {, }]." ""
+        }
+        if {[dict exists $check folder]} {
+            lappend lines "Its design-point worst cases come from the analysis in [dict get $check folder]\
+                of its design-point study, and its sign-off figures from ``signoff run signoff/sram8t.toml\
+                --only spec`` in [file join [dict get $check folder] tree]." ""
         }
     }
     lappend lines "| row | judged by | predicted | error | guard | margin | design-point worst | signoff |" \
