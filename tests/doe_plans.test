@@ -590,13 +590,10 @@ test front_hypercube_repeats {140-run hypercube for ten factors, twice the same}
         [string equal [exec cat $first] [exec cat $second]]
 } -result {140 1 1 1}
 
-test front_not_built {later subcommands exit non-zero} -body {
-    lindex [bin_doe pick [file join $root studies sram8t.tcl]] 0
-} -result 1
-
-test front_not_built_message {later subcommands say so} -body {
-    lindex [bin_doe pick [file join $root studies sram8t.tcl]] 1
-} -result {doe: 'pick' is not built yet; plan, run, collect, fit, screen, study and analyse work}
+test front_pick_no_models {doe pick without the study's model file exits 1 and names it} -body {
+    bin_doe pick [file join $root studies sram8t.tcl] -models [file join $scratch absent_models.tcl]
+} -match glob -result {1 {doe: */absent_models.tcl: no such model file
+PICK FAIL}}
 
 test front_bad_study {a garbled study exits non-zero with its message} -body {
     bin_doe plan [file join $cases studies garbled.tcl] -out $scratch
