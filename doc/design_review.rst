@@ -649,8 +649,9 @@ step of ``.ci/run``. The rows are listed below.
        from the taken candidate's study.
      - ``make test``, doe_pick.test rounds_undecided_skipped,
        rounds_guard_grows, rounds_run_out and run_taken_written. ``doe pick``
-       on the tables of ``make doe`` took no candidate, so the sizes table
-       and the committed tables stand (method note, section 24).
+       in ``make doe`` on a clean clone of commit 232e971 took no candidate,
+       so the sizes table and the committed tables stand (method note,
+       section 24).
    * - DR-43
      - The outline takes few distinct values, so many candidates tie on area,
        and a 5 nm grid would take hours of outline calls.
@@ -664,9 +665,10 @@ step of ``.ci/run``. The rows are listed below.
      - ``make test``, doe_pick.test search_known_least_area,
        search_unequal_area_*, search_equal_area_* in both orders,
        search_just_past_guard, search_just_inside_guard, search_limit_* and
-       run_rounds_out_sizes_kept. ``doe pick`` took 117.7 s for the 253,125
-       outlines, 102 area classes, and judged 4,870 candidates of five
-       classes in 189.4 s (method note, section 24).
+       run_rounds_out_sizes_kept. In ``make doe`` on a clean clone of commit
+       232e971 the step took 119.0 s for the 253,125 outlines, 102 area
+       classes, and judged 4,870 candidates of five classes in 156.2 s
+       (method note, section 24).
 
 8. Findings of the review after the analysis studies
 ====================================================

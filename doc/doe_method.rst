@@ -1347,13 +1347,15 @@ when a candidate is taken, ``PICK OPEN`` when none is and the pending row
 ``doe:pick`` gives the best least margin, and ``PICK FAIL`` otherwise, with
 exit 1 on FAIL.
 
-The figures below come from ``doe pick studies/sram8t.tcl`` on six workers in
-a clean clone of commit ce34d31, on the sizing and design-point run tables of
-``make doe`` on a clean clone of commit 63862a7. The outline took 117.7 s for
-the 253,125 candidates, 102 area classes, and the search judged 4,870
-candidates of the five least classes in 189.4 s. None is feasible. The check
-of the table's own widths took 408.3 s, its design-point plans resuming from
-the tables of ``make doe``. The table's widths and the best of the
+The figures below come from ``make doe`` on a clean clone of commit 232e971,
+run with an empty HOME on six workers while other jobs shared the cores,
+which ended in ``PICK OPEN`` after 21 min 18 s for the whole job. The
+outline took 119.0 s for the 253,125 candidates, 102 area classes, and the
+search judged 4,870 candidates of the five least classes in 156.2 s. None is
+feasible. The check of the table's own widths took 346.7 s, its
+design-point plans resuming from the tables that the same job had just run.
+A run of the step alone on the tables of ``make doe`` on a clean clone of
+commit 63862a7 gave the same figures. The table's widths and the best of the
 infeasible candidates are listed below, in mV and uA.
 
 ==========================  =========  =========  ======  ======  ==========

@@ -74,9 +74,9 @@ ra      sg13_lv_nmos  rwl     rbl    rmid    0.30 x  read access
 
 The DOE tool's sizing step, the last part of ``make doe``, searches a 25 nm
 grid of the sizing study's width box for the least outline at which the
-sizing study's models hold every binding row. Run as ``doe pick
-studies/sram8t.tcl`` on the tables of ``make doe`` on a clean clone of commit
-63862a7, it judged 4,870 candidates of the five least area classes and found
+sizing study's models hold every binding row. In ``make doe`` on a clean
+clone of commit 232e971 it judged 4,870 candidates of the five least area
+classes and found
 none feasible, because the models' largest held-out errors, 36.3 mV for the
 write margin and 5.33 uA for the read current, take more than the mismatch
 rows leave. Its best candidate has a least margin of -8.1 %, on the slow
