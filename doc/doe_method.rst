@@ -745,7 +745,9 @@ come from ``make doe`` on a clean clone of commit 63862a7, run with an empty
 HOME on this machine with six workers while other jobs shared its cores,
 whose sizing study ended in ``DOE OPEN``. The same study on a clean clone of
 commit bc57f02, before the pending rows of section 19.3 were written, gave the
-same figures and ended in ``DOE FAIL``.
+same figures and ended in ``DOE FAIL``, and ``make doe`` on a clean clone of
+commit 232e971, with the sizing step at its end, gave the same figures for
+both studies and the analysis.
 
 19.1 Factor bounds
 ------------------
