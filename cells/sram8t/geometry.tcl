@@ -378,14 +378,16 @@ proc bitcell::build {sizes} {
         $ax_l_top [expr {$height - $band}] $w_ax \
         [expr {$height - $band}] $height $left_width]
 
+    # pd_r's source widens 70 nm past its gate, so that the p tap's pSD
+    # meets the column's straight edge and not a narrow drain
     column ndiff $right_x $right_width left [list \
         0 $band $right_width \
         $band $ax_r_y $w_ax \
         $ax_r_y [expr {$rqb_cut - $inset}] $w_ax \
         [expr {$rqb_cut - $inset}] [expr {$rqb_cut + $contact + $inset}] $right_width \
         [expr {$rqb_cut + $contact + $inset}] $pdr_top $pd_right_width \
-        $pdr_top [expr {$height - $band - 240}] $pd_right_width \
-        [expr {$height - $band - 240}] $height $right_width]
+        $pdr_top [expr {$pdr_top + $rule(poly_active)}] $pd_right_width \
+        [expr {$pdr_top + $rule(poly_active)}] $height $right_width]
     # taller than the band, for the pSD area of a lone cell
     rect psd [expr {$right_x + $right_width}] [expr {$height - $band - 240}] $width $height
 
