@@ -216,7 +216,12 @@ proc bitcell::build {sizes} {
     set band    [expr {2 * $rule(half_band)}]
     set inset   $rule(contact_active)
     set extend  $rule(gate_extension)
+    set m1s     $rule(metal1_space)
     set narrow  150
+    # A via pad reaches 145 nm from the via centre along its long side and
+    # 105 nm across, which covers Magic's 200 nm via by 45 and 5 nm.
+    set long    145
+    set short   105
 
     # --------------------------------------------------------------------------
     # Columns, left edges; every contact sits in the middle of its column
@@ -234,7 +239,7 @@ proc bitcell::build {sizes} {
                                        [expr {$read_width + $pad_room + $narrow - $left_width}] \
                                        [expr {$narrow + $pad_room}] \
                                        [expr {$narrow + $rule(poly_contact_active) + $contact + 50 \
-                                              + $rule(metal1_space) - ($left_width - $contact) / 2}]]}]
+                                              + $m1s - ($left_width - $contact) / 2}]]}]
     set pmos_left_x  [expr {$left_x + $left_width + $rule(nwell_gap)}]
     set endcap_out   [max 0 [expr {$w_pu + $rule(gate_endcap) - $pmos_width}]]
     set pmos_gap     [max $rule(active_space) [expr {2 * $endcap_out + $rule(poly_space)}] \
@@ -251,31 +256,48 @@ proc bitcell::build {sizes} {
     }
 
     # --------------------------------------------------------------------------
-    # Pmos columns: n tap, vdd, pu_l and q bottom up on the left, qb, pu_r
-    # and vdd on the right
+    # Left pmos column: the n tap with its vdd contact, the uncontacted
+    # source of pu_l butted to it, pu_l and q bottom up
     # --------------------------------------------------------------------------
-    set pu_gap      [gate_gap $w_pu $pmos_width]
-    set tap_y0      [max $rule(nwell_tap) [expr {$rule(half_band) + [half $rule(active_space)] + 5}]]
-    set pvdd_y0     [expr {$tap_y0 + $rule(tap_length)}]
-    # the vdd contact keeps 90 nm of pSD between it and the tap
-    set pvdd_cut    [expr {$pvdd_y0 + 90}]
-    set pul_y       [expr {$pvdd_cut + $contact + $pu_gap}]
-    # the qb route crosses over pu_l between the vdd and q contacts
-    set qb_route    [expr {$pvdd_cut + $contact + $rule(metal1_space)}]
-    set pq_cut      [max [expr {$pul_y + $l_pu + $pu_gap}] \
-                         [expr {$qb_route + $contact + $rule(metal1_space)}]]
-    set pleft_top   [expr {$pq_cut + $contact + $inset}]
+    set pu_gap    [gate_gap $w_pu $pmos_width]
+    set tap_y0    [max $rule(nwell_tap) [expr {$rule(half_band) + [half $rule(active_space)] + 5}]]
+    set tap_cut   [expr {$tap_y0 + $inset}]
+    # 90 nm of nSD between the tap contact and the source's pSD, and 300 nm
+    # of pSD around the gate, so the source runs 300 nm without a contact
+    set src_y0    [expr {$tap_cut + $contact + 90}]
+    set pul_y     [expr {$src_y0 + $rule(tap_gate)}]
+    set pq_cut    [expr {$pul_y + $l_pu + $pu_gap}]
+    set pleft_top [expr {$pq_cut + $contact + $inset}]
+    set tap_via   [expr {$tap_cut + $contact / 2}]
+    # the qb route crosses over pu_l above the tap's via pad
+    set qb_route  [expr {$tap_via + $long + $m1s}]
 
-    # pu_r, its vdd via clear of the qb route below and the q route above
-    set via_pad     [expr {$rule(via) / 2 + $rule(via_side)}]
-    set pvdd_r_cut  [max [expr {$qb_route + $contact + $rule(metal1_space) + $via_pad - $contact / 2}] \
-                         [expr {$rule(nwell_active) + $inset + $contact + 2 * $pu_gap + $l_pu}]]
-    set pur_y       [expr {$pvdd_r_cut - $pu_gap - $l_pu}]
-    set pqb_cut     [expr {$pur_y - $pu_gap - $contact}]
-    set pright_y0   [expr {$pqb_cut - $inset}]
-    set pright_top  [expr {$pvdd_r_cut + $contact + $inset}]
-    set pvdd_r_via  [expr {$pvdd_r_cut + $contact / 2}]
-    set q_route     [expr {$pvdd_r_via + $via_pad + $rule(metal1_space)}]
+    # --------------------------------------------------------------------------
+    # Right column: wblb, ax_r, qb, pd_r and vss bottom up, the p tap beside
+    # the source in the top band
+    # --------------------------------------------------------------------------
+    set ax_right_gap [gate_gap $w_ax $right_width]
+    set pdr_gap      [gate_gap $pd_right_width $right_width]
+    set ax_r_y       [expr {$band - $inset + $ax_right_gap}]
+    set rqb_cut      [expr {$ax_r_y + $l_ax + $ax_right_gap}]
+    set pdr_y        [expr {$rqb_cut + $contact + $pdr_gap}]
+    set pdr_top      [expr {$pdr_y + $pd_right_length}]
+
+    # --------------------------------------------------------------------------
+    # Right pmos column: qb, pu_r and vdd bottom up. The q route crosses over
+    # pu_r above the qb routes and below the vdd via pad, which reaches 25 nm
+    # under its contact.
+    # --------------------------------------------------------------------------
+    set q_floor    [max [expr {$qb_route + $contact + $m1s}] [expr {$rqb_cut + $contact + $m1s}]]
+    set pr_span    [expr {$contact + 2 * $pu_gap + $l_pu}]
+    set vdd_clear  [expr {$contact + $m1s + $short - $contact / 2}]
+    set pqb_cut    [max [expr {$rule(nwell_active) + $inset}] [expr {$q_floor + $vdd_clear - $pr_span}]]
+    set q_route    [max $q_floor [expr {$pqb_cut + $contact + $m1s}]]
+    set pvdd_r_cut [max [expr {$pqb_cut + $pr_span}] [expr {$q_route + $vdd_clear}]]
+    set pur_y      [expr {$pvdd_r_cut - $pu_gap - $l_pu}]
+    set pright_y0  [expr {$pqb_cut - $inset}]
+    set pright_top [expr {$pvdd_r_cut + $contact + $inset}]
+    set pvdd_r_via [expr {$pvdd_r_cut + $contact / 2}]
 
     # --------------------------------------------------------------------------
     # Left column and read column: vss, pd_l and rd, then the rwl pad, q,
@@ -289,68 +311,65 @@ proc bitcell::build {sizes} {
     set pdl_top  [expr {$qb_y + $pd_left_length}]
     set rd_top   [expr {$qb_y + $l_rd}]
 
-    # rwl pad beside the narrowed drain of pd_l
+    # rwl pad beside the narrowed drain of pd_l, ra as low as the pad allows
     set rpad_y0  [max [expr {$pdl_top + $extend + $rule(poly_active)}] \
                       [expr {$rd_top + $rule(poly_space)}]]
-    set rpad_cut [expr {$rpad_y0 + ($rule(poly_pad) - $contact) / 2}]
     set rmid_gap [expr {$w_rd == $w_ra ? $extend : $extend + $rule(poly_active)}]
-    set ra_y     [max [expr {$rpad_cut + $contact / 2 - [half $l_ra]}] [expr {$rd_top + $rmid_gap}]]
+    set ra_y     [max $rpad_y0 [expr {$rd_top + $rmid_gap}]]
     set ra_top   [expr {$ra_y + $l_ra}]
     set rpad_y0  [max $rpad_y0 [expr {$ra_top - $rule(poly_pad)}]]
-    set rpad_cut [max $rpad_cut [expr {$ra_top + $l_ra / 2 - $rule(poly_pad)}]]
     set rpad_cut [expr {$rpad_y0 + ($rule(poly_pad) - $contact) / 2}]
 
-    # q contact above the rwl pad and above the qb route in gap_L
-    set q_low    [expr {$qb_route + $contact + $rule(metal1_space)}]
-    set lq_cut   [max [expr {$rpad_y0 + $rule(poly_pad) + $rule(poly_contact_active)}] \
-                      [expr {$rpad_cut + $contact + $rule(metal1_space)}] \
+    # q contact above the rwl pad and its metal, and above the qb pad in gap_L
+    set lq_cut   [max [expr {$rpad_cut + $contact + 2 * $rule(poly_contact_active) - $inset}] \
+                      [expr {$rpad_cut + $contact / 2 + $short + $m1s}] \
                       [expr {$pdl_top + $pdl_gap}] \
                       [expr {$ra_top + $ra_gap - $contact - 2 * $inset}] \
-                      [expr {$rpad_cut + $contact / 2 + 105 + $rule(metal1_space) + 50}]]
+                      [expr {$qb_route + $contact + $m1s}]]
     set ax_l_y   [expr {$lq_cut + $contact + $ax_left_gap}]
     set ax_l_top [expr {$ax_l_y + $l_ax}]
-
-    # --------------------------------------------------------------------------
-    # Right column: wblb, ax_r, qb, pd_r, vss and the p tap in the top band
-    # --------------------------------------------------------------------------
-    set ax_right_gap [gate_gap $w_ax $right_width]
-    set pdr_gap      [gate_gap $pd_right_width $right_width]
-    set ax_r_y       [expr {$band - $inset + $ax_right_gap}]
-    set rqb_cut      [expr {$ax_r_y + $l_ax + $ax_right_gap}]
-    set qpad_cut     [expr {$rqb_cut + $contact + $rule(metal1_space) + 50}]
-    set pdr_y        [expr {$rqb_cut + $contact + $pdr_gap}]
-    set pdr_top      [expr {$pdr_y + $pd_right_length}]
+    set read_notch [expr {$ra_top + $extend}]
 
     # --------------------------------------------------------------------------
     # Height: the pmos columns in their NWell, the columns and the routes
     # --------------------------------------------------------------------------
-    set tap_clear [expr {$rule(tap_length) + [half $rule(active_space)] + 5}]
+    # Mirrored neighbours share the top band, so metal within half a space
+    # and 150 nm of the top edge meets its mirror image.
+    set mirror_m1 [expr {$rule(half_band) + $rule(mirror_metal1)}]
+    set axr_via   [expr {$rqb_cut + $contact + 50 + $m1s + $long}]
     set terms [list [expr {$pleft_top + $rule(nwell_active)}] \
                     [expr {$pright_top + $rule(nwell_active)}] \
-                    [expr {$q_route + $contact + $rule(half_band) + $rule(mirror_metal1)}] \
+                    [expr {$pq_cut + $contact + 50 + $mirror_m1}] \
+                    [expr {$pvdd_r_via + 2 * $short + $mirror_m1}] \
                     [expr {$ax_l_top + $ax_left_gap + $contact + $inset}] \
                     [expr {$ax_l_top + $rule(poly_active) + $band}] \
                     [expr {$ra_top + $ra_gap + $contact + $inset}] \
-                    [expr {$ra_top + $extend + 2 * $rule(poly_active) + $rule(poly_pad) + $band}] \
-                    [expr {$pdr_top + $extend + $band}] \
-                    [expr {$pq_cut + $contact + $rule(half_band) + $rule(mirror_metal1)}]]
+                    [expr {$read_notch + 2 * $rule(poly_active) + $rule(poly_pad) + $band}] \
+                    [expr {$read_notch + $rule(poly_contact_active) + 685}] \
+                    [expr {$ax_l_y + 456}] \
+                    [expr {$rpad_cut + 1055}] \
+                    [expr {$axr_via + 650}] \
+                    [expr {$pdr_top + $rule(tap_gate) + 30 + $band + 240}] \
+                    [expr {$pdr_top + $extend + $band}]]
     set height [expr {([max {*}$terms] + 4) / 5 * 5}]
-    set top_cut  [expr {$height - $band + $inset}]
-    # pd_r's source reaches the top band, where the p tap beside it is tied
-    # to it through the silicide. The tap sits at the right edge, far enough
-    # from the pull-ups that Magic's pSD does not bridge to it.
+    set top_cut [expr {$height - $band + $inset}]
+    set top_mid [expr {$height - $rule(half_band)}]
+    set mid     $rule(half_band)
 
-    # wwl pad of ax_l beside the narrowed drain of ra, under the rbl contact
-    set lpad_y0  [max [min [expr {$ax_l_y + [half $l_ax] - $rule(poly_pad) / 2}] \
-                           [expr {$height - $band - $rule(poly_active) - $rule(poly_pad)}] \
-                           [expr {$height - $rule(half_band) - 145 - $rule(metal1_space) - 230}]] \
-                      [expr {$ra_top + $extend + $rule(poly_active)}]]
-    set lpad_cut [expr {$lpad_y0 + ($rule(poly_pad) - $contact) / 2}]
+    # wwl pad of ax_l beside the narrowed drain of ra, its metal clear of the
+    # rbl contact's metal in the top band
+    set lpad_cut [max [min [expr {$ax_l_y + [half $l_ax] - $contact / 2}] \
+                           [expr {$height - 685}] \
+                           [expr {$height - $band - $rule(poly_contact_active) - $contact}]] \
+                      [expr {$read_notch + $rule(poly_contact_active)}]]
+    set lpad_y0  [expr {$lpad_cut - ($rule(poly_pad) - $contact) / 2}]
+    if {$lpad_y0 + $rule(poly_pad) <= $ax_l_y || $lpad_y0 >= $ax_l_top} {
+        error "wwl pad at $lpad_y0 misses ax_l at $ax_l_y"
+    }
 
     # --------------------------------------------------------------------------
     # Actives
     # --------------------------------------------------------------------------
-    set read_notch [expr {$ra_top + $extend}]
     set rmid_pieces [list $rd_top [expr {$rd_top + $extend}] $w_rd \
                           [expr {$ra_y - $extend}] $ra_y $w_ra]
     if {$w_rd == $w_ra} {
@@ -379,7 +398,7 @@ proc bitcell::build {sizes} {
         [expr {$height - $band}] $height $left_width]
 
     # pd_r's source widens 70 nm past its gate, so that the p tap's pSD
-    # meets the column's straight edge and not a narrow drain
+    # meets the column's straight edge
     column ndiff $right_x $right_width left [list \
         0 $band $right_width \
         $band $ax_r_y $w_ax \
@@ -393,10 +412,10 @@ proc bitcell::build {sizes} {
 
     rect nwell [expr {$pmos_left_x - $rule(nwell_active)}] 0 \
                [expr {$pmos_right_x + $pmos_width + $rule(nwell_active)}] $height
-    rect nsd $pmos_left_x $tap_y0 [expr {$pmos_left_x + $pmos_width}] $pvdd_y0
+    rect nsd $pmos_left_x $tap_y0 [expr {$pmos_left_x + $pmos_width}] $src_y0
     column pdiff $pmos_left_x $pmos_width left [list \
-        $pvdd_y0 [expr {$pvdd_cut + $contact + $inset}] $pmos_width \
-        [expr {$pvdd_cut + $contact + $inset}] [expr {$pq_cut - $inset}] $w_pu \
+        $src_y0 [expr {$pul_y - $rule(poly_active)}] $pmos_width \
+        [expr {$pul_y - $rule(poly_active)}] [expr {$pq_cut - $inset}] $w_pu \
         [expr {$pq_cut - $inset}] $pleft_top $pmos_width]
     column pdiff $pmos_right_x $pmos_width right [list \
         $pright_y0 [expr {$pqb_cut + $contact + $inset}] $pmos_width \
@@ -406,8 +425,6 @@ proc bitcell::build {sizes} {
     # --------------------------------------------------------------------------
     # Gates and poly
     # --------------------------------------------------------------------------
-    set endcap $rule(gate_endcap)
-    set pad_half [expr {$rule(poly_pad) / 2}]
     set left_gate_x [expr {$left_x + $left_width - $pd_left_width}]
     gate $read_x $w_rd $qb_y $l_rd
     gate $left_gate_x $pd_left_width $qb_y $pd_left_length
@@ -435,17 +452,20 @@ proc bitcell::build {sizes} {
     rect poly [expr {$left_x + $left_width}] $qb_y [expr {$riser_x + 130}] [expr {$qb_y + 130}]
     rect poly $riser_x [expr {$qbpad_cut - 70}] [expr {$qbpad_x + $contact}] [expr {$qbpad_cut + $contact + 70}]
     pgate $pmos_left_x $w_pu $pul_y $l_pu
+    if {$qbpad_cut + $contact + 70 < $pul_y} {
+        rect poly [expr {$qbpad_x - 70}] $qbpad_cut [expr {$qbpad_x + $contact + 70}] [expr {$pul_y + 130}]
+    }
 
     # q: pu_r, its pad in gap_R and pd_r
     set pur_x [expr {$pmos_right_x + $pmos_width - $w_pu}]
     pgate $pur_x $w_pu $pur_y $l_pu
-    set qpad_x [expr {$pmos_right_x + $pmos_width + $rule(poly_contact_active) + 40}]
+    set qpad_x   [expr {$pmos_right_x + $pmos_width + $rule(poly_contact_active) + 40}]
+    set qpad_cut $q_route
     poly_contact $qpad_x $qpad_cut
     gate $right_x $pd_right_width $pdr_y $pd_right_length
-    set link_y0 [min $pur_y $qpad_cut $pdr_y]
-    set link_y1 [max [expr {$pur_y + 130}] [expr {$qpad_cut + $contact}] [expr {$pdr_y + 130}]]
-    rect poly [expr {$pur_x + $w_pu}] [max $pur_y [min [expr {$pur_y + $l_pu - 130}] $qpad_cut]] \
-              [expr {$qpad_x + $contact}] [min [expr {$pur_y + $l_pu}] [max [expr {$pur_y + 130}] [expr {$qpad_cut + $contact}]]]
+    rect poly [expr {$pur_x + $w_pu}] $pur_y [expr {$qpad_x + $contact}] [expr {$pur_y + $l_pu}]
+    set link_y0 [min $pur_y [expr {$qpad_cut - 70}] $pdr_y]
+    set link_y1 [max [expr {$pur_y + $l_pu}] [expr {$qpad_cut + $contact + 70}] [expr {$pdr_y + 130}]]
     rect poly $qpad_x $link_y0 [expr {$qpad_x + $contact}] $link_y1
     rect poly $qpad_x $pdr_y $right_x [expr {$pdr_y + 130}]
 
@@ -470,7 +490,7 @@ proc bitcell::build {sizes} {
     cut ndc $cut_x(right) $rqb_cut
     set ptap_cut [expr {$width - $rule(mirror_metal1) - $contact}]
     cut psc $ptap_cut $top_cut
-    cut pdc $cut_x(pleft) $pvdd_cut
+    cut nsc $cut_x(pleft) $tap_cut
     cut pdc $cut_x(pleft) $pq_cut
     cut pdc $cut_x(pright) $pqb_cut
     cut pdc $cut_x(pright) $pvdd_r_cut
@@ -478,12 +498,8 @@ proc bitcell::build {sizes} {
     # --------------------------------------------------------------------------
     # Metal2 lines and metal3 tracks, x positions
     # --------------------------------------------------------------------------
-    # A via pad reaches 145 nm from the via centre along its long side and
-    # 105 nm across, which covers Magic's 200 nm via by 45 and 5 nm.
     set m2 $rule(metal2_width)
     set m2s $rule(metal2_space)
-    set long 145
-    set short 105
     set side_pad [expr {$rule(metal2_pad) + 50}]
     # vias 205 nm from the edge keep 220 nm from the mirrored column's
     set side_x   [expr {$long + 60}]
@@ -491,26 +507,38 @@ proc bitcell::build {sizes} {
     # 10 nm over the space: at exactly 210 nm Magic's GDS reading joins the
     # rbl and wbl lines
     set wbl_x  [max [expr {$rbl_x + $m2 + $m2s + 10}] [expr {$cut_x(left) + $contact / 2}]]
-    set vssl_x [max [expr {$wbl_x + $m2 + $m2s}] [expr {$left_x + $left_width + $rule(metal1_space) + $long}]]
-    set vddl_x [max [expr {$vssl_x + $m2 + $m2s}] \
-                    [expr {$cut_x(pright) - $rule(metal1_space) - $long}]]
+    set vssl_x [max [expr {$wbl_x + $m2 + $m2s}] [expr {$left_x + $left_width + $m1s + $long}]]
+    set vddl_x [expr {$cut_x(pleft) + $contact / 2}]
+    if {$vddl_x < $vssl_x + $m2 + $m2s} {
+        error "vdd line at $vddl_x is too close to the vss line at $vssl_x"
+    }
     set vddr_x [expr {$cut_x(pright) + $contact / 2}]
     set vssr_x [expr {$width - $rule(mirror_metal1) - 20 - $rule(via) / 2}]
-    set vssr_half 120
     set wwlr_x  [expr {$width - $rule(mirror_metal1) - 20 - $rule(via) / 2}]
     set wwlr_x0 [expr {$wwlr_x - $short}]
     set wblb_x [expr {$right_x - $m2s}]
     set wblb_x [max $wblb_x [expr {$vddr_x + $m2 + $m2s}]]
 
-    set mid $rule(half_band)
-    set top_mid [expr {$height - $rule(half_band)}]
+    # word-line tracks and the vias of their pads, the wwl track clear of the
+    # vss track's via pad and the rwl via clear of the wwl pad on Metal2
+    set side_height [expr {(144000 + $side_pad - 1) / $side_pad / 5 * 5 + 5}]
+    set wwl_via  [expr {$lpad_cut + $contact - $short}]
+    set wwl_y    [min $wwl_via [expr {$top_mid - 2 * $long - $m2s}]]
+    set wwl_pad_y0 [expr {min($wwl_y, $wwl_via) - $long}]
+    set wwl_pad_y1 [max [expr {$wwl_pad_y0 + $side_height}] [expr {max($wwl_y, $wwl_via) + $long}]]
+    set rwl_via  [min [expr {$rpad_cut + $contact / 2}] [expr {$wwl_pad_y0 - $m2s - $long}]]
+    set rwl_y    $rwl_via
+    if {$rwl_via + $short <= $rpad_cut} {
+        error "rwl via at $rwl_via misses its pad at $rpad_cut"
+    }
 
     # --------------------------------------------------------------------------
     # Metal1
     # --------------------------------------------------------------------------
     # vss strip in the bottom band, to the vss line in gap_L; band metal of
     # a bit line or supply reaches the edge, where the mirrored row has the same
-    rect m1 0 [expr {$mid - $short}] [expr {$vssl_x + $long}] [expr {$mid + $short}]
+    rect m1 0 [expr {$mid - $short}] [expr {$vssl_x + $short}] [expr {$mid + $short}]
+    rect m1 [expr {$vssl_x - $short}] [expr {$mid - $long}] [expr {$vssl_x + $short}] [expr {$mid + $long}]
 
     # bit-line contacts to their vias
     rect m1 [expr {$cut_x(read) - 50}] [expr {$top_mid - 125}] [expr {$rbl_x + $short}] [expr {$top_mid + 125}]
@@ -519,39 +547,33 @@ proc bitcell::build {sizes} {
             [max [expr {$wbl_x + $short}] [expr {$left_x + $left_width + 140}]] [expr {$top_mid + $long}]
     rect m1 [expr {$wblb_x - $long}] [expr {$mid - 130}] [expr {$cut_x(right) + $contact}] [expr {$mid + 130}]
 
-    # q: left contact, across gap_L over the qb route, pmos contact, over the
-    # top of pu_r and down to its pad
-    set q_x0 $cut_x(left)
-    rect m1 $q_x0 [min [expr {$lq_cut - 50}] $q_low] [expr {$q_x0 + $contact}] [max [expr {$lq_cut + $contact + 50}] [expr {$q_low + $contact}]]
-    rect m1 $q_x0 $q_low [expr {$cut_x(pleft) + $contact}] [expr {$q_low + $contact}]
-    set q_top [max [expr {$q_route + $contact}] [expr {$pq_cut + $contact + 50}]]
-    rect m1 $cut_x(pleft) [min $q_low [expr {$pq_cut - 50}]] [expr {$cut_x(pleft) + $contact}] $q_top
-    rect m1 $cut_x(pleft) $q_route [expr {$qpad_x + $contact}] [expr {$q_route + $contact}]
-    rect m1 $qpad_x [expr {$qpad_cut - 50}] [expr {$qpad_x + $contact}] [expr {$q_route + $contact}]
+    # q: left contact, across gap_L to the pmos contact, down the pmos column
+    # and across pu_r to its pad
+    rect m1 [expr {$cut_x(left) - 50}] $lq_cut [expr {$cut_x(pleft) + $contact}] [expr {$lq_cut + $contact}]
+    rect m1 $cut_x(pleft) [min $q_route $lq_cut] [expr {$cut_x(pleft) + $contact}] \
+            [max [expr {$pq_cut + $contact + 50}] [expr {$lq_cut + $contact}]]
+    rect m1 $cut_x(pleft) $q_route [expr {$qpad_x + $contact + 50}] [expr {$q_route + $contact}]
 
-    # qb: pad in gap_L, over pu_l, down the pmos column and across to the
-    # right contact
+    # qb: pad in gap_L, over pu_l to the pmos contact, and across gap_R to
+    # the right contact
     rect m1 [expr {$qbpad_x - 50}] $qb_route [expr {$cut_x(pright) + $contact}] [expr {$qb_route + $contact}]
-    rect m1 $cut_x(pright) [min [expr {$pqb_cut - 50}] $rqb_cut] [expr {$cut_x(pright) + $contact}] [expr {$qb_route + $contact}]
-    rect m1 $cut_x(pright) $rqb_cut [expr {$cut_x(right) + $contact}] [expr {$rqb_cut + $contact}]
+    rect m1 $cut_x(pright) [min $pqb_cut $qb_route] [expr {$cut_x(pright) + $contact}] \
+            [max [expr {$pqb_cut + $contact}] [expr {$qb_route + $contact}]]
+    rect m1 [expr {$cut_x(pright) - 50}] [min $pqb_cut $rqb_cut] [expr {$cut_x(right) + $contact}] \
+            [max [expr {$pqb_cut + $contact}] [expr {$rqb_cut + $contact}]]
     rect m1 $cut_x(right) [expr {$rqb_cut - 50}] [expr {$cut_x(right) + $contact}] [expr {$rqb_cut + $contact + 50}]
 
-    # vdd contacts to their vias, the left one in gap_p, the right one on the
-    # contact
-    set pvdd_l_via [expr {$pvdd_cut + $contact - $short}]
-    rect m1 [expr {$cut_x(pleft) - 50}] [min $pvdd_cut [expr {$mid + $short + $rule(metal1_space)}]] \
-            [expr {$vddl_x + $long}] [expr {$pvdd_cut + $contact}]
-    rect m1 [expr {$vddl_x - $long}] [expr {$pvdd_l_via - $short}] [expr {$vddl_x + $long}] [expr {$pvdd_cut + $contact}]
-    rect m1 [expr {$cut_x(pleft) + $contact + $rule(metal1_space)}] [expr {$pvdd_r_via - $short}] \
-            [max [expr {$vddr_x + $long}] [expr {$qpad_x - $rule(metal1_space)}]] [expr {$pvdd_r_via + $short}]
+    # vdd: tap contact and pu_r's contact under their vias, each pad grown
+    # to the 0.09 um2 area of Metal1
+    rect m1 [expr {$vddl_x - $short}] [expr {$tap_via - $long}] [expr {$vddl_x + 2 * $short}] [expr {$tap_via + $long}]
+    rect m1 [expr {$vddr_x - $long}] [expr {$pvdd_r_via - $short}] [expr {$vddr_x + $long}] [expr {$pvdd_r_via + 2 * $short}]
 
     # word-line pads to the side pads and the right edge
-    set rwl_via [expr {$rpad_cut + $contact / 2}]
+    rect m1 [expr {$rpad_x - 50}] $rpad_cut [expr {$rpad_x + $contact + 50}] [expr {$rpad_cut + $contact}]
     rect m1 0 [expr {$rwl_via - $short}] [expr {$rpad_x + $contact + 50}] [expr {$rwl_via + $short}]
-    set wwl_via [expr {$lpad_cut + $contact - $short}]
-    rect m1 0 [expr {$wwl_via - $short}] [expr {$lpad_x + $contact + 50}] [expr {$lpad_cut + $contact}]
+    rect m1 $lpad_x [expr {$lpad_cut - 50}] [expr {$lpad_x + $contact}] [expr {$lpad_cut + $contact + 50}]
+    rect m1 0 [expr {$wwl_via - $short}] [expr {$lpad_x + $contact}] [expr {$wwl_via + $short}]
     # the ax_r via sits above the qb contact, clear of the next column's via
-    set axr_via [expr {$rqb_cut + $contact + 50 + $rule(metal1_space) + $long}]
     rect m1 $rpad2_x [expr {$rpad2_cut - 50}] [expr {$rpad2_x + $contact}] [expr {$axr_via + $long}]
     rect m1 [expr {$wwlr_x - $short}] [expr {$axr_via - $long}] [expr {$wwlr_x + $short}] [expr {$axr_via + $long}]
 
@@ -564,14 +586,14 @@ proc bitcell::build {sizes} {
     # --------------------------------------------------------------------------
     set half_m2 [expr {$m2 / 2}]
     foreach {x y} [list $vssl_x $mid $rbl_x $top_mid $wbl_x $top_mid $wblb_x $mid \
-                        $vddl_x $pvdd_l_via $vddr_x $pvdd_r_via $side_x $rwl_via $side_x $wwl_via \
+                        $vddl_x $tap_via $vddr_x $pvdd_r_via $side_x $rwl_via $side_x $wwl_via \
                         $wwlr_x $axr_via $vssr_x $rvss_via] {
         via via1 $x $y
     }
     foreach {x} [list $rbl_x $wbl_x $vssl_x $wblb_x] {
         rect m2 [expr {$x - $half_m2}] 0 [expr {$x + $half_m2}] $height
     }
-    set vdd_join [expr {($pvdd_l_via + $pvdd_r_via) / 2}]
+    set vdd_join [expr {($tap_via + $pvdd_r_via) / 2}]
     rect m2 [expr {$vddl_x - $half_m2}] 0 [expr {$vddl_x + $half_m2}] [expr {$vdd_join + $half_m2}]
     rect m2 [expr {$vddr_x - $half_m2}] [expr {$vdd_join - $half_m2}] [expr {$vddr_x + $half_m2}] $height
     rect m2 [expr {$vddl_x - $half_m2}] [expr {$vdd_join - $half_m2}] [expr {$vddr_x + $half_m2}] [expr {$vdd_join + $half_m2}]
@@ -579,12 +601,7 @@ proc bitcell::build {sizes} {
 
     # metal3 tracks: rwl at its pad, wwl at the ax_l pad, vss in the top band
     set m3h [expr {$rule(metal3_width) / 2}]
-    set rwl_y $rwl_via
-    set wwl_y [min $wwl_via [expr {$top_mid - 2 * $long - $m2s}]]
-    set side_height [expr {(144000 + $side_pad - 1) / $side_pad / 5 * 5 + 5}]
     set rwl_pad_y0 [max [expr {$mid + $short}] [expr {$rwl_via + $long - $side_height}]]
-    set wwl_pad_y0 [expr {min($wwl_y, $wwl_via) - $long}]
-    set wwl_pad_y1 [max [expr {$wwl_pad_y0 + $side_height}] [expr {max($wwl_y, $wwl_via) + $long}]]
     rect m2 0 $rwl_pad_y0 $side_pad [expr {$rwl_pad_y0 + $side_height}]
     rect m2 0 $wwl_pad_y0 $side_pad $wwl_pad_y1
     rect m2 $wwlr_x0 [expr {min($axr_via, $wwl_y) - $long}] $width [expr {max($axr_via, $wwl_y) + $long}]
