@@ -47,7 +47,7 @@ if {[catch {
     exit 1
 }
 set width  [dict get $cell pitch_x]
-set height [expr {[dict get $cell height] - [dict get $cell margin]}]
+set height [dict get $cell height]
 set margin [dict get $cell margin]
 
 # ------------------------------------------------------------------------------
@@ -62,15 +62,12 @@ load sram8t_cell
 cellname rename (UNNAMED) $name
 load $name
 # Magic places by the drawn box, which starts a margin after the outline of
-# a mirrored cell
+# a mirrored column
 set drawn {}
 foreach entry $placed {
     lassign $entry row column x y orientation
     if {$orientation in {FN S}} {
         incr x $margin
-    }
-    if {$orientation in {FS S}} {
-        incr y $margin
     }
     lappend drawn [list $row $column $x $y $orientation]
 }

@@ -283,6 +283,14 @@ proc bitcell::build {sizes} {
     set pdr_y        [expr {$rqb_cut + $contact + $pdr_gap}]
     set pdr_top      [expr {$pdr_y + $pd_right_length}]
 
+    # The p tap beside pd_r's source stops 30 nm under the top edge, so that
+    # Magic's pSD grows up to the edge and not past it, and its contact sits
+    # 90 nm under the band's middle, clear of the mirrored row's. Its pSD,
+    # grown 30 nm on three sides, must cover 0.25 um2.
+    set edge_room  [expr {$rule(poly_contact_active) + $contact + $rule(mirror_poly)}]
+    set ptap_reach [expr {(250000 + $edge_room + 29) / ($edge_room + 30) - 30}]
+    set ptap_reach [expr {($ptap_reach + 4) / 5 * 5}]
+
     # --------------------------------------------------------------------------
     # Right pmos column: qb, pu_r and vdd bottom up. The q route crosses over
     # pu_r above the qb routes and below the vdd via pad, which reaches 25 nm
@@ -349,7 +357,7 @@ proc bitcell::build {sizes} {
                     [expr {$ax_l_y + 456}] \
                     [expr {$rpad_cut + 1055}] \
                     [expr {$axr_via + 650}] \
-                    [expr {$pdr_top + $rule(tap_gate) + 30 + $band + 240}] \
+                    [expr {$pdr_top + $rule(tap_gate) + 30 + $ptap_reach}] \
                     [expr {$pdr_top + $extend + $band}]]
     set height [expr {([max {*}$terms] + 4) / 5 * 5}]
     set top_cut [expr {$height - $band + $inset}]
@@ -406,9 +414,9 @@ proc bitcell::build {sizes} {
         [expr {$rqb_cut - $inset}] [expr {$rqb_cut + $contact + $inset}] $right_width \
         [expr {$rqb_cut + $contact + $inset}] $pdr_top $pd_right_width \
         $pdr_top [expr {$pdr_top + $rule(poly_active)}] $pd_right_width \
-        [expr {$pdr_top + $rule(poly_active)}] $height $right_width]
-    # taller than the band, for the pSD area of a lone cell
-    rect psd [expr {$right_x + $right_width}] [expr {$height - $band - 240}] $width $height
+        [expr {$pdr_top + $rule(poly_active)}] [expr {$height - 30}] $right_width]
+    set ptap_y0 [expr {$height - $ptap_reach}]
+    rect psd [expr {$right_x + $right_width}] $ptap_y0 $width [expr {$height - 30}]
 
     rect nwell [expr {$pmos_left_x - $rule(nwell_active)}] 0 \
                [expr {$pmos_right_x + $pmos_width + $rule(nwell_active)}] $height
@@ -489,7 +497,8 @@ proc bitcell::build {sizes} {
     cut ndc $cut_x(left) $lq_cut
     cut ndc $cut_x(right) $rqb_cut
     set ptap_cut [expr {$width - $rule(mirror_metal1) - $contact}]
-    cut psc $ptap_cut $top_cut
+    set ptap_cut_y [expr {$height - $rule(half_band) - $rule(mirror_metal1) - $contact}]
+    cut psc $ptap_cut $ptap_cut_y
     cut nsc $cut_x(pleft) $tap_cut
     cut pdc $cut_x(pleft) $pq_cut
     cut pdc $cut_x(pright) $pqb_cut
@@ -579,7 +588,7 @@ proc bitcell::build {sizes} {
 
     # right p tap to its via
     set rvss_via $top_mid
-    rect m1 [min [expr {$ptap_cut - 65}] [expr {$vssr_x - $long}]] [expr {$rvss_via - $short - 200}] $width [expr {$rvss_via + $short}]
+    rect m1 [min [expr {$ptap_cut - 65}] [expr {$vssr_x - $long}]] [expr {$ptap_cut_y - 50}] $width [expr {$rvss_via + $short}]
 
     # --------------------------------------------------------------------------
     # Via1, metal2, via2 and metal3
@@ -629,10 +638,10 @@ proc bitcell::build {sizes} {
     label qb m1 $cut_x(right) $rqb_cut [expr {$cut_x(right) + $contact}] [expr {$rqb_cut + $contact}] 0
 
     # Magic grows pSD 30 nm past the p tap, so the outline reaches that far
-    # beyond the right and top edges where the tap meets its neighbours.
+    # beyond the right edge, where the tap meets the next column's.
     set margin 30
     return [dict create shapes $shapes labels $labels \
-                width [expr {$width + $margin}] height [expr {$height + $margin}] \
+                width [expr {$width + $margin}] height $height \
                 pitch_x $width pitch_y [expr {$height - $band}] margin $margin]
 }
 
@@ -648,8 +657,8 @@ proc bitcell::outline {sizes} {
 # orientation} a cell, x and y in nm at the lower left corner of the placed
 # outline, orientations as in DEF. Odd rows are mirrored about the
 # horizontal axis and share the band of contacts at the edge, odd columns
-# about the vertical axis and abut. The outline of a mirrored cell starts a
-# margin before its drawn edge, because the pSD margin turns with it.
+# about the vertical axis and abut. The outline of a mirrored column starts
+# a margin before its drawn edge, because the pSD margin turns with it.
 proc bitcell::placements {sizes rows columns} {
     foreach {name value} [list rows $rows columns $columns] {
         if {![string is digit -strict $value] || $value < 1} {
@@ -663,7 +672,7 @@ proc bitcell::placements {sizes rows columns} {
         for {set column 0} {$column < $columns} {incr column} {
             set orientation [lindex {N FN FS S} [expr {($row % 2) * 2 + $column % 2}]]
             set x [expr {$column * [dict get $cell pitch_x] - ($column % 2) * $margin}]
-            set y [expr {$row * [dict get $cell pitch_y] - ($row % 2) * $margin}]
+            set y [expr {$row * [dict get $cell pitch_y]}]
             lappend placed [list $row $column $x $y $orientation]
         }
     }
