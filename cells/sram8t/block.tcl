@@ -48,7 +48,6 @@ if {[catch {
 }
 set width  [dict get $cell pitch_x]
 set height [dict get $cell height]
-set margin [dict get $cell margin]
 
 # ------------------------------------------------------------------------------
 # Cells
@@ -61,17 +60,7 @@ cd build/mag
 load sram8t_cell
 cellname rename (UNNAMED) $name
 load $name
-# Magic places by the drawn box, which starts a margin after the outline of
-# a mirrored column
-set drawn {}
 foreach entry $placed {
-    lassign $entry row column x y orientation
-    if {$orientation in {FN S}} {
-        incr x $margin
-    }
-    lappend drawn [list $row $column $x $y $orientation]
-}
-foreach entry $drawn {
     lassign $entry row column x y orientation
     place_box $x $y [expr {$x + $width}] [expr {$y + $height}]
     getcell sram8t_cell
@@ -91,7 +80,7 @@ foreach entry $drawn {
 # ------------------------------------------------------------------------------
 
 set ports {}
-foreach entry $drawn {
+foreach entry $placed {
     lassign $entry row column x y orientation
     foreach label [dict get $cell labels] {
         lassign $label port layer x0 y0 x1 y1 is_port

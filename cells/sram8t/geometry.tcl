@@ -283,13 +283,17 @@ proc bitcell::build {sizes} {
     set pdr_y        [expr {$rqb_cut + $contact + $pdr_gap}]
     set pdr_top      [expr {$pdr_y + $pd_right_length}]
 
-    # The p tap beside pd_r's source stops 30 nm under the top edge, so that
-    # Magic's pSD grows up to the edge and not past it, and its contact sits
-    # 90 nm under the band's middle, clear of the mirrored row's. Its pSD,
-    # grown 30 nm on three sides, must cover 0.25 um2.
-    set edge_room  [expr {$rule(poly_contact_active) + $contact + $rule(mirror_poly)}]
-    set ptap_reach [expr {(250000 + $edge_room + 29) / ($edge_room + 30) - 30}]
-    set ptap_reach [expr {($ptap_reach + 4) / 5 * 5}]
+    # The p tap takes the column 0.30 um past pd_r and reaches into the pad
+    # room of the right edge. A strip of the source 100 nm wide stays n+ on
+    # its left, so that Magic's pSD does not bridge the 370 nm to the
+    # pull-ups' pSD. The tap stops 30 nm under the top edge and 105 nm
+    # before the right one, half a space from the next column's, so that its
+    # pSD grows to neither edge. Its contact sits 90 nm under the band's
+    # middle, clear of the mirrored row's.
+    set ptap_y0 [expr {$pdr_top + $rule(tap_gate)}]
+    set ptap_x0 [expr {$right_x + 100}]
+    set ptap_x1 [expr {$width - [half $rule(active_space)]}]
+    set ptap_pitch [expr {$ptap_x1 + 30 - $ptap_x0}]
 
     # --------------------------------------------------------------------------
     # Right pmos column: qb, pu_r and vdd bottom up. The q route crosses over
@@ -357,7 +361,8 @@ proc bitcell::build {sizes} {
                     [expr {$ax_l_y + 456}] \
                     [expr {$rpad_cut + 1055}] \
                     [expr {$axr_via + 650}] \
-                    [expr {$pdr_top + $rule(tap_gate) + 30 + $ptap_reach}] \
+                    [expr {$ptap_y0 + (250000 + $ptap_pitch - 1) / $ptap_pitch}] \
+                    [expr {$ptap_y0 + 90 + $contact + $rule(half_band) + $rule(mirror_metal1)}] \
                     [expr {$pdr_top + $extend + $band}]]
     set height [expr {([max {*}$terms] + 4) / 5 * 5}]
     set top_cut [expr {$height - $band + $inset}]
@@ -414,9 +419,12 @@ proc bitcell::build {sizes} {
         [expr {$rqb_cut - $inset}] [expr {$rqb_cut + $contact + $inset}] $right_width \
         [expr {$rqb_cut + $contact + $inset}] $pdr_top $pd_right_width \
         $pdr_top [expr {$pdr_top + $rule(poly_active)}] $pd_right_width \
-        [expr {$pdr_top + $rule(poly_active)}] [expr {$height - 30}] $right_width]
-    set ptap_y0 [expr {$height - $ptap_reach}]
-    rect psd [expr {$right_x + $right_width}] $ptap_y0 $width [expr {$height - 30}]
+        [expr {$pdr_top + $rule(poly_active)}] $ptap_y0 $right_width \
+        $ptap_y0 [expr {$height - 30}] [expr {$ptap_x0 - $right_x}]]
+    # the part beside the column starts 30 nm higher, where its grown pSD
+    # keeps 0.30 um from pd_r
+    rect psd $ptap_x0 $ptap_y0 [expr {$right_x + $right_width}] [expr {$height - 30}]
+    rect psd [expr {$right_x + $right_width}] [expr {$ptap_y0 + 30}] $ptap_x1 [expr {$height - 30}]
 
     rect nwell [expr {$pmos_left_x - $rule(nwell_active)}] 0 \
                [expr {$pmos_right_x + $pmos_width + $rule(nwell_active)}] $height
@@ -496,7 +504,7 @@ proc bitcell::build {sizes} {
     cut ndc $cut_x(left) $top_cut
     cut ndc $cut_x(left) $lq_cut
     cut ndc $cut_x(right) $rqb_cut
-    set ptap_cut [expr {$width - $rule(mirror_metal1) - $contact}]
+    set ptap_cut [expr {$ptap_x1 - $inset - $contact}]
     set ptap_cut_y [expr {$height - $rule(half_band) - $rule(mirror_metal1) - $contact}]
     cut psc $ptap_cut $ptap_cut_y
     cut nsc $cut_x(pleft) $tap_cut
@@ -637,12 +645,8 @@ proc bitcell::build {sizes} {
     label q  m1 $cut_x(left) $lq_cut [expr {$cut_x(left) + $contact}] [expr {$lq_cut + $contact}] 0
     label qb m1 $cut_x(right) $rqb_cut [expr {$cut_x(right) + $contact}] [expr {$rqb_cut + $contact}] 0
 
-    # Magic grows pSD 30 nm past the p tap, so the outline reaches that far
-    # beyond the right edge, where the tap meets the next column's.
-    set margin 30
-    return [dict create shapes $shapes labels $labels \
-                width [expr {$width + $margin}] height $height \
-                pitch_x $width pitch_y [expr {$height - $band}] margin $margin]
+    return [dict create shapes $shapes labels $labels width $width height $height \
+                pitch_x $width pitch_y [expr {$height - $band}]]
 }
 
 # Cell outline in um from the sizes: width, height and area
@@ -657,8 +661,7 @@ proc bitcell::outline {sizes} {
 # orientation} a cell, x and y in nm at the lower left corner of the placed
 # outline, orientations as in DEF. Odd rows are mirrored about the
 # horizontal axis and share the band of contacts at the edge, odd columns
-# about the vertical axis and abut. The outline of a mirrored column starts
-# a margin before its drawn edge, because the pSD margin turns with it.
+# about the vertical axis and abut.
 proc bitcell::placements {sizes rows columns} {
     foreach {name value} [list rows $rows columns $columns] {
         if {![string is digit -strict $value] || $value < 1} {
@@ -666,12 +669,11 @@ proc bitcell::placements {sizes rows columns} {
         }
     }
     set cell   [build $sizes]
-    set margin [dict get $cell margin]
     set placed {}
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
             set orientation [lindex {N FN FS S} [expr {($row % 2) * 2 + $column % 2}]]
-            set x [expr {$column * [dict get $cell pitch_x] - ($column % 2) * $margin}]
+            set x [expr {$column * [dict get $cell pitch_x]}]
             set y [expr {$row * [dict get $cell pitch_y]}]
             lappend placed [list $row $column $x $y $orientation]
         }
