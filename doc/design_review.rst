@@ -12,7 +12,7 @@ Design review of the 8T bitcell and DOE flow
 This table follows the findings DR-1 to DR-11 of "Design Review of the Sizing
 Flow and 8T Bitcell Plan", section 2, the cases of the second review of the
 plan, the cases of the review of the signed-off cell, the findings DR-19
-and DR-22 to DR-35 of the same review's sections 6 and 7, and DR-36 to DR-40
+and DR-22 to DR-35 of the same review's sections 6 and 7, and DR-36 to DR-41
 of its sections 8 and 9, and the findings of the review of commit fd2866d
 (section 8). Each row gives the failing case in short, its severity, what the project
 did about it, and the test or run that covers it. A row is open where that test
@@ -116,9 +116,13 @@ The findings are listed below in the order of the review.
    * - DR-9
      - Half ties on the cell edge fail Cnt.a and Cnt.c.
      - medium
-     - The cell draws a whole n tap in its pmos row and a whole p tap under its
-       read strip.
-     - ``signoff run``, drc item sram8t_cell. Open for the array's DRC.
+     - The cell draws a whole NWell tie with its own contact under the left
+       pull-up and a whole substrate tie with its own contact in the right
+       column past pd_r (datasheet, section 4). In the 2 x 2 tile the
+       substrate ties of mirrored rows overlap across the shared band with
+       their contacts 0.18 um apart, and the NWell ties keep 0.22 um apart.
+     - ``signoff run``, drc items sram8t_cell and sram8t_tile. Open for the
+       array's DRC.
    * - DR-10
      - Write margin with minimum devices is 13 to 20 mV above its limit.
      - medium
@@ -508,17 +512,21 @@ yet and stands under doe:pick:*.
        slow write row moved by up to 13 mV between schematic and extracted
        runs of one tree.
      - high
-     - Devices are never reordered to get a better draw, and the thin cell's
-       rows are decided by their own 40-sample runs on its extracted cell.
-       The write rows of the thin cell read 348.07 mV at tt and 292.55 mV at
-       ss and sf after extraction, against 332.0 and 277.4 mV in the
-       schematic runs of ``cells/sram8t/size_runs.tcl`` at the same sizes
-       (datasheet, section 3), so the draw moved them by 16.1 and 15.2 mV,
-       both upwards. The hold and read mismatch rows read 352.16 mV and
-       27.523 uA after extraction; their schematic figures at the 0.45 um
-       pull-up were not run in this work.
-     - ``signoff run signoff/sram8t.toml`` on the working tree of commit
-       807fbbf (datasheet, section 5).
+     - Devices are never reordered to get a better draw, and the cell's rows
+       are decided by their own 40-sample runs on its extracted cell. At the
+       committed sizes the mismatch rows read, schematic first and extracted
+       second, 355.05 and 354.21 mV for hold_snm_mismatch (tt, 125 C),
+       27.251 and 27.286 uA for read_current_mismatch (ss, 125 C), 332.04
+       and 349.96 mV for write_margin_mismatch (tt, -40 C), and 277.42 and
+       294.78 mV at ss and 287.73 and 304.97 mV at sf for
+       write_margin_mismatch_slow (-40 C), all at 1.08 V. The draw moved the
+       hold row by -0.84 mV, the read row by +0.035 uA and the three write
+       figures by +17.9, +17.4 and +17.2 mV, all upwards and by more than the
+       13 mV of the finding.
+     - ``signoff sim signoff/sram8t.toml BENCH --schematic --samples 40`` for
+       the benches hold, write and read, each row at its own corners and
+       conditions, and ``signoff run signoff/sram8t.toml``, both on the tree
+       of commit 8d37e27 (datasheet, section 5).
 
 The four mutants of DR-25 and the cases that now fail on them are listed
 below.

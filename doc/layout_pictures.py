@@ -10,8 +10,8 @@ kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.t
 
 # Pictures: GDS, PNG, size in pixels
 pictures = [
-    ("build/gds/sram8t_cell.gds", "doc/sram8t_cell.png", 800, 440),
-    ("build/gds/sram8t_tile.gds", "doc/sram8t_tile.png", 800, 400),
+    ("build/gds/sram8t_cell.gds", "doc/sram8t_cell.png", 800, 410),
+    ("build/gds/sram8t_tile.gds", "doc/sram8t_tile.png", 800, 380),
 ]
 
 for gds, png, width, height in pictures:

@@ -154,13 +154,24 @@ column (rd under ra), the left column (pd_l under ax_l), the two pull-ups in
 one NWell strip and the right column (ax_r under pd_r). One poly line, stepped
 up in the gap to the NWell, is the gate of rd, pd_l and pu_l, and a second
 one the gate of pu_r and pd_r. The pull-ups keep their 0.45 um length, so
-their gates are 0.45 um tall, and the pull-up columns with the NWell around
-them set the height. The cross coupling runs on Metal1, qb over pu_l and down
-the pu_r column, q over the top of pu_r. The rwl and wwl pads of ra and ax_l
-sit between the read and left columns, each beside a narrowed drain of the
-other column, and the ax_r pad at the right edge. The n tap is a contactless
-n+ region butted under the vdd contact of pu_l, and the p tap sits at the top
-right corner, butted to the source of pd_r, with its own contact.
+their gates are 0.45 um tall, and the left pull-up's column with the NWell
+around it sets the height. The cross coupling runs on Metal1. qb runs from
+the right pull-up's drain over pu_l to its pad in the left NWell gap, and q
+runs from the left pull-up's drain down its column and over the gate of pu_r
+to its pad in the right NWell gap. The rwl and wwl pads of ra and ax_l sit
+between the read and left columns, each beside a narrowed drain of the other
+column, and the ax_r pad at the right edge.
+
+The NWell tie is a 0.32 um n+ region with its own contact at the foot of the
+left pull-up's column, and the source of pu_l is butted to it without a
+contact of its own. The substrate tie is a p+ stretch of the right column
+that starts 0.30 um past the gate of pd_r and reaches into the room of the
+ax_r pad, tied to the source of pd_r through the silicide and with a contact
+of its own. It stops 30 nm under the top edge and 105 nm before the right
+edge, so that the pSD which Magic grows around it stays inside the outline. A
+strip of the source 100 nm wide stays n+ on its left, which keeps its pSD
+420 nm from that of the pull-ups, past the 370 nm over which Magic would
+bridge the two.
 
 The picture below is drawn by ``klayout -zz -r doc/layout_pictures.py`` from
 the GDS that ``make layout`` writes.
@@ -168,21 +179,52 @@ the GDS that ``make layout`` writes.
 .. image:: sram8t_cell.png
 
 The outline that ``signoff`` measures is the bounding box of the GDS,
-3.980 um by 2.150 um, 8.557 um2, 17 % under the old arrangement's 10.29 um2.
-``bitcell::outline`` in ``cells/sram8t/geometry.tcl`` computes the same box
-from the sizes, and ``tests/geometry.test`` compares the two at the committed
-sizes and four other size sets. The box includes 30 nm of pSD that Magic
-grows past the p tap at the right and top edges.
+3.950 um by 2.010 um, 7.940 um2. ``bitcell::outline`` in
+``cells/sram8t/geometry.tcl`` computes the same box from the sizes, and
+``tests/geometry.test`` compares the two at the committed sizes and four other
+size sets.
 
-The outline misses the goal of 5.0 um2 and the bound of 7.0 um2 of the
-thin-cell work order. The height is the pull-up column, 1.19 um of active
-from the vdd contact over the 0.45 um gate to the q contact, with 0.31 um of
-NWell above and below, 1.81 um, plus 0.3 um under pu_l for the n tap, whose
-pSD must stay 0.30 um from every pull-up gate (pSD.i). A tap beside the
-pull-ups instead would widen the NWell strip by at least as much. The width
-is five active columns, the two NWell gaps of 0.62 um and the end caps, about
-3.7 um, with 0.3 um more for the word-line pads between the read and left
-columns and at the right edge. Neither figure was cut further in this work.
+The work order "Thin-cell layout of sram8t_cell, with a mirrored 2 x 2 tile"
+bounds the outline at 7.0 um2, with a goal of 5.0 um2. The first thin cell
+was 3.980 um by 2.150 um, 8.557 um2. Three attempts brought it down, and each
+was kept only after a whole ``signoff run signoff/sram8t.toml`` of its tree
+with every bitcell row met after extraction, and after a run of ``tclsh
+cells/sram8t/box_runs.tcl`` with 40 or 60 draws found it clean at every point
+of the sizing box it drew. The attempts are listed below with what limited
+each.
+
+=======  ====================================  ==============  ===========================
+attempt  change                                outline         limit found
+=======  ====================================  ==============  ===========================
+1        NWell tie with its own contact and    3.980 x 2.040   the left pull-up's column
+         the source of pu_l butted to it, q    um, 8.119 um2   and the left column each
+         route over the gate of pu_r, the                      need 2.01 um, and Magic's
+         wwl pad and rwl via moved                             pSD grows 30 nm past the
+                                                               substrate tie at the top
+                                                               and right edges
+2        substrate tie's contact 90 nm under   3.980 x 2.010   pSD still grows 30 nm past
+         the band's middle, its p+ 30 nm       um, 8.000 um2   the tie at the right edge
+         under the top edge
+3        substrate tie in the right column,    3.950 x 2.010   the ax_r pad and the tie's
+         105 nm short of the right edge        um, 7.940 um2   0.25 um2 of pSD hold the
+                                                               right edge at 0.39 um
+=======  ====================================  ==============  ===========================
+
+The outlines are those of ``signoff run`` on the trees of commits 9a60f55,
+a3645b4 and 8d37e27. The bound of the work order is still missed, and the
+floorplan cannot meet it at the committed sizes. Bottom up, the left
+pull-up's column holds the NWell tie 0.26 um from the edge (0.24 um of NWell,
+raised so that the mirrored row's tie stays 0.21 um away), the tie with its
+contact, 0.32 um, 0.30 um of source that pSD needs around the gate (pSD.i),
+the 0.45 um gate, 0.07 um to the widened drain, the 0.30 um drain contact and
+0.31 um of NWell, 2.01 um in all. The left column needs the same height,
+because the rwl pad sits beside its drain. A tie beside the pull-ups must keep
+the same 0.30 um from their gates, which widens the NWell strip by 0.23 um or
+more and still leaves the cell 1.96 um tall. Across the cell, five active columns of 0.30 um, the two NWell gaps of
+0.62 um, the 0.24 um between the pull-ups that their end caps need, the end
+caps at both edges (0.27 um each) and one active space between the read and
+left columns come to 3.73 um. The floorplan therefore cannot come under
+7.5 um2, and the bound stands among the open items of section 11.
 
 The cell is drawn to abut mirrored about both axes. Rows share a band of
 0.30 um at the top and bottom edges, where the bit-line, vss and tie contacts
@@ -190,48 +232,63 @@ of mirrored neighbours fall on each other, and columns abut at the drawn
 edge. ``bitcell::placements SIZES ROWS COLUMNS`` gives the lower left corner
 of each placed outline and its orientation (N, FN, FS, S), and
 ``cells/sram8t/block.tcl`` places a block with it. The 2 x 2 tile
-sram8t_tile, 7.90 um by 3.94 um, is built by ``make layout`` and checked as a
+sram8t_tile, 7.90 um by 3.72 um, is built by ``make layout`` and checked as a
 second cell, with the LVS netlist of ``cells/sram8t/block_netlist.tcl``. Each
 column's vdd line is its own piece in the tile, listed as joined, since only
 the level above the block connects the columns' vdd lines.
 
 .. image:: sram8t_tile.png
 
-The generator was also built at the smallest and largest widths of the sizing
-study's box, with the lengths of ``sizes.tcl``, and checked by ``signoff run
-signoff/sram8t.toml --only drawn`` on a copy of commit c5558ad whose
-``sizes.tcl`` held those widths (``tests/cases/geometry/box_smallest.sizes``
-and ``box_largest.sizes``). The results are listed below.
+The generator must stay clean wherever the sizing step may pick, that is at
+every point of the 25 nm grid over the sizing study's box, with the lengths of
+``sizes.tcl``. ``tclsh cells/sram8t/box_runs.tcl`` builds both corners of the
+box and six points drawn on the grid with seed 21, each in a copy of the
+project with its own ``sizes.tcl``, checks each with ``signoff run
+signoff/sram8t.toml --only drawn`` and compares ``bitcell::outline`` with the
+bounding box of the GDS, and ``tests/box_runs.test`` checks its reading of the
+box, its draws and its verdicts. Its run on commit 342a7bb is listed below,
+with the widths in um.
 
-===============  =========================  ======  =====  ===========================
-widths           outline                    lvs     drc    detail
-===============  =========================  ======  =====  ===========================
-all 0.15 um      3.980 x 2.150 um, 8.557    pass    fail   pSD.d, 0.18 um from the p
-                 um2                                       tap's pSD to the narrow pd_r
-                                                           drain, cell and tile
-0.50, w_ax 0.25  5.180 x 2.150 um, 11.137   pass    pass
-                 um2
-===============  =========================  ======  =====  ===========================
+========  =====  =====  =====  =====  =====  ===============  ======  =====  =====
+point     w_pu   w_pd   w_ax   w_rd   w_ra   outline (um)     GDS     drc    lvs
+========  =====  =====  =====  =====  =====  ===============  ======  =====  =====
+smallest  0.150  0.150  0.150  0.150  0.150  3.950 x 2.040    same    pass   pass
+largest   0.500  0.500  0.250  0.500  0.500  5.150 x 2.010    same    pass   pass
+draw 1    0.425  0.475  0.225  0.200  0.350  4.830 x 2.040    same    pass   pass
+draw 2    0.500  0.225  0.175  0.375  0.150  4.705 x 2.040    same    pass   pass
+draw 3    0.475  0.300  0.225  0.175  0.175  4.600 x 2.040    same    pass   pass
+draw 4    0.175  0.200  0.150  0.300  0.425  4.105 x 2.040    same    pass   pass
+draw 5    0.300  0.275  0.200  0.425  0.150  4.355 x 2.040    same    pass   pass
+draw 6    0.475  0.400  0.225  0.400  0.175  4.800 x 2.010    same    pass   pass
+========  =====  =====  =====  =====  =====  ===============  ======  =====  =====
 
-The failure at the smallest widths is a product miss of the generator, not
-of the committed cell, whose pd_r is the full column width there.
+Every point passed, in the cell and in the tile. A run of the script with
+``-draws 40 -seed 7`` on the tree of commit 8d37e27, before its checks moved
+into procedures, passed at all 42 of its points as well. These runs cover
+points of the grid, not all 253,125 of them.
+
+In the first thin cell the source of pd_r kept the pull-down's width up to
+the substrate tie, whose pSD then came closer than 0.18 um to it wherever the
+pull-down was narrower than its 0.30 um column, and the smallest widths
+failed pSD.d. The source now widens 70 nm past the gate (commit bf4f709).
 
 5. Sign-off results
 ===================
 
 The figures of this section come from ``signoff run signoff/sram8t.toml`` on
-the working tree of commit 807fbbf, held to cores 3 and 4, beside the old
-arrangement's from the run named in section 1. The checks of the run are
-listed below.
+the tree of commit 8d37e27, held to cores 3 and 4, beside those of the first
+thin cell from the run of commit 807fbbf. The checks of the run are listed
+below.
 
 ==========  ======  =============================================================
 check       result  detail
 ==========  ======  =============================================================
 lock        pass    limits copy and pending list agree with the locked ones
 drc         pass    kit's KLayout deck, no violation in sram8t_cell or sram8t_tile
-lvs         pass    8 devices and 7 ports of the cell, 32 devices and 17 ports of
+lvs         pass    8 devices and 7 ports of the cell, 32 devices and 12 ports of
                     the tile, vdd of the tile joined
-pex         pass    both cells extracted, no resistance extracted
+pex         pass    both cells extracted, 6.016 fF of wiring in the cell, no
+                    resistance extracted
 rebuilt     pass    committed schematic equals the one make_schematic.tcl writes
 faults      pass    weak_pulldown caught by spec:hold_snm at 198.776 mV, the four
                     DOE faults by their tests
@@ -239,30 +296,33 @@ spec        open    every bitcell row met, array_pattern pending
 ==========  ======  =============================================================
 
 The binding rows of the bitcell are listed below with the worst value over
-their conditions on the extracted netlist, where it fell, and the margin to the
-limit, for the thin cell and the old arrangement.
+their conditions on the extracted netlist and the margin to the limit, for
+this cell and the first thin cell.
 
 ==========================  ================  ========  =======  ========  =======
-row                         limit             thin      margin   old       margin
+row                         limit             cell      margin   first     margin
+                                                                 thin
 ==========================  ================  ========  =======  ========  =======
-hold_snm                    at least 200 mV   356.99    156.99   357.0     157.0
-hold_snm_mismatch           at least 200 mV   352.16    152.16   358.4     158.4
-write_margin                at least 250 mV   363.59    113.59   363.6     113.6
-write_margin_mismatch       at least 250 mV   348.07    98.07    333.7     83.7
-write_margin_mismatch_slow  at least 250 mV   292.55    42.55    279.1     29.1
-read_current                at least 15 uA    31.885    16.885   31.89     16.89
-read_current_mismatch       at least 15 uA    27.523    12.523   26.53     11.53
-cell_area                   at most 12 um2    8.557     3.443    10.2906   1.7094
+hold_snm                    at least 200 mV   356.99    156.99   356.99    156.99
+hold_snm_mismatch           at least 200 mV   354.21    154.21   352.16    152.16
+write_margin                at least 250 mV   363.59    113.59   363.59    113.59
+write_margin_mismatch       at least 250 mV   349.96    99.96    348.07    98.07
+write_margin_mismatch_slow  at least 250 mV   294.78    44.78    292.55    42.55
+read_current                at least 15 uA    31.885    16.885   31.885    16.885
+read_current_mismatch       at least 15 uA    27.286    12.286   27.523    12.523
+cell_area                   at most 12 um2    7.9395    4.0605   8.557     3.443
 ==========================  ================  ========  =======  ========  =======
 
 Each row fell where it fell before: hold_snm at ff, 1.08 V, 125 C, the
 mismatch rows at tt and ss, 1.08 V, at -40 C for the write margin and 125 C
 for the hold margin and the read current. The mismatch rows give the mean
-minus 3 sigma of 40 fixed-seed samples. The nominal rows agree with the old
-cell within 0.01 mV and 0.01 uA, because the benches are DC and the devices
-are the same. The mismatch rows moved by -6.2 to +14.4 mV and +1.0 uA, since
-the extracted netlist of the new layout lists its devices in another order and
-so draws other samples. Standby leakage, a stretch row, is 29.449 pA.
+minus 3 sigma of 40 fixed-seed samples. The nominal rows are those of the
+first thin cell, because the benches are DC and the devices are the same.
+The mismatch rows moved by +1.9 to +2.2 mV and -0.24 uA, since the extracted
+netlist of the new layout lists its devices in another order and so draws
+other samples. The schematic figures of the mismatch rows beside the
+extracted ones are in the design review, DR-41. Standby leakage, a stretch
+row, is 29.449 pA.
 
 6. Half select
 ==============
@@ -462,10 +522,12 @@ The fault weak_pulldown draws pd_l 0.15 um wide and 40 um long in both the
 schematic and the layout generator of a copy. It is the weakest variant of the
 sweep in the design review that breaks the hold_snm row. In the thin cell the
 pull-down's gate runs along the left active column, so the generator draws the
-40 um device as a column 40 um tall and the copy's cell grows to 3.98 x 41.99
-um; the real cell is not changed. The run of section 5 caught it at
-198.776 mV at ff, 1.08 V and 125 C, 1.2 mV under the limit, as the old
-arrangement's run did. A single 0.15 x 35 um device still meets the row, at
+40 um device as a column 40 um tall and the copy's cell grows to 3.95 x 41.91
+um; the real cell is not changed. There the left column's q contact sits far
+above the pull-up's drain, and the q route runs up the pull-up's column to
+meet it. The run of section 5 caught the fault at 198.776 mV at ff, 1.08 V and
+125 C, 1.2 mV under the limit, as the runs of the first thin cell and the old
+arrangement did. A single 0.15 x 35 um device still meets the row, at
 203.8 mV in the sweep.
 
 The fault flip_coefficient_sign negates one fitted coefficient in the DOE
@@ -493,6 +555,12 @@ The items below are not built yet and stand in ``signoff/pending``.
 - Accepted models of the SNM figure and the leakage in the sizing study, and
   of the leakage at the design point (section 9).
 - The CACE datasheet, the project's own rule scripts and the crossing runs.
+
+The outline bound of 7.0 um2 of the thin-cell work order is missed, at
+7.940 um2 after three attempts (section 4). It is not listed in
+``signoff/pending``, because the locked form of that list takes no new row
+but one for a fault of the sign-off tool, and the cell_area row of the
+specification, at most 12 um2, is met.
 
 12. CI time
 ===========
