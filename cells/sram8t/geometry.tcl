@@ -273,8 +273,7 @@ proc bitcell::build {sizes} {
     set qb_route  [expr {$tap_via + $long + $m1s}]
 
     # --------------------------------------------------------------------------
-    # Right column: wblb, ax_r, qb, pd_r and vss bottom up, the p tap beside
-    # the source in the top band
+    # Right column: wblb, ax_r, qb, pd_r, its source and the p tap bottom up
     # --------------------------------------------------------------------------
     set ax_right_gap [gate_gap $w_ax $right_width]
     set pdr_gap      [gate_gap $pd_right_width $right_width]
