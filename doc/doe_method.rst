@@ -188,7 +188,7 @@ each of the eight devices
 ===========================  ==================  =========================
 
 At the widest corner of this box the outline from ``bitcell::outline`` is
-5.180 x 2.150 um, 11.14 um2, within the specification's 12 um2 cell area.
+5.150 x 2.010 um, 10.35 um2, within the specification's 12 um2 cell area.
 Section 19.1 gives the reasons for the two upper bounds.
 
 ``studies/sram8t_point.tcl`` names the five widths with ``design`` and varies
@@ -755,7 +755,7 @@ both studies and the analysis.
 The widths run from 0.15 um to 0.50 um, except the access width, which ends at
 0.25 um. The box was set on the wide cell of commit b355920, whose outline at
 the widest corner was 11.76 um2 and would have reached 12.00 um2 at 0.52 um.
-The thin cell gives 11.14 um2 there, and its generator refuses a width past
+The thin cell gives 10.35 um2 there, and its generator refuses a width past
 the box. The access bound comes from the plans of
 ``studies/half_select.tcl``. With a 0.15 um pull-down and no local offsets,
 half select holds at every corner, 1.08 and 1.32 V, -40 and 125 C for access

@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 # The widths run from the kit's 0.15 um minimum. The box was set on the wide
 # cell, where bitcell::outline gave 11.76 um2 at its widest corner against
-# the specification's 12 um2 cell_area. The thin cell gives 5.180 x 2.150 um
-# (11.14 um2) there, and its generator refuses a width past the box.
+# the specification's 12 um2 cell_area. The thin cell gives 5.150 x 2.010 um
+# (10.35 um2) there, and its generator refuses a width past the box.
 #
 # The access bound comes from the plans of studies/half_select.tcl, whose
 # worst case is the narrowest pull-down, 0.15 um. Without local offsets, half
