@@ -673,10 +673,10 @@ step of ``.ci/run``. The rows are listed below.
      - ``make test``, doe_pick.test search_known_least_area,
        search_unequal_area_*, search_equal_area_* in both orders,
        search_just_past_guard, search_just_inside_guard, search_limit_* and
-       run_rounds_out_sizes_kept. In ``make doe`` on a clean clone of commit
-       232e971 the step took 119.0 s for the 253,125 outlines, 102 area
-       classes, and judged 4,870 candidates of five classes in 156.2 s
-       (method note, section 24).
+       run_rounds_out_sizes_kept. ``doe pick`` on the thin cell of commit
+       473b8e8 took 114.7 s for the 253,125 outlines, 203 area classes, and
+       judged 4,005 candidates of 14 classes in 130.0 s (method note,
+       section 24).
 
 8. Findings of the review after the analysis studies
 ====================================================

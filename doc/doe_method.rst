@@ -1349,15 +1349,18 @@ when a candidate is taken, ``PICK OPEN`` when none is and the pending row
 ``doe:pick`` gives the best least margin, and ``PICK FAIL`` otherwise, with
 exit 1 on FAIL.
 
-The figures below come from ``make doe`` on a clean clone of commit 232e971,
-run with an empty HOME on six workers while other jobs shared the cores,
-which ended in ``PICK OPEN`` after 21 min 18 s for the whole job. The
-outline took 119.0 s for the 253,125 candidates, 102 area classes, and the
-search judged 4,870 candidates of the five least classes in 156.2 s. None is
-feasible. The check of the table's own widths took 346.7 s, its
-design-point plans resuming from the tables that the same job had just run.
-A run of the step alone on the tables of ``make doe`` on a clean clone of
-commit 63862a7 gave the same figures. The table's widths and the best of the
+The figures below come from ``doe pick studies/sram8t.tcl`` on six workers in
+a clean clone of commit 473b8e8, whose thin cell is the one of section 4 of
+the datasheet, on the sizing and design-point run tables of ``make doe`` on a
+clean clone of commit 232e971, and it ended in ``PICK OPEN`` after 10 min
+1 s. The outline took 114.7 s for the 253,125 candidates, 203 area classes,
+and the search judged 4,005 candidates of the 14 least classes in 130.0 s.
+None is feasible. The check of the table's own widths ran 650 ngspice runs
+in 354.4 s, its design-point plans resuming from the tables of ``make doe``.
+``make doe`` on the clean clone of commit 232e971, with the cell drawn before
+the last three outline attempts, ended the same way after 21 min 18 s for
+the whole job, with 102 area classes and 4,870 candidates of the five least
+judged, and the same best candidate. The table's widths and the best of the
 infeasible candidates are listed below, in mV and uA.
 
 ==========================  =========  =========  ======  ======  ==========
@@ -1366,32 +1369,32 @@ row                         kept:      kept:      best:   best:   bound
 ==========================  =========  =========  ======  ======  ==========
 hold_snm                    design     317.2,     design          200
                             point      357.0      point
-hold_snm_mismatch           design     352.2      design          200
+hold_snm_mismatch           design     354.2      design          200
                             point                 point
 write_margin                352.0      288.6,     361.4   75.0    250
                                        363.6
-write_margin_mismatch       326.8      348.1      336.1   31.5    250
-write_margin_mismatch_slow  274.6      292.6      285.1   -20.4   250
+write_margin_mismatch       326.8      350.0      336.1   31.5    250
+write_margin_mismatch_slow  274.6      294.8      285.1   -20.4   250
 read_current                31.85      27.50,     22.93   2.6     15
                                        31.89
-read_current_mismatch       28.16      27.52      20.08   -0.96   15
+read_current_mismatch       28.16      27.29      20.08   -0.96   15
 ==========================  =========  =========  ======  ======  ==========
 
 The kept widths are w_pu 0.15, w_pd 0.30, w_ax 0.15, w_rd 0.30 and w_ra 0.30
-um, and the best candidate w_pu 0.15, w_pd 0.15, w_ax 0.25, w_rd 0.15 and
-w_ra 0.15 um, both at 8.557 um2, the least outline of the grid. A simulated
-figure with two values gives the design-point worst case over the 3 sigma
-sphere first and the sign-off figure second. The best candidate's margins are
-in the unit after the largest held-out error and the guard band. Its least
-margin is -8.1 %, where the slow write row is predicted at 285.1 mV, less
-36.3 mV of held-out error and a 19.1 mV guard band against 250 mV, and the
-mismatch read current binds too. The sizing-study models lie within their
-held-out errors of the simulations, 274.6 mV against 292.6 mV on the slow
-write row at the kept widths, but those errors are wider than the rows leave,
-so no candidate of the judged classes is feasible. Larger area does not
-help the slow write row, whose predicted worst case falls as w_pu or w_pd
-grows. No candidate is taken, the sizes table keeps its widths, and the row
-doe:pick gives the best least margin.
+um at 7.939 um2, the least outline of the grid, and the best candidate w_pu
+0.15, w_pd 0.15, w_ax 0.25, w_rd 0.15 and w_ra 0.15 um at 8.058 um2. A
+simulated figure with two values gives the design-point worst case over the
+3 sigma sphere first and the sign-off figure second. The best candidate's
+margins are in the unit after the largest held-out error and the guard band.
+Its least margin is -8.1 %, where the slow write row is predicted at
+285.1 mV, less 36.3 mV of held-out error and a 19.1 mV guard band against
+250 mV, and the mismatch read current binds too. The sizing-study models lie
+within their held-out errors of the simulations, 274.6 mV against 294.8 mV
+on the slow write row at the kept widths, but those errors are wider than the
+rows leave, so no candidate of the judged classes is feasible. Larger area
+does not help the slow write row, whose predicted worst case falls as w_pu or
+w_pd grows. No candidate is taken, the sizes table keeps its widths, and the
+row doe:pick gives the best least margin.
 
 25. Tests
 =========

@@ -74,17 +74,17 @@ ra      sg13_lv_nmos  rwl     rbl    rmid    0.30 x  read access
 
 The DOE tool's sizing step, the last part of ``make doe``, searches a 25 nm
 grid of the sizing study's width box for the least outline at which the
-sizing study's models hold every binding row. In ``make doe`` on a clean
-clone of commit 232e971 it judged 4,870 candidates of the five least area
-classes and found
-none feasible, because the models' largest held-out errors, 36.3 mV for the
-write margin and 5.33 uA for the read current, take more than the mismatch
-rows leave. Its best candidate has a least margin of -8.1 %, on the slow
-write row and the mismatch read current. The sizes below therefore stay
-those chosen by hand, whose outline is already the least of the grid, and
-the step stands in ``signoff/pending`` as doe:pick. The method note, section
-24, sets the step's predicted worst cases beside the simulated ones at these
-sizes.
+sizing study's models hold every binding row. Run as ``doe pick
+studies/sram8t.tcl`` on the thin cell of commit 473b8e8, on the run tables of
+``make doe`` on a clean clone of commit 232e971, it judged 4,005 candidates of
+the 14 least area classes and found none feasible, because the models'
+largest held-out errors, 36.3 mV for the write margin and 5.33 uA for the
+read current, take more than the mismatch rows leave. Its best candidate has
+a least margin of -8.1 %, on the slow write row and the mismatch read
+current. The sizes below therefore stay those chosen by hand, whose outline,
+7.939 um2, is already the least of the grid, and the step stands in
+``signoff/pending`` as doe:pick. The method note, section 24, sets the step's
+predicted worst cases beside the simulated ones at these sizes.
 
 The sizes were chosen by hand from the runs of ``tclsh
 cells/sram8t/size_runs.tcl``, which runs the four benches with ``signoff sim
