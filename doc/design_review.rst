@@ -526,7 +526,13 @@ yet and stands under doe:pick:*.
      - ``signoff sim signoff/sram8t.toml BENCH --schematic --samples 40`` for
        the benches hold, write and read, each row at its own corners and
        conditions, and ``signoff run signoff/sram8t.toml``, both on the tree
-       of commit 8d37e27 (datasheet, section 5).
+       of commit 8d37e27 (datasheet, section 5). In the sizing step a
+       mismatch row's guard band of 0.75 of its sigma and a candidate's own
+       sign-off run are covered by ``make test``, doe_pick.test
+       search_just_past_guard, search_just_inside_guard and
+       rounds_guard_grows, and the step's check of the kept widths read the
+       rows from ``signoff run --only spec`` on their extracted cell (method
+       note, section 24).
 
 The four mutants of DR-25 and the cases that now fail on them are listed
 below.
