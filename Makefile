@@ -76,7 +76,7 @@ build/benches/read_time.sp: benches/pattern_deck.tcl
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: build/mag/sram8t_cell.mag build/mag/sram8t_tile.mag
+layout: build/mag/sram8t_cell.mag build/mag/sram8t_tile.mag build/mag/sram8t_array.mag
 
 build/mag/sram8t_cell.mag: $(CELL)/layout.tcl $(CELL)/geometry.tcl $(CELL)/sizes.tcl
 	rm -f $@ build/gds/sram8t_cell.gds
@@ -88,6 +88,13 @@ build/mag/sram8t_tile.mag: $(CELL)/block.tcl $(CELL)/block_netlist.tcl build/mag
 	rm -f $@ build/gds/sram8t_tile.gds
 	BLOCK_NAME=sram8t_tile BLOCK_ROWS=2 BLOCK_COLUMNS=2 $(MAGIC) $(CELL)/block.tcl
 	test -s $@ && test -s build/gds/sram8t_tile.gds
+
+# 8 x 8 cells placed by block.tcl, with a vdd strap below row 0
+build/mag/sram8t_array.mag: $(ARRAY)/layout.tcl $(CELL)/block.tcl $(CELL)/block_netlist.tcl \
+                            build/mag/sram8t_cell.mag
+	rm -f $@ build/gds/sram8t_array.gds
+	$(MAGIC) $(ARRAY)/layout.tcl
+	test -s $@ && test -s build/gds/sram8t_array.gds
 
 # ------------------------------------------------------------------------------
 # DOE study of the bitcell

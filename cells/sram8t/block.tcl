@@ -8,6 +8,7 @@
 set here [file dirname [file normalize [info script]]]
 set sizes_file [expr {[info exists env(SRAM8T_SIZES)] ? $env(SRAM8T_SIZES) : "$here/sizes.tcl"}]
 source $here/geometry.tcl
+source $here/block_netlist.tcl
 
 proc setting {name} {
     global env
@@ -32,6 +33,43 @@ proc placed_rect {rect x y orientation width height} {
         lassign [list [expr {$height - $y1}] [expr {$height - $y0}]] y0 y1
     }
     return [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+}
+
+# Port pieces on metal, {port layer rect} each: word lines of each row from its
+# first cell, bit lines of each column from its first cell, vdd of every
+# column and one vss
+proc port_shapes {cell drawn width height} {
+    set ports {}
+    foreach entry $drawn {
+        lassign $entry row column x y orientation
+        foreach label [dict get $cell labels] {
+            lassign $label port layer x0 y0 x1 y1 is_port
+            if {!$is_port} {
+                continue
+            }
+            set rect [placed_rect [list $x0 $y0 $x1 $y1] $x $y $orientation $width $height]
+            if {$port in {wwl rwl} && $column == 0} {
+                lappend ports "$port\[$row\]" $layer $rect
+            } elseif {$port in {wbl wblb rbl} && $row == 0} {
+                lappend ports "$port\[$column\]" $layer $rect
+            } elseif {$port eq "vdd" && $row == 0} {
+                lappend ports vdd $layer $rect
+            } elseif {$port eq "vss" && $row == 0 && $column == 0} {
+                lappend ports vss $layer $rect
+            }
+        }
+    }
+    return $ports
+}
+
+# Ports numbered in the order of block_netlist.tcl
+proc label_ports {ports order} {
+    foreach {port layer rect} $ports {
+        place_box {*}$rect
+        paint $layer
+        label $port c $layer
+        port make [expr {[lsearch -exact $order $port] + 1}]
+    }
 }
 
 set name    [setting BLOCK_NAME]
@@ -89,40 +127,15 @@ foreach entry $drawn {
 }
 
 # ------------------------------------------------------------------------------
-# Ports on metal: word lines of each row from its first cell, bit lines of
-# each column from its first cell, vdd of every column and one vss
+# Ports
 # ------------------------------------------------------------------------------
 
-set ports {}
-foreach entry $drawn {
-    lassign $entry row column x y orientation
-    foreach label [dict get $cell labels] {
-        lassign $label port layer x0 y0 x1 y1 is_port
-        if {!$is_port} {
-            continue
-        }
-        set rect [placed_rect [list $x0 $y0 $x1 $y1] $x $y $orientation $width $height]
-        if {$port in {wwl rwl} && $column == 0} {
-            lappend ports "$port\[$row\]" $layer $rect
-        } elseif {$port in {wbl wblb rbl} && $row == 0} {
-            lappend ports "$port\[$column\]" $layer $rect
-        } elseif {$port eq "vdd" && $row == 0} {
-            lappend ports vdd $layer $rect
-        } elseif {$port eq "vss" && $row == 0 && $column == 0} {
-            lappend ports vss $layer $rect
-        }
-    }
+# A script that sources this one with block_open set labels and writes the
+# block itself.
+if {[info exists block_open]} {
+    return
 }
-
-# Ports numbered in the order of block_netlist.tcl
-source $here/block_netlist.tcl
-set order [block_ports $rows $columns]
-foreach {port layer rect} $ports {
-    place_box {*}$rect
-    paint $layer
-    label $port c $layer
-    port make [expr {[lsearch -exact $order $port] + 1}]
-}
+label_ports [port_shapes $cell $drawn $width $height] [block_ports $rows $columns]
 
 # ------------------------------------------------------------------------------
 # Write
