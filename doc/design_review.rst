@@ -13,7 +13,7 @@ This table follows the findings DR-1 to DR-11 of "Design Review of the Sizing
 Flow and 8T Bitcell Plan", section 2, the cases of the second review of the
 plan, the cases of the review of the signed-off cell, the findings DR-19
 and DR-22 to DR-35 of the same review's sections 6 and 7, and DR-36 to DR-40
-of its sections 8 and 9, and the findings of the review of commit fd2866d
+to DR-44 of its sections 8 and 9, and the findings of the review of commit fd2866d
 (section 8). Each row gives the failing case in short, its severity, what the project
 did about it, and the test or run that covers it. A row is open where that test
 or run does not exist yet. Runs named as ``signoff run`` are the whole run of
@@ -109,16 +109,19 @@ The findings are listed below in the order of the review.
      - A limits copy with extra rows breaks the lock, and an unbuilt array
        fails its rows.
      - medium
-     - The limits file is an exact copy, the project's rows stand in
-       ``signoff/sram8t.toml``, the array is listed with an empty layout and
-       the locked row sram8t:* is narrowed to the array's pattern row.
+     - The limits file is an exact copy, and the project's rows stand in
+       ``signoff/sram8t.toml``. The array was listed with an empty layout and
+       the locked row sram8t:* narrowed to the array's pattern row until the
+       array was drawn. That row is dropped, since the pattern row is met
+       after extraction.
      - ``signoff run``, lock and spec items.
    * - DR-9
      - Half ties on the cell edge fail Cnt.a and Cnt.c.
      - medium
      - The cell draws a whole n tap in its pmos row and a whole p tap under its
        read strip.
-     - ``signoff run``, drc item sram8t_cell. Open for the array's DRC.
+     - ``signoff run``, drc items sram8t_cell, sram8t_tile and
+       sram8t_array.
    * - DR-10
      - Write margin with minimum devices is 13 to 20 mV above its limit.
      - medium
@@ -134,8 +137,12 @@ The findings are listed below in the order of the review.
      - The pattern transient and a fault that runs the whole test command
        overrun the CI budget.
      - low
-     - The CI job prints the time of each step, and the datasheet records it.
-     - open for the pattern transient, which comes with the array.
+     - The CI job prints the time of each step, and the datasheet records it
+       with the pattern transient's time at each corner. The array's fault
+       runs the pattern bench at tt alone.
+     - ``.ci/run`` on a clean clone of commit cdd3206, 1349 s in all on two
+       cores, 1013 s of it in the signoff step (datasheet, sections 11.2
+       and 13).
 
 3. Cases of the second review
 =============================
@@ -178,9 +185,16 @@ checked against what exists.
      - The short pattern sequence proves only one write direction per cell and
        misses the read-bitline leakage of the diagonal.
      - high
-     - The array is not built yet. Its pattern bench is to run the whole
-       sequence of five patterns at all five corners.
-     - open, pending row sram8t:spec:array_pattern.
+     - The short form that ``signoff`` runs writes and reads a diagonal of
+       ones on a background of zeros, which turns the other read drivers on,
+       its inverse and the diagonal again (DR-44). Every cell is written both
+       ways, and each one of the diagonal is read beside seven conducting read
+       stacks on its read bitline. The whole sequence of five patterns ran
+       once outside CI at all five corners on the extracted array with no
+       error (datasheet, section 11.2).
+     - ``signoff run``, spec item array_pattern, 0 errors at all five corners
+       on the extracted array, and faults item swapped_read_wordlines, which
+       the diagonal catches with 12 errors at tt.
    * - 3
      - A model whose sigma is 0.82 of the true one passes the spread check and
        can quote array yield 20 times too high.
@@ -559,8 +573,8 @@ that had the target's name and to report success. It now refuses such a path
 
 Section 8 of "Design Review of the Sizing Flow and 8T Bitcell Plan" gives the
 findings on the sensitivity, Monte Carlo and worst-case studies at the design
-point, and its section 9 the finding DR-40 of the review of the sampling work
-order. The figures below come from ``make doe`` on a clean clone of commit
+point, and its section 9 the findings DR-40 and DR-42 to DR-44 of the review of
+the sampling, layout, sizing and array work orders. The figures below come from ``make doe`` on a clean clone of commit
 63862a7, run with an empty HOME on six workers, and from the ``make compare``
 step of ``.ci/run``. The rows are listed below.
 
@@ -669,6 +683,18 @@ step of ``.ci/run``. The rows are listed below.
        232e971 the step took 119.0 s for the 253,125 outlines, 102 area
        classes, and judged 4,870 candidates of five classes in 156.2 s
        (method note, section 24).
+   * - DR-44
+     - The plan's short pattern form, the checkerboard and its inverse, flips
+       each cell one way only and never reads a cell beside seven conducting
+       read stacks, and the whole sequence would take CI to about 55 minutes.
+     - high, as case 2
+     - The short form writes and reads a diagonal on the background that turns
+       the other read drivers on, its inverse and the diagonal again, 97 ns
+       and 192 bits. The fault swapped_read_wordlines runs the bench at tt
+       alone through ``signoff sim`` on the extracted array of its copy.
+     - ``signoff run``, spec item array_pattern at all five corners on the
+       extracted array, and faults item swapped_read_wordlines. ``.ci/run`` on
+       a clean clone of commit cdd3206 took 1349 s (datasheet, section 13).
 
 8. Findings of the review after the analysis studies
 ====================================================

@@ -19,7 +19,8 @@ rules.
 All figures below come from one ``signoff run signoff/sram8t.toml`` made by
 ``.ci/run`` on a clean clone of commit 7b1ede8 on 2026-12-25, on two cores,
 unless a section names another run. That run ended in SIGNOFF OPEN, with the
-8x8 array as its only open item.
+8x8 array as its only open item. The first whole run with the array drawn,
+named in section 11.2, ended in SIGNOFF PASS.
 
 2. Ports
 ========
@@ -278,6 +279,29 @@ are the same. The mismatch rows moved by -6.2 to +14.4 mV and +1.0 uA, since
 the extracted netlist of the new layout lists its devices in another order and
 so draws other samples. Standby leakage, a stretch row, is 29.449 pA.
 
+The first whole run with the array drawn, on the tree of commit cdd3206
+(section 11.2), gave each bitcell row of the table above the same value and
+took 923 s on two cores. Its checks are listed below.
+
+==========  ======  =============================================================
+check       result  detail
+==========  ======  =============================================================
+lock        pass    limits copy and pending list agree with the locked ones
+drc         pass    kit's KLayout deck, no violation in sram8t_cell, sram8t_tile
+                    or sram8t_array
+lvs         pass    8 devices and 7 ports of the cell, 32 devices and 12 ports of
+                    the tile with its vdd joined, 512 devices and 42 ports of the
+                    array
+pex         pass    6.122, 23.33 and 358.4 fF of wiring in the cell, the tile and
+                    the array, no resistance extracted
+rebuilt     pass    committed schematic and pattern decks equal the ones built
+faults      pass    weak_pulldown caught by spec:hold_snm at 198.776 mV,
+                    swapped_read_wordlines by the pattern bench at tt, the five
+                    DOE faults by their tests
+spec        pass    every row met, array_pattern with 0 errors at all five
+                    corners, in 570 s
+==========  ======  =============================================================
+
 6. Half select
 ==============
 
@@ -499,25 +523,65 @@ trust_region_product`` and passed all five faults.
 
 sram8t_array is 8 rows by 8 columns of sram8t_cell with no periphery. Each
 row shares its write and read wordlines and each column its three bitlines.
-Its LVS netlist of 64 instances, ``Xcell_ROW_COLUMN``, is typed out by
+``make layout`` builds it with ``cells/sram8t_array/layout.tcl``, which places
+the 64 cells through the block script of the cell, and its LVS netlist of 64
+instances, ``Xcell_ROW_COLUMN``, is typed out by
 ``cells/sram8t_array/netlist.tcl`` through the block netlist script of the
-cell. The layout is not drawn yet, so every figure of this section is from the
-schematic netlist, with the cell's schematic in each of the 64 instances and
-no wiring parasitics.
+cell. Sections 11.2 and 11.3 give each figure after extraction beside the
+earlier one from the schematic netlist, which has the cell's schematic in each
+of the 64 instances and no wiring parasitics.
 
-The ports are listed below in the order of the netlist's subcircuit.
+The ports are listed below in the order of the netlist's subcircuit. Each
+wordline is labelled on its row's Metal3 track in column 0, and each bitline
+on its Metal2 line in row 0.
 
-==========  =========  ================================================
-port        direction  function
-==========  =========  ================================================
-wwl[0..7]   input      write wordline of rows 0 to 7
-rwl[0..7]   input      read wordline of rows 0 to 7
-wbl[0..7]   inout      write bitline of columns 0 to 7, true side
-wblb[0..7]  inout      write bitline of columns 0 to 7, complement side
-rbl[0..7]   inout      read bitline of columns 0 to 7, precharged to VDD
-vdd         inout      supply
-vss         inout      ground
-==========  =========  ================================================
+==========  =========  ======================  ================================
+port        direction  layout                  function
+==========  =========  ======================  ================================
+wwl[0..7]   input      Metal3, full width      write wordline of rows 0 to 7
+rwl[0..7]   input      Metal3, full width      read wordline of rows 0 to 7
+wbl[0..7]   inout      Metal2, full height     write bitline of columns 0 to
+                                               7, true side
+wblb[0..7]  inout      Metal2, full height     write bitline of columns 0 to
+                                               7, complement side
+rbl[0..7]   inout      Metal2, full height     read bitline of columns 0 to 7,
+                                               precharged to VDD
+vdd         inout      Metal3, strap below     supply
+                       row 0
+vss         inout      Metal2, full height     ground, labelled in column 0
+==========  =========  ======================  ================================
+
+The cells are placed as ``bitcell::placements`` gives them. Rows are mirrored
+about the horizontal axis and share the contact bands at their edges, and
+columns are mirrored about the vertical axis and abut at the drawn edge. The
+array is 31.60 um by 15.36 um, 485.38 um2, of which the strap takes the lowest
+0.50 um.
+
+Each column's vdd line is a piece of its own in the cell, so the array joins
+the eight lines itself. A Metal3 strap 0.29 um wide runs below row 0, and each
+vdd line reaches it through a Metal2 stub and a Via2 whose pad keeps a Metal2
+space below the ends of the other lines. The array then has one vdd net, a
+macro feeds it at one port, and LVS of the array checks the join, where the
+tile leaves its pieces to the level above as joined. The strap lies outside
+the cells and takes the position of each vdd line from the generator's labels,
+so it follows whatever outline the generator draws, and the script stops
+when a vdd line does not reach the bottom edge on Metal2. vss needs no strap,
+because each cell's Metal3 vss track runs its full width along the top band,
+so the tracks of a row meet and join the columns' vss lines.
+
+The array was also built at the smallest and largest widths of the sizing
+study's box, as the cell was in section 4, and checked by ``signoff run
+signoff/sram8t.toml --only drawn`` on copies of commit cdd3206 whose
+``sizes.tcl`` held those widths. At the largest the array grew to 632.83 um2
+and passed DRC and LVS, with the strap on the moved vdd lines. At the
+smallest LVS passed, and DRC found the cell's pSD.d miss of section 4 once in
+each of the 64 cells and nothing else.
+
+The picture below is drawn by ``klayout -zz -r doc/layout_pictures.py`` from
+the GDS that ``make layout`` writes, without labels. The strap is the line
+along the bottom edge.
+
+.. image:: sram8t_array.png
 
 11.1 Pattern bench
 ------------------
@@ -592,80 +656,135 @@ planned stops the script with a message, and no figure is printed.
 11.2 Results
 ------------
 
-The short form gave the figures below at each corner on the schematic array,
-from ``signoff sim signoff/sram8t.toml pattern --schematic --corner C`` at
-commit dacc402, each corner run alone on two cores held with ``taskset``.
-The full form gave the figures of the last two columns, from ``signoff sim
-signoff/sram8t_second.toml pattern_full --schematic`` at the same commit.
+The short form gave the figures below at each corner on the extracted array,
+in the spec check of a whole ``signoff run signoff/sram8t.toml`` on the tree of
+commit cdd3206, held to two cores with ``taskset``, which ended in SIGNOFF
+PASS. The full form gave the figures of the last two columns on the extracted
+array too, from ``signoff sim signoff/sram8t_second.toml pattern_full`` on the
+same tree, outside CI, in 848 s for all five corners, two at a time on two
+cores. The netlist is Magic's extraction with the wiring capacitance,
+358.4 fF over the array, and no wiring resistance.
 
-======  ======  =====  ======  =========  ========  ======  =========
-corner  VDD     temp   errors  tread      run time  full    full
-        (V)     (C)            (ns)       (s)       errors  tread (ns)
-======  ======  =====  ======  =========  ========  ======  =========
-tt      1.20    27     0       0.0909     170       0       0.0914
-ss      1.08    125    0       0.1562     194       0       0.1570
-ff      1.32    -40    0       0.0582     175       0       0.0585
-sf      1.08    -40    0       0.1305     164       0       0.1310
-fs      1.32    125    0       0.0769     171       0       0.0773
-======  ======  =====  ======  =========  ========  ======  =========
+======  ======  =====  ======  =========  ======  ==========
+corner  VDD     temp   errors  tread      full    full
+        (V)     (C)            (ns)       errors  tread (ns)
+======  ======  =====  ======  =========  ======  ==========
+tt      1.20    27     0       0.1917     0       0.1919
+ss      1.08    125    0       0.3335     0       0.3337
+ff      1.32    -40    0       0.1217     0       0.1219
+sf      1.08    -40    0       0.2758     0       0.2759
+fs      1.32    125    0       0.1647     0       0.1649
+======  ======  =====  ======  =========  ======  ==========
 
-The wordline crosses half the supply 0.45 ns into a read at ss, so the strobe
-at 1.325 ns comes 0.72 ns after the slowest read there. The five corners took
-874 s in a row, while other jobs kept the machine's load at 4 to 6 of its 8
-cores. An earlier round on the same circuit, at commit e4e0a44, took 145, 163,
-155, 160 and 171 s. ``signoff`` runs two corners at a time on two cores. A
-whole ``signoff run signoff/sram8t.toml`` at commit f0aa090, held to two
-cores, took 764 s, 720 s of it in the spec check with the pattern row on the
-schematic array, where the run of section 13 took 167 s in all. The short form
-thus adds about 10 minutes to CI, within the 21 minutes that
-"Design-of-Experiments Sizing Flow and Dual-Port 8T Bitcell on SG13G2",
-section 9, allows, so the cycle time and the simulation step were left as
-they are. The full form took 879 s for all five corners, two at a time on two
-cores.
+The earlier figures of the schematic array, which are schematic-level, are
+listed below. They come from ``signoff sim signoff/sram8t.toml pattern
+--schematic --corner C`` at commit dacc402, each corner run alone on two cores
+held with ``taskset``, and from ``signoff sim signoff/sram8t_second.toml
+pattern_full --schematic`` at the same commit.
 
-The read time was compared once with a second simulation. The deck
+======  ======  =========  ========  ======  ==========
+corner  errors  tread      run time  full    full
+                (ns)       (s)       errors  tread (ns)
+======  ======  =========  ========  ======  ==========
+tt      0       0.0909     170       0       0.0914
+ss      0       0.1562     194       0       0.1570
+ff      0       0.0582     175       0       0.0585
+sf      0       0.1305     164       0       0.1310
+fs      0       0.0769     171       0       0.0773
+======  ======  =========  ========  ======  ==========
+
+Extraction about doubles the read time. The extracted netlist gives the lines
+their wiring, 6.9 fF on rbl[0] and 9.7 fF on rwl[3], and each device its
+drawn drain and source areas, which the schematic netlist does not give. At
+ss the read wordline crosses half the supply at most 0.475 ns into a read,
+against 0.45 ns on the schematic, so the strobe at 1.325 ns comes 0.52 ns
+after the slowest read, where it came 0.72 ns after on the schematic. The
+read bitlines have no keeper, so a bitline that reads a 1 floats from the end
+of precharge to the strobe. In the diagonal the seven other cells of its
+column hold 0 and have their read drivers on, and each such read still kept
+its sense output within 10 % of ground at the strobe at every corner. The
+cycle time and the strobe were therefore left as they are.
+
+The row runs on the extraction without wiring resistance, which is
+``signoff``'s default. An extraction with it (``parasitics = "rc"``) of the
+layout of commit d2b8932 gave 1,920 resistors and 7,508 capacitors, and the
+short form at ss on it had not finished after the 30 minutes that ``signoff``
+allows a run, so it cannot serve in CI. The resistors of that extraction on
+the net rbl[0] add up to 248 Ohm, those on wbl[0] to 248 Ohm and those on
+rwl[3] to 452 Ohm, each more than the line's resistance from end to end. With
+6.9 fF on rbl[0] and 9.7 fF on rwl[3] they give time constants of 1.7 and
+4.4 ps, small beside the read time and the 0.52 ns left at the strobe. On a
+write bitline, 248 Ohm is small beside the on resistance of a 0.15 um access
+device, so the bitline resistance of eight rows does not weaken the write.
+
+In the signoff step of the CI run of section 13 the short form took 181, 186,
+185, 200 and 188 s at tt, ss, ff, sf and fs, each from the writing of its deck
+to the end of its post script, two corners at a time on two cores, and the
+spec check took 612 s in all. The faults check took 401 s, the pattern bench
+at tt on the clean and the patched copy among them. The whole CI run took
+1349 s, 22.5 minutes, within the 60 minutes of "Design-of-Experiments Sizing
+Flow and Dual-Port 8T Bitcell on SG13G2", section 9, so the cycle time and
+the simulation step were left as they are.
+
+The read time was compared with a second simulation. The deck
 ``benches/read_time.sp`` holds one column of eight cells with the same
 periphery, starts with q = 0 in row 0 and q = 1 in the others, and reads row
 0 with ngspice's own measure between the same two crossings. Its figures from
 ``signoff sim signoff/sram8t_second.toml read_time --schematic`` at commit
-dacc402 are listed below beside tread.
+dacc402, and from the same command without ``--schematic`` on the tree of
+commit cdd3206, which takes the cell extracted alone, are listed below beside
+tread. The difference is that of tread from the column's figure.
 
-======  ===========  ===========  ==========
-corner  tread (ns)   column (ns)  difference
-======  ===========  ===========  ==========
-tt      0.0909       0.0875       3.9 %
-ss      0.1562       0.1515       3.1 %
-ff      0.0582       0.0560       4.0 %
-sf      0.1305       0.1270       2.8 %
-fs      0.0769       0.0741       3.8 %
-======  ===========  ===========  ==========
+======  ==========  ==========  ==========  ==========  ==========  ==========
+corner  schematic   schematic   difference  extracted   extracted   difference
+        tread (ns)  column                  tread (ns)  column
+                    (ns)                                (ns)
+======  ==========  ==========  ==========  ==========  ==========  ==========
+tt      0.0909      0.0875      3.9 %       0.1917      0.1930      -0.7 %
+ss      0.1562      0.1515      3.1 %       0.3335      0.3384      -1.5 %
+ff      0.0582      0.0560      4.0 %       0.1217      0.1229      -1.0 %
+sf      0.1305      0.1270      2.8 %       0.2758      0.2819      -2.2 %
+fs      0.0769      0.0741      3.8 %       0.1647      0.1665      -1.1 %
+======  ==========  ==========  ==========  ==========  ==========  ==========
 
 The column deck reads a 0 beside seven stacks that do not conduct, as in the
-inverse diagonal. In the short form's waveform table at ss, the reads of that
-pattern took 0.1514 to 0.1515 ns, the same case as the column deck, and the
-slowest reads, of 0.1562 ns, were the zeros of the diagonal beside six
-conducting stacks.
+inverse diagonal. In the short form's waveform table of the schematic array at
+ss, the reads of that pattern took 0.1514 to 0.1515 ns, the same case as the
+column deck, and the slowest reads, of 0.1562 ns, were the zeros of the
+diagonal beside six conducting stacks. On the extracted array at ss the reads
+of the inverse diagonal took 0.3236 to 0.3272 ns and those of the diagonal
+0.3250 to 0.3335 ns. The extracted column is the slower one, since a cell
+extracted alone carries a read bitline drain of 0.250 um2, while in the array,
+where mirrored rows overlap in their shared band, each carries 0.205 um2.
 
 11.3 Planted fault
 ------------------
 
 The patch ``tests/faults/swapped_read_wordlines.patch`` exchanges the read
-wordlines of rows 3 and 4 in the array's netlist script of a copy. LVS would
-pass it, since the layout script is to get the same exchange. On the
-schematic netlist of such a copy, ``signoff sim signoff/sram8t.toml pattern
---schematic --corner tt`` counted 12 errors, the bits of columns 3 and 4 in
-each read of rows 3 and 4 of the three patterns, and ended with exit status 1
-and the line ``row array_pattern, missed on the schematic: 12 bits (at most 0)
-at tt``. The fault enters the sign-off configuration with the layout.
+wordlines of rows 3 and 4 in the array's layout script and in its netlist
+script of a copy, so that the port rwl[3] reads the cells of row 4 and the
+other way round. LVS passes such a copy, since both views carry the
+exchange. ``signoff run signoff/sram8t.toml --only lvs,drc`` on a copy of
+commit d2b8932 with the patch applied matched 512 devices and 42 ports and
+found no DRC violation, while the same copy with the exchange in the layout
+script alone failed LVS on the wiring of the read devices of row 3.
+
+The fault's entry in ``signoff/sram8t.toml`` remakes the copy with ``make
+netlist layout`` and runs ``signoff sim signoff/sram8t.toml pattern --corner
+tt``, which extracts the copy's array and runs the short form at tt on it. In
+the faults check of the run of section 11.2 the clean copy printed ``row
+array_pattern, met: 0 bits (at most 0) at tt``, and the patched copy counted
+12 errors, ended with exit status 1 and printed ``row array_pattern, missed:
+12 bits (at most 0) at tt``, so the fault was caught. The same command on the
+patched copy of commit d2b8932 listed the 12 bits, those of columns 3 and 4 in
+each read of rows 3 and 4 of the three patterns. The same run
+caught weak_pulldown by spec:hold_snm at 198.776 mV, as in section 10.
 
 12. Open items
 ==============
 
 The items below are not built yet and stand in ``signoff/pending``.
 
-- The layout of the 8x8 array, its DRC and LVS, the pattern row on its
-  extracted netlist and the planted exchange of two read wordlines
-  (section 11).
 - A pick of the DOE tool's sizing step, which is built and takes no
   candidate on the present models (section 3).
 - Accepted models of the SNM figure and the leakage in the sizing study, and
@@ -681,15 +800,17 @@ The steps of the CI run took the times below on two cores.
 step                             time (s)
 ===============================  ========
 install                          0
-build netlist and layout         1
-tests                            65
-doe comparison                   173
-signoff                          167
-total                            406
+build netlist and layout         2
+tests                            90
+doe comparison                   244
+signoff                          1013
+total                            1349
 ===============================  ========
 
-The run was ``.ci/run`` on a clean clone of commit 9f8a7a3 with an empty HOME,
+The run was ``.ci/run`` on a clean clone of commit cdd3206 with an empty HOME,
 held to two cores with ``taskset``. The install step found every package
-present and installed nothing. The tests step passed 495 cases beside the one
-listed miss, the DOE comparison ended in ANALYSIS OPEN, and signoff ended in
-SIGNOFF OPEN with the array row pending.
+present and installed nothing. The tests step passed 651 cases, and the one
+that failed is the listed miss. The DOE comparison ended in ANALYSIS OPEN.
+signoff ended in SIGNOFF PASS, with 612 s in the spec check and 401 s in the
+faults check, and the pending list printed after it holds only the project's
+own rows.

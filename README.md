@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The block is a dual-port 8T SRAM bitcell, `sram8t_cell`, in IHP SG13G2 1.2 V CMOS, built from sg13_lv_nmos and sg13_lv_pmos only. A 6T core holds the data and is written through the write port (wwl, wbl, wblb). A two-transistor stack forms the decoupled read port (rwl, rbl), so reading never disturbs the storage nodes. An 8x8 array of the cell follows. A design-of-experiments (DOE) sizing tool in Tcl, the package `doe`, chooses the widths. Its plans, fit, runner, studies, analyses and sizing step are built. The sizing step takes no candidate on the present models, so the sizes in `cells/sram8t/sizes.tcl` are still those set by hand, and the row `doe:pick` of `signoff/pending` says why.
+The block is a dual-port 8T SRAM bitcell, `sram8t_cell`, in IHP SG13G2 1.2 V CMOS, built from sg13_lv_nmos and sg13_lv_pmos only. A 6T core holds the data and is written through the write port (wwl, wbl, wblb). A two-transistor stack forms the decoupled read port (rwl, rbl), so reading never disturbs the storage nodes. The 8x8 array `sram8t_array` places 64 of them, and a pattern bench writes and reads it back. A design-of-experiments (DOE) sizing tool in Tcl, the package `doe`, chooses the widths. Its plans, fit, runner, studies, analyses and sizing step are built. The sizing step takes no candidate on the present models, so the sizes in `cells/sram8t/sizes.tcl` are still those set by hand, and the row `doe:pick` of `signoff/pending` says why.
 
 The same sizes table drives the xschem schematic, the Magic layout generator and the benches. The layout is painted by a Magic Tcl script under the kit's logic rules, with its own NWell and substrate ties, and is never copied from a kit cell. The cell's figures and their margins are in its datasheet, "sram8t_cell, dual-port 8T SRAM bitcell", and the findings of the plan's review with the tests that cover them are in "Design review of the 8T bitcell and DOE flow", both under doc/.
 
@@ -29,7 +29,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last lin
 
 ## 3. Commands
 
-The main job is the DOE study of the bitcell. It screens the 41 factors on a folded Plackett-Burman plan, fits a model of each figure on a Latin hypercube, checks each model on 100 held-out ngspice points and writes `build/doe/sram8t/report.md`. It ends on one verdict line. `DOE PASS` means every model is accepted, and `DOE OPEN` that each rejected model stands in `signoff/pending` as `doe:fit:RESPONSE` with its figure, and both exit 0. `DOE FAIL` exits 1. The design-point study and its analysis follow, the ranking, its ngspice check, the Monte Carlo comparison with the kit's 40-run Monte Carlo and the worst-case factor sets at the five corners, in `build/doe/sram8t_point/analysis.md`, ending on `ANALYSIS PASS`, `OPEN` or `FAIL`. The sizing step ends the job. It searches the width grid for the least area that the sizing study's models hold every binding row at, checks its pick by the design-point study and signoff's rows, writes the sizes table when a pick is taken and `build/doe/sram8t/pick.md` in any case, and ends on `PICK PASS`, `OPEN` or `FAIL`. `make compare` runs the analysis alone on the design-point run tables committed in `tests/cases/doe/sram8t_point/`, as CI does. Beside them, `make signoff` builds the netlist and the layout of the cell and signs them off.
+The main job is the DOE study of the bitcell. It screens the 41 factors on a folded Plackett-Burman plan, fits a model of each figure on a Latin hypercube, checks each model on 100 held-out ngspice points and writes `build/doe/sram8t/report.md`. It ends on one verdict line. `DOE PASS` means every model is accepted, and `DOE OPEN` that each rejected model stands in `signoff/pending` as `doe:fit:RESPONSE` with its figure, and both exit 0. `DOE FAIL` exits 1. The design-point study and its analysis follow, the ranking, its ngspice check, the Monte Carlo comparison with the kit's 40-run Monte Carlo and the worst-case factor sets at the five corners, in `build/doe/sram8t_point/analysis.md`, ending on `ANALYSIS PASS`, `OPEN` or `FAIL`. The sizing step ends the job. It searches the width grid for the least area that the sizing study's models hold every binding row at, checks its pick by the design-point study and signoff's rows, writes the sizes table when a pick is taken and `build/doe/sram8t/pick.md` in any case, and ends on `PICK PASS`, `OPEN` or `FAIL`. `make compare` runs the analysis alone on the design-point run tables committed in `tests/cases/doe/sram8t_point/`, as CI does. Beside them, `make signoff` builds the netlists and the layouts of the cell, the tile and the array and signs them off.
 
     make doe
     make compare
@@ -55,7 +55,7 @@ The DOE front end writes the plans of a study, runs them through the benches int
 
 `bin/doe_benchmark` times the worker pool on a 140-point plan, and `tests/doe_agreement.tcl tt ss ff sf fs` compares the runner's bench figures with `signoff sim` at the corners.
 
-`make netlist` and `make layout` build the views alone, the cell and the mirrored 2 x 2 tile `sram8t_tile` that `cells/sram8t/block.tcl` places (BLOCK_NAME, BLOCK_ROWS and BLOCK_COLUMNS set its name and size for a larger block), and `klayout -zz -r doc/layout_pictures.py` draws their pictures under doc/, and `make sweep` reruns the pull-down sweep that chose the planted fault. CI runs `.ci/run`, which installs what it uses, builds, tests, signs off and prints the pending list.
+`make netlist` and `make layout` build the views alone, the cell, the mirrored 2 x 2 tile `sram8t_tile` that `cells/sram8t/block.tcl` places (BLOCK_NAME, BLOCK_ROWS and BLOCK_COLUMNS set its name and size for a larger block) and the 8x8 array that `cells/sram8t_array/layout.tcl` places through it, and `klayout -zz -r doc/layout_pictures.py` draws their pictures under doc/, and `make sweep` reruns the pull-down sweep that chose the planted fault. CI runs `.ci/run`, which installs what it uses, builds, tests, signs off and prints the pending list.
 
 ## 4. Layout of the repository
 
@@ -67,6 +67,7 @@ The folders are listed below.
 | bin/ | the DOE front end |
 | studies/ | DOE study files |
 | cells/sram8t/ | schematic, symbol, sizes table, layout geometry, Magic generator and block placer |
+| cells/sram8t_array/ | layout script and LVS netlist script of the 8x8 array |
 | benches/ | ngspice decks and their post scripts |
 | signoff/ | configuration, locked limits copy, pending list, and the benches of the second simulations that `make test` runs through `signoff sim` |
 | tests/ | test runner and tests, cases/ (own inputs), faults/ (planted faults) |
