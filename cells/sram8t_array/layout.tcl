@@ -37,6 +37,8 @@ foreach {port layer rect} [port_shapes $cell $drawn $width $height] {
 
 # Each column's vdd line is a piece of its own in the cells. A Metal3 strap
 # below row 0 joins them, so the array has one vdd net.
+# Via pads as in the cell, 105 nm across and 145 nm along from the centre.
+# Magic draws a via one grid step wider on each side than its cut.
 set across [expr {$rule(via) / 2 + $rule(via_side)}]
 set along  [expr {$rule(via) / 2 + 50}]
 set strap_x0 {}
