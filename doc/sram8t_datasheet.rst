@@ -16,10 +16,10 @@ so a read never disturbs the storage nodes. The cell carries its own NWell and
 substrate ties and is drawn by a Magic Tcl generator under the kit's logic
 rules.
 
-All figures below come from one ``signoff run signoff/sram8t.toml`` made by
-``.ci/run`` on a clean clone of commit 7b1ede8 on 2026-12-25, on two cores,
-unless a section names another run. That run ended in SIGNOFF OPEN, with the
-8x8 array as its only open item. The first whole run with the array drawn,
+Each figure below names the run that made it. The last whole ``signoff run
+signoff/sram8t.toml`` is the one made by ``.ci/run`` on a clean clone of
+commit aedae99 on two cores, which ended in SIGNOFF OPEN with the thin
+cell's outline goal as its only open item (sections 4 and 5). The first whole run with the array drawn,
 named in section 11.2, ended in SIGNOFF PASS.
 
 2. Ports
@@ -314,21 +314,23 @@ spec        open    every bitcell row met, array_pattern pending
 
 The binding rows of the bitcell are listed below with the worst value over
 their conditions on the extracted netlist and the margin to the limit, for
-this cell and the first thin cell.
+this cell, for the first thin cell and for the old wide arrangement of
+4.625 x 2.225 um, whose figures come from ``signoff run`` in ``.ci/run`` on a
+clean clone of commit 7b1ede8.
 
-==========================  ================  ========  =======  ========  =======
-row                         limit             cell      margin   first     margin
-                                                                 thin
-==========================  ================  ========  =======  ========  =======
-hold_snm                    at least 200 mV   356.99    156.99   356.99    156.99
-hold_snm_mismatch           at least 200 mV   354.21    154.21   352.16    152.16
-write_margin                at least 250 mV   363.59    113.59   363.59    113.59
-write_margin_mismatch       at least 250 mV   349.96    99.96    348.07    98.07
-write_margin_mismatch_slow  at least 250 mV   294.78    44.78    292.55    42.55
-read_current                at least 15 uA    31.885    16.885   31.885    16.885
-read_current_mismatch       at least 15 uA    27.286    12.286   27.523    12.523
-cell_area                   at most 12 um2    7.9395    4.0605   8.557     3.443
-==========================  ================  ========  =======  ========  =======
+==========================  ================  ========  =======  ========  ========
+row                         limit             cell      margin   first     old
+                                                                 thin      wide
+==========================  ================  ========  =======  ========  ========
+hold_snm                    at least 200 mV   356.99    156.99   356.99    357.0
+hold_snm_mismatch           at least 200 mV   354.21    154.21   352.16    358.4
+write_margin                at least 250 mV   363.59    113.59   363.59    363.6
+write_margin_mismatch       at least 250 mV   349.96    99.96    348.07    333.7
+write_margin_mismatch_slow  at least 250 mV   294.78    44.78    292.55    279.1
+read_current                at least 15 uA    31.885    16.885   31.885    31.89
+read_current_mismatch       at least 15 uA    27.286    12.286   27.523    26.53
+cell_area                   at most 12 um2    7.9395    4.0605   8.557     10.2906
+==========================  ================  ========  =======  ========  ========
 
 Each row fell where it fell before: hold_snm at ff, 1.08 V, 125 C, the
 mismatch rows at tt and ss, 1.08 V, at -40 C for the write margin and 125 C
@@ -341,9 +343,10 @@ other samples. The schematic figures of the mismatch rows beside the
 extracted ones are in the design review, DR-41. Standby leakage, a stretch
 row, is 29.449 pA.
 
-The first whole run with the array drawn, on the tree of commit cdd3206
-(section 11.2), gave each bitcell row of the table above the same value and
-took 923 s on two cores. Its checks are listed below.
+The whole run of ``.ci/run`` on a clean clone of commit aedae99, held to two
+cores, gave each bitcell row of the table above the same value and ended in
+SIGNOFF OPEN, with the outline goal of section 4 as its only open item. Its
+checks are listed below.
 
 ==========  ======  =============================================================
 check       result  detail
@@ -354,14 +357,15 @@ drc         pass    kit's KLayout deck, no violation in sram8t_cell, sram8t_tile
 lvs         pass    8 devices and 7 ports of the cell, 32 devices and 12 ports of
                     the tile with its vdd joined, 512 devices and 42 ports of the
                     array
-pex         pass    6.122, 23.33 and 358.4 fF of wiring in the cell, the tile and
+pex         pass    6.016, 22.53 and 345.1 fF of wiring in the cell, the tile and
                     the array, no resistance extracted
 rebuilt     pass    committed schematic and pattern decks equal the ones built
+spec        pass    every row met, array_pattern with 0 errors at all five
+                    corners, in 669 s
+goals       open    outline 7.9395 um2 against the goal of 7.0 um2, pending
 faults      pass    weak_pulldown caught by spec:hold_snm at 198.776 mV,
                     swapped_read_wordlines by the pattern bench at tt, the five
-                    DOE faults by their tests
-spec        pass    every row met, array_pattern with 0 errors at all five
-                    corners, in 570 s
+                    DOE faults by their tests, in 412 s
 ==========  ======  =============================================================
 
 6. Half select
@@ -618,8 +622,8 @@ vss         inout      Metal2, full height     ground, labelled in column 0
 The cells are placed as ``bitcell::placements`` gives them. Rows are mirrored
 about the horizontal axis and share the contact bands at their edges, and
 columns are mirrored about the vertical axis and abut at the drawn edge. The
-array is 31.60 um by 15.36 um, 485.38 um2, of which the strap takes the lowest
-0.50 um.
+array is 31.60 um by 14.48 um, 457.57 um2 in the run of section 5, of which
+the strap takes the lowest 0.50 um.
 
 Each column's vdd line is a piece of its own in the cell, so the array joins
 the eight lines itself. A Metal3 strap 0.29 um wide runs below row 0, and each
@@ -639,7 +643,8 @@ signoff/sram8t.toml --only drawn`` on copies of commit cdd3206 whose
 ``sizes.tcl`` held those widths. At the largest the array grew to 632.83 um2
 and passed DRC and LVS, with the strap on the moved vdd lines. At the
 smallest LVS passed, and DRC found the cell's pSD.d miss of section 4 once in
-each of the 64 cells and nothing else.
+each of the 64 cells and nothing else. That miss of the cell is mended since
+(section 4), and the array was not built again at those widths.
 
 The picture below is drawn by ``klayout -zz -r doc/layout_pictures.py`` from
 the GDS that ``make layout`` writes, without labels. The strap is the line
@@ -721,24 +726,28 @@ planned stops the script with a message, and no figure is printed.
 ------------
 
 The short form gave the figures below at each corner on the extracted array,
-in the spec check of a whole ``signoff run signoff/sram8t.toml`` on the tree of
-commit cdd3206, held to two cores with ``taskset``, which ended in SIGNOFF
-PASS. The full form gave the figures of the last two columns on the extracted
-array too, from ``signoff sim signoff/sram8t_second.toml pattern_full`` on the
-same tree, outside CI, in 848 s for all five corners, two at a time on two
-cores. The netlist is Magic's extraction with the wiring capacitance,
-358.4 fF over the array, and no wiring resistance.
+in the spec check of the run of section 5 on a clean clone of commit aedae99,
+held to two cores. The full form gave the figures of the last two columns on
+the extracted array of the same commit, from ``signoff sim
+signoff/sram8t_second.toml pattern_full``, outside CI, in 383 s for all five
+corners on six cores. The netlist is Magic's extraction with the wiring
+capacitance, 345.1 fF over the array, and no wiring resistance.
 
 ======  ======  =====  ======  =========  ======  ==========
 corner  VDD     temp   errors  tread      full    full
         (V)     (C)            (ns)       errors  tread (ns)
 ======  ======  =====  ======  =========  ======  ==========
-tt      1.20    27     0       0.1917     0       0.1919
-ss      1.08    125    0       0.3335     0       0.3337
-ff      1.32    -40    0       0.1217     0       0.1219
-sf      1.08    -40    0       0.2758     0       0.2759
-fs      1.32    125    0       0.1647     0       0.1649
+tt      1.20    27     0       0.1888     0       0.1890
+ss      1.08    125    0       0.3281     0       0.3283
+ff      1.32    -40    0       0.1197     0       0.1199
+sf      1.08    -40    0       0.2709     0       0.2710
+fs      1.32    125    0       0.1621     0       0.1623
 ======  ======  =====  ======  =========  ======  ==========
+
+The array of commit cdd3206, drawn from the cell before its last three outline
+attempts, gave 0 errors at every corner too, with tread 1.5 to 1.8 % longer,
+0.1917, 0.3335, 0.1217, 0.2758 and 0.1647 ns, in a whole ``signoff run`` on
+its tree.
 
 The earlier figures of the schematic array, which are schematic-level, are
 listed below. They come from ``signoff sim signoff/sram8t.toml pattern
@@ -759,8 +768,9 @@ fs      0       0.0769     171       0       0.0773
 
 Extraction about doubles the read time. The extracted netlist gives the lines
 their wiring, 6.9 fF on rbl[0] and 9.7 fF on rwl[3], and each device its
-drawn drain and source areas, which the schematic netlist does not give. At
-ss the read wordline crosses half the supply at most 0.475 ns into a read,
+drawn drain and source areas, which the schematic netlist does not give. In
+the waveform table of the array of commit cdd3206 at ss, the read wordline
+crosses half the supply at most 0.475 ns into a read,
 against 0.45 ns on the schematic, so the strobe at 1.325 ns comes 0.52 ns
 after the slowest read, where it came 0.72 ns after on the schematic. The
 read bitlines have no keeper, so a bitline that reads a 1 floats from the end
@@ -781,12 +791,12 @@ rwl[3] to 452 Ohm, each more than the line's resistance from end to end. With
 write bitline, 248 Ohm is small beside the on resistance of a 0.15 um access
 device, so the bitline resistance of eight rows does not weaken the write.
 
-In the signoff step of the CI run of section 13 the short form took 181, 186,
-185, 200 and 188 s at tt, ss, ff, sf and fs, each from the writing of its deck
+In the signoff step of the CI run of section 13 the short form took 213, 213,
+196, 202 and 195 s at tt, ss, ff, sf and fs, each from the writing of its deck
 to the end of its post script, two corners at a time on two cores, and the
-spec check took 612 s in all. The faults check took 401 s, the pattern bench
+spec check took 669 s in all. The faults check took 412 s, the pattern bench
 at tt on the clean and the patched copy among them. The whole CI run took
-1349 s, 22.5 minutes, within the 60 minutes of "Design-of-Experiments Sizing
+1568 s, 26.1 minutes, within the 60 minutes of "Design-of-Experiments Sizing
 Flow and Dual-Port 8T Bitcell on SG13G2", section 9, so the cycle time and
 the simulation step were left as they are.
 
@@ -796,7 +806,7 @@ periphery, starts with q = 0 in row 0 and q = 1 in the others, and reads row
 0 with ngspice's own measure between the same two crossings. Its figures from
 ``signoff sim signoff/sram8t_second.toml read_time --schematic`` at commit
 dacc402, and from the same command without ``--schematic`` on the tree of
-commit cdd3206, which takes the cell extracted alone, are listed below beside
+commit aedae99, which takes the cell extracted alone, are listed below beside
 tread. The difference is that of tread from the column's figure.
 
 ======  ==========  ==========  ==========  ==========  ==========  ==========
@@ -804,18 +814,19 @@ corner  schematic   schematic   difference  extracted   extracted   difference
         tread (ns)  column                  tread (ns)  column
                     (ns)                                (ns)
 ======  ==========  ==========  ==========  ==========  ==========  ==========
-tt      0.0909      0.0875      3.9 %       0.1917      0.1930      -0.7 %
-ss      0.1562      0.1515      3.1 %       0.3335      0.3384      -1.5 %
-ff      0.0582      0.0560      4.0 %       0.1217      0.1229      -1.0 %
-sf      0.1305      0.1270      2.8 %       0.2758      0.2819      -2.2 %
-fs      0.0769      0.0741      3.8 %       0.1647      0.1665      -1.1 %
+tt      0.0909      0.0875      3.9 %       0.1888      0.1886      0.1 %
+ss      0.1562      0.1515      3.1 %       0.3281      0.3307      -0.8 %
+ff      0.0582      0.0560      4.0 %       0.1197      0.1202      -0.4 %
+sf      0.1305      0.1270      2.8 %       0.2709      0.2754      -1.6 %
+fs      0.0769      0.0741      3.8 %       0.1621      0.1625      -0.3 %
 ======  ==========  ==========  ==========  ==========  ==========  ==========
 
 The column deck reads a 0 beside seven stacks that do not conduct, as in the
 inverse diagonal. In the short form's waveform table of the schematic array at
 ss, the reads of that pattern took 0.1514 to 0.1515 ns, the same case as the
 column deck, and the slowest reads, of 0.1562 ns, were the zeros of the
-diagonal beside six conducting stacks. On the extracted array at ss the reads
+diagonal beside six conducting stacks. On the extracted array of commit
+cdd3206 at ss the reads
 of the inverse diagonal took 0.3236 to 0.3272 ns and those of the diagonal
 0.3250 to 0.3335 ns. The extracted column is the slower one, since a cell
 extracted alone carries a read bitline drain of 0.250 um2, while in the array,
@@ -847,18 +858,18 @@ caught weak_pulldown by spec:hold_snm at 198.776 mV, as in section 10.
 12. Open items
 ==============
 
-The items below are not built yet and stand in ``signoff/pending``.
+The items below are open and stand in ``signoff/pending``.
 
+- The outline goal of 7.0 um2 of the thin-cell work, missed at 7.9395 um2
+  after three attempts (section 4). It is a [[goal]] of
+  ``signoff/sram8t.toml``, while the cell_area row of the specification, at
+  most 12 um2, is met.
 - A pick of the DOE tool's sizing step, which is built and takes no
   candidate on the present models (section 3).
 - Accepted models of the SNM figure and the leakage in the sizing study, and
   of the leakage at the design point (section 9).
-- The CACE datasheet, the project's own rule scripts and the crossing runs.
-
-- The outline goal of 7.0 um2 of the thin-cell work, missed at 7.940 um2
-  after three attempts (section 4). It is a [[goal]] of
-  ``signoff/sram8t.toml``, while the cell_area row of the specification, at
-  most 12 um2, is met.
+- The CACE datasheet, the project's own rule scripts, the crossing runs and
+  the two-read-port cell of the next release.
 
 13. CI time
 ===========
@@ -868,18 +879,19 @@ The steps of the CI run took the times below on two cores.
 ===============================  ========
 step                             time (s)
 ===============================  ========
-install                          0
-build netlist and layout         2
-tests                            90
-doe comparison                   244
-signoff                          1013
-total                            1349
+install                          1
+build netlist and layout         1
+tests                            156
+doe comparison                   328
+signoff                          1082
+total                            1568
 ===============================  ========
 
-The run was ``.ci/run`` on a clean clone of commit cdd3206 with an empty HOME,
-held to two cores with ``taskset``. The install step found every package
-present and installed nothing. The tests step passed 651 cases, and the one
-that failed is the listed miss. The DOE comparison ended in ANALYSIS OPEN.
-signoff ended in SIGNOFF PASS, with 612 s in the spec check and 401 s in the
-faults check, and the pending list printed after it holds only the project's
-own rows.
+The run was ``.ci/run`` on a clean clone of commit aedae99 with an empty HOME,
+held to two cores with ``taskset`` while other jobs used the machine's other
+cores. The install step found every package present and installed nothing.
+The tests step passed 668 cases, and the one that failed is the listed
+miss. The DOE comparison ended in ANALYSIS OPEN. signoff ended in SIGNOFF
+OPEN, with 669 s in the spec check and 412 s in the faults check, and its
+only open item, the outline goal, stands in the pending list printed after
+it beside the project's own rows.
