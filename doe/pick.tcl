@@ -186,6 +186,10 @@ proc ::doe::pick_rows {study root} {
                 [dict get $study path]"
         }
         lassign $found kind sides
+        if {$kind eq "figure" && $sense eq "max"} {
+            error "$config line [dict get $spec line]: row $name holds $figure from above,\
+                and the sizing step searches for the least"
+        }
         dict set row kind $kind
         dict set row figure $printed
         dict set row sides $sides

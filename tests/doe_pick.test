@@ -69,6 +69,12 @@ test rows_of_bitcell {the bitcell's rows over their corners, supplies and temper
     }
 } -result {{hold_snm figure 15} {hold_snm_mismatch figure 2} {write_margin figure 20} {write_margin_mismatch figure 1} {read_current figure 1} {read_current_mismatch figure 1} {cell_area outline -} {write_half_select constraint 20} {write_half_select_mismatch constraint 4} {write_margin_mismatch_slow figure 2}}
 
+test rows_bound_from_above {a figure row bounded from above is refused with its line} -body {
+    set capped [doe::study_read [file join $cases study_max.tcl]]
+    catch {doe::pick_rows $capped $root} message
+    set message
+} -match glob -result {*config_max.toml line 11: row margin_cap holds write.margin from above, and the sizing step searches for the least}
+
 test toml_inline_reads {an inline table of a number and an array} -body {
     doe::toml_inline {{vdd = 1.08, temp = [-40, 27, 125]}}
 } -result {vdd 1.08 temp {-40 27 125}}
