@@ -107,50 +107,23 @@ proc ::doe::toml_inline {text} {
     return $result
 }
 
-# Name, process, supply and temperature of each [[corner]] of a sign-off
-# configuration and the files it includes
-proc ::doe::spec_corners {path root} {
-    set corners [dict create]
-    set inside  0
-    set block   [dict create]
-    foreach line [split [read_text $path "sign-off configuration"] "\n"] {
-        set line [string trim [lindex [split $line "#"] 0]]
-        if {$line eq ""} {
-            continue
-        }
-        if {[regexp {^\[} $line]} {
-            set inside [expr {$line eq {[[corner]]}}]
-            set block  [dict create]
-            continue
-        }
-        if {![regexp {^([a-z_]+)\s*=\s*(.*)$} $line -> key value]} {
-            continue
-        }
-        if {!$inside && $key eq "include"} {
-            set corners [dict merge $corners [spec_corners [file join $root [string trim $value {"}]] $root]]
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        dict set block $key [string trim $value {"}]
-        if {[dict exists $block name] && [dict exists $block vdd] && [dict exists $block temp]} {
-            dict set corners [dict get $block name] $block
-        }
-    }
-    return $corners
-}
-
 # The binding rows of the study's cell as the sizing step judges them: the
 # figure or response of the study that each holds, its conditions, its bound
 # and whether it samples mismatch. Stretch rows gate nothing and are left out.
 proc ::doe::pick_rows {study root} {
     set config  [file join $root [dict get $study cell benches]]
     set specs   [spec_rows $config $root]
-    set corners [spec_corners $config $root]
+    set corners [config_tables $config $root corner]
     set cell    [dict get $study cell name]
     if {[dict size $corners] == 0} {
         error "$config names no corner"
+    }
+    dict for {name corner} $corners {
+        foreach key {process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "$config line [dict get $corner line]: corner $name has no $key"
+            }
+        }
     }
     set rows {}
     dict for {name spec} $specs {
@@ -247,6 +220,10 @@ proc ::doe::pick_grid {study step} {
         set high [expr {round([dict get $factor high] * 1000.0)}]
         if {$low % $kit_grid_nm || $high % $kit_grid_nm} {
             error "size factor [dict get $factor name] has an end off the kit's $kit_grid_nm nm grid"
+        }
+        if {($high - $low) % $step_nm} {
+            error "size factor [dict get $factor name]: its high end [dict get $factor high] um is\
+                not on the $step um grid from its low end [dict get $factor low] um"
         }
         set values {}
         for {set value $low} {$value <= $high} {incr value $step_nm} {

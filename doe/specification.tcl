@@ -9,7 +9,13 @@
 # Name, bound, sense and unit of each [[spec]] of a sign-off configuration
 # and the files it includes
 proc ::doe::spec_rows {path root} {
-    set rows [dict create]
+    return [config_tables $path $root spec]
+}
+
+# The [[TABLE]] entries of a sign-off configuration and the files it
+# includes, by name, each with its keys and the line it starts on
+proc ::doe::config_tables {path root table} {
+    set entries [dict create]
     set block ""
     set line_number 0
     foreach line [split [read_text $path "sign-off configuration"] "\n"] {
@@ -19,14 +25,15 @@ proc ::doe::spec_rows {path root} {
             continue
         }
         if {[regexp {^\[} $line]} {
-            set block [expr {$line eq {[[spec]]} ? [dict create line $line_number] : ""}]
+            set block [expr {$line eq "\[\[$table\]\]" ? [dict create line $line_number] : ""}]
             continue
         }
         if {![regexp {^([a-z_]+)\s*=\s*(.*)$} $line -> key value]} {
             continue
         }
         if {$block eq "" && $key eq "include"} {
-            set rows [dict merge $rows [spec_rows [file join $root [string trim $value {"}]] $root]]
+            set entries [dict merge $entries \
+                [config_tables [file join $root [string trim $value {"}]] $root $table]]
             continue
         }
         if {$block eq ""} {
@@ -34,10 +41,10 @@ proc ::doe::spec_rows {path root} {
         }
         dict set block $key [string trim $value {"}]
         if {[dict exists $block name]} {
-            dict set rows [dict get $block name] $block
+            dict set entries [dict get $block name] $block
         }
     }
-    return $rows
+    return $entries
 }
 
 # The bound of a row that holds a figure from below or above

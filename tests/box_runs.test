@@ -39,6 +39,7 @@ factor w_ax   0.15  0.25  size
 factor w_rd   0.15  0.50  size
 factor w_ra   0.15  0.50  size
 factor vdd    1.08  1.32  supply
+pick  -step 0.025  -rounds 1  -judge 1  -point studies/sram8t_point.tcl
 }
 
 set lengths {l_pu 0.45 l_pd 0.13 l_ax 0.13 l_rd 0.13 l_ra 0.13}
@@ -63,51 +64,51 @@ set outline {width 3.95 height 2.01 area 7.9395}
 # Box of the sizing study
 # ------------------------------------------------------------------------------
 
-test box_study_read {the committed study's width box} -body {
-    set box [box::study_box [file join $root studies sram8t.tcl]]
-    list [dict get $box w_pu] [dict get $box w_ax] [lsort [dict keys $box]]
-} -result {{0.15 0.50} {0.15 0.25} {w_ax w_pd w_pu w_ra w_rd}}
+test box_study_read {the committed study's width grid} -body {
+    set grid [box::study_grid [file join $root studies sram8t.tcl]]
+    list [dict get $grid w_ax] [llength [dict get $grid w_pu]] [lsort [dict keys $grid]]
+} -result {{0.15 0.175 0.2 0.225 0.25} 15 {w_ax w_pd w_pu w_ra w_rd}}
 
 test box_study_missing_factor {a study without the access width} -body {
-    refusal {box::study_box [study_file no_ax [string map {"factor w_ax" "factor x_ax"} $full_box]]}
+    refusal {box::study_grid [study_file no_ax [string map {"factor w_ax" "factor x_ax"} $full_box]]}
 } -match glob -result {*no_ax.tcl sets no size factor w_ax}
 
 test box_study_reversed {a width whose high edge is under its low one} -body {
-    refusal {box::study_box [study_file reversed [string map {"w_pd   0.15  0.50" "w_pd   0.50  0.15"} $full_box]]}
-} -match glob -result {*reversed.tcl: factor w_pd has no range from 0.50 to 0.15}
+    refusal {box::study_grid [study_file reversed [string map {"w_pd   0.15  0.50" "w_pd   0.50  0.15"} $full_box]]}
+} -match glob -result {*reversed.tcl line 3: factor w_pd: high end 0.15 is not above low end 0.5}
 
 test box_study_garbled {a width edge that is not a number} -body {
-    refusal {box::study_box [study_file garbled [string map {"w_rd   0.15" "w_rd   0.1x"} $full_box]]}
-} -match glob -result {*garbled.tcl: factor w_rd has no range from 0.1x to 0.50}
+    refusal {box::study_grid [study_file garbled [string map {"w_rd   0.15" "w_rd   0.1x"} $full_box]]}
+} -match glob -result {*garbled.tcl line 5: factor w_rd, low end: *0.1x*}
+
+test box_study_no_pick {a study with no sizing step sets no grid} -body {
+    refusal {box::study_grid [study_file no_pick [string map {"pick  -step" "# pick  -step"} $full_box]]}
+} -match glob -result {*no_pick.tcl has no pick line, so it sets no width grid}
 
 test box_study_missing_file {a study file that does not exist} -body {
-    refusal {box::study_box [file join $root studies absent.tcl]}
-} -match glob -result {study file */absent.tcl is missing}
+    refusal {box::study_grid [file join $root studies absent.tcl]}
+} -match glob -result {*absent.tcl*}
 
 # ------------------------------------------------------------------------------
 # Grid and points
 # ------------------------------------------------------------------------------
 
-test box_grid_values {the access width's grid} -body {
-    box::grid_values 0.15 0.25
-} -result {0.150 0.175 0.200 0.225 0.250}
-
 test box_grid_off {an edge 10 nm off the 25 nm grid} -body {
-    refusal {box::grid_values 0.15 0.26}
-} -result {box edge 0.26 is not on the 0.025 um grid from 0.15}
+    refusal {box::study_grid [study_file off [string map {"w_ax   0.15  0.25" "w_ax   0.15  0.26"} $full_box]]}
+} -result {size factor w_ax: its high end 0.26 um is not on the 0.025 um grid from its low end 0.15 um}
 
 test box_points_corners {both corners and no draw, lengths kept} -body {
-    set points [box::points [box::study_box [study_file full $full_box]] $lengths 0 21]
+    set points [box::points [box::study_grid [study_file full $full_box]] $lengths 0 21]
     list [dict keys $points] [dict get $points smallest w_ra] [dict get $points largest w_ax] \
          [dict get $points largest w_pd] [dict get $points largest l_pu]
-} -result {{smallest largest} 0.150 0.250 0.500 0.45}
+} -result {{smallest largest} 0.15 0.25 0.5 0.45}
 
 test box_points_on_grid {twenty draws, every width a grid value} -body {
-    set box [box::study_box [study_file full $full_box]]
+    set grid [box::study_grid [study_file full $full_box]]
     set off {}
-    foreach {name sizes} [box::points $box $lengths 20 7] {
+    foreach {name sizes} [box::points $grid $lengths 20 7] {
         foreach size $box::widths {
-            if {[dict get $sizes $size] ni [box::grid_values {*}[dict get $box $size]]} {
+            if {[dict get $sizes $size] ni [dict get $grid $size]} {
                 lappend off $name $size
             }
         }
@@ -116,9 +117,9 @@ test box_points_on_grid {twenty draws, every width a grid value} -body {
 } -result {}
 
 test box_points_seed {a seed repeats its draws and another seed differs} -body {
-    set box [box::study_box [study_file full $full_box]]
-    list [expr {[box::points $box $lengths 6 21] eq [box::points $box $lengths 6 21]}] \
-         [expr {[box::points $box $lengths 6 21] eq [box::points $box $lengths 6 22]}]
+    set grid [box::study_grid [study_file full $full_box]]
+    list [expr {[box::points $grid $lengths 6 21] eq [box::points $grid $lengths 6 21]}] \
+         [expr {[box::points $grid $lengths 6 21] eq [box::points $grid $lengths 6 22]}]
 } -result {1 0}
 
 # ------------------------------------------------------------------------------

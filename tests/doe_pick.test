@@ -70,7 +70,8 @@ test rows_of_bitcell {the bitcell's rows over their corners, supplies and temper
 } -result {{hold_snm figure 15} {hold_snm_mismatch figure 2} {write_margin figure 20} {write_margin_mismatch figure 1} {read_current figure 1} {read_current_mismatch figure 1} {cell_area outline -} {write_half_select constraint 20} {write_half_select_mismatch constraint 4} {write_margin_mismatch_slow figure 2}}
 
 test rows_bound_from_above {a figure row bounded from above is refused with its line} -body {
-    set capped [doe::study_read [file join $cases study_max.tcl]]
+    set capped $study
+    dict set capped cell benches tests/cases/doe/pick/config_max.toml
     catch {doe::pick_rows $capped $root} message
     set message
 } -match glob -result {*config_max.toml line 11: row margin_cap holds write.margin from above, and the sizing step searches for the least}
@@ -89,6 +90,13 @@ test grid_bitcell {the 25 nm grid of the bitcell's box} -body {
     set grid [doe::pick_grid $bitcell 0.025]
     list [dict map {name values} $grid {llength $values}] [lindex [dict get $grid w_ax] end]
 } -result {{w_pu 15 w_pd 15 w_ax 5 w_rd 15 w_ra 15} 0.25}
+
+test grid_edge_off_step {a box edge 10 nm off the step's grid} -body {
+    set off $study
+    dict set off factors [lreplace [dict get $study factors] 1 1 [doe::factor w_ax 0.15 0.26 size]]
+    catch {doe::pick_grid $off 0.05} message
+    set message
+} -result {size factor w_ax: its high end 0.26 um is not on the 0.05 um grid from its low end 0.15 um}
 
 test grid_off_kit {a step off the kit's 5 nm grid} -body {
     catch {doe::pick_grid $study 0.0225} message

@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------------------
 # tclsh cells/sram8t/box_runs.tcl ?-draws N? ?-seed N?   (from the project root)
 
-source [file join [file dirname [file normalize [info script]]] geometry.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here geometry.tcl]
+lappend auto_path [file dirname [file dirname $here]]
+package require doe
 
 namespace eval box {
-    # The sizing step searches this grid (design review DR-43).
-    variable step   0.025
     variable widths {w_pu w_pd w_ax w_rd w_ra}
     # GDS box and outline agree to half the 1 nm database unit of KLayout
     variable tolerance 0.0005
@@ -17,54 +18,31 @@ namespace eval box {
 # Box of the sizing study
 # ------------------------------------------------------------------------------
 
-# Low and high edge of each width factor of a study file, um
-proc box::study_box {path} {
+# The grid of each width that the study's sizing step searches, um, both
+# edges included (design review DR-43)
+proc box::study_grid {path} {
     variable widths
-    if {![file readable $path]} {
-        error "study file $path is missing"
+    set study [doe::study_read $path]
+    if {[dict size [dict get $study pick]] == 0} {
+        error "$path has no pick line, so it sets no width grid"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set box [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp {^factor\s+(w_\w+)\s+(\S+)\s+(\S+)\s+size\s*$} $line -> name low high]} {
-            if {![string is double -strict $low] || ![string is double -strict $high] || $high <= $low} {
-                error "$path: factor $name has no range from $low to $high"
-            }
-            dict set box $name [list $low $high]
-        }
-    }
+    set grid [doe::pick_grid $study [dict get $study pick step]]
     foreach name $widths {
-        if {![dict exists $box $name]} {
+        if {![dict exists $grid $name]} {
             error "$path sets no size factor $name"
         }
     }
-    return $box
-}
-
-# Grid values of one width, um, both edges included
-proc box::grid_values {low high} {
-    variable step
-    set count [expr {round(($high - $low) / $step)}]
-    if {abs($low + $count * $step - $high) > 1e-9} {
-        error "box edge $high is not on the $step um grid from $low"
-    }
-    set values {}
-    for {set index 0} {$index <= $count} {incr index} {
-        lappend values [format %.3f [expr {$low + $index * $step}]]
-    }
-    return $values
+    return $grid
 }
 
 # Both corners of the box and DRAWS points on its grid, each {name sizes}
-proc box::points {box lengths draws seed} {
+proc box::points {grid lengths draws seed} {
     variable widths
     set points {}
-    foreach {name side} {smallest 0 largest 1} {
+    foreach {name side} {smallest 0 largest end} {
         set sizes $lengths
         foreach size $widths {
-            dict set sizes $size [format %.3f [lindex [dict get $box $size] $side]]
+            dict set sizes $size [lindex [dict get $grid $size] $side]
         }
         lappend points $name $sizes
     }
@@ -72,7 +50,7 @@ proc box::points {box lengths draws seed} {
     for {set draw 1} {$draw <= $draws} {incr draw} {
         set sizes $lengths
         foreach size $widths {
-            set values [grid_values {*}[dict get $box $size]]
+            set values [dict get $grid $size]
             dict set sizes $size [lindex $values [expr {int(rand() * [llength $values])}]]
         }
         lappend points draw_$draw $sizes
@@ -182,9 +160,9 @@ proc box::main {root arguments} {
         }
         set [string range $option 1 end] $value
     }
-    set box     [study_box [file join $root studies sram8t.tcl]]
+    set grid    [study_grid [file join $root studies sram8t.tcl]]
     set lengths [bitcell::read_sizes [file join $root cells sram8t sizes.tcl]]
-    set points  [points $box $lengths $draws $seed]
+    set points  [points $grid $lengths $draws $seed]
 
     set failed 0
     set layout "%-10s %-5s %-5s %-5s %-5s %-5s %-15s %-15s %-7s %-7s %s"
