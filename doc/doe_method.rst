@@ -1311,7 +1311,10 @@ from ``build/doe/STUDY/models.tcl``, which ``doe study`` writes beside its
 report. A model file whose model lacks a key or holds a coefficient that is
 no number fails with its name.
 
-The grid of the bitcell's box holds 253,125 candidates. Their outlines fall
+A box edge that the step does not reach from the other edge is refused, so
+that the grid always spans the box, and ``cells/sram8t/box_runs.tcl`` draws
+its layout checks from the same grid. The grid of the bitcell's box holds
+253,125 candidates. Their outlines fall
 into area classes, and the search visits the classes from the least. In a
 class it judges every candidate and takes the feasible one with the largest
 least margin, each row's margin relative to its limit, the first in grid
